@@ -1,0 +1,59 @@
+# Scry and its blocks
+
+PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+VENV = build/venv
+BLOCK = build/gnss_lna
+XSCHEM_HOME = $(CURDIR)/build/xschem-home
+XSCHEM = HOME=$(XSCHEM_HOME) xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s -q -x
+
+export PDK_ROOT
+
+.PHONY: all setup netlist layout signoff test clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+# set up the Python environment
+setup: $(VENV)/done
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# netlist schematic and testbenches
+netlist: $(BLOCK)/gnss_lna.spice $(BLOCK)/tb_sparam.spice $(BLOCK)/tb_supply.spice
+
+$(BLOCK)/sizes.tcl: blocks/gnss_lna/sizes.toml blocks/gnss_lna/gnss_lna.sch scry/sizes.py
+	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --schematic blocks/gnss_lna/gnss_lna.sch --tcl $@
+
+$(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.sym $(BLOCK)/sizes.tcl
+	mkdir -p $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) --tcl "set undo_type memory; source $(BLOCK)/sizes.tcl; set top_is_subckt 1" -o $(BLOCK) $<
+	grep -q '^\.subckt gnss_lna ' $@
+	! grep -q 'IS MISSING' $@
+
+$(BLOCK)/tb_%.spice: blocks/gnss_lna/tb_%.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/gnss_lna.sch $(BLOCK)/sizes.tcl
+	mkdir -p $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) --tcl "set undo_type memory; source $(BLOCK)/sizes.tcl; append XSCHEM_LIBRARY_PATH :$(CURDIR)/blocks/gnss_lna" -o $(BLOCK) $<
+	grep -q '^x1 .* gnss_lna$$' $@
+	! grep -q 'IS MISSING' $@
+
+# draw the layout
+layout: $(BLOCK)/gnss_lna.gds
+
+$(BLOCK)/gnss_lna.gds: blocks/gnss_lna/layout.py blocks/gnss_lna/sizes.toml $(wildcard layout/*.py)
+	$(LAYOUT_PYTHON) blocks/gnss_lna/layout.py
+
+# sign off the block
+signoff: setup netlist layout
+	signoff run signoff/gnss_lna.toml; status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: setup netlist
+	$(VENV)/bin/python -m pytest -q tests
+
+clean:
+	rm -rf build

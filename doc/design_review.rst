@@ -1,0 +1,92 @@
+Design review table
+===================
+
+Each finding of the design review of the plan is listed below with the test,
+bench or run of this project that covers it. Where a part is not built yet,
+the row says so, and the part is a row of ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40 26
+
+   * - #
+     - Finding
+     - Covered by
+     - State
+   * - 1
+     - Through a shared tail Q1's emitter does not see ground, so the network
+       resonates off band.
+     - The schematic puts Q1's emitter on pin e1, to ground through the
+       off-chip Ls. The sparam bench measures S11 at every corner after
+       extraction.
+     - Topology covered. The unit test of Scry's step 2 against an ngspice
+       sp of the sized network is not built yet.
+   * - 2
+     - The CE-CB pair is noisy.
+     - The two-path topology (Cc and Mf into the common-emitter Q2). The
+       sparam bench measures nf_l2_db and nf_l1_db at 290 K at every corner.
+     - Covered.
+   * - 3
+     - A feedforward into the tail has the wrong sign and too little gain.
+     - Mf's output is AC-coupled into Q2's base through RF and CF2.
+     - Topology covered. Scry's step 5 against ngspice .noise with and
+       without the feedforward is not built yet.
+   * - 4
+     - A tail at 0.06 to 0.10 V is in triode.
+     - No tail. The supply bench prints VCE and VBC of Q1 and Q2 and the least
+       VDS - VDsat of the three nMOS devices (``scry.headroom``) at every
+       corner.
+     - Covered at the five corners. The crossing runs (1.14 and 1.26 V,
+       iref moved by 10 %) are not built yet.
+   * - 5
+     - Eq. 5 as printed gives a negative Cc.
+     - Scry's own balance condition and its sign test, and the balance check
+       with the planted P for 1 - P patch.
+     - Not built yet.
+   * - 6
+     - A wildcard pending row hides regressions.
+     - ``signoff/pending`` holds one row per failing item of gnss_lna, and
+       ``.ci/run`` prints it at every run.
+     - Covered.
+   * - 7
+     - A network fitted at tt fails S11 at the capacitor corners.
+     - The sparam bench runs at all five corners, which move cap_cmim by
+       10 %, on the extracted block.
+     - Bench covered. Scry's corner prediction in step 2 is not built yet.
+   * - 8
+     - A small DC block in the resonance current-drives the base at the tone
+       spacing.
+     - Cin is 29 pF (four 70 x 70 um units), out of the resonance, and the
+       bases are fed from a node held by a 2.4 pF capacitor.
+     - Sizes covered. The ip3 bench is not built yet.
+   * - 9
+     - The gain budget was optimistic.
+     - The loads are about 56 ohm (``doc/first_cut.rst``).
+     - The gain bench is not built yet.
+   * - 10
+     - The least-loss rule alone picks a broken network.
+     - Scry's step 2 and its test of the band-edge S11.
+     - Not built yet.
+   * - 11
+     - The IM3 slope needs two drive levels.
+     - The locked ip3_pin_low_dbm parameter.
+     - The ip3 bench and its slope check are not built yet.
+   * - 12
+     - S11 within 1.5 dB is ill-posed at deep match.
+     - Scry's comparison report of the worst in-band S11 with Zin in ohms.
+     - Not built yet.
+   * - 13
+     - The kit's bondpad model is an empty placeholder.
+     - The testbenches model each of rfin and e1 as 30 fF with the kit's
+       2 kV ESD pair (diodevdd_2kv, diodevss_2kv).
+     - Covered.
+   * - 14
+     - Halving Ls may leave S11 within the limit.
+     - The fault halved_ls of ``signoff/gnss_lna.toml``, caught by
+       spec:s11_l1. Schematic runs of the halved Ls are in
+       ``doc/first_cut.rst``.
+     - Fault covered. Scry's own prediction of the halved-Ls S11 is not
+       built yet.

@@ -1,0 +1,1 @@
+"""Scry, the sizing tool of the GNSS LNA."""

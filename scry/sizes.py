@@ -1,0 +1,151 @@
+"""Block sizes file"""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+SECTIONS = {
+    "hbt": {"unit_nx": int, "q1_units": int, "q2_units": int, "replica_nx": int, "sink_nx": int},
+    "cascode": {"w": float, "l": float, "ng": int},
+    "feedforward": {"w": float, "l": float, "ng": int},
+    "board": {"iref": float, "ls": float, "l1": float, "c1": float, "l2": float, "q": float},
+}
+RESISTORS = ("rl", "rd", "rf", "rgf", "rb", "rr", "rbt")
+CAPACITORS = ("cin", "cex", "cc", "cl", "cf1", "cf2", "csf", "cvb", "cdec")
+
+# instance names of the repeated units in the schematic
+UNITS = {"hbt.q1_units": "Q1", "hbt.q2_units": "Q2", "cmim.cin.units": "CIN", "cmim.csf.units": "CSF", "cmim.cdec.units": "CDEC"}
+
+# drawable ranges of the kit's PCells, in um
+NX_RANGE = (1, 10)
+RPPD_W_MIN = 0.4
+CMIM_SIDE = (1.14, 150.0)
+NMOS_L_MIN = 0.13
+
+
+class SizesError(Exception):
+    pass
+
+
+def _number(value, kind, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizesError(f"{where} must be a number, not {value!r}")
+    if kind is int and value != int(value):
+        raise SizesError(f"{where} must be a whole number, not {value!r}")
+    if value <= 0:
+        raise SizesError(f"{where} must be positive, not {value!r}")
+    return kind(value)
+
+
+def load(path):
+    """The sizes as a flat dict {"cmim.cin.w": 70.0, ...}; any missing, unknown or undrawable value raises SizesError."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizesError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: {error}") from None
+
+    expected = set(SECTIONS) | {"rppd", "cmim"}
+    if unknown := sorted(set(table) - expected):
+        raise SizesError(f"{path}: unknown section {', '.join(unknown)}")
+    flat = {}
+
+    # read plain sections
+    for section, keys in SECTIONS.items():
+        given = table.get(section)
+        if not isinstance(given, dict):
+            raise SizesError(f"{path}: section [{section}] is missing")
+        if unknown := sorted(set(given) - set(keys)):
+            raise SizesError(f"{path}: [{section}] has unknown key {', '.join(unknown)}")
+        for key, kind in keys.items():
+            if key not in given:
+                raise SizesError(f"{path}: [{section}] lacks {key}")
+            flat[f"{section}.{key}"] = _number(given[key], kind, f"{section}.{key}")
+
+    # read resistor and capacitor lists
+    for section, names, fields in (("rppd", RESISTORS, ("w", "l", "b")), ("cmim", CAPACITORS, ("w", "l", "units"))):
+        given = table.get(section)
+        if not isinstance(given, dict):
+            raise SizesError(f"{path}: section [{section}] is missing")
+        if unknown := sorted(set(given) - set(names)):
+            raise SizesError(f"{path}: [{section}] has unknown key {', '.join(unknown)}")
+        for name in names:
+            value = given.get(name)
+            if not isinstance(value, list) or len(value) != 3:
+                raise SizesError(f"{path}: {section}.{name} must be a list of {', '.join(fields)}")
+            for field, number in zip(fields, value):
+                kind = float if field in ("w", "l") else int
+                where = f"{section}.{name}.{field}"
+                if field == "b":
+                    if isinstance(number, bool) or not isinstance(number, int) or number < 0:
+                        raise SizesError(f"{where} must be a whole number of bends, 0 or more, not {number!r}")
+                    flat[where] = number
+                else:
+                    flat[where] = _number(number, kind, where)
+
+    # check what the PCells can draw
+    for key in ("hbt.unit_nx", "hbt.replica_nx", "hbt.sink_nx"):
+        if not NX_RANGE[0] <= flat[key] <= NX_RANGE[1]:
+            raise SizesError(f"{key} = {flat[key]} is outside the npn13G2 range {NX_RANGE[0]} to {NX_RANGE[1]}")
+    for name in RESISTORS:
+        if flat[f"rppd.{name}.w"] < RPPD_W_MIN:
+            raise SizesError(f"rppd.{name}.w = {flat[f'rppd.{name}.w']} um is under the rppd minimum of {RPPD_W_MIN} um")
+    for name in CAPACITORS:
+        for field in ("w", "l"):
+            side = flat[f"cmim.{name}.{field}"]
+            if not CMIM_SIDE[0] <= side <= CMIM_SIDE[1]:
+                raise SizesError(f"cmim.{name}.{field} = {side} um is outside {CMIM_SIDE[0]} to {CMIM_SIDE[1]} um")
+    for key in ("cascode.l", "feedforward.l"):
+        if flat[key] < NMOS_L_MIN:
+            raise SizesError(f"{key} = {flat[key]} um is under the sg13_lv_nmos minimum of {NMOS_L_MIN} um")
+    return flat
+
+
+def tcl(flat):
+    """The sizes as a Tcl array ::sz, which the schematics read through tcleval()."""
+    words = " ".join(f"{key} {value!r}" for key, value in sorted(flat.items()))
+    return f"# written by scry.sizes from the sizes file; do not edit\narray set ::sz {{{words}}}\n"
+
+
+def units_in_schematic(text):
+    """{instance prefix: count} of the repeated units that a schematic holds."""
+    names = re.findall(r"(?m)(?:^|\{)name=(\w+)\s*$", text)
+    return {prefix: sum(bool(re.fullmatch(rf"{prefix}(\d+|[A-Z])", name)) for name in names) for prefix in UNITS.values()}
+
+
+def check_units(flat, schematic):
+    """Raise SizesError where the schematic repeats a unit another number of times than the sizes ask."""
+    found = units_in_schematic(Path(schematic).read_text())
+    wrong = [f"{prefix} has {found[prefix]} units, the sizes ask for {flat[key]}" for key, prefix in UNITS.items() if found[prefix] != flat[key]]
+    if wrong:
+        raise SizesError(f"{schematic}: " + "; ".join(wrong))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m scry.sizes", description="Check a sizes file and write it as Tcl for xschem.")
+    parser.add_argument("sizes")
+    parser.add_argument("--tcl", help="write the Tcl array here")
+    parser.add_argument("--schematic", action="append", default=[], help="a schematic whose repeated units must agree")
+    args = parser.parse_args(argv)
+    try:
+        flat = load(args.sizes)
+        for schematic in args.schematic:
+            check_units(flat, schematic)
+    except (SizesError, OSError) as error:
+        print(f"sizes: {error}", file=sys.stderr)
+        return 1
+    if args.tcl:
+        Path(args.tcl).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.tcl).write_text(tcl(flat))
+        print(f"sizes: wrote {args.tcl} from {args.sizes}")
+    else:
+        print(f"sizes: {args.sizes} holds {len(flat)} values")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

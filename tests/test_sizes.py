@@ -1,0 +1,84 @@
+"""Tests of the sizes file reader"""
+
+from pathlib import Path
+
+import pytest
+
+from scry import sizes
+
+ROOT = Path(__file__).parent.parent
+SIZES = ROOT / "blocks" / "gnss_lna" / "sizes.toml"
+SCHEMATIC = ROOT / "blocks" / "gnss_lna" / "gnss_lna.sch"
+
+
+def changed(tmp_path, old, new):
+    text = SIZES.read_text()
+    assert old in text
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_block_sizes_load_and_match_schematic():
+    flat = sizes.load(SIZES)
+    assert flat["hbt.unit_nx"] == 3
+    assert flat["rppd.rr.b"] == 3
+    assert flat["cmim.cin.units"] == 4
+    sizes.check_units(flat, SCHEMATIC)
+
+
+def test_tcl_array():
+    text = sizes.tcl({"cmim.cex.w": 22.0, "hbt.unit_nx": 3})
+    assert "array set ::sz {cmim.cex.w 22.0 hbt.unit_nx 3}" in text
+
+
+@pytest.mark.parametrize("old, new", [
+    ("unit_nx = 3 ", "unit_nx = 10 "),
+    ("rl = [4.0, 0.6, 0]", "rl = [0.4, 0.6, 0]"),
+    ("cin = [70.0, 70.0, 4]", "cin = [150.0, 70.0, 4]"),
+    ("cex = [22.0, 22.0, 1]", "cex = [1.14, 22.0, 1]"),
+    ("w = 40.0\nl = 0.13", "w = 40.0\nl = 0.13"),
+])
+def test_values_at_their_limits_pass(tmp_path, old, new):
+    sizes.load(changed(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("unit_nx = 3 ", "unit_nx = 11 ", "npn13G2 range"),
+    ("replica_nx = 2", "replica_nx = 0", "positive"),
+    ("rl = [4.0, 0.6, 0]", "rl = [0.39, 0.6, 0]", "rppd minimum"),
+    ("cin = [70.0, 70.0, 4]", "cin = [150.1, 70.0, 4]", "outside"),
+    ("cex = [22.0, 22.0, 1]", "cex = [1.13, 22.0, 1]", "outside"),
+    ("w = 40.0\nl = 0.13", "w = 40.0\nl = 0.129", "minimum"),
+    ("rr = [0.5, 30.0, 3]", "rr = [0.5, 30.0, -1]", "bends"),
+    ("rr = [0.5, 30.0, 3]", "rr = [0.5, 30.0]", "list of"),
+    ("cin = [70.0, 70.0, 4]", "cin = [70.0, 70.0, 4.5]", "whole number"),
+    ("ng = 8", "ng = \"8\"", "number"),
+    ("ls = 0.8e-9", "lss = 0.8e-9", "unknown key"),
+    ("[board]", "[boards]", "unknown section"),
+    ("ls = 0.8e-9", "ls = [", "sizes.toml"),
+])
+def test_bad_values_fail(tmp_path, old, new, words):
+    with pytest.raises(sizes.SizesError, match=words):
+        sizes.load(changed(tmp_path, old, new))
+
+
+def test_missing_key_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="lacks ls"):
+        sizes.load(changed(tmp_path, "ls = 0.8e-9", ""))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(sizes.SizesError, match="no such file"):
+        sizes.load(tmp_path / "none.toml")
+
+
+def test_unit_count_disagreement_fails(tmp_path):
+    path = changed(tmp_path, "cin = [70.0, 70.0, 4]", "cin = [70.0, 70.0, 5]")
+    with pytest.raises(sizes.SizesError, match="CIN has 4 units, the sizes ask for 5"):
+        sizes.check_units(sizes.load(path), SCHEMATIC)
+
+
+def test_command_line_fails_on_bad_file(tmp_path, capsys):
+    assert sizes.main([str(tmp_path / "none.toml")]) == 1
+    assert "no such file" in capsys.readouterr().err

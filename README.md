@@ -1,0 +1,80 @@
+# Scry
+
+Scry sizes a concurrent dual-band GNSS low-noise amplifier on IHP SG13G2. It
+takes one single-ended 50 ohm input that carries GPS L2 (1227.60 MHz) and L1
+(1575.42 MHz) at the same time and gives a differential output to a mixer, with
+no balun. The first block, gnss_lna, is drawn with klayout.db scripts and
+judged by the machine's sign-off command. A second block, l1_lna, will be sized
+and simulated over corners only.
+
+## What you need
+
+The project runs on a machine that has these tools on its PATH and the kit
+under `$PDK_ROOT` (default `/opt/pdk`):
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and the planted faults |
+| xschem | netlisting the schematic and the testbenches |
+| ngspice | every simulation, run by `signoff` |
+| KLayout's Python module (`$PYTHON_EXE`, or `python3` with `klayout`) | the layout script |
+| python3 (3.11 or newer) with venv | Scry and the tests |
+| make, patch | the build and the planted faults |
+
+`signoff` is a tool that this project needs and does not contain. Only a run
+whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list, and is not a sign-off.
+
+## The two commands
+
+Build the netlists and the layout of gnss_lna and run its whole sign-off:
+
+    make signoff
+
+Set up the Python environment and pass the tests:
+
+    make test
+
+`make signoff` prints the verdict and then the pending list,
+`signoff/pending`. The report is `build/signoff/gnss_lna/report.json`. CI
+(`.ci/run`) installs what it needs, runs both commands and fails when the
+sign-off fails.
+
+## How the block is built
+
+| Source | Built into | By |
+|---|---|---|
+| `blocks/gnss_lna/sizes.toml` | `build/gnss_lna/sizes.tcl` | `python3 -m scry.sizes` |
+| `blocks/gnss_lna/gnss_lna.sch`, `.sym` | `build/gnss_lna/gnss_lna.spice` | xschem |
+| `blocks/gnss_lna/tb_sparam.sch`, `tb_supply.sch` | `build/gnss_lna/tb_*.spice` | xschem |
+| `blocks/gnss_lna/layout.py`, `layout/` | `build/gnss_lna/gnss_lna.gds` | KLayout's Python module |
+
+Every size lives in `sizes.toml`. The schematic reads it through `tcleval()`
+attributes, the testbenches take the board parts from it, and the layout script
+draws from it. Change a size there and run `make signoff` again. The first-cut
+sizes and their hand calculation are in `doc/first_cut.rst`.
+
+While you work on a bench, `signoff sim signoff/gnss_lna.toml sparam --corner
+tt --schematic` runs one bench at one corner on the schematic and prints its
+figures. It is not a sign-off.
+
+## Specification
+
+The limits are locked. `signoff/gnss_lna.limits.toml` and
+`specs/l1_lna.limits.toml` are exact copies of the locked files and are never
+edited; `signoff run` compares them with the lock. Every binding row must hold
+in both bands at every corner after extraction. A row that is not met yet, and
+every bench, block or fault that is not built yet, is a row of
+`signoff/pending` with its reason.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `scry/` | the sizing tool and the benches' scripts |
+| `blocks/gnss_lna/` | sizes, schematic, symbol, testbenches and layout script |
+| `layout/` | the project's own layout primitives |
+| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `specs/` | the copied specification of l1_lna |
+| `tests/` | pytest, with `cases/` for inputs written here and `faults/` for the planted patches |
+| `doc/` | first-cut calculation, testbenches and the design review table |
