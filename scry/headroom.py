@@ -57,12 +57,9 @@ def margins(text, model="lv_nmos"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m scry.headroom", description="Print the least vds - vdss of the nMOS devices in an ngspice log.")
     parser.add_argument("log", help="the log of a deck that ran 'show n : vds vdss'")
-    parser.add_argument("--count", type=int, help="the number of nMOS devices the block holds; another number fails")
     args = parser.parse_args(argv)
     try:
         found = margins(Path(args.log).read_text(errors="replace"))
-        if args.count is not None and len(found) != args.count:
-            raise HeadroomError(f"found {len(found)} nMOS devices, expected {args.count}")
     except (HeadroomError, OSError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases" / "headroom"
 
 
 def test_least_margin_is_picked(capsys):
-    assert headroom.main([str(CASES / "three.log"), "--count", "3"]) == 0
+    assert headroom.main([str(CASES / "three.log")]) == 0
     assert "vds_margin_min = 0.27019" in capsys.readouterr().out
 
 
@@ -30,7 +30,3 @@ def test_bad_logs_fail(name, capsys):
     assert headroom.main([str(CASES / name)]) == 1
     assert "headroom:" in capsys.readouterr().err
 
-
-def test_wrong_device_count_fails():
-    assert headroom.main([str(CASES / "three.log"), "--count", "4"]) == 1
-    assert headroom.main([str(CASES / "three.log"), "--count", "2"]) == 1

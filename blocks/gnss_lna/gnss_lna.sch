@@ -90,8 +90,8 @@ l="tcleval($::sz(cmim.cin.l)e-6)"
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 170 0 1 {name=l54 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 0 230 0 1 {name=l55 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 0 170 0 1 {name=l54 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 0 230 0 1 {name=l55 sig_type=std_logic lab=rfin}
 C {sg13g2_pr/cap_cmim.sym} 120 200 0 0 {name=CIN2
 model=cap_cmim
 w="tcleval($::sz(cmim.cin.w)e-6)"
@@ -99,8 +99,8 @@ l="tcleval($::sz(cmim.cin.l)e-6)"
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 120 170 0 1 {name=l57 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 120 230 0 1 {name=l58 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 120 170 0 1 {name=l57 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 120 230 0 1 {name=l58 sig_type=std_logic lab=rfin}
 C {sg13g2_pr/cap_cmim.sym} 240 200 0 0 {name=CIN3
 model=cap_cmim
 w="tcleval($::sz(cmim.cin.w)e-6)"
@@ -108,8 +108,8 @@ l="tcleval($::sz(cmim.cin.l)e-6)"
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 240 170 0 1 {name=l60 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 240 230 0 1 {name=l61 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 240 170 0 1 {name=l60 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 240 230 0 1 {name=l61 sig_type=std_logic lab=rfin}
 C {sg13g2_pr/cap_cmim.sym} 360 200 0 0 {name=CIN4
 model=cap_cmim
 w="tcleval($::sz(cmim.cin.w)e-6)"
@@ -117,8 +117,8 @@ l="tcleval($::sz(cmim.cin.l)e-6)"
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 360 170 0 1 {name=l63 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 360 230 0 1 {name=l64 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 360 170 0 1 {name=l63 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 360 230 0 1 {name=l64 sig_type=std_logic lab=rfin}
 C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CEX
 model=cap_cmim
 w="tcleval($::sz(cmim.cex.w)e-6)"

@@ -159,7 +159,7 @@ op
 let kelvin = v(tcelsius) + 273.15
 sp lin 11 $&l2lo $&l2hi 1
 let s11_l2_db = vecmax(db(s_1_1))
-let nf_l2_db = vecmax(10*log10(1 + (10^(nf/10) - 1) * op1.kelvin / tref))
+let nf_l2_db = vecmax(real(10*log10(1 + (10^(nf/10) - 1) * op1.kelvin / tref)))
 let s21_l2_db = vecmin(db(s_2_1))
 let s22_l2_db = vecmax(db(s_2_2))
 print s11_l2_db nf_l2_db s21_l2_db s22_l2_db
@@ -167,7 +167,7 @@ alterparam band=1
 reset
 sp lin 11 $&l1lo $&l1hi 1
 let s11_l1_db = vecmax(db(s_1_1))
-let nf_l1_db = vecmax(10*log10(1 + (10^(nf/10) - 1) * op1.kelvin / tref))
+let nf_l1_db = vecmax(real(10*log10(1 + (10^(nf/10) - 1) * op1.kelvin / tref)))
 let s21_l1_db = vecmin(db(s_2_1))
 let s22_l1_db = vecmax(db(s_2_2))
 print s11_l1_db nf_l1_db s21_l1_db s22_l1_db

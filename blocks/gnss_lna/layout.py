@@ -1,0 +1,658 @@
+# gnss_lna layout
+
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import klayout.db as db  # noqa: E402
+
+from primitives import (  # noqa: E402
+    CONTACT, CUTS, centroid_row, cut_array, guard_ring, label, new_layout, npn_terminals, pcell, place, rect, sbox, snap,
+    via_stack,
+)
+
+SIZES = ROOT / "blocks" / "gnss_lna" / "sizes.toml"
+OUTPUT = ROOT / "build" / "gnss_lna" / "gnss_lna.gds"
+
+PITCH = 10.4  # npn13G2 units of the input pair, side by side with their pSD abutting
+RING = 1.0  # inner guard rings
+EDGE = 2.0  # the block's own guard ring
+GAP = 1.2  # between the bottom plates of parallel MIM units
+
+# Bus levels of the input pair, in um from the units' emitter line
+X_BUS = (5.0, 6.5)
+Y_BUS = (7.5, 9.0)
+B1_BUS = (-5.3, -3.7)
+B2_BUS = (-6.8, -5.8)
+E1_BUS = (-10.4, -7.6)
+ROW_TOP, ROW_BOTTOM = 10.5, -11.5
+
+# Floorplan, in um from the block's lower left corner
+WIDTH, HEIGHT = 408.0, 170.0
+VSS_RAIL = (2.5, 8.5)
+VDD_RAIL = (161.0, 167.5)
+ROW_AT = (171.85, 92.0)  # emitter line of the first unit of the input pair
+REPLICA_AT = (180.0, 30.0)
+RR_AT = (189.5, 15.0)
+CVB_AT = (205.0, 18.0)
+SINK_AT = (240.5, 112.5)
+MF_AT = (258.0, 111.0)
+RGF_AT = (248.0, 152.0)  # turned over, so this is the top right of its body
+CSF_AT = (280.6, 12.6)
+CDEC_AT = (280.6, 98.0)
+VB_BUS = (11.0, 12.5)
+VB_SPINE = (277.6, 279.2)
+SF_LANE = (276.0, 279.0)  # TopMetal1 down the gap between Cc and Csf
+GF_LANE = (140.0, 141.5)  # Metal4 above the loads
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def box(left, bottom, right, top):
+    return sbox(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+
+
+def shift(one, dx, dy):
+    return one.moved(db.DVector(dx, dy))
+
+
+def span(*boxes):
+    joined = db.DBox()
+    for one in boxes:
+        joined += one
+    return joined
+
+
+class Block:
+    def __init__(self, sizes):
+        self.sizes = sizes
+        self.layout = new_layout()
+        self.top = self.layout.create_cell("gnss_lna")
+        self.cells = {}
+
+    def device(self, name, **parameters):
+        key = (name, tuple(sorted(parameters.items())))
+        if key not in self.cells:
+            self.cells[key] = pcell(self.layout, name, **parameters)
+        return self.cells[key]
+
+    def shapes(self, cell, layer):
+        index = self.layout.layer(*layer)
+        found = [shape.dbbox() for shape in cell.shapes(index).each() if not shape.is_text()]
+        return sorted(found, key=lambda one: (one.left, one.bottom))
+
+    def draw(self, layer, *boxes):
+        for one in boxes:
+            rect(self.top, layer, one)
+        return boxes[0] if len(boxes) == 1 else boxes
+
+    def stack(self, one, bottom, top):
+        return via_stack(self.top, one, bottom, top)
+
+    # Devices
+
+    def caps(self, key, x, y, columns=1):
+        """The units of one cap_cmim from sizes.toml, in a grid from (x, y), with their plates joined."""
+        width, length, count = self.sizes["cmim"][key]
+        cell = self.device("cmim", w=um(width), l=um(length))
+        mim = self.shapes(cell, (36, 0))[0]
+        plate = self.shapes(cell, (126, 0))[0]
+        bottom = self.shapes(cell, (67, 0))[0]
+        pitch_x, pitch_y = bottom.width() + GAP, bottom.height() + GAP
+        units = []
+        for index in range(int(count)):
+            column, row = index % columns, index // columns
+            ux, uy = snap(x + column * pitch_x), snap(y + row * pitch_y)
+            place(self.top, cell, ux, uy)
+            units.append({"mim": shift(mim, ux, uy), "top": shift(plate, ux, uy), "bottom": shift(bottom, ux, uy)})
+        joined = {name: span(*(unit[name] for unit in units)) for name in ("mim", "top", "bottom")}
+        if len(units) > 1:
+            self.draw("Metal5", joined["bottom"])
+            self.draw("TopMetal1", joined["top"])
+        return joined
+
+    def npn(self, nx, x, y):
+        cell = self.device("npn13G2", Nx=nx)
+        place(self.top, cell, x, y)
+        ends = npn_terminals(cell)
+        found = {name: (shift(value, x, y) if name != "pads" else [shift(one, x, y) for one in value]) for name, value in ends.items()}
+        found["outline"] = shift(cell.dbbox(), x, y)
+        return found
+
+    def resistor(self, values, x, y, turn=0):
+        """An rppd whose body starts at (x, y). Returns its two Metal1 ends (lower or left first) and its outline."""
+        width, length, bends = values
+        cell = self.device("rppd", w=um(width), l=um(length), b=int(bends))
+        trans = place(self.top, cell, x, y, turn=turn)
+        ends = [trans * one for one in self.shapes(cell, (8, 0))]
+        return sorted(ends, key=lambda one: (one.bottom, one.left)), trans * cell.dbbox()
+
+    def nmos(self, values, x, y):
+        """An nMOS with its gates joined above the channel. Even strips drop to a source bus, odd ones rise to a drain bus, both on Metal2."""
+        cell = self.device("nmos", w=um(values["w"]), l=um(values["l"]), ng=int(values["ng"]))
+        place(self.top, cell, x, y)
+        strips = [shift(one, x, y) for one in self.shapes(cell, (8, 0))]
+        gates = [shift(one, x, y) for one in self.shapes(cell, (5, 0))]
+        active = shift(span(*self.shapes(cell, (1, 0))), x, y)
+
+        # join the gates above the channel
+        poly = self.draw("GatPoly", box(gates[0].left, gates[0].top, gates[-1].right, gates[0].top + 0.45))
+        cut_array(self.top, CONTACT, box(poly.left, poly.bottom + 0.1, poly.right, poly.top), 0.07)
+        gate = self.draw("Metal1", box(active.left - 0.4, poly.bottom + 0.12, poly.right, poly.top))
+
+        # lift each strip to Metal2
+        sources, drains = [], []
+        for index, strip in enumerate(strips):
+            middle = strip.center().x
+            lifted = self.draw("Metal1", box(middle - 0.145, active.bottom, middle + 0.145, active.top))
+            cut_array(self.top, CUTS[0], lifted, 0.05)
+            if index % 2 == 0:
+                sources.append(self.draw("Metal2", box(lifted.left, active.bottom - 1.6, lifted.right, active.top)))
+            else:
+                drains.append(self.draw("Metal2", box(lifted.left, active.bottom, lifted.right, gate.top + 1.6)))
+        source = self.draw("Metal2", box(sources[0].left, active.bottom - 1.6, sources[-1].right, active.bottom - 0.7))
+        drain = self.draw("Metal2", box(drains[0].left, gate.top + 0.7, drains[-1].right, gate.top + 1.6))
+        return {"source": source, "drain": drain, "gate": gate, "active": active, "outline": box(active.left, source.bottom, active.right, drain.top)}
+
+
+def main():
+    started = time.monotonic()
+    sizes = tomllib.loads(SIZES.read_text())
+    print(f"layout: read {SIZES.relative_to(ROOT)}")
+    block = Block(sizes)
+    draw(block)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    block.layout.write(str(OUTPUT))
+    extent = block.top.dbbox()
+    print(f"layout: wrote {OUTPUT.relative_to(ROOT)}, {extent.width():.1f} x {extent.height():.1f} um, in {time.monotonic() - started:.1f} s")
+
+
+def draw(block):
+    frame = rails(block)
+    print("layout: drew the guard ring and rails")
+    row = pair_row(block, *ROW_AT)
+    print("layout: drew the input pair")
+    cascodes(block, row)
+    print("layout: drew the cascodes and loads")
+    feeds = inputs(block, row)
+    print("layout: drew the input and emitter caps")
+    balance(block, row, feeds)
+    print("layout: drew the balance caps")
+    bias(block, row, feeds, frame)
+    print("layout: drew the bias")
+    feeds["csf"] = decoupling(block, frame)
+    print("layout: drew the decoupling")
+    feedforward(block, feeds, frame)
+    print("layout: drew the feedforward path")
+
+
+# Frame
+
+def rails(block):
+    """The block's own guard ring, the vss rail along the bottom and the vdd rail along the top."""
+    top = block.top
+    outer = box(0, 0, WIDTH, HEIGHT)
+    guard_ring(top, outer.enlarged(-EDGE, -EDGE), EDGE)
+
+    # lay the vss rail on the ring's lower side
+    block.draw("Metal1", box(0, 0, WIDTH, VSS_RAIL[1]))
+    vss = box(EDGE + 0.5, VSS_RAIL[0], WIDTH - EDGE - 0.5, VSS_RAIL[1])
+    block.draw("Metal2", vss)
+    block.draw("Metal3", vss)
+    for left in range(int(vss.left) + 2, int(vss.right) - 10, 20):
+        block.stack(box(left, vss.bottom, left + 8, vss.top), "Metal1", "Metal3")
+
+    # lay the vdd rail below the ring's upper side
+    vdd = box(EDGE + 0.5, VDD_RAIL[0], WIDTH - EDGE - 0.5, VDD_RAIL[1])
+    block.draw("Metal3", vdd)
+    block.draw("Metal4", vdd)
+    for left in range(int(vdd.left) + 2, int(vdd.right) - 10, 20):
+        block.stack(box(left, vdd.bottom, left + 8, vdd.top), "Metal3", "Metal4")
+
+    label(top, "Metal3", "vss", vss.left + 4, vss.center().y)
+    label(top, "Metal4", "vdd", vdd.left + 4, vdd.center().y)
+    return {"outer": outer, "vss": vss, "vdd": vdd}
+
+
+# Input pair
+
+def pair_row(block, x, y):
+    """Q1 and Q2 as one common-centroid row inside its own guard ring, with their buses."""
+    hbt = block.sizes["hbt"]
+    sequence = "D A A B B A A D"
+    if sequence.count("A") != hbt["q1_units"] or sequence.count("B") != hbt["q2_units"]:
+        raise ValueError(f"the row {sequence} does not hold {hbt['q1_units']} Q1 and {hbt['q2_units']} Q2 units")
+    unit = block.device("npn13G2", Nx=int(hbt["unit_nx"]))
+    ends = npn_terminals(unit)
+    outline = unit.dbbox()
+    placed = centroid_row(block.top, unit, sequence, PITCH, x, y)
+
+    # ring the row
+    inner = box(x + outline.left - 1.5, y + ROW_BOTTOM, placed[-1].x + outline.right + 1.5, y + ROW_TOP)
+    ring = guard_ring(block.top, inner, RING)
+
+    # tie the dummies to the ring
+    for one in placed:
+        if one.tie is None:
+            continue
+        middle = one.tie.center().y
+        if one.index == 0:
+            block.draw("Metal1", box(ring.left + 0.5, middle - 0.4, one.tie.right, middle + 0.4))
+        else:
+            block.draw("Metal1", box(one.tie.left, middle - 0.4, ring.right - 0.5, middle + 0.4))
+
+    # run each unit's terminals out to its buses
+    collector, base, emitter = ends["c"], ends["b"], ends["e"]
+    stubs = {"A": [], "B": []}
+    for one in placed:
+        if one.letter == "D":
+            continue
+        ux, first = one.x, one.letter == "A"
+
+        level = X_BUS if first else Y_BUS
+        tap = block.draw("Metal1", box(ux + collector.center().x - 1.0, y + collector.bottom, ux + collector.center().x + 1.0, y + level[1]))
+        block.stack(box(tap.left, y + level[0], tap.right, y + level[1]), "Metal1", "Metal2")
+
+        level = B1_BUS if first else B2_BUS
+        feed = block.draw("Metal1", box(ux + base.left, y + base.top, ux + base.left + 0.875, y + level[0]))
+        block.stack(box(feed.left, y + level[0], feed.right, y + level[1]), "Metal1", "Metal3")
+
+        floor = y + E1_BUS[0] if first else ring.bottom
+        drop = block.draw("Metal2", box(ux + base.left + 1.275, y + emitter.top, ux + emitter.right, floor))
+        if first:
+            block.stack(box(drop.left, y + E1_BUS[0], drop.right, y + E1_BUS[1]), "Metal2", "Metal4")
+        else:
+            block.stack(box(drop.left, ring.bottom, drop.right, ring.bottom + RING), "Metal1", "Metal2")
+        stubs[one.letter].append((tap, feed, drop))
+
+    def reach(letter, index):
+        pieces = [stub[index] for stub in stubs[letter]]
+        return min(piece.left for piece in pieces), max(piece.right for piece in pieces)
+
+    # draw the buses, doubled or stacked where they carry signal current
+    centre = x + 3.5 * PITCH + outline.center().x
+    found = {"ring": ring, "centre": centre, "placed": placed, "drops": stubs}
+    left, right = reach("A", 0)
+    block.stack(box(left, y + X_BUS[0], ring.right - RING, y + X_BUS[1]), "Metal2", "Metal3")
+    found["x"] = block.draw("Metal2", box(left, y + X_BUS[0], ring.right + 4.0, y + X_BUS[1]))
+    block.draw("Metal3", found["x"])
+    left, right = reach("B", 0)
+    found["y"] = block.stack(box(left, y + Y_BUS[0], centre + 1.5 * PITCH + 1.0, y + Y_BUS[1]), "Metal2", "Metal3")
+    left, right = reach("A", 1)
+    block.stack(box(ring.left + RING, y + B1_BUS[0], right, y + B1_BUS[1]), "Metal3", "Metal5")
+    found["b1"] = block.draw("Metal3", box(ring.left - 4.5, y + B1_BUS[0], ring.left + RING + 0.5, y + B1_BUS[1]))
+    block.draw("Metal4", found["b1"])
+    block.draw("Metal5", found["b1"])
+    left, right = reach("B", 1)
+    found["b2"] = block.draw("Metal3", box(left, y + B2_BUS[0], ring.right + 11.0, y + B2_BUS[1]))
+    left, right = reach("A", 2)
+    found["e1"] = block.stack(box(left, y + E1_BUS[0], right, y + E1_BUS[1]), "Metal4", "TopMetal1")
+    return found
+
+
+# Cascodes and loads
+
+def cascodes(block, row):
+    """M3 over the left Q1 pair and M4 over the right one, mirrored about the row's centre, with RL1 and RL2 above."""
+    size, load = block.sizes["cascode"], block.sizes["rppd"]["rl"]
+    floor = row["ring"].top + 2.0
+    level = floor + RING + 1.0 + 1.6
+    sides = {}
+    for name, sign, feed in (("outn", -1, row["x"]), ("outp", 1, row["y"])):
+        middle = snap(row["centre"] + sign * 1.5 * PITCH)
+        device = block.nmos(size, middle - 2.19, level)
+        sides[name] = (sign, middle, device)
+
+        # bring the collector bus up to the source
+        block.draw("Metal2", box(middle - 1.0, feed.bottom, middle + 1.0, device["source"].top))
+
+    outlines = [device["outline"] for _, _, device in sides.values()]
+    inner = box(min(one.left for one in outlines) - 3.5, floor + RING, max(one.right for one in outlines) + 3.5,
+                max(one.top for one in outlines) + 1.0)
+    ring = guard_ring(block.top, inner, RING)
+
+    # join the ring to the row's ring
+    for middle in (row["centre"] - 6.0, row["centre"] + 6.0):
+        block.draw("Metal1", box(middle - 1.0, row["ring"].top - RING, middle + 1.0, ring.bottom + RING))
+
+    for name, (sign, middle, device) in sides.items():
+        gate, active = device["gate"], device["active"]
+
+        # lift the gate to Metal3 beside the device
+        if sign < 0:
+            pad = block.draw("Metal1", box(active.left - 2.2, active.top - 0.8, gate.left, gate.top))
+            lift = box(pad.left, pad.bottom, active.left - 0.45, pad.top)
+        else:
+            pad = block.draw("Metal1", box(active.right + 0.4, active.top - 0.8, active.right + 2.2, gate.top))
+            lift = box(active.right + 0.45, pad.bottom, pad.right, pad.top)
+            block.draw("Metal1", box(gate.right, gate.bottom, pad.right, gate.top))
+        block.stack(lift, "Metal1", "Metal3")
+
+        # place the load above and join its lower end to the drain
+        (low, high), _ = block.resistor(load, middle - load[0] / 2, ring.top + 3.0)
+        drop = block.draw("Metal1", box(low.left, low.bottom - 1.2, low.right, low.top))
+        block.stack(box(drop.left, drop.bottom, drop.right, drop.bottom + 0.7), "Metal1", "Metal2")
+        block.draw("Metal2", box(drop.left, device["drain"].bottom, drop.right, drop.bottom + 0.7))
+        block.draw("Metal2", box(min(drop.left, device["drain"].left), device["drain"].bottom, max(drop.right, device["drain"].right), device["drain"].top))
+
+        # take the output out beside the load, up to the block's edge
+        if sign < 0:
+            exit_box = box(drop.right + 0.8, drop.bottom, drop.right + 3.3, drop.bottom + 2.5)
+        else:
+            exit_box = box(drop.left - 3.3, drop.bottom, drop.left - 0.8, drop.bottom + 2.5)
+        block.draw("Metal2", box(min(drop.left, exit_box.left), drop.bottom, max(drop.right, exit_box.right), drop.bottom + 0.7))
+        block.stack(exit_box, "Metal2", "Metal5")
+        out = block.draw("Metal5", box(exit_box.left, exit_box.bottom, exit_box.right, HEIGHT))
+        label(block.top, "Metal5", name, out.center().x, HEIGHT - 1.0)
+
+        # feed the load's upper end and the gate from the vdd rail
+        rise = block.draw("Metal1", box(high.left, high.bottom, high.right, high.top + 1.4))
+        block.stack(box(rise.left, rise.top - 0.9, rise.right, rise.top), "Metal1", "Metal3")
+        block.draw("Metal3", box(rise.left, rise.top - 0.9, rise.right, VDD_RAIL[1]))
+        block.draw("Metal3", box(lift.left, lift.bottom, lift.right, VDD_RAIL[1]))
+
+
+# Input and emitter caps
+
+def inputs(block, row):
+    """Cin to the left of the pair, Cex below it and Cf1 above it, all with b1 on their shared plate."""
+    ring = row["ring"]
+
+    # place Cin as a 2 x 2 array with rfin on its bottom plate
+    # The bottom plate's capacitance to the substrate is about 0.2 pF, so it goes on rfin, where the
+    # board network absorbs it, and not on the base.
+    cin = block.caps("cin", EDGE + 4.6, 14.0, columns=2)
+    middle = cin["bottom"].center().y
+    rfin = block.draw("Metal5", box(0, middle - 5.0, cin["bottom"].left + 2.0, middle + 5.0))
+    label(block.top, "Metal5", "rfin", 1.0, rfin.center().y)
+
+    # join b1 from the row to Cin's top plate, up through Metal5 to TopMetal1
+    b1 = row["b1"]
+    post = box(b1.left, b1.bottom - 0.8, b1.left + 2.5, b1.top + 1.6)
+    block.draw("Metal3", post)
+    block.stack(post, "Metal3", "TopMetal1")
+    block.draw("TopMetal1", box(cin["top"].right - 1.0, post.bottom, post.right, post.top))
+
+    # place Cex below the row: b1 on top, e1 below
+    side = block.sizes["cmim"]["cex"][1]
+    cex = block.caps("cex", post.left + 0.5, ring.bottom - 4.5 - side)
+    block.draw("TopMetal1", box(post.left, cex["top"].top - 3.0, post.right, post.top))
+
+    # bring e1 down from the first Q1 unit onto Cex's bottom plate
+    first = row["drops"]["A"][0][2]
+    e1 = box(first.left, ring.bottom - 3.0, first.right, row["e1"].top)
+    block.draw("Metal4", e1)
+    block.stack(box(e1.left, e1.bottom, e1.right, ring.bottom - 0.5), "Metal4", "Metal5")
+    block.draw("Metal5", box(e1.left, cex["bottom"].top - 1.0, e1.right, ring.bottom - 0.5))
+    pin = block.draw("Metal5", box(cex["bottom"].left + 0.6, 0, cex["bottom"].left + 6.6, cex["bottom"].bottom + 1.0))
+    label(block.top, "Metal5", "e1", pin.center().x, 1.0)
+
+    # place Cf1 above the row's left end: b1 on top, gf below
+    cf1 = block.caps("cf1", cin["bottom"].right + 4.0, ring.top + 3.5)
+    block.draw("TopMetal1", box(post.left, post.bottom, post.right, cf1["top"].bottom + 3.0))
+    return {"cin": cin, "cex": cex, "cf1": cf1, "post": post}
+
+
+# Balance caps
+
+def balance(block, row, feeds):
+    """Cc between x and b2, Cl from b2 to vss and Cf2 from ff to b2, at the row's right end."""
+    ring, y = row["ring"], ROW_AT[1]
+    right = ring.right
+
+    # place Cc with x on top; its bottom plate is b2
+    cc = block.caps("cc", right + 8.0, y - 2.0)
+    stack = box(right + 1.5, y + 4.5, right + 4.0, y + 7.0)
+    block.stack(stack, "Metal2", "TopMetal1")
+    block.draw("TopMetal1", box(stack.left, stack.bottom, cc["top"].left + 2.0, stack.top))
+
+    # drop b2 from the bus to Cc's bottom plate and to Cl's top plate
+    post = box(right + 8.0, y + B2_BUS[0] - 0.5, right + 11.0, y + B2_BUS[1] + 0.5)
+    block.stack(post, "Metal3", "TopMetal1")
+    block.draw("Metal5", box(post.left, post.bottom, post.right, cc["bottom"].bottom + 1.0))
+    cl = block.caps("cl", right + 8.0, y - 22.0)
+    block.draw("TopMetal1", box(post.left, cl["top"].top - 2.0, post.right, post.top))
+
+    # tie Cl's bottom plate to the row's ring
+    corner = box(ring.right - RING, ring.bottom, ring.right, ring.bottom + RING)
+    block.stack(corner, "Metal1", "Metal5")
+    block.draw("Metal5", box(corner.left, corner.bottom, cl["bottom"].left + 1.0, corner.top))
+
+    # place Cf2 beside the post, b2 below and ff on top, and lift ff to Metal4
+    cf2 = block.caps("cf2", right + 14.0, y - 8.3)
+    block.draw("Metal5", box(post.right - 0.5, post.bottom, cf2["bottom"].left + 0.5, post.top))
+    lift = box(right + 20.0, post.bottom, right + 23.0, post.top)
+    block.stack(lift, "Metal4", "TopMetal1")
+    block.draw("TopMetal1", box(cf2["top"].right - 1.0, lift.bottom, lift.right, lift.top))
+    feeds.update({"cc": cc, "cl": cl, "cf2": cf2, "b2": post, "ff": lift})
+
+
+# Bias
+
+def bias(block, row, feeds, frame):
+    """The replica QR with RR, the base feeds RB1 and RB2, and Cvb, on a vb bus above the vss rail."""
+    values, ring = block.sizes["rppd"], row["ring"]
+    vb = block.draw("Metal2", box(feeds["post"].left, VB_BUS[0], VB_SPINE[1], VB_BUS[1]))
+
+    def to_vb(end, left=None, right=None):
+        """Run a resistor's lower end down to the vb bus."""
+        left = end.left if left is None else left
+        right = end.right if right is None else right
+        block.draw("Metal1", box(left, vb.bottom, right, end.top))
+        block.stack(box(left, vb.bottom, right, vb.top), "Metal1", "Metal2")
+
+    # feed b1 from RB1, under Cex
+    post = feeds["post"]
+    (low, high), _ = block.resistor(values["rb"], post.left + 1.0, 16.0)
+    to_vb(low, low.left - 0.2, low.right + 0.2)
+    rise = block.draw("Metal1", box(high.left - 0.2, high.bottom, high.right + 0.2, high.top + 1.2))
+    block.stack(box(rise.left, rise.top - 1.0, rise.right, rise.top), "Metal1", "Metal3")
+    block.draw("Metal3", box(rise.left, rise.top - 1.0, rise.right, post.bottom + 0.5))
+
+    # feed b2 from RB2, beside the row's right end
+    (low, high), _ = block.resistor(values["rb"], ring.right + 2.8, 16.0)
+    to_vb(low, low.left - 0.2, low.right + 0.2)
+    rise = block.draw("Metal1", box(high.left - 0.2, high.bottom, high.right + 0.2, high.top + 1.2))
+    block.stack(box(rise.left, rise.top - 1.0, rise.right, rise.top), "Metal1", "Metal3")
+    block.draw("Metal3", box(rise.left, rise.top - 1.0, rise.right, row["b2"].top))
+
+    # place the replica in its own ring
+    nx = int(block.sizes["hbt"]["replica_nx"])
+    replica = block.npn(nx, *REPLICA_AT)
+    outline = replica["outline"]
+    inner = box(outline.left - 2.0, outline.bottom - 3.2, outline.right + 2.0, outline.top + 3.2)
+    tie = guard_ring(block.top, inner, RING)
+    block.draw("Metal1", box(tie.left + 2.5, frame["vss"].top, tie.left + 4.5, tie.bottom + RING))
+
+    # tie the emitter to the ring
+    emitter = replica["e"]
+    block.draw("Metal2", box(tie.left, emitter.bottom, emitter.right, emitter.top))
+    block.stack(box(tie.left, emitter.bottom, tie.left + RING, emitter.top), "Metal1", "Metal2")
+
+    # lift the collector to Metal3 and take it to vb
+    collector = replica["c"]
+    middle = collector.center().x
+    block.draw("Metal1", box(middle - 1.0, collector.bottom, middle + 1.0, inner.top - 0.5))
+    block.stack(box(middle - 1.0, inner.top - 1.9, middle + 1.0, inner.top - 0.5), "Metal1", "Metal3")
+    drop = RR_AT[0] + 4.5
+    block.draw("Metal3", box(middle - 1.0, inner.top - 1.9, drop + 1.5, inner.top - 0.5))
+    block.draw("Metal3", box(drop, vb.bottom, drop + 1.5, inner.top - 0.5))
+    block.stack(box(drop, vb.bottom, drop + 1.5, vb.top), "Metal2", "Metal3")
+
+    # place RR beside the replica: vb at its first end, vbr at its second
+    (first, second), _ = block.resistor(values["rr"], *RR_AT)
+    ends = sorted((first, second), key=lambda one: one.left)
+    to_vb(ends[0], ends[0].left - 0.2, ends[0].right + 0.2)
+    base = replica["b"]
+    feed = block.draw("Metal1", box(base.left, inner.bottom + 0.5, base.left + 0.875, base.top))
+    block.stack(box(feed.left, inner.bottom + 0.5, feed.right, inner.bottom + 1.5), "Metal1", "Metal2")
+    level = box(feed.left, 19.0, ends[1].right + 0.2, 20.0)
+    block.draw("Metal2", box(feed.left, level.bottom, feed.right, inner.bottom + 1.5))
+    block.draw("Metal2", level)
+    block.draw("Metal1", box(ends[1].left - 0.2, vb.top + 1.2, ends[1].right + 0.2, ends[1].top))
+    block.stack(box(ends[1].left - 0.2, vb.top + 1.2, ends[1].right + 0.2, vb.top + 2.3), "Metal1", "Metal2")
+    block.draw("Metal2", box(ends[1].left - 0.2, vb.top + 1.2, ends[1].right + 0.2, level.top))
+
+    # place Cvb: vb on top, its bottom plate on the vss rail, and bring iref in below
+    cvb = block.caps("cvb", *CVB_AT)
+    lift = box(CVB_AT[0] + 5.0, vb.bottom - 1.0, CVB_AT[0] + 9.0, vb.top + 1.0)
+    block.stack(lift, "Metal2", "TopMetal1")
+    block.draw("TopMetal1", box(lift.left, lift.bottom, lift.right, cvb["top"].bottom + 2.0))
+    pin = block.draw("Metal4", box(lift.left, 0, lift.right, lift.top))
+    label(block.top, "Metal4", "iref", pin.center().x, 1.0)
+    sink = box(cvb["bottom"].right - 15.6, frame["vss"].bottom, cvb["bottom"].right - 5.6, frame["vss"].top)
+    block.stack(sink, "Metal3", "Metal5")
+    block.draw("Metal5", box(sink.left, sink.bottom, sink.right, cvb["bottom"].bottom + 1.0))
+
+    # tie the row's ring to the vss rail
+    strap = box(drop + 3.0, ring.bottom, drop + 7.0, ring.bottom + RING)
+    block.stack(strap, "Metal1", "Metal4")
+    block.draw("Metal4", box(strap.left, frame["vss"].bottom, strap.right, strap.top))
+    block.stack(box(strap.left, frame["vss"].bottom, strap.right, frame["vss"].top), "Metal3", "Metal4")
+    feeds["vb"] = vb
+
+
+# Feedforward
+
+def feedforward(block, feeds, frame):
+    """Mf and its sink QT in one ring above the row's right end, with RD, RF, RGF and RBT around them."""
+    values = block.sizes["rppd"]
+
+    # place QT and Mf in their own ring
+    sink = block.npn(int(block.sizes["hbt"]["sink_nx"]), *SINK_AT)
+    mf = block.nmos(block.sizes["feedforward"], *MF_AT)
+    outline = sink["outline"]
+    inner = box(outline.left - 1.5, outline.bottom - 3.5, mf["active"].right + 4.5, mf["drain"].top + 1.0)
+    ring = guard_ring(block.top, inner, RING)
+    column = box(ring.left + 0.5, ring.top - RING, ring.left + 2.5, frame["outer"].top)
+    block.draw("Metal2", box(column.left, ring.top - RING, column.right, frame["outer"].top - 0.2))
+    block.stack(box(column.left, ring.top - RING, column.right, ring.top), "Metal1", "Metal2")
+    block.stack(box(column.left, frame["outer"].top - EDGE, column.right, frame["outer"].top - 0.2), "Metal1", "Metal2")
+
+    # tie QT's emitter to the ring
+    emitter = sink["e"]
+    block.draw("Metal2", box(ring.left, emitter.bottom, emitter.right, emitter.top))
+    block.stack(box(ring.left, emitter.bottom, ring.left + RING, emitter.top), "Metal1", "Metal2")
+
+    # join QT's collector to Mf's source and lift sf to TopMetal1
+    collector = sink["c"]
+    middle = collector.center().x
+    block.draw("Metal1", box(middle - 1.0, collector.bottom, middle + 1.0, inner.top - 0.3))
+    block.stack(box(middle - 1.0, inner.top - 1.3, middle + 1.0, inner.top - 0.3), "Metal1", "Metal2")
+    source = mf["source"]
+    block.draw("Metal2", box(middle - 1.0, inner.top - 1.3, source.left - 1.5, inner.top - 0.3))
+    block.draw("Metal2", box(source.left - 3.0, source.bottom, source.left - 1.5, inner.top - 0.3))
+    block.draw("Metal2", box(source.left - 3.0, source.bottom, source.right, source.top))
+    sf = box(middle - 4.5, inner.top - 2.6, middle - 1.3, inner.top - 0.3)
+    block.draw("Metal2", box(sf.left, sf.bottom, middle, sf.top))
+    block.stack(sf, "Metal2", "TopMetal1")
+    landing = feeds["csf"]["top"]
+    block.draw("TopMetal1", box(sf.left, ring.top + 1.0, SF_LANE[1], ring.top + 3.0))
+    block.draw("TopMetal1", box(sf.left, sf.bottom, sf.right, ring.top + 3.0))
+    block.draw("TopMetal1", box(SF_LANE[0], landing.top - 4.3, SF_LANE[1], ring.top + 3.0))
+    block.draw("TopMetal1", box(SF_LANE[0], landing.top - 4.3, landing.left + 2.0, landing.top - 0.8))
+
+    # bring bt from RBT to QT's base on Metal3
+    base = sink["b"]
+    feed = block.draw("Metal1", box(base.left, inner.bottom + 0.4, base.left + 0.875, base.top))
+    block.stack(box(feed.left, inner.bottom + 0.4, feed.right, inner.bottom + 1.4), "Metal1", "Metal3")
+    (first, second), _ = block.resistor(values["rbt"], ring.right + 2.0, ring.bottom + 1.5)
+    ends = sorted((first, second), key=lambda one: one.left)
+    block.draw("Metal1", box(ends[1].left, ring.bottom - 1.5, ends[1].right, ends[1].top))
+    bt = block.draw("Metal1", box(ends[1].left, ring.bottom - 1.5, ends[1].right + 1.5, ring.bottom - 0.3))
+    post = box(ends[1].right + 0.2, bt.bottom, bt.right, bt.top)
+    block.stack(post, "Metal1", "Metal3")
+    block.draw("Metal3", box(post.left, post.bottom, post.right, inner.bottom + 1.4))
+    block.draw("Metal3", box(feed.left, inner.bottom + 0.4, post.right, inner.bottom + 1.4))
+
+    # take RBT's other end to the vb spine
+    block.draw("Metal1", box(ends[0].left, ring.bottom - 3.2, ends[0].right, ends[0].top))
+    pad = block.draw("Metal1", box(ends[0].left - 1.5, ring.bottom - 3.2, ends[0].right, ring.bottom - 2.0))
+    block.stack(box(pad.left, pad.bottom, ends[0].left - 0.2, pad.top), "Metal1", "Metal3")
+    spine = box(VB_SPINE[0], feeds["vb"].bottom, VB_SPINE[1], pad.top)
+    block.draw("Metal3", box(pad.left, pad.bottom, spine.right, pad.top))
+    block.draw("Metal3", spine)
+    block.stack(box(spine.left, feeds["vb"].bottom, spine.right, feeds["vb"].top), "Metal2", "Metal3")
+
+    # join the gate to gf on Metal4
+    gate, active = mf["gate"], mf["active"]
+    pad = block.draw("Metal1", box(active.right + 0.4, active.top - 0.8, active.right + 2.2, gate.top))
+    block.draw("Metal1", box(gate.right, gate.bottom, pad.right, gate.top))
+    block.stack(box(active.right + 0.45, pad.bottom, pad.right, pad.top), "Metal1", "Metal4")
+    block.draw("Metal4", box(active.right + 0.45, pad.bottom, pad.right, GF_LANE[1]))
+
+    # take gf from Cf1's bottom plate across the cascodes
+    cf1 = feeds["cf1"]
+    tab = box(cf1["bottom"].right - 4.0, cf1["bottom"].top - 1.0, cf1["bottom"].right, GF_LANE[1])
+    block.draw("Metal5", tab)
+    block.stack(box(tab.left, GF_LANE[0], tab.right, GF_LANE[1]), "Metal4", "Metal5")
+    block.draw("Metal4", box(tab.left, GF_LANE[0], pad.right, GF_LANE[1]))
+
+    # place RD and RF above the ring on the drain
+    drain = mf["drain"]
+    rd_ends, _ = block.resistor(values["rd"], drain.center().x - 5.0, ring.top + 4.0)
+    rf_ends, _ = block.resistor(values["rf"], drain.center().x + 5.0, ring.top + 4.0)
+    df = box(rd_ends[0].left, ring.top + 1.2, rf_ends[0].right, ring.top + 1.9)
+    block.draw("Metal2", df)
+    block.draw("Metal2", box(drain.left, drain.bottom, drain.right, df.top))
+    for end in (rd_ends[0], rf_ends[0]):
+        block.draw("Metal1", box(end.left, df.bottom, end.right, end.top))
+        block.stack(box(end.left, df.bottom, end.right, df.top), "Metal1", "Metal2")
+
+    # feed RD from vdd
+    high = rd_ends[1]
+    rise = block.draw("Metal1", box(high.left, high.bottom, high.right, high.top + 1.2))
+    block.stack(box(rise.left, rise.top - 0.9, rise.right, rise.top), "Metal1", "Metal3")
+    block.draw("Metal3", box(rise.left, rise.top - 0.9, rise.right, VDD_RAIL[1]))
+
+    # take ff from RF down the Metal4 spine to Cf2
+    high = rf_ends[1]
+    rise = block.draw("Metal1", box(high.left, high.bottom, high.right, high.top + 1.2))
+    block.stack(box(rise.left, rise.top - 0.9, rise.right, rise.top), "Metal1", "Metal4")
+    lift = feeds["ff"]
+    block.draw("Metal4", box(rise.left, rise.top - 0.9, lift.right - 0.5, rise.top))
+    block.draw("Metal4", box(lift.left + 0.5, lift.bottom, lift.right - 0.5, rise.top))
+
+    # place RGF turned over, its ends up by the vdd rail
+    (first, second), _ = block.resistor(values["rgf"], *RGF_AT, turn=180)
+    ends = sorted((first, second), key=lambda one: one.left)
+    x, y = RGF_AT
+    supply = block.draw("Metal1", box(ends[1].left, ends[1].bottom, ends[1].right, y + 4.2))
+    block.stack(box(supply.left - 0.3, y + 3.0, supply.right + 0.3, y + 4.2), "Metal1", "Metal3")
+    block.draw("Metal3", box(supply.left - 0.3, y + 3.0, supply.right + 0.3, VDD_RAIL[1]))
+    block.draw("Metal1", box(ends[0].left, ends[0].bottom, ends[0].right, y + 1.6))
+    block.draw("Metal1", box(x - 5.0, y + 0.6, ends[0].right, y + 1.6))
+    block.stack(box(x - 5.0, y + 0.4, x - 3.0, y + 1.8), "Metal1", "Metal4")
+    block.draw("Metal4", box(x - 5.0, GF_LANE[0], x - 3.0, y + 1.8))
+
+
+# Decoupling
+
+def decoupling(block, frame):
+    """Cdec across the rails at the top right, and Csf below it with sf on top."""
+    cdec = block.caps("cdec", *CDEC_AT, columns=2)
+    for left in (cdec["top"].left + 10.0, cdec["top"].right - 20.0):
+        lift = box(left, VDD_RAIL[0] + 0.3, left + 10.0, VDD_RAIL[1] - 0.3)
+        block.stack(lift, "Metal4", "TopMetal1")
+        block.draw("TopMetal1", box(lift.left, cdec["top"].top - 2.0, lift.right, lift.top))
+    edge = box(WIDTH - EDGE + 0.2, cdec["bottom"].bottom + 12.0, WIDTH - 0.2, cdec["bottom"].bottom + 42.0)
+    block.stack(edge, "Metal1", "Metal5")
+    block.draw("Metal5", box(cdec["bottom"].right - 1.0, edge.bottom, edge.right, edge.top))
+
+    # place Csf and tie its bottom plate down to the vss rail
+    csf = block.caps("csf", *CSF_AT, columns=2)
+    for left in (csf["bottom"].left + 5.0, csf["bottom"].right - 15.0):
+        drop = box(left, frame["vss"].bottom, left + 10.0, frame["vss"].top)
+        block.stack(drop, "Metal3", "Metal5")
+        block.draw("Metal5", box(drop.left, drop.bottom, drop.right, csf["bottom"].bottom + 1.0))
+    return csf
+
+
+if __name__ == "__main__":
+    main()
