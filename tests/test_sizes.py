@@ -7,7 +7,8 @@ import pytest
 from scry import sizes
 
 ROOT = Path(__file__).parent.parent
-SIZES = ROOT / "blocks" / "gnss_lna" / "sizes.toml"
+BLOCK_SIZES = ROOT / "blocks" / "gnss_lna" / "sizes.toml"
+SIZES = Path(__file__).parent / "cases" / "sizes" / "first_cut.toml"
 SCHEMATIC = ROOT / "blocks" / "gnss_lna" / "gnss_lna.sch"
 
 
@@ -20,11 +21,15 @@ def changed(tmp_path, old, new):
 
 
 def test_block_sizes_load_and_match_schematic():
+    sizes.check_units(sizes.load(BLOCK_SIZES), SCHEMATIC)
+
+
+def test_case_values_are_read():
     flat = sizes.load(SIZES)
     assert flat["hbt.unit_nx"] == 3
     assert flat["rppd.rr.b"] == 3
     assert flat["cmim.cin.units"] == 4
-    sizes.check_units(flat, SCHEMATIC)
+    assert flat["board.ls"] == 1.2e-9
 
 
 def test_tcl_array():
@@ -54,9 +59,9 @@ def test_values_at_their_limits_pass(tmp_path, old, new):
     ("rr = [0.5, 30.0, 3]", "rr = [0.5, 30.0]", "list of"),
     ("cin = [70.0, 70.0, 4]", "cin = [70.0, 70.0, 4.5]", "whole number"),
     ("ng = 8", "ng = \"8\"", "number"),
-    ("ls = 0.8e-9", "lss = 0.8e-9", "unknown key"),
+    ("ls = 1.2e-9", "lss = 1.2e-9", "unknown key"),
     ("[board]", "[boards]", "unknown section"),
-    ("ls = 0.8e-9", "ls = [", "sizes.toml"),
+    ("ls = 1.2e-9", "ls = [", "sizes.toml"),
 ])
 def test_bad_values_fail(tmp_path, old, new, words):
     with pytest.raises(sizes.SizesError, match=words):
@@ -65,7 +70,7 @@ def test_bad_values_fail(tmp_path, old, new, words):
 
 def test_missing_key_fails(tmp_path):
     with pytest.raises(sizes.SizesError, match="lacks ls"):
-        sizes.load(changed(tmp_path, "ls = 0.8e-9", ""))
+        sizes.load(changed(tmp_path, "ls = 1.2e-9", ""))
 
 
 def test_missing_file_fails(tmp_path):
