@@ -44,8 +44,10 @@ $(BLOCK)/tb_%.spice: blocks/gnss_lna/tb_%.sch blocks/gnss_lna/gnss_lna.sym block
 # draw the layout
 layout: $(BLOCK)/gnss_lna.gds
 
+# The kit's PCell library writes and deletes fixed file names in TMPDIR when it loads, so runs that
+# start together (the sign-off's faults) each get a folder of their own.
 $(BLOCK)/gnss_lna.gds: blocks/gnss_lna/layout.py blocks/gnss_lna/sizes.toml $(wildcard layout/*.py)
-	$(LAYOUT_PYTHON) blocks/gnss_lna/layout.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) blocks/gnss_lna/layout.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # sign off the block
 signoff: setup netlist layout
