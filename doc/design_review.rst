@@ -86,7 +86,66 @@ Findings of the first review
    * - 14
      - Halving Ls may leave S11 within the limit.
      - The fault halved_ls of ``signoff/gnss_lna.toml``, caught by
-       spec:s11_l1. Schematic runs of the halved Ls are in
-       ``doc/first_cut.rst``.
+       spec:s11_l1 on the extracted block.
      - Fault covered. Scry's own prediction of the halved-Ls S11 is not
        built yet.
+
+Cases of the second review
+--------------------------
+
+Three more cases were found by reading the plan. Each was checked with a
+short simulation of the first-cut schematic (study decks outside the
+repository, on the first-cut board values, at all five corners). Each held
+for the plan, and each part that it concerns is not built yet, so the rule
+is written into that part's description (``doc/benches.rst`` for the
+benches) and the part is a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40 26
+
+   * - #
+     - Case
+     - What the short simulation showed
+     - State
+   * - 1
+     - The common-mode K is only reported, so a common-mode instability
+       would pass the k and mu rows.
+     - From 0.1 to 20 GHz the rfin-to-differential two-port had K of at
+       least 88 and mu of at least 1.61, and the rfin-to-common-mode
+       two-port K of at least 616 and mu of at least 1.63. A pulse into each
+       pin of the terminated block died away at every corner. This design
+       shows no instability, but the rule of the stability bench is that
+       k_min and mu_min are the least over both two-ports.
+     - Not built yet (rows k and mu).
+   * - 2
+     - The board parts are exact in the benches, but real parts have a
+       tolerance, and step 2 leaves no margin.
+     - With L1 at +0.1 nH the worst S11 was -8.98 dB in L2 (slow_cold), and
+       with L1 at -0.1 nH -8.82 dB in L1 (fast_cold). L2 at 2 %, C1 at 2 %
+       and Ls at 0.1 nH each held S11 at -10 dB or better. L1 needs about
+       0.08 nH or better. Step 2 must choose purchasable values and hold S11
+       at the tolerance extremes, and the datasheet must state them.
+     - Not built yet (row scry:step2).
+   * - 3
+     - The ip3 bench does not say which IM3 product it uses, so the better
+       one can pass.
+     - The two products of a band differed by 0.16 dB (L2) and 0.01 dB (L1)
+       at slow_cold and by up to 4.1 dB at fast_hot, where the lower product
+       was the larger. The ip3 bench must compute IIP3 from both products,
+       print the lower, and check the slope of both.
+     - Not built yet (rows iip3_l2 and iip3_l1).
+
+The same study put the first cut's IIP3 at -16.4 dBm (L2) and -14.9 dBm (L1)
+at slow_cold with -35 dBm tones, with an IM3 slope of 2.7 to 2.9 between the
+two levels. With the board refitted to the extracted block it gave
+-15.1 dBm (L2) and -13.5 dBm (L1) at slow_cold. IIP3 is therefore expected to
+miss its row when the ip3 bench is built.
+
+Findings of the project's own runs
+----------------------------------
+
+The fault guard_ring_removed leaves out every guard ring of the layout. The
+kit's DRC deck found no LU.b fault in that layout, so the fault is caught by
+LVS, because the rings also carry vss to the dummies and the cmim bottom
+plates. The project's own LU.b script of the plan is not built yet.

@@ -60,11 +60,21 @@ because a larger CT lowers the reactance to be cancelled and raises IIP3
 The hand formula for the real part of the input impedance,
 Re(Zin) = gm Ls / CT + rb + re, gives 78 ohm for gm = 75 mS (four units at
 18.7 mS each, from the tt operating point above), CT = 0.78 pF and
-Ls = 0.8 nH. The simulated impedance of the chip at rfin (pads, ESD diodes
-and Ls with its Q = 40 resistance included) was 46 - j128 ohm at L2 and
-45 - j99 ohm at L1. The hand formula is therefore off by almost a factor of
-two. The first cut takes Ls from the simulation, and Scry's step 2 must find
-the cause of the difference before it sizes Ls.
+Ls = 0.8 nH. The simulated impedance of the schematic at rfin (pads, ESD
+diodes and Ls with its Q = 40 resistance included) was 46 - j128 ohm at L2
+and 45 - j99 ohm at L1, so the hand formula is off by almost a factor of two.
+Scry's step 2 must find the cause of that difference before it sizes Ls.
+
+The extracted block differs again. Cin's bottom plate has about 0.16 pF to
+the substrate, and the layout puts it on rfin, where the board network
+absorbs it, and not on the base. That shunt capacitance in front of the
+device lowers the real part of the impedance seen at rfin to 31 ohm at tt
+with Ls = 0.8 nH. The first cut therefore takes Ls and the board network from
+the extracted netlist: with Ls = 1.2 nH the extracted block gave
+43.6 - j108 ohm at L2 and 42.8 - j86 ohm at L1 at tt, and 36 to 55 ohm of
+real part over slow_hot and fast_cold. These came from ac runs of the
+extracted netlist of ``signoff run signoff/gnss_lna.toml --only pex`` with
+the testbench's pads and Ls, outside the repository.
 
 Input network
 -------------
@@ -74,16 +84,16 @@ rfin (the published Eq. 13). Its reactance
 X(w) = w L2 + w L1 / (1 - w^2 / wp^2) must cancel the chip's reactance at both
 band centres. For a chosen resonator pole wp this is linear in L1 and L2, so
 each wp gives one member of the family. The first cut takes the pole at
-1.39 GHz, the geometric mean of the two centres, and the simulated chip
-reactance above:
+1.39 GHz, the geometric mean of the two centres, and the extracted chip
+reactance at tt above:
 
 =====  ========
 Part   Value
 =====  ========
-L1     0.821 nH
-C1     16.0 pF
-L2     12.9 nH
-Ls     0.8 nH
+L1     0.652 nH
+C1     20.1 pF
+L2     11.0 nH
+Ls     1.2 nH
 =====  ========
 
 Every off-chip part has Q = 40 in the benches. The choice of wp with the
@@ -116,18 +126,7 @@ together, and are expected to replace these values.
 Simulated first cut
 -------------------
 
-The following came from ``signoff sim signoff/gnss_lna.toml sparam --corner tt
---schematic`` on the first-cut sizes. The figures of every corner, after
-extraction, are in the sign-off report (build/signoff/gnss_lna/report.json)
-and in the pending list.
-
-==========  ===========  ===========  ==========  ==========
-Corner      S11 L2 (dB)  S11 L1 (dB)  NF L2 (dB)  NF L1 (dB)
-==========  ===========  ===========  ==========  ==========
-tt          -24.4        -26.1        1.60        1.78
-==========  ===========  ===========  ==========  ==========
-
-With Ls halved (the planted fault, applied to a copy of the project), the
-same runs on the schematic at every corner gave a
-worst S11 of -9.94 dB in L1 (slow_hot) and -10.56 dB in L2 (fast_hot). The
-fault is therefore expected to fail s11_l1 only, by a small margin.
+The figures of every corner, after extraction, are in the sign-off report
+(build/signoff/gnss_lna/report.json) and the rows that miss are in the
+pending list. The planted halved-Ls fault (Ls = 0.6 nH, applied to a copy of
+the project) is caught by s11_l1 in the sign-off's fault run.
