@@ -47,7 +47,12 @@ Built benches
 
 The circuit temperature for the 290 K referral is read inside the deck from a
 behavioural source with V = temper, so the deck needs no copy of the corner's
-temperature.
+temperature. The referral was compared once with a second simulation: a
+.noise run of the same extracted netlist at slow_hot and 1575.42 MHz gave a
+noise factor of 1.723 at 85 C, which is 2.77 dB when referred to 290 K by
+hand, against 2.79 dB from the sparam bench on that netlist (a study deck
+outside the repository, before the wiring of b1 and e1 was widened). The
+noise bench will make this comparison at every sign-off.
 
 Benches not built yet
 ---------------------

@@ -1,20 +1,17 @@
 # Layout primitive tests
 
-import os
 import sys
 from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import primitives  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the SG13G2 PDK is not installed")
 
 
 def region(cell, layer):
@@ -105,7 +102,6 @@ def row():
     return top, unit, placed
 
 
-@needs_kit
 def test_row_has_the_order_and_pitch(row):
     top, unit, placed = row
     assert "".join(one.letter for one in placed) == "DAABBAAD"
@@ -117,7 +113,6 @@ def test_row_has_the_order_and_pitch(row):
     assert {instance.cell_index for instance in instances} == {unit.cell_index()}
 
 
-@needs_kit
 def test_row_centroids_coincide(row):
     _, _, placed = row
     centre = (placed[0].x + placed[-1].x) / 2
@@ -126,7 +121,6 @@ def test_row_centroids_coincide(row):
         assert sum(spots) / len(spots) == pytest.approx(centre)
 
 
-@needs_kit
 def test_dummy_terminals_are_tied(row):
     top, unit, placed = row
     ends = primitives.npn_terminals(unit)
@@ -145,7 +139,6 @@ def test_dummy_terminals_are_tied(row):
             assert (spot - held).is_empty()
 
 
-@needs_kit
 def test_active_units_are_left_apart(row):
     top, unit, placed = row
     ends = primitives.npn_terminals(unit)
@@ -159,7 +152,6 @@ def test_active_units_are_left_apart(row):
         assert (collector & base).is_empty()
 
 
-@needs_kit
 def test_row_refuses_overlapping_units():
     layout = primitives.new_layout()
     top = layout.create_cell("row")

@@ -26,10 +26,12 @@ GAP = 1.2  # between the bottom plates of parallel MIM units
 # Bus levels of the input pair, in um from the units' emitter line
 X_BUS = (5.0, 6.5)
 Y_BUS = (7.5, 9.0)
-B1_BUS = (-5.3, -3.7)
-B2_BUS = (-6.8, -5.8)
+B1_BUS = (-5.0, -3.4)
+B1_SHEET = (-5.0, -1.0)  # Metal4 to TopMetal1 over the units
 E1_BUS = (-10.4, -7.6)
-ROW_TOP, ROW_BOTTOM = 10.5, -11.5
+B2_BUS = (-12.6, -11.0)  # below e1, which screens it from b1
+B2_POST = (-7.3, -5.3)  # beside Cc, outside the ring
+ROW_TOP, ROW_BOTTOM = 10.5, -13.2
 
 # Floorplan, in um from the block's lower left corner
 WIDTH, HEIGHT = 408.0, 170.0
@@ -275,24 +277,47 @@ def pair_row(block, x, y):
         pieces = [stub[index] for stub in stubs[letter]]
         return min(piece.left for piece in pieces), max(piece.right for piece in pieces)
 
-    # draw the buses, doubled or stacked where they carry signal current
+    def midpoint(letter, index):
+        return sum(stub[index].center().x for stub in stubs[letter]) / len(stubs[letter])
+
+    # draw the buses, stacked where they carry signal current
     centre = x + 3.5 * PITCH + outline.center().x
     found = {"ring": ring, "centre": centre, "placed": placed, "drops": stubs}
     left, right = reach("A", 0)
-    block.stack(box(left, y + X_BUS[0], ring.right - RING, y + X_BUS[1]), "Metal2", "Metal3")
+    block.stack(box(left, y + X_BUS[0], ring.right - RING, y + X_BUS[1]), "Metal2", "Metal4")
     found["x"] = block.draw("Metal2", box(left, y + X_BUS[0], ring.right + 4.0, y + X_BUS[1]))
     block.draw("Metal3", found["x"])
     left, right = reach("B", 0)
-    found["y"] = block.stack(box(left, y + Y_BUS[0], centre + 1.5 * PITCH + 1.0, y + Y_BUS[1]), "Metal2", "Metal3")
+    found["y"] = block.stack(box(left, y + Y_BUS[0], centre + 1.5 * PITCH + 1.5, y + Y_BUS[1]), "Metal2", "Metal4")
+
+    # lay b1 as a sheet from Metal3 to TopMetal1, with vias only below the units
     left, right = reach("A", 1)
-    block.stack(box(ring.left + RING, y + B1_BUS[0], right, y + B1_BUS[1]), "Metal3", "Metal5")
+    block.stack(box(ring.left + RING, y + B1_BUS[0], right, y + B1_BUS[1]), "Metal3", "TopMetal1")
     found["b1"] = block.draw("Metal3", box(ring.left - 4.5, y + B1_BUS[0], ring.left + RING + 0.5, y + B1_BUS[1]))
-    block.draw("Metal4", found["b1"])
-    block.draw("Metal5", found["b1"])
+    found["sheet"] = box(ring.left - 4.5, y + B1_SHEET[0], right, y + B1_SHEET[1])
+    for layer in ("Metal4", "Metal5", "TopMetal1"):
+        block.draw(layer, found["sheet"])
+
+    # run b2 out under e1 and up to its post outside the ring
+    # Keep b2 away from b1, because charge coupled from b1 into Q2's base cancels part of the output.
     left, right = reach("B", 1)
-    found["b2"] = block.draw("Metal3", box(left, y + B2_BUS[0], ring.right + 11.0, y + B2_BUS[1]))
+    found["b2"] = block.stack(box(left, y + B2_BUS[0], ring.right + 6.0, y + B2_BUS[1]), "Metal3", "Metal4")
+    riser = box(ring.right + 3.0, y + B2_BUS[1], ring.right + 6.0, y + B2_POST[1])
+    for layer in ("Metal3", "Metal4"):
+        block.draw(layer, riser)
+        block.draw(layer, box(riser.left, y + B2_POST[0], ring.right + 8.0, y + B2_POST[1]))
+    # Start the riser's vias 0.4 um above the bus's, because arrays that meet would break the via spacing.
+    block.stack(box(riser.left, riser.bottom + 0.4, riser.right, riser.top), "Metal3", "Metal4")
     left, right = reach("A", 2)
     found["e1"] = block.stack(box(left, y + E1_BUS[0], right, y + E1_BUS[1]), "Metal4", "TopMetal1")
+
+    # label each inner net at the middle of its units' feeds
+    # Magic extracts no wire resistance to an npn13G2 and hangs its terminals on the node where the net's
+    # extraction starts. That is the label where there is one, and otherwise a resistor's or cascode's terminal.
+    label(block.top, "Metal2", "x", midpoint("A", 0), y + sum(X_BUS) / 2)
+    label(block.top, "Metal2", "y", midpoint("B", 0), y + sum(Y_BUS) / 2)
+    label(block.top, "Metal3", "b1", midpoint("A", 1), y + sum(B1_BUS) / 2)
+    label(block.top, "Metal3", "b2", midpoint("B", 1), y + sum(B2_BUS) / 2)
     return found
 
 
@@ -309,8 +334,12 @@ def cascodes(block, row):
         device = block.nmos(size, middle - 2.19, level)
         sides[name] = (sign, middle, device)
 
-        # bring the collector bus up to the source
-        block.draw("Metal2", box(middle - 1.0, feed.bottom, middle + 1.0, device["source"].top))
+        # bring the collector bus up to the source on Metal2 and Metal3
+        source = device["source"]
+        riser = box(middle - 1.5, feed.bottom, middle + 1.5, source.top)
+        block.draw("Metal2", riser)
+        block.draw("Metal3", riser)
+        block.stack(box(source.left, source.bottom, source.right, source.top), "Metal2", "Metal3")
 
     outlines = [device["outline"] for _, _, device in sides.values()]
     inner = box(min(one.left for one in outlines) - 3.5, floor + RING, max(one.right for one in outlines) + 3.5,
@@ -373,9 +402,8 @@ def inputs(block, row):
     label(block.top, "Metal5", "rfin", 1.0, rfin.center().y)
 
     # join b1 from the row to Cin's top plate, up through Metal5 to TopMetal1
-    b1 = row["b1"]
-    post = box(b1.left, b1.bottom - 0.8, b1.left + 2.5, b1.top + 1.6)
-    block.draw("Metal3", post)
+    b1, sheet = row["b1"], row["sheet"]
+    post = box(b1.left, b1.bottom - 0.8, b1.left + 4.5, sheet.top)
     block.stack(post, "Metal3", "TopMetal1")
     block.draw("TopMetal1", box(cin["top"].right - 1.0, post.bottom, post.right, post.top))
 
@@ -390,7 +418,12 @@ def inputs(block, row):
     block.draw("Metal4", e1)
     block.stack(box(e1.left, e1.bottom, e1.right, ring.bottom - 0.5), "Metal4", "Metal5")
     block.draw("Metal5", box(e1.left, cex["bottom"].top - 1.0, e1.right, ring.bottom - 0.5))
-    pin = block.draw("Metal5", box(cex["bottom"].left + 0.6, 0, cex["bottom"].left + 6.6, cex["bottom"].bottom + 1.0))
+
+    # run the pin down on Metal4 and Metal5, tied at both ends
+    pin = block.draw("Metal5", box(cex["bottom"].left + 0.6, 0, cex["bottom"].right - 0.6, cex["bottom"].bottom + 1.0))
+    block.draw("Metal4", box(pin.left, pin.bottom, pin.right, cex["bottom"].bottom))
+    block.stack(box(pin.left, pin.bottom, pin.right, pin.bottom + 4.0), "Metal4", "Metal5")
+    block.stack(box(pin.left, cex["bottom"].bottom - 4.0, pin.right, cex["bottom"].bottom), "Metal4", "Metal5")
     label(block.top, "Metal5", "e1", pin.center().x, 1.0)
 
     # place Cf1 above the row's left end: b1 on top, gf below
@@ -413,7 +446,7 @@ def balance(block, row, feeds):
     block.draw("TopMetal1", box(stack.left, stack.bottom, cc["top"].left + 2.0, stack.top))
 
     # drop b2 from the bus to Cc's bottom plate and to Cl's top plate
-    post = box(right + 8.0, y + B2_BUS[0] - 0.5, right + 11.0, y + B2_BUS[1] + 0.5)
+    post = box(right + 8.0, y + B2_POST[0], right + 11.0, y + B2_POST[1])
     block.stack(post, "Metal3", "TopMetal1")
     block.draw("Metal5", box(post.left, post.bottom, post.right, cc["bottom"].bottom + 1.0))
     cl = block.caps("cl", right + 8.0, y - 22.0)
@@ -438,7 +471,11 @@ def balance(block, row, feeds):
 def bias(block, row, feeds, frame):
     """The replica QR with RR, the base feeds RB1 and RB2, and Cvb, on a vb bus above the vss rail."""
     values, ring = block.sizes["rppd"], row["ring"]
-    vb = block.draw("Metal2", box(feeds["post"].left, VB_BUS[0], VB_SPINE[1], VB_BUS[1]))
+
+    # place RB1 between Cin and Cex, its upper end just below the b1 post
+    post = feeds["post"]
+    (low, high), _ = block.resistor(values["rb"], post.left - 6.0, post.bottom - 25.0)
+    vb = block.draw("Metal2", box(low.left - 0.75, VB_BUS[0], VB_SPINE[1], VB_BUS[1]))
 
     def to_vb(end, left=None, right=None):
         """Run a resistor's lower end down to the vb bus."""
@@ -447,13 +484,14 @@ def bias(block, row, feeds, frame):
         block.draw("Metal1", box(left, vb.bottom, right, end.top))
         block.stack(box(left, vb.bottom, right, vb.top), "Metal1", "Metal2")
 
-    # feed b1 from RB1, under Cex
-    post = feeds["post"]
-    (low, high), _ = block.resistor(values["rb"], post.left + 1.0, 16.0)
-    to_vb(low, low.left - 0.2, low.right + 0.2)
-    rise = block.draw("Metal1", box(high.left - 0.2, high.bottom, high.right + 0.2, high.top + 1.2))
-    block.stack(box(rise.left, rise.top - 1.0, rise.right, rise.top), "Metal1", "Metal3")
-    block.draw("Metal3", box(rise.left, rise.top - 1.0, rise.right, post.bottom + 0.5))
+    # join RB1's upper end to the post and take its lower end down to vb on Metal3
+    rise = block.draw("Metal1", box(high.left - 0.75, high.bottom, high.right + 0.75, post.bottom + 1.5))
+    block.stack(box(rise.left, post.bottom, rise.right, rise.top), "Metal1", "Metal3")
+    block.draw("Metal3", box(rise.left, post.bottom, post.left + 0.5, rise.top))
+    pad = block.draw("Metal1", box(low.left - 0.75, low.bottom - 1.5, low.right + 0.75, low.top))
+    block.stack(box(pad.left, pad.bottom, pad.right, pad.bottom + 1.5), "Metal1", "Metal3")
+    block.draw("Metal3", box(pad.left, vb.bottom, pad.right, pad.bottom + 1.5))
+    block.stack(box(pad.left, vb.bottom, pad.right, vb.top), "Metal2", "Metal3")
 
     # feed b2 from RB2, beside the row's right end
     (low, high), _ = block.resistor(values["rb"], ring.right + 2.8, 16.0)
