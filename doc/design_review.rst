@@ -37,7 +37,7 @@ Findings of the first review
    * - 4
      - A tail at 0.06 to 0.10 V is in triode.
      - No tail. The supply bench prints VCE and VBC of Q1 and Q2 and the least
-       VDS - VDsat of the three nMOS devices (``scry.headroom``) at every
+       VDS - VDsat of every nMOS finger (``scry.headroom``) at every
        corner.
      - Covered at the five corners. The crossing runs (1.14 and 1.26 V,
        iref moved by 10 %) are not built yet.
