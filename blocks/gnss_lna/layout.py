@@ -127,6 +127,12 @@ class Block:
         found["outline"] = shift(cell.dbbox(), x, y)
         return found
 
+    def emitter_to_ring(self, device, ring):
+        """Join an npn13G2's emitter to the left side of its guard ring on Metal2."""
+        emitter = device["e"]
+        self.draw("Metal2", box(ring.left, emitter.bottom, emitter.right, emitter.top))
+        self.stack(box(ring.left, emitter.bottom, ring.left + RING, emitter.top), "Metal1", "Metal2")
+
     def resistor(self, values, x, y, turn=0):
         """An rppd whose body starts at (x, y). Returns its two Metal1 ends (lower or left first) and its outline."""
         width, length, bends = values
@@ -509,9 +515,7 @@ def bias(block, row, feeds, frame):
     block.draw("Metal1", box(tie.left + 2.5, frame["vss"].top, tie.left + 4.5, tie.bottom + RING))
 
     # tie the emitter to the ring
-    emitter = replica["e"]
-    block.draw("Metal2", box(tie.left, emitter.bottom, emitter.right, emitter.top))
-    block.stack(box(tie.left, emitter.bottom, tie.left + RING, emitter.top), "Metal1", "Metal2")
+    block.emitter_to_ring(replica, tie)
 
     # lift the collector to Metal3 and take it to vb
     collector = replica["c"]
@@ -574,9 +578,7 @@ def feedforward(block, feeds, frame):
     block.stack(box(column.left, frame["outer"].top - EDGE, column.right, frame["outer"].top - 0.2), "Metal1", "Metal2")
 
     # tie QT's emitter to the ring
-    emitter = sink["e"]
-    block.draw("Metal2", box(ring.left, emitter.bottom, emitter.right, emitter.top))
-    block.stack(box(ring.left, emitter.bottom, ring.left + RING, emitter.top), "Metal1", "Metal2")
+    block.emitter_to_ring(sink, ring)
 
     # join QT's collector to Mf's source and lift sf to TopMetal1
     collector = sink["c"]
