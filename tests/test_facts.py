@@ -1,0 +1,203 @@
+"""Tests of the device facts"""
+
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from scry import facts, spice
+
+CASES = Path(__file__).parent / "cases" / "facts"
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+Q1 = {"device": "hbt", "nx": 4, "ic": 1.5e-3, "vce": 0.45}
+CASCODE = {"device": "nmos", "w": 40e-6, "l": 0.13e-6, "ng": 8, "ids": 2.26e-3, "vds": 0.5, "vsb": 0.0}
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+    params: dict = dataclasses.field(default_factory=dict)
+
+
+TT = Corner("tt", "tt", 1.2, 27)
+COLD = Corner("slow_cold", "ss", 1.2, -40, "wcs", "wcs", "wcs")
+HOT = Corner("slow_hot", "ss", 1.2, 85, "wcs", "wcs", "wcs")
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    root = tmp_path_factory.mktemp("typical")
+    return facts.hbt(TT, 4, 1.5e-3, 0.45, root / "q1"), facts.nmos(TT, 40e-6, 0.13e-6, 8, 2.26e-3, 0.5, 0.0, root / "cascode")
+
+
+@pytest.fixture(scope="module")
+def hot_and_cold(tmp_path_factory):
+    return facts.facts_for([COLD, HOT], {"q1": Q1, "cascode": CASCODE}, tmp_path_factory.mktemp("corners"))
+
+
+def test_hbt_meets_its_bias(typical):
+    q1, _ = typical
+    assert q1["ic"] == pytest.approx(1.5e-3, rel=1e-3)
+    assert 0.7 < q1["vbe"] < 1.0
+    assert 10e-15 < q1["cpi"] < 200e-15
+    assert 1e-15 < q1["cmu"] < q1["cpi"]
+
+
+def test_hbt_gm_is_near_ic_over_vt(typical):
+    q1, _ = typical
+    ratio = q1["gm"] / (q1["ic"] / (BOLTZMANN_OVER_Q * (TT.temp + 273.15)))
+
+    # The card's nf and high injection (ikf) give about 0.86 of ic/Vt at 1.5 mA on Nx=4.
+    assert ratio == pytest.approx(0.863, rel=0.03)
+
+
+def test_hbt_resistances_follow_the_card(typical):
+    q1, _ = typical
+    assert q1["re"] == pytest.approx(7.13)
+    assert q1["rbx"] == pytest.approx(6.93)
+    assert q1["rb"] == pytest.approx(q1["rbx"] + q1["rbi"])
+    assert q1["ft"] == pytest.approx(q1["gm"] / (2 * math.pi * (q1["cpi"] + q1["cmu"] + q1["cbx"])), rel=1e-5)
+
+
+def test_hbt_resistances_follow_the_corner(hot_and_cold):
+    q1 = hot_and_cold["slow_cold"]["q1"]
+
+    # hbt_wcs scales re by 1.27 and rbx by 1.12
+    assert q1["re"] == pytest.approx(7.13 * 1.27)
+    assert q1["rbx"] == pytest.approx(6.93 * 1.12)
+
+
+def test_cold_gm_is_larger(hot_and_cold):
+    cold, hot = hot_and_cold["slow_cold"]["q1"], hot_and_cold["slow_hot"]["q1"]
+    assert cold["ic"] == pytest.approx(hot["ic"], rel=1e-3)
+    assert cold["gm"] > hot["gm"]
+    assert not hot["gm"] > cold["gm"]
+
+    # check the ratio goes as the absolute temperatures, so no corner was swapped
+    assert cold["gm"] / hot["gm"] == pytest.approx((HOT.temp + 273.15) / (COLD.temp + 273.15), rel=0.1)
+    assert cold["vbe"] > hot["vbe"]
+
+
+def test_nmos_facts(typical):
+    _, cascode = typical
+    assert cascode["ids"] == pytest.approx(2.26e-3, rel=1e-3)
+    assert cascode["cox"] == pytest.approx(15.4e-3, rel=0.05)
+    assert cascode["vgs"] == pytest.approx(0.7, abs=0.02)
+    assert cascode["gm"] == pytest.approx(16.2e-3, rel=0.03)
+    assert cascode["cgs"] == pytest.approx(16.4e-15 + 18.4e-15, rel=0.03)
+    assert 0 < cascode["vdss"] < 0.5
+
+
+def test_nmos_out_of_reach_raises(tmp_path):
+    with pytest.raises(facts.FactsError, match="reaches only"):
+        facts.nmos(TT, 1e-6, 0.13e-6, 1, 5e-3, 0.5, 0.0, tmp_path)
+
+
+def test_facts_for_gives_every_point(hot_and_cold):
+    assert list(hot_and_cold) == ["slow_cold", "slow_hot"]
+    for corner in hot_and_cold.values():
+        assert set(corner) == {"q1", "cascode"}
+
+
+def test_bad_request_raises(tmp_path):
+    with pytest.raises(facts.FactsError, match="exactly nx, ic, vce"):
+        facts.facts_for([TT], {"q1": {"device": "hbt", "nx": 4, "ic": 1e-3}}, tmp_path)
+    with pytest.raises(facts.FactsError, match="device is one of"):
+        facts.facts_for([TT], {"q1": {"device": "pnp", "nx": 4}}, tmp_path)
+
+
+def test_cache_hit_runs_nothing(tmp_path, monkeypatch):
+    path = tmp_path / "facts.json"
+    first = facts.hbt(TT, 4, 1.5e-3, 0.45, tmp_path / "run", facts.Cache(path))
+    written = path.read_bytes()
+
+    # fail every run from here on
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice was run for a stored point")
+    monkeypatch.setattr(spice, "run", no_run)
+    monkeypatch.setattr(spice, "run_many", no_run)
+
+    cache = facts.Cache(path)
+    assert facts.hbt(TT, 4, 1.5e-3, 0.45, tmp_path / "run", cache) == first
+    assert facts.facts_for([TT], {"q1": Q1}, tmp_path / "runs", cache) == {"tt": {"q1": first}}
+    cache.save()
+    assert path.read_bytes() == written
+
+
+def test_cache_file_layout(tmp_path):
+    path = tmp_path / "facts.json"
+    cache = facts.Cache(path)
+    facts.facts_for([TT], {"q1": Q1}, tmp_path / "runs", cache)
+    text = path.read_text()
+    assert text.startswith('{\n "generator": "Written by scry.facts')
+    assert str(spice.model_folder()) in text
+
+    # check the entry is keyed by the deck and titled by its first line
+    deck = facts.hbt_deck(TT, 4, 1.5e-3, 0.45)
+    entry = json.loads(text)["points"][facts.Cache.key(deck)]
+    assert entry["title"] == deck.splitlines()[0]
+    assert entry["title"].startswith("npn13G2 Nx=4 ic=1.5 mA vce=0.45 V at tt")
+    assert entry["facts"]["ic"] == pytest.approx(1.5e-3, rel=1e-3)
+
+
+def test_cache_miss_on_another_corner(tmp_path):
+    cache = facts.Cache(tmp_path / "facts.json")
+    facts.facts_for([TT], {"q1": Q1}, tmp_path / "runs", cache)
+    assert cache.get(facts.hbt_deck(TT, 4, 1.5e-3, 0.45)) is not None
+    assert cache.get(facts.hbt_deck(HOT, 4, 1.5e-3, 0.45)) is None
+
+
+def test_garbled_cache_raises():
+    with pytest.raises(facts.FactsError, match="can't be read"):
+        facts.Cache(CASES / "garbled.json")
+
+
+def test_edited_cache_raises(tmp_path):
+    path = tmp_path / "facts.json"
+    facts.facts_for([TT], {"q1": Q1}, tmp_path / "runs", facts.Cache(path))
+    table = json.loads(path.read_text())
+    entry = next(iter(table["points"].values()))
+    entry["facts"]["gm"] = "fast"
+    path.write_text(json.dumps(table))
+    with pytest.raises(facts.FactsError, match="garbled"):
+        facts.Cache(path)
+
+    # check a file of another tool
+    path.write_text(json.dumps({"points": {}}))
+    with pytest.raises(facts.FactsError, match="not a facts cache"):
+        facts.Cache(path)
+
+
+def test_hbt_at_rf_shows_more_cpi_than_its_operating_point(typical, tmp_path):
+    q1, _ = typical
+    request = {"device": "hbt_ac", "nx": 4, "vbe": q1["vbe"], "vce": 0.45, "freq": 1.385e9,
+               "rb": q1["rb"], "gm": q1["gm"], "cmu": q1["cmu"], "cbx": q1["cbx"]}
+    at_rf = facts.facts_for([TT], {"q1": request}, tmp_path)["tt"]["q1"]
+    print("operating point:", q1["cpi"], q1["ft"], "at RF:", at_rf["cpi"], at_rf["ft"])
+    assert q1["cpi"] < at_rf["cpi"] < 2.5 * q1["cpi"]
+    assert 0.5 * q1["ft"] < at_rf["ft"] < q1["ft"]
+
+
+def test_hbt_at_rf_needs_both_currents():
+    with pytest.raises(facts.FactsError, match="no i"):
+        facts.hbt_ac_facts({"i(vb)": [1e-3j]}, 1e9, 10.0, 0.07, 5e-15, 10e-15)
+    with pytest.raises(facts.FactsError, match="no current gain"):
+        facts.hbt_ac_facts({"i(vb)": [1e-3j], "i(vc)": [0j]}, 1e9, 10.0, 0.07, 5e-15, 10e-15)
+
+
+def test_passive_reads_a_capacitor_and_a_resistor(tmp_path):
+    found = facts.facts_for([TT], {
+        "cap": {"device": "passive", "instance": "XC a 0 cap_cmim w=20u l=20u", "va": 0.0, "freq": 1e9},
+        "res": {"device": "passive", "instance": "XR a 0 0 rppd w=2u l=2u b=0", "va": 0.0, "freq": 1e6}}, tmp_path)["tt"]
+    assert found["cap"]["c"] == pytest.approx(1.5e-15 * 400 + 40e-18 * 80, rel=0.01)
+    assert 200 < 1 / found["res"]["g"] < 400
+    with pytest.raises(facts.FactsError, match="node a"):
+        facts.passive_deck(TT, "XC b 0 cap_cmim w=20u l=20u", 0.0, 1e9)
