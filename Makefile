@@ -10,7 +10,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xs
 
 export PDK_ROOT
 
-.PHONY: all setup netlist layout signoff test clean
+.PHONY: all setup size report netlist layout signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -22,6 +22,19 @@ $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# size the block from its specification and design file, then report on the schematic of the new sizes
+SIZE = $(VENV)/bin/scry size signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --command-line "make size"
+SCHEMATIC = --netlist $(BLOCK)/gnss_lna.spice --bench $(BLOCK)/tb_sparam.spice
+
+size: setup
+	$(SIZE) --report build/scry/gnss_lna/first.md
+	$(MAKE) netlist
+	$(SIZE) $(SCHEMATIC) --report doc/scry/gnss_lna.md
+
+# size again into build/, for the sign-off to compare with the committed sizes and report
+report: setup netlist
+	$(SIZE) $(SCHEMATIC) --sizes $(BLOCK)/sizes.toml --report build/scry/gnss_lna.md
 
 # netlist schematic and testbenches
 netlist: $(BLOCK)/gnss_lna.spice $(BLOCK)/tb_sparam.spice $(BLOCK)/tb_supply.spice
@@ -50,7 +63,7 @@ $(BLOCK)/gnss_lna.gds: blocks/gnss_lna/layout.py blocks/gnss_lna/sizes.toml $(wi
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) blocks/gnss_lna/layout.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # sign off the block
-signoff: setup netlist layout
+signoff: setup netlist layout report
 	signoff run signoff/gnss_lna.toml; status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

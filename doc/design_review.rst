@@ -22,8 +22,11 @@ Findings of the first review
      - The schematic puts Q1's emitter on pin e1, to ground through the
        off-chip Ls. The sparam bench measures S11 at every corner after
        extraction.
-     - Topology covered. The unit test of Scry's step 2 against an ngspice
-       sp of the sized network is not built yet.
+     - Covered. Scry's step 2 models the chip with its real emitter and
+       base impedances and holds Zin and S11 at each band centre against an
+       ngspice sp of the same network at every ``scry size``
+       (``tests/test_check.py``), and against the schematic at every corner
+       (``doc/scry/gnss_lna.md``).
    * - 2
      - The CE-CB pair is noisy.
      - The two-path topology (Cc and Mf into the common-emitter Q2). The
@@ -55,7 +58,9 @@ Findings of the first review
      - A network fitted at tt fails S11 at the capacitor corners.
      - The sparam bench runs at all five corners, which move cap_cmim by
        10 %, on the extracted block.
-     - Bench covered. Scry's corner prediction in step 2 is not built yet.
+     - Covered. Step 2 holds S11 at every band point and corner in its
+       model, and the sign-off measures it after extraction
+       (``tests/test_step2.py``).
    * - 8
      - A small DC block in the resonance current-drives the base at the tone
        spacing.
@@ -68,16 +73,19 @@ Findings of the first review
      - The gain bench is not built yet.
    * - 10
      - The least-loss rule alone picks a broken network.
-     - Scry's step 2 and its test of the band-edge S11.
-     - Not built yet.
+     - Scry's step 2 takes the least loss only among boards whose S11 holds
+       at the band edges, every corner and every tolerance extreme
+       (``tests/test_step2.py``).
+     - Covered.
    * - 11
      - The IM3 slope needs two drive levels.
      - The locked ip3_pin_low_dbm parameter.
      - The ip3 bench and its slope check are not built yet.
    * - 12
      - S11 within 1.5 dB is ill-posed at deep match.
-     - Scry's comparison report of the worst in-band S11 with Zin in ohms.
-     - Not built yet.
+     - Scry's report compares the worst in-band S11 and gives Zin in ohms
+       beside it (``doc/scry/gnss_lna.md``).
+     - Covered for S11. Gain and NF predictions are not built yet.
    * - 13
      - The kit's bondpad model is an empty placeholder.
      - The testbenches model each of rfin and e1 as 30 fF with the kit's
@@ -87,8 +95,8 @@ Findings of the first review
      - Halving Ls may leave S11 within the limit.
      - The fault halved_ls of ``signoff/gnss_lna.toml``, caught by
        spec:s11_l1 on the extracted block.
-     - Fault covered. Scry's own prediction of the halved-Ls S11 is not
-       built yet.
+     - Covered. Scry's report predicts the halved-Ls S11 at every corner
+       (worst -7.8 dB in L1 at slow_hot in its model) before the fault run.
 
 Cases of the second review
 --------------------------
@@ -126,7 +134,10 @@ benches) and the part is a row of ``signoff/pending``.
        and Ls at 0.1 nH each held S11 at -10 dB or better. L1 needs about
        0.08 nH or better. Step 2 must choose purchasable values and hold S11
        at the tolerance extremes, and the datasheet must state them.
-     - Not built yet (row scry:step2).
+     - Fixed in step 2, which chooses purchasable values and holds S11 at
+       every tolerance extreme. With 0.1 nH on L1 no board held (best
+       -7.03 dB), so the design takes inductors under 1 nH at 0.05 nH. The
+       datasheet that must state this is not built yet (row scry:datasheet).
    * - 3
      - The ip3 bench does not say which IM3 product it uses, so the better
        one can pass.

@@ -49,6 +49,10 @@ VDS - VDsat. Mf's source sits on QT at vdd - VGS(Mf) and its drain load RD
 Input stage
 -----------
 
+Scry's steps 1 and 2 now set Cex, Ls and the board network from the
+specification (``doc/sizing.rst``). This page keeps the first cut's hand
+calculation, from which the other sizes still come.
+
 The total capacitance of the input is CT = Cex + Cpi. Cex is one cap_cmim of
 22 x 22 um, 0.73 pF at 1.5 fF/um2. Cpi of Q1 at 2.1 mA is about 0.05 pF, so
 CT is about 0.78 pF. This is larger than the 0.51 pF of Eq. 2 at the 1.385 GHz

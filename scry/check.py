@@ -1,0 +1,178 @@
+"""Step 2 against ngspice"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import board as boardlib
+from . import inputstage
+from . import spice
+
+# the equivalent network must agree with ngspice this closely
+S11_TOLERANCE_DB = 0.05
+Z_TOLERANCE = 0.01
+
+BAND_NAMES = ("L2", "L1")
+
+
+class CheckError(Exception):
+    pass
+
+
+def board_lines(board, fc, q, rs):
+    """Port 1 behind the resonator and L2, each with its R for q at fc, ending on rfin, and an idle port 2."""
+    w = 2 * math.pi * fc
+    return "\n".join([
+        f"VP1 p1 0 dc 0 ac 1 portnum 1 z0={rs:.9g}",
+        f"Lres p1 lres {board.l1:.9g}",
+        f"Rlres lres n1 {w * board.l1 / q:.9g}",
+        f"Cres p1 cres {board.c1:.9g}",
+        f"Rcres cres n1 {1 / (w * board.c1 * q):.9g}",
+        f"Lser n1 lser {board.l2:.9g}",
+        f"Rlser lser rfin {w * board.l2 / q:.9g}",
+        f"VP2 p2 0 dc 0 ac 0 portnum 2 z0={rs:.9g}",
+        f"Rp2 p2 0 {rs:.9g}",
+    ])
+
+
+def port_at_rfin(rs):
+    return "\n".join([f"VP1 rfin 0 dc 0 ac 1 portnum 1 z0={rs:.9g}", f"VP2 p2 0 dc 0 ac 0 portnum 2 z0={rs:.9g}", f"Rp2 p2 0 {rs:.9g}"])
+
+
+def sp_value(traces, name):
+    for key in (name, f"v({name})"):
+        if key in traces and len(traces[key]):
+            return complex(traces[key][0])
+    raise CheckError(f"the ngspice run gives no {name}")
+
+
+@dataclass(frozen=True)
+class Point:
+    band: str
+    freq: float
+    predicted_z: complex
+    simulated_z: complex
+    predicted_s11_db: float
+    simulated_s11_db: float
+
+    @property
+    def z_error(self):
+        return abs(self.predicted_z - self.simulated_z) / abs(self.simulated_z)
+
+    @property
+    def s11_error_db(self):
+        return abs(self.predicted_s11_db - self.simulated_s11_db)
+
+    @property
+    def holds(self):
+        return self.z_error <= Z_TOLERANCE and self.s11_error_db <= S11_TOLERANCE_DB
+
+
+def judge(points):
+    """Raise CheckError naming every point where the prediction and ngspice part."""
+    if not points:
+        raise CheckError("no point was compared")
+    wrong = [f"{p.band} at {p.freq / 1e6:.2f} MHz: Zin {p.predicted_z:.2f} against {p.simulated_z:.2f} ohm, "
+             f"S11 {p.predicted_s11_db:.3f} against {p.simulated_s11_db:.3f} dB" for p in points if not p.holds]
+    if wrong:
+        raise CheckError("step 2's network and ngspice disagree: " + "; ".join(wrong))
+
+
+def equivalent_network(stage, board, bands, runs, corner="nominal"):
+    """Zin and S11 at each band centre from Scry's model, beside an ngspice sp of the same network."""
+    decks = {}
+    for band, fc in enumerate(bands.centres):
+        net = inputstage.network(stage, board.ls, fc, bands.q)
+        for kind, ports in (("s11", board_lines(board, fc, bands.q, bands.rs)), ("zin", port_at_rfin(bands.rs))):
+            decks[f"{corner}-{BAND_NAMES[band].lower()}-{kind}"] = "\n".join([
+                f"scry {kind} of the step-2 network at {corner}, {BAND_NAMES[band]} centre",
+                net.spice(), ports, f".sp lin 1 {fc:.9g} {fc:.9g}", ".end"]) + "\n"
+    traces = spice.run_many(decks, Path(runs) / "network")
+
+    points = []
+    for band, fc in enumerate(bands.centres):
+        name = BAND_NAMES[band].lower()
+        net = inputstage.network(stage, board.ls, fc, bands.q)
+        z_chip = complex(net.impedance("rfin", fc)[0])
+        z_total = complex(boardlib.series_impedance(board, fc, fc, bands.q)) + z_chip
+        predicted_s11 = float(boardlib.db(boardlib.reflection(z_total, bands.rs)))
+        simulated_s11 = float(boardlib.db(sp_value(traces[f"{corner}-{name}-s11"], "S_1_1")))
+        simulated_z = sp_value(traces[f"{corner}-{name}-zin"], "Z_1_1")
+        points.append(Point(BAND_NAMES[band], fc, z_chip, simulated_z, predicted_s11, simulated_s11))
+    return points
+
+
+def worst_s11_exact(chip, board, bands):
+    """Worst S11 (dB) of each band at each corner for exact part values."""
+    table = {}
+    for corner in chip.stages:
+        row = []
+        for band in (0, 1):
+            z_board = boardlib.series_impedance(board, bands.freqs(band), bands.centres[band], bands.q)
+            s11 = boardlib.db(boardlib.reflection(z_board + chip.impedance(corner, board.ls, band), bands.rs))
+            row.append(float(np.max(s11)))
+        table[corner] = tuple(row)
+    return table
+
+
+def block_subcircuit(netlist, block):
+    """The block's .subckt from its xschem netlist."""
+    text = Path(netlist).read_text()
+    start = text.lower().find(f".subckt {block.lower()} ")
+    end = text.lower().find(".ends", start)
+    if start < 0 or end < 0:
+        raise CheckError(f"{netlist} holds no .subckt {block}")
+    return text[start:end] + ".ends\n"
+
+
+def zin_deck(corner, header, subcircuit, sizes, fc, bands, pad_c, cload):
+    """The schematic with its pads, Ls and loads, and a port on rfin at one frequency."""
+    w = 2 * math.pi * fc
+    ls = sizes["board.ls"]
+    return "\n".join([
+        f"scry zin of the schematic at {corner}, {fc / 1e6:.2f} MHz",
+        header.rstrip("\n"), subcircuit.rstrip("\n"),
+        "x1 rfin e1 outp outn iref vdd 0 gnss_lna",
+        "VDD vdd 0 {vdd}",
+        f"IREF vdd iref {sizes['board.iref']:.9g}",
+        f"CPAD1 rfin 0 {pad_c:.9g}", "XDP1 vdd rfin 0 diodevdd_2kv", "XDN1 vdd rfin 0 diodevss_2kv",
+        f"CPAD2 e1 0 {pad_c:.9g}", "XDP2 vdd e1 0 diodevdd_2kv", "XDN2 vdd e1 0 diodevss_2kv",
+        f"LS e1 lsr {ls:.9g}", f"RLS lsr 0 {w * ls / bands.q:.9g}",
+        f"CLP outp 0 {cload:.9g}", f"CLN outn 0 {cload:.9g}",
+        port_at_rfin(bands.rs),
+        f".sp lin 1 {fc:.9g} {fc:.9g}", ".end"]) + "\n"
+
+
+def bench_deck(header, bench):
+    """A testbench deck with the corner's models and parameters after its title line."""
+    text = Path(bench).read_text()
+    title, _, rest = text.partition("\n")
+    return f"{title}\n{header}{rest}"
+
+
+def schematic(spec, sizes, netlist, bench, bands, pad_c, runs):
+    """The sparam testbench's figures and Zin at each band centre, on the schematic at every corner."""
+    subcircuit = block_subcircuit(netlist, "gnss_lna")
+    cload = spec.param("cload")
+    decks = {}
+    for corner in spec.corners:
+        header = spice.corner_header(corner)
+        decks[f"{corner.name}-sparam"] = bench_deck(header, bench)
+        for band, fc in enumerate(bands.centres):
+            decks[f"{corner.name}-{BAND_NAMES[band].lower()}-zin"] = zin_deck(corner.name, header, subcircuit, sizes, fc, bands, pad_c, cload)
+    traces = spice.run_many(decks, Path(runs) / "schematic")
+
+    results = {}
+    for corner in spec.corners:
+        figures = traces[f"{corner.name}-sparam"]
+        for name in ("s11_l2_db", "s11_l1_db", "nf_l2_db", "nf_l1_db"):
+            if name not in figures:
+                raise CheckError(f"the sparam testbench printed no {name} at {corner.name}")
+        results[corner.name] = {
+            "s11_db": (figures["s11_l2_db"], figures["s11_l1_db"]),
+            "nf_db": (figures["nf_l2_db"], figures["nf_l1_db"]),
+            "zin": tuple(sp_value(traces[f"{corner.name}-{name.lower()}-zin"], "Z_1_1") for name in BAND_NAMES),
+        }
+    return results

@@ -1,0 +1,105 @@
+"""Scry command line"""
+
+import argparse
+import re
+import shlex
+import sys
+from pathlib import Path
+
+from . import check, flow, report
+from .board import BoardError
+from .check import CheckError
+from .design import DesignError
+from .facts import FactsError
+from .sizes import SizesError
+from .spec import SpecError
+from .spice import SpiceError
+from .step1 import Step1Error
+from .step2 import Step2Error
+
+ERRORS = (BoardError, CheckError, DesignError, FactsError, SizesError, SpecError, SpiceError, Step1Error, Step2Error, OSError)
+
+# board values as the testbench deck gives them, against the sizes file
+BENCH_PARAMETERS = {"ls_h": "board.ls", "l1_h": "board.l1", "c1_f": "board.c1", "l2_h": "board.l2", "iref_a": "board.iref"}
+
+
+def bench_matches(bench, sizes):
+    """Raise CheckError where a testbench deck was netlisted from other board values than the sizes."""
+    text = Path(bench).read_text()
+    for name, key in BENCH_PARAMETERS.items():
+        found = re.search(rf"\b{name}=([0-9.eE+-]+)", text)
+        if not found:
+            raise CheckError(f"{bench} sets no {name}")
+        if abs(float(found[1]) - sizes[key]) > 1e-6 * abs(sizes[key]):
+            raise CheckError(f"{bench} has {name}={found[1]}, the sizes {sizes[key]:g}: netlist it again from the new sizes")
+
+
+def size(args):
+    design_folder = Path(args.design).parent
+    block = design_folder.name
+    sizes_path = Path(args.sizes or design_folder / "sizes.toml")
+    facts_path = Path(args.facts or design_folder / "facts.json")
+    runs = Path(args.runs or f"build/scry/{block}/runs")
+    report_path = Path(args.report or f"build/scry/{block}/report.md")
+
+    # steps 1 and 2
+    outcome = flow.size(args.spec, args.design, facts_path, runs)
+    flow.write_sizes(outcome, sizes_path)
+    flow.progress(f"wrote {sizes_path}")
+
+    # second simulation of the same network
+    nominal = outcome.design.nominal
+    points = check.equivalent_network(outcome.stages[nominal], outcome.step2.chosen.board, outcome.bands, runs, nominal)
+    for point in points:
+        flow.progress(f"check {point.band}: Zin {point.predicted_z:.2f} against {point.simulated_z:.2f} ohm from ngspice, "
+                      f"S11 {point.predicted_s11_db:.3f} against {point.simulated_s11_db:.3f} dB")
+
+    # the halved-Ls fault
+    chip = flow.step2lib.Chip(outcome.stages, outcome.bands)
+    board = outcome.step2.chosen.board
+    whole = check.worst_s11_exact(chip, board, outcome.bands)
+    half = check.worst_s11_exact(chip, board.scaled(ls=0.5), outcome.bands)
+    halved = {corner: (whole[corner], half[corner]) for corner in whole}
+
+    # the schematic
+    simulated = None
+    if args.netlist:
+        flat = flow.load_sizes(sizes_path)
+        bench_matches(args.bench, flat)
+        outcome.schematic_model = flow.schematic_model(outcome)
+        flow.progress(f"simulating the schematic {args.netlist} at {len(outcome.spec.corners)} corners")
+        simulated = check.schematic(outcome.spec, flat, args.netlist, args.bench, outcome.bands,
+                                    outcome.design.step2["pad_c"], runs)
+
+    command = "scry " + " ".join(shlex.quote(word) for word in sys.argv[1:]) if args.command_line is None else args.command_line
+    report.write(outcome, points, halved, simulated, command, report_path)
+    flow.progress(f"wrote {report_path}")
+    check.judge(points)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scry", description="Size the dual-band GNSS LNA from its specification.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sizer = commands.add_parser("size", help="steps 1 and 2: write the sizes file and the report")
+    sizer.add_argument("spec", help="the locked limits file")
+    sizer.add_argument("design", help="the design file, beside which sizes.toml and facts.json are kept")
+    sizer.add_argument("--sizes", help="write the sizes here (default: beside the design file)")
+    sizer.add_argument("--facts", help="the device facts cache (default: facts.json beside the design file)")
+    sizer.add_argument("--runs", help="folder of the ngspice runs (default: build/scry/BLOCK/runs)")
+    sizer.add_argument("--report", help="the Markdown report (default: build/scry/BLOCK/report.md)")
+    sizer.add_argument("--netlist", help="the block's netlist, to simulate the schematic against the model")
+    sizer.add_argument("--bench", help="the sparam testbench deck that goes with the netlist")
+    sizer.add_argument("--command-line", help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+    if args.command == "size" and bool(args.netlist) != bool(args.bench):
+        parser.error("--netlist and --bench go together")
+    try:
+        return size(args)
+    except ERRORS as error:
+        print(f"scry: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+"""Design file reader"""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import board as boardlib
+from .sizes import CAPACITORS, RESISTORS, SECTIONS
+
+STEP1 = ("f_mid", "length", "ct_scale")
+BIAS = ("q1_ic", "q1_vce", "cascode_vds", "q2_ic", "q2_vce", "mf_ids", "mf_vds", "mf_vsb")
+STEP2 = ("points", "poles", "s11_margin_db", "pad_c")
+PARTS = ("inductor_steps", "inductor_e24_to", "inductor_tolerance", "capacitor_e24", "capacitor_tolerance")
+PARASITICS = ("rfin", "b1", "e1", "x", "b2")
+
+# sizes that steps 1 and 2 write
+SIZED = ("cmim.cex", "board.ls", "board.l1", "board.c1", "board.l2", "board.q")
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    block: str
+    nominal: str
+    step1: dict
+    bias: dict
+    step2: dict
+    parts: boardlib.Series
+    capacitors: boardlib.Series
+    parasitics: dict
+    sizes: dict
+
+
+def _numbers(table, keys, where, path, positive=True):
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: section [{where}] is missing")
+    if unknown := sorted(set(table) - set(keys)):
+        raise DesignError(f"{path}: [{where}] has unknown key {', '.join(unknown)}")
+    values = {}
+    for key in keys:
+        if key not in table:
+            raise DesignError(f"{path}: [{where}] lacks {key}")
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{path}: {where}.{key} must be a number, not {value!r}")
+        if positive and not value > 0:
+            raise DesignError(f"{path}: {where}.{key} must be positive, not {value!r}")
+        values[key] = value
+    return values
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _pair(value, where, path):
+    if not (isinstance(value, list) and len(value) == 2 and all(_is_number(v) and v >= 0 for v in value)):
+        raise DesignError(f"{path}: parts.{where} must be two numbers of 0 or more, not {value!r}")
+    return value
+
+
+def _tiers(value, where, path, largest):
+    """Tolerance tiers [below, absolute, relative], rising, the last one above the largest value."""
+    if not (isinstance(value, list) and value and all(isinstance(tier, list) and len(tier) == 3 for tier in value)):
+        raise DesignError(f"{path}: parts.{where} must be a list of [below, absolute, relative] tiers, not {value!r}")
+    for tier in value:
+        if not all(_is_number(v) and v >= 0 for v in tier) or tier[0] <= 0:
+            raise DesignError(f"{path}: parts.{where} tier {tier!r} must hold a positive bound and two numbers of 0 or more")
+    bounds = [tier[0] for tier in value]
+    if bounds != sorted(bounds) or len(set(bounds)) != len(bounds):
+        raise DesignError(f"{path}: parts.{where} tiers must rise")
+    if bounds[-1] <= largest:
+        raise DesignError(f"{path}: parts.{where} tiers end at {bounds[-1]:g}, under the largest part {largest:g}")
+    return tuple(tuple(float(v) for v in tier) for tier in value)
+
+
+def _parts(table, path):
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: section [parts] is missing")
+    if unknown := sorted(set(table) - set(PARTS)):
+        raise DesignError(f"{path}: [parts] has unknown key {', '.join(unknown)}")
+    for key in PARTS:
+        if key not in table:
+            raise DesignError(f"{path}: [parts] lacks {key}")
+
+    # inductors in fixed steps, then E24
+    steps = table["inductor_steps"]
+    if not (isinstance(steps, list) and len(steps) == 3 and all(_is_number(v) and v > 0 for v in steps) and steps[0] < steps[1]):
+        raise DesignError(f"{path}: parts.inductor_steps must be from, to and step, not {steps!r}")
+    count = round((steps[1] - steps[0]) / steps[2])
+    values = [round(steps[0] + index * steps[2], 15) for index in range(count + 1)]
+    values += [v for v in boardlib.e_series(boardlib.E24, steps[1], table["inductor_e24_to"]) if v > values[-1] * (1 + 1e-9)]
+    inductors = boardlib.Series(tuple(values), _tiers(table["inductor_tolerance"], "inductor_tolerance", path, values[-1]))
+
+    low, high = _pair(table["capacitor_e24"], "capacitor_e24", path)
+    if not 0 < low < high:
+        raise DesignError(f"{path}: parts.capacitor_e24 must rise from a positive value, not {[low, high]!r}")
+    values = boardlib.e_series(boardlib.E24, low, high)
+    capacitors = boardlib.Series(values, _tiers(table["capacitor_tolerance"], "capacitor_tolerance", path, values[-1]))
+    return inductors, capacitors
+
+
+def load(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+
+    known = {"block", "nominal", "step1", "bias", "step2", "parts", "parasitics", "sizes"}
+    if unknown := sorted(set(table) - known):
+        raise DesignError(f"{path}: unknown key {', '.join(unknown)}")
+    for key in ("block", "nominal"):
+        if not isinstance(table.get(key), str) or not table[key]:
+            raise DesignError(f"{path}: {key} must be a name")
+
+    step1 = _numbers(table.get("step1"), STEP1, "step1", path)
+    bias = _numbers(table.get("bias"), BIAS, "bias", path)
+    step2 = _numbers(table.get("step2"), STEP2, "step2", path, positive=False)
+    for key in ("points", "poles"):
+        if not (isinstance(step2[key], int) and step2[key] >= 2):
+            raise DesignError(f"{path}: step2.{key} must be a whole number of 2 or more, not {step2[key]!r}")
+    if step2["s11_margin_db"] < 0 or step2["pad_c"] < 0:
+        raise DesignError(f"{path}: step2.s11_margin_db and step2.pad_c must not be negative")
+    inductors, capacitors = _parts(table.get("parts"), path)
+    parasitics = _numbers(table.get("parasitics"), PARASITICS, "parasitics", path, positive=False)
+    if any(value < 0 for value in parasitics.values()):
+        raise DesignError(f"{path}: a parasitic capacitance must not be negative")
+
+    # the sizes of the block's other devices
+    sizes = table.get("sizes")
+    if not isinstance(sizes, dict):
+        raise DesignError(f"{path}: section [sizes] is missing")
+    expected = {"hbt", "cascode", "feedforward", "rppd", "cmim", "board"}
+    if unknown := sorted(set(sizes) - expected):
+        raise DesignError(f"{path}: [sizes] has unknown section {', '.join(unknown)}")
+    return Design(path, table["block"], table["nominal"], step1, bias, step2, inductors, capacitors, parasitics, sizes)
+
+
+def sizes_text(design, sized, source):
+    """sizes.toml: the design's own sizes with the sized values of steps 1 and 2 put in."""
+    given = design.sizes
+    lines = [f"# gnss_lna sizes", "#",
+             f"# Written by `scry size` from {source}; do not edit. Change the design file and run it again.", ""]
+
+    def section(name):
+        if name not in given or not isinstance(given[name], dict):
+            raise DesignError(f"{design.path}: [sizes.{name}] is missing")
+        return given[name]
+
+    for name in ("hbt", "cascode", "feedforward"):
+        lines.append(f"[{name}]")
+        for key in SECTIONS[name]:
+            if key not in section(name):
+                raise DesignError(f"{design.path}: [sizes.{name}] lacks {key}")
+            lines.append(f"{key} = {section(name)[key]!r}")
+        lines.append("")
+
+    lines.append("[rppd]")
+    for key in RESISTORS:
+        if key not in section("rppd"):
+            raise DesignError(f"{design.path}: [sizes.rppd] lacks {key}")
+        lines.append(f"{key} = {section('rppd')[key]!r}")
+    lines.append("")
+
+    lines.append("[cmim]")
+    cmim = dict(section("cmim"))
+    if "cex" in cmim:
+        raise DesignError(f"{design.path}: [sizes.cmim] must leave cex to step 1")
+    cmim["cex"] = [sized["cmim.cex"], sized["cmim.cex"], 1]
+    for key in CAPACITORS:
+        if key not in cmim:
+            raise DesignError(f"{design.path}: [sizes.cmim] lacks {key}")
+        lines.append(f"{key} = {cmim[key]!r}")
+    lines.append("")
+
+    lines.append("[board]")
+    board = dict(section("board"))
+    for key in ("ls", "l1", "c1", "l2", "q"):
+        if key in board:
+            raise DesignError(f"{design.path}: [sizes.board] must leave {key} to step 2")
+        board[key] = sized[f"board.{key}"]
+    for key in SECTIONS["board"]:
+        if key not in board:
+            raise DesignError(f"{design.path}: [sizes.board] lacks {key}")
+        lines.append(f"{key} = {board[key]!r}")
+    return "\n".join(lines) + "\n"

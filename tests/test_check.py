@@ -1,0 +1,95 @@
+"""Tests of step 2 against ngspice"""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+import pytest
+
+from scry import check, cli, spice, step2
+
+sys.path.insert(0, str(Path(__file__).parent))
+from test_step2 import BANDS, STAGE  # noqa: E402
+
+POINT = check.Point("L2", 1227.6e6, 40 - 108j, 40 - 108j, -27.0, -27.0)
+
+
+def test_equivalent_network_agrees_with_ngspice(tmp_path):
+    board = step2.continuous_member(step2.Chip({"tt": STAGE}, BANDS), "tt", 1.39e9, BANDS).board
+    points = check.equivalent_network(STAGE, board, BANDS, tmp_path, "tt")
+    for point in points:
+        print(point.band, point.predicted_z, point.simulated_z, point.predicted_s11_db, point.simulated_s11_db)
+    check.judge(points)
+    assert [point.band for point in points] == ["L2", "L1"]
+
+
+@pytest.mark.parametrize("change, holds", [
+    ({"simulated_z": (40 - 108j) * 1.0099}, True),
+    ({"simulated_z": (40 - 108j) * 1.0102}, False),
+    ({"simulated_z": (40 - 108j) / 1.0101}, False),
+    ({"simulated_s11_db": -27.049}, True),
+    ({"simulated_s11_db": -27.051}, False),
+    ({"simulated_s11_db": -26.949}, False),
+    ({"predicted_z": (40 - 108j) * 2}, False),
+])
+def test_judge_limits(change, holds):
+    point = dataclasses.replace(POINT, **change)
+    assert point.holds is holds
+    if holds:
+        check.judge([point])
+    else:
+        with pytest.raises(check.CheckError, match="disagree"):
+            check.judge([POINT, point])
+
+
+def test_judge_catches_a_swapped_band():
+    l1 = check.Point("L1", 1575.42e6, 39.5 - 87j, 39.5 - 87j, -26.3, -26.3)
+    swapped = dataclasses.replace(POINT, simulated_z=l1.simulated_z, simulated_s11_db=l1.simulated_s11_db)
+    with pytest.raises(check.CheckError):
+        check.judge([swapped])
+
+
+def test_judge_of_nothing_fails():
+    with pytest.raises(check.CheckError, match="no point"):
+        check.judge([])
+
+
+def test_missing_trace_fails():
+    with pytest.raises(check.CheckError, match="no S_1_1"):
+        check.sp_value({"frequency": [1e9]}, "S_1_1")
+
+
+def test_bench_must_match_the_sizes(tmp_path):
+    bench = tmp_path / "tb.spice"
+    bench.write_text(".param twopi=6.28 iref_a=0.00036 ls_h=1.2e-09 l1_h=6e-10 c1_f=2.2e-11 l2_h=1.1e-08\n")
+    sizes = {"board.ls": 1.2e-9, "board.l1": 0.6e-9, "board.c1": 22e-12, "board.l2": 11e-9, "board.iref": 360e-6}
+    cli.bench_matches(bench, sizes)
+    with pytest.raises(check.CheckError, match="l1_h"):
+        cli.bench_matches(bench, dict(sizes, **{"board.l1": 0.7e-9}))
+    bench.write_text(".param ls_h=1.2e-09\n")
+    with pytest.raises(check.CheckError, match="sets no"):
+        cli.bench_matches(bench, sizes)
+
+
+def test_block_subcircuit(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text("* title\n.subckt gnss_lna rfin e1\nR1 rfin e1 1\n.ends\n.end\n")
+    assert check.block_subcircuit(netlist, "gnss_lna").startswith(".subckt gnss_lna")
+    netlist.write_text("* title\n.subckt other a b\n.ends\n")
+    with pytest.raises(check.CheckError, match="no .subckt gnss_lna"):
+        check.block_subcircuit(netlist, "gnss_lna")
+
+
+def test_printed_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis\ns11_l2_db = -1.22537e+01\nnf_l2_db = 1.3\n")
+    assert spice.printed(log) == {"s11_l2_db": -12.2537, "nf_l2_db": 1.3}
+    log.write_text("s11_l2_db = nan\n")
+    with pytest.raises(spice.SpiceError, match="finite"):
+        spice.printed(log)
+    log.write_text("s11_l2_db = -1.2.3\n")
+    with pytest.raises(spice.SpiceError, match="no number"):
+        spice.printed(log)
+    log.write_text("Doing analysis\n")
+    with pytest.raises(spice.SpiceError, match="no printed figure"):
+        spice.printed(log)

@@ -18,7 +18,7 @@ under `$PDK_ROOT` (default `/opt/pdk`):
 | xschem | netlisting the schematic and the testbenches |
 | ngspice | every simulation, run by `signoff` |
 | KLayout's Python module (`$PYTHON_EXE`, or `python3` with `klayout`) | the layout script |
-| python3 (3.11 or newer) with venv | Scry and the tests |
+| python3 (3.11 or newer) with venv | Scry and the tests, with numpy, scipy, sympy, spicelib, matplotlib and pytest from PyPI (`make setup` installs them in `build/venv`) |
 | make, patch | the build and the planted faults |
 
 `signoff` is a tool that this project needs and does not contain. Only a run
@@ -40,18 +40,41 @@ Set up the Python environment and pass the tests:
 (`.ci/run`) installs what it needs, runs both commands and fails when the
 sign-off fails.
 
+## Sizing with Scry
+
+Scry turns the locked specification and a short design file into the sizes of
+the block:
+
+    make size
+
+runs `scry size signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml`,
+which measures the device facts at bias (ngspice operating points of the kit's
+models at every corner, cached in `blocks/gnss_lna/facts.json`), sizes Cex
+(step 1) and the board network L1, C1, L2 and Ls (step 2), writes
+`blocks/gnss_lna/sizes.toml`, netlists the new sizes and writes the report
+`doc/scry/gnss_lna.md`. The report gives each step's equation, the published
+form and the simulated values side by side, holds the step-2 model against an
+ngspice sp of the same network (the command fails where they part), predicts
+S11 with Ls halved, and compares the model with the sparam testbench on the
+schematic at every corner. Commit the sizes, the facts and the report together:
+the sign-off sizes the block again into `build/` (`make report`) and fails
+where the committed files differ. The design file, the model and the parts'
+tolerances are described in `doc/sizing.rst`.
+
 ## How the block is built
 
 | Source | Built into | By |
 |---|---|---|
+| `blocks/gnss_lna/design.toml`, `signoff/gnss_lna.limits.toml` | `blocks/gnss_lna/sizes.toml` (committed) | `make size` |
 | `blocks/gnss_lna/sizes.toml` | `build/gnss_lna/sizes.tcl` | `python3 -m scry.sizes` |
 | `blocks/gnss_lna/gnss_lna.sch`, `.sym` | `build/gnss_lna/gnss_lna.spice` | xschem |
 | `blocks/gnss_lna/tb_sparam.sch`, `tb_supply.sch` | `build/gnss_lna/tb_*.spice` | xschem |
 | `blocks/gnss_lna/layout.py`, `layout/` | `build/gnss_lna/gnss_lna.gds` | KLayout's Python module |
 
-Every size lives in `sizes.toml`. The schematic reads it through `tcleval()`
-attributes, the testbenches take the board parts from it, and the layout script
-draws from it. Change a size there and run `make signoff` again. The first-cut
+Every size lives in `sizes.toml`, which `make size` writes from the design
+file. The schematic reads it through `tcleval()` attributes, the testbenches
+take the board parts from it, and the layout script draws from it. Change a
+choice in `design.toml`, run `make size` and then `make signoff`. The first-cut
 sizes and their hand calculation are in `doc/first_cut.rst`.
 
 While you work on a bench, `signoff sim signoff/gnss_lna.toml sparam --corner
@@ -72,9 +95,9 @@ every bench, block or fault that is not built yet, is a row of
 | Folder | Holds |
 |---|---|
 | `scry/` | the sizing tool and the benches' scripts |
-| `blocks/gnss_lna/` | sizes, schematic, symbol, testbenches and layout script |
+| `blocks/gnss_lna/` | design file, device facts, sizes, schematic, symbol, testbenches and layout script |
 | `layout/` | the project's own layout primitives |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `specs/` | the copied specification of l1_lna |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for the planted patches |
-| `doc/` | first-cut calculation, testbenches and the design review table |
+| `doc/` | sizing guide, Scry's report, first-cut calculation, testbenches and the design review table |
