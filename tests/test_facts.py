@@ -1,12 +1,12 @@
 """Tests of the device facts"""
 
-import dataclasses
 import json
 import math
 from pathlib import Path
 
 import pytest
 
+from corners import corner as Corner
 from scry import facts, spice
 
 CASES = Path(__file__).parent / "cases" / "facts"
@@ -15,16 +15,6 @@ Q1 = {"device": "hbt", "nx": 4, "ic": 1.5e-3, "vce": 0.45}
 CASCODE = {"device": "nmos", "w": 40e-6, "l": 0.13e-6, "ng": 8, "ids": 2.26e-3, "vds": 0.5, "vsb": 0.0}
 
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-    hbt: str = "typ"
-    params: dict = dataclasses.field(default_factory=dict)
 
 
 TT = Corner("tt", "tt", 1.2, 27)

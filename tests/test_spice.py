@@ -1,11 +1,11 @@
 """Tests of the ngspice runner"""
 
-import dataclasses
 import os
 
 import numpy
 import pytest
 
+from corners import corner as Corner
 from scry import spice
 
 DIVIDER = """divider
@@ -18,16 +18,6 @@ R2 b 0 3k
 """
 
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-    hbt: str = "typ"
-    params: dict = dataclasses.field(default_factory=dict)
 
 
 def test_corner_header_names_every_section(monkeypatch):
