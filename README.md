@@ -90,6 +90,8 @@ in both bands at every corner after extraction. A row that is not met yet, and
 every bench, block or fault that is not built yet, is a row of
 `signoff/pending` with its reason.
 
+If you change Scry, a block or a testbench, read `DEVELOPERS.md` first.
+
 ## Layout of the repository
 
 | Folder | Holds |

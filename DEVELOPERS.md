@@ -1,0 +1,53 @@
+# Working on Scry
+
+This page is for you if you change Scry, a block or a testbench. The user guide
+is README.md.
+
+## Tests
+
+`make test` sets up `build/venv` and runs pytest on `tests/`. Every check or
+measurement that the project writes is product code, and its tests hold:
+
+- a case just past each limit that the code enforces, on both sides where
+  there are two;
+- unequal values in both orders wherever the code picks a worst, least or
+  greatest value;
+- a missing and a garbled input, each of which must fail with a clear message.
+
+Inputs that the project writes go in `tests/cases/`, files taken from
+elsewhere in `tests/fixtures/` (add them with `git add -f` where .gitignore
+hides their kind). A test of a wrong kit name uses the made-up name `nokit`.
+A case that fails stays in the suite as a listed miss; it is never swapped for
+one that passes.
+
+## Simulations
+
+Every ngspice run goes through `scry.spice`: one ngspice thread a run, one run
+folder a worker, and no more parallel runs than the free cores. Limits are
+counts (points, steps, samples), never seconds. A run that fails, prints an
+error, drops a line or gives NaN raises; it is never read as a zero.
+
+## Generated files
+
+`blocks/gnss_lna/sizes.toml`, `blocks/gnss_lna/facts.json` and
+`doc/scry/gnss_lna.md` are written by `make size` and say so in their first
+lines. Never edit them. The sign-off sizes the block again into `build/` and
+fails where a committed file differs, so commit them together with the change
+that moved them.
+
+## The pending list
+
+`signoff/pending` holds one row per figure that is not met and per part of
+the specification that is not built yet, each with a plain reason. A row
+leaves the list only in the commit that builds or meets its part. A row whose
+reason starts with `tool:` says what the sign-off command left out and what
+stands in for it.
+
+## Planted faults
+
+A fault is a patch under `tests/faults/` whose first lines say that it is a
+deliberate test bug. The sign-off applies it to a copy of the project, runs
+the entry's build and expects the named check to fail. A fault that the
+design is too robust to show is listed as a miss; the design is never made
+weaker so that a fault gets caught. Because `sizes.toml` is generated, a
+patch to it must be written again when `make size` changes its lines.
