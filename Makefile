@@ -10,7 +10,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xs
 
 export PDK_ROOT
 
-.PHONY: all setup size report netlist layout signoff test clean
+.PHONY: all setup size report balance netlist layout signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -35,6 +35,10 @@ size: setup
 # size again into build/, for the sign-off to compare with the committed sizes and report
 report: setup netlist
 	$(SIZE) $(SCHEMATIC) --sizes $(BLOCK)/sizes.toml --report build/scry/gnss_lna.md
+
+# hold step 3's Cc against a sweep of Cc on the schematic
+balance: setup netlist
+	$(VENV)/bin/python -m scry balance signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist $(BLOCK)/gnss_lna.spice
 
 # netlist schematic and testbenches
 netlist: $(BLOCK)/gnss_lna.spice $(BLOCK)/tb_sparam.spice $(BLOCK)/tb_supply.spice

@@ -35,8 +35,8 @@ Findings of the first review
    * - 3
      - A feedforward into the tail has the wrong sign and too little gain.
      - Mf's output is AC-coupled into Q2's base through RF and CF2.
-     - Topology covered. Scry's step 5 against ngspice .noise with and
-       without the feedforward is not built yet.
+     - Covered. Step 5's NF is held against ngspice .noise and the sparam
+       testbench with and without the feedforward (``doc/scry/gnss_lna.md``).
    * - 4
      - A tail at 0.06 to 0.10 V is in triode.
      - No tail. The supply bench prints VCE and VBC of Q1 and Q2 and the least
@@ -46,9 +46,10 @@ Findings of the first review
        iref moved by 10 %) are not built yet.
    * - 5
      - Eq. 5 as printed gives a negative Cc.
-     - Scry's own balance condition and its sign test, and the balance check
-       with the planted P for 1 - P patch.
-     - Not built yet.
+     - Scry's own balance condition and its sign test
+       (``tests/test_step3.py``), and the balance check with the planted
+       P for 1 - P patch (fault p_for_one_minus_p).
+     - Covered.
    * - 6
      - A wildcard pending row hides regressions.
      - ``signoff/pending`` holds one row per failing item of gnss_lna, and
@@ -69,7 +70,9 @@ Findings of the first review
      - Sizes covered. The ip3 bench is not built yet.
    * - 9
      - The gain budget was optimistic.
-     - The loads are about 56 ohm (``doc/first_cut.rst``).
+     - The loads are about 56 ohm (``doc/first_cut.rst``). Scry's gain
+       estimate is held against an ac run of the schematic at tt and
+       slow_hot (``doc/scry/gnss_lna.md``).
      - The gain bench is not built yet.
    * - 10
      - The least-loss rule alone picks a broken network.

@@ -1,12 +1,12 @@
 Sizing gnss_lna with Scry
 =========================
 
-Scry sizes the input of gnss_lna from the locked specification and the design
-file ``blocks/gnss_lna/design.toml``. Steps 1 and 2 of the published flow are
-built: the noise-optimal input capacitance and the dual-band input network.
-Steps 3 to 5 (Cc, CL and the feedforward path) are not built yet, so their
-sizes are first-cut choices in the design file and go into ``sizes.toml``
-unchanged. Run ``make size`` after you change the design file, and commit
+Scry sizes gnss_lna from the locked specification and the design file
+``blocks/gnss_lna/design.toml``, following the five steps of the published
+flow: the noise-optimal input capacitance (step 1), the dual-band input network
+(step 2), the balancing capacitor Cc (step 3), the load capacitor CL (step 4)
+and the feedforward gain (step 5). The other sizes are choices of the design
+file and go into ``sizes.toml`` unchanged. Run ``make size`` after you change the design file, and commit
 ``sizes.toml``, ``facts.json`` and ``doc/scry/gnss_lna.md`` together.
 
 The design file
@@ -19,6 +19,9 @@ Section         Holds
                 ``ct_scale``, the chosen CT over the noise optimum
 ``bias``        the operating point of Q1, Q2, the cascodes and Mf, taken from
                 the op of the supply testbench at tt
+``steps3to5``   the sides Cc, CL and CF2 start from, the ranges steps 4 and
+                5 search, the gain margin, and the balance check's two
+                feedforward points
 ``step2``       band points, the number of resonator poles tried, the S11
                 margin that the model must keep inside the row, the pad
                 capacitance of the testbenches
@@ -110,6 +113,54 @@ takes inductors under 1 nH at 0.05 nH, which thin-film chip inductors are
 specified to. This is an assumption of the design file, and the datasheet
 must state it beside the board values.
 
+Steps 3 to 5
+------------
+
+Q2's base takes the signal along two paths: Cc from X, which is inverted from
+Q1's base, and Mf, which inverts Q1's base voltage once more and reaches Q2's
+base through RF and CF2. P is the part of outn's swing that the feedforward
+alone brings to outp. Step 3 sets Cc so that its path carries the remaining
+1 - P (the published Eq. 3). The balance comes from the node equations of X,
+Q2's base and Mf's drain, solved with sympy, with each node's own admittance
+read from a small-signal model of the whole block (``scry/block.py``: every
+device of the schematic with its facts, the board, the pads and the layout's
+net capacitances, and the shot, channel and resistor noise of each). The part
+of the feedforward in quadrature with the Cc path cannot be balanced by Cc,
+and takes 1 - sqrt(1 - q^2) off what Cc must carry. The printed Eq. 5 gives a
+negative Cc for this HBT mapping, and the report lists it beside.
+
+Section 2.3.1 of the published LNA adds CL to cut the share of Q1's noise that
+reaches the right-hand side. With the balance held, that share is pinned in
+this mapping: Q2 must carry as much signal whatever CL is, so Cc grows with CL
+and Q1's collector noise reaches Q2 in the same proportion as the signal.
+Step 4 therefore takes the CL with the least worst-case NF of the block model
+over every corner and both band centres, re-balancing Cc at each CL and keeping
+the least gain a margin over the row.
+
+Step 5 finds Af, the voltage gain from Q1's base to Q2's base through the
+feedforward, that cancels Q1's collector noise at Q2's base (the published
+Eq. 14 at Q2's base), and searches CF2 up to that Af for the least worst-case
+NF, because Mf's own noise grows with Af (Eq. 19). In this mapping the
+feedforward arrives at Q2's base some 40 to 60 degrees from the cancelling
+phase, and Q1's collector noise is a few percent of the output noise, so the
+search settles on a small Af. The three steps are repeated until Cc, CL and
+CF2 no longer change. Cc, CL and CF2 keep the widths of the design file (12, 10
+and 4 um), and the steps set their lengths, because the layout stacks the three
+in a column that grows downwards.
+
+The balance check
+-----------------
+
+``make balance`` (``scry balance``) sweeps Cc on the schematic at the nominal
+corner from 30 fF to 3 pF, at the design's feedforward and at the design
+file's two check points, and finds the Cc at which outp and outn swing
+equally at each band centre. The check points set CF2 and RF so that P lies
+on either side of 0.5, because P and 1 - P can only be told apart away from
+one half. Step 3, run on the block model without the layout's net
+capacitances (the schematic has none), must find each balancing Cc within
+20 %. The planted fault ``p_for_one_minus_p`` writes P in place of 1 - P in
+step 3 on a copy of the project, and the balance check must fail on it.
+
 Checks
 ------
 
@@ -120,4 +171,6 @@ also writes the predicted S11 with Ls halved, for the planted fault
 ``halved_ls``, and, with ``--netlist`` and ``--bench``, runs the sparam
 testbench and a port on rfin on the block's schematic at every corner. That
 comparison uses the model without the layout's net capacitances, because the
-schematic has none.
+schematic has none. The same run holds step 5's gain and NF against an ac run,
+a .noise run and the sparam testbench, at the nominal corner and at slow_hot,
+with and without the feedforward, and runs the balance check.

@@ -9,6 +9,7 @@ import numpy as np
 from . import board as boardlib
 from . import inputstage
 from . import spice
+from .network import BOLTZMANN
 
 # the equivalent network must agree with ngspice this closely
 S11_TOLERANCE_DB = 0.05
@@ -127,13 +128,11 @@ def block_subcircuit(netlist, block):
     return text[start:end] + ".ends\n"
 
 
-def zin_deck(corner, header, subcircuit, sizes, fc, bands, pad_c, cload):
-    """The schematic with its pads, Ls and loads, and a port on rfin at one frequency."""
+def surroundings(sizes, fc, bands, pad_c, cload):
+    """The block's supply, reference current, pads, Ls and output loads, as the testbenches have them."""
     w = 2 * math.pi * fc
     ls = sizes["board.ls"]
-    return "\n".join([
-        f"scry zin of the schematic at {corner}, {fc / 1e6:.2f} MHz",
-        header.rstrip("\n"), subcircuit.rstrip("\n"),
+    return [
         "x1 rfin e1 outp outn iref vdd 0 gnss_lna",
         "VDD vdd 0 {vdd}",
         f"IREF vdd iref {sizes['board.iref']:.9g}",
@@ -141,13 +140,33 @@ def zin_deck(corner, header, subcircuit, sizes, fc, bands, pad_c, cload):
         f"CPAD2 e1 0 {pad_c:.9g}", "XDP2 vdd e1 0 diodevdd_2kv", "XDN2 vdd e1 0 diodevss_2kv",
         f"LS e1 lsr {ls:.9g}", f"RLS lsr 0 {w * ls / bands.q:.9g}",
         f"CLP outp 0 {cload:.9g}", f"CLN outn 0 {cload:.9g}",
+    ]
+
+
+def source_and_board(sizes, fc, bands):
+    """A 1 V source behind rs and the board network, each part with its R for Q at fc, ending on rfin."""
+    w = 2 * math.pi * fc
+    return [
+        "VIN src 0 dc 0 ac 1", f"RSRC src p1 {bands.rs:.9g}",
+        f"Lres p1 lres {sizes['board.l1']:.9g}", f"Rlres lres n1 {w * sizes['board.l1'] / bands.q:.9g}",
+        f"Cres p1 cres {sizes['board.c1']:.9g}", f"Rcres cres n1 {1 / (w * sizes['board.c1'] * bands.q):.9g}",
+        f"Lser n1 lser {sizes['board.l2']:.9g}", f"Rlser lser rfin {w * sizes['board.l2'] / bands.q:.9g}",
+    ]
+
+
+def zin_deck(corner, header, subcircuit, sizes, fc, bands, pad_c, cload):
+    """The schematic with its pads, Ls and loads, and a port on rfin at one frequency."""
+    return "\n".join([
+        f"scry zin of the schematic at {corner}, {fc / 1e6:.2f} MHz",
+        header.rstrip("\n"), subcircuit.rstrip("\n"),
+        *surroundings(sizes, fc, bands, pad_c, cload),
         port_at_rfin(bands.rs),
         f".sp lin 1 {fc:.9g} {fc:.9g}", ".end"]) + "\n"
 
 
-def bench_deck(header, bench):
+def bench_deck(header, bench, text=None):
     """A testbench deck with the corner's models and parameters after its title line."""
-    text = Path(bench).read_text()
+    text = Path(bench).read_text() if text is None else text
     title, _, rest = text.partition("\n")
     return f"{title}\n{header}{rest}"
 
@@ -176,3 +195,61 @@ def schematic(spec, sizes, netlist, bench, bands, pad_c, runs):
             "zin": tuple(sp_value(traces[f"{corner.name}-{name.lower()}-zin"], "Z_1_1") for name in BAND_NAMES),
         }
     return results
+
+
+def without_feedforward(subcircuit):
+    """The block with CF2 left out, so that Mf no longer reaches Q2's base."""
+    lines = subcircuit.splitlines()
+    kept = [line for line in lines if not line.upper().startswith("XCF2 ")]
+    if len(kept) != len(lines) - 1:
+        raise CheckError("the block netlist holds no single XCF2 to leave out")
+    return "\n".join(kept) + "\n"
+
+
+def estimated_against_simulated(spec, corner, sizes, netlist, bench, bands, pad_c, runs):
+    """Gain (ac), NF (.noise, and the sparam testbench's sp) at each band centre of the schematic, with and
+    without the feedforward, at one corner."""
+    header = spice.corner_header(corner)
+    subcircuit = block_subcircuit(netlist, "gnss_lna")
+    decks = estimator_decks(corner.name, header, subcircuit, sizes, bands, pad_c, spec.param("cload"), bench)
+    traces = spice.run_many(decks, Path(runs) / "estimates")
+    kelvin = corner.temp + 273.15
+    found = {}
+    for name in ("with", "without"):
+        sparam = traces[f"{corner.name}-{name}-sparam"]
+        for band in (0, 1):
+            label = BAND_NAMES[band].lower()
+            ac = traces[f"{corner.name}-{name}-{label}-ac"]
+            gain = abs(sp_value(ac, "v(outp)") - sp_value(ac, "v(outn)")) / 0.5
+            printed = traces[f"{corner.name}-{name}-{label}-noise"]
+            if "input_noise" not in printed:
+                raise CheckError(f"the .noise run at {corner.name} printed no input_noise")
+            factor = printed["input_noise"] ** 2 / (4 * BOLTZMANN * kelvin * bands.rs)
+            nf_noise = 10 * math.log10(1 + (factor - 1) * kelvin / spec.param("t_ref"))
+            nf_sp = sparam.get(f"nf_{label}_db")
+            if nf_sp is None:
+                raise CheckError(f"the sparam testbench printed no nf_{label}_db")
+            found[(name, band)] = {"gain_db": 20 * math.log10(gain), "nf_noise_db": nf_noise, "nf_sp_worst_db": nf_sp}
+    return found
+
+
+def estimator_decks(corner, header, subcircuit, sizes, bands, pad_c, cload, bench):
+    """ac and .noise decks at each band centre, and the sparam testbench, with and without the feedforward."""
+    decks = {}
+    for name, block in (("with", subcircuit), ("without", without_feedforward(subcircuit))):
+        for band, fc in enumerate(bands.centres):
+            common = [header.rstrip("\n"), block.rstrip("\n"), *surroundings(sizes, fc, bands, pad_c, cload),
+                      *source_and_board(sizes, fc, bands)]
+            label = BAND_NAMES[band].lower()
+            decks[f"{corner}-{name}-{label}-ac"] = "\n".join(
+                [f"scry gain of the schematic at {corner}, {name} feedforward, {fc / 1e6:.2f} MHz", *common,
+                 ".save v(outp) v(outn)", f".ac lin 1 {fc:.9g} {fc:.9g}", ".end"]) + "\n"
+            decks[f"{corner}-{name}-{label}-noise"] = "\n".join(
+                [f"scry noise of the schematic at {corner}, {name} feedforward, {fc / 1e6:.2f} MHz", *common,
+                 ".control", f"noise v(outp,outn) VIN lin 1 {fc:.9g} {fc:.9g}", "setplot noise1",
+                 "let input_noise = inoise_spectrum", "print input_noise", ".endc", ".end"]) + "\n"
+        text = Path(bench).read_text()
+        if name == "without":
+            text = without_feedforward(text)
+        decks[f"{corner}-{name}-sparam"] = bench_deck(header, None, text)
+    return decks

@@ -6,7 +6,9 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import check, flow, report
+from . import balancecheck, check, flow, report
+from .balancecheck import BalanceError
+from .block import BlockError
 from .board import BoardError
 from .check import CheckError
 from .design import DesignError
@@ -16,11 +18,35 @@ from .spec import SpecError
 from .spice import SpiceError
 from .step1 import Step1Error
 from .step2 import Step2Error
+from .step3 import Step3Error
+from .step5 import Step5Error
 
-ERRORS = (BoardError, CheckError, DesignError, FactsError, SizesError, SpecError, SpiceError, Step1Error, Step2Error, OSError)
+ERRORS = (BalanceError, BlockError, BoardError, CheckError, DesignError, FactsError, SizesError, SpecError, SpiceError,
+          Step1Error, Step2Error, Step3Error, Step5Error, OSError)
 
 # board values as the testbench deck gives them, against the sizes file
 BENCH_PARAMETERS = {"ls_h": "board.ls", "l1_h": "board.l1", "c1_f": "board.c1", "l2_h": "board.l2", "iref_a": "board.iref"}
+
+
+# the corner at which the block's NF binds, where the estimates are held against ngspice beside the nominal one
+NOISE_CORNER = "slow_hot"
+
+# the sized cap_cmim units of the block netlist, against the sizes file
+NETLIST_CAPACITORS = {"XCEX": "cmim.cex", "XCC": "cmim.cc", "XCL": "cmim.cl", "XCF2": "cmim.cf2"}
+
+
+def netlist_matches(netlist, sizes):
+    """Raise CheckError where the block netlist was written from other sizes of the sized capacitors."""
+    text = Path(netlist).read_text()
+    for name, key in NETLIST_CAPACITORS.items():
+        for field in ("w", "l"):
+            found = re.search(rf"(?im)^{name}\s.*\b{field}=([0-9.eE+-]+)", text)
+            if not found:
+                raise CheckError(f"{netlist} has no {name} with {field}")
+            wanted = sizes[f"{key}.{field}"]
+            if abs(float(found[1]) - wanted * 1e-6) > 1e-6 * wanted * 1e-6:
+                raise CheckError(f"{netlist} has {name} {field}={float(found[1]) * 1e6:g} um, the sizes {wanted:g} um: "
+                                 "netlist it again from the new sizes")
 
 
 def bench_matches(bench, sizes):
@@ -62,19 +88,41 @@ def size(args):
     halved = {corner: (whole[corner], half[corner]) for corner in whole}
 
     # the schematic
-    simulated = None
+    simulated = estimates = balances = None
     if args.netlist:
         flat = flow.load_sizes(sizes_path)
         bench_matches(args.bench, flat)
+        netlist_matches(args.netlist, flat)
         outcome.schematic_model = flow.schematic_model(outcome)
         flow.progress(f"simulating the schematic {args.netlist} at {len(outcome.spec.corners)} corners")
         simulated = check.schematic(outcome.spec, flat, args.netlist, args.bench, outcome.bands,
                                     outcome.design.step2["pad_c"], runs)
+        estimates = {}
+        for corner in (outcome.design.nominal, NOISE_CORNER):
+            estimates[corner] = (flow.estimates_without_parasitics(outcome, corner),
+                                 check.estimated_against_simulated(outcome.spec, outcome.spec.corner(corner), flat, args.netlist,
+                                                                   args.bench, outcome.bands, outcome.design.step2["pad_c"], runs))
+        balances = flow.balance_check(args.spec, args.design, sizes_path, args.netlist, facts_path, runs)
 
     command = "scry " + " ".join(shlex.quote(word) for word in sys.argv[1:]) if args.command_line is None else args.command_line
-    report.write(outcome, points, halved, simulated, command, report_path)
+    report.write(outcome, points, halved, simulated, estimates, balances, command, report_path)
     flow.progress(f"wrote {report_path}")
     check.judge(points)
+    if balances is not None:
+        balancecheck.judge(balances)
+    return 0
+
+
+def balance(args):
+    design_folder = Path(args.design).parent
+    block = design_folder.name
+    results = flow.balance_check(args.spec, args.design, args.sizes or design_folder / "sizes.toml", args.netlist,
+                                 args.facts or design_folder / "facts.json", args.runs or f"build/scry/{block}/runs")
+    for item in results:
+        flow.progress(f"balance {item.point} (P {item.p:.2f}) {item.band}: step 3 {item.predicted * 1e15:.1f} fF, "
+                      f"schematic {item.simulated * 1e15:.1f} fF, {item.error * 100:+.1f} %")
+    balancecheck.judge(results)
+    flow.progress(f"balance check holds at {len(results)} points within {balancecheck.TOLERANCE * 100:g} %")
     return 0
 
 
@@ -91,13 +139,22 @@ def main(argv=None):
     sizer.add_argument("--netlist", help="the block's netlist, to simulate the schematic against the model")
     sizer.add_argument("--bench", help="the sparam testbench deck that goes with the netlist")
     sizer.add_argument("--command-line", help=argparse.SUPPRESS)
+    checker = commands.add_parser("balance", help="step 3's Cc against a sweep of Cc on the schematic")
+    checker.add_argument("spec", help="the locked limits file")
+    checker.add_argument("design", help="the design file")
+    checker.add_argument("--netlist", required=True, help="the block's netlist")
+    checker.add_argument("--sizes", help="the sizes of that netlist (default: beside the design file)")
+    checker.add_argument("--facts", help="the device facts cache (default: facts.json beside the design file)")
+    checker.add_argument("--runs", help="folder of the ngspice runs (default: build/scry/BLOCK/runs)")
     args = parser.parse_args(argv)
     if args.command == "size" and bool(args.netlist) != bool(args.bench):
         parser.error("--netlist and --bench go together")
     try:
-        return size(args)
+        return balance(args) if args.command == "balance" else size(args)
     except ERRORS as error:
-        print(f"scry: {error}", file=sys.stderr)
+        # a balance check that can't run fails under the check's own name
+        prefix = "" if args.command != "balance" or str(error).startswith("balance check") else "balance check: "
+        print(f"scry: {prefix}{error}", file=sys.stderr)
         return 1
 
 

@@ -11,10 +11,11 @@ STEP1 = ("f_mid", "length", "ct_scale")
 BIAS = ("q1_ic", "q1_vce", "cascode_vds", "q2_ic", "q2_vce", "mf_ids", "mf_vds", "mf_vsb")
 STEP2 = ("points", "poles", "s11_margin_db", "pad_c")
 PARTS = ("inductor_steps", "inductor_e24_to", "inductor_tolerance", "capacitor_e24", "capacitor_tolerance")
-PARASITICS = ("rfin", "b1", "e1", "x", "b2")
+STEPS35 = ("widths", "start", "cl_lengths", "cf2_lengths", "grid", "gain_margin_db", "iterations", "balance_points")
+PARASITICS = ("rfin", "b1", "e1", "x", "b2", "y", "outp", "outn", "gf", "df", "ff")
 
 # sizes that steps 1 and 2 write
-SIZED = ("cmim.cex", "board.ls", "board.l1", "board.c1", "board.l2", "board.q")
+SIZED = ("cmim.cex", "cmim.cc", "cmim.cl", "cmim.cf2", "board.ls", "board.l1", "board.c1", "board.l2", "board.q")
 
 
 class DesignError(Exception):
@@ -29,6 +30,7 @@ class Design:
     step1: dict
     bias: dict
     step2: dict
+    steps3to5: dict
     parts: boardlib.Series
     capacitors: boardlib.Series
     parasitics: dict
@@ -104,6 +106,39 @@ def _parts(table, path):
     return inductors, capacitors
 
 
+def _sides(value, count, where, path):
+    if not (isinstance(value, list) and len(value) == count and all(_is_number(v) and v > 0 for v in value)):
+        raise DesignError(f"{path}: steps3to5.{where} must be {count} positive numbers, not {value!r}")
+    return [float(v) for v in value]
+
+
+def _steps3to5(table, path):
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: section [steps3to5] is missing")
+    if unknown := sorted(set(table) - set(STEPS35)):
+        raise DesignError(f"{path}: [steps3to5] has unknown key {', '.join(unknown)}")
+    for key in STEPS35:
+        if key not in table:
+            raise DesignError(f"{path}: [steps3to5] lacks {key}")
+    found = {"widths": _sides(table["widths"], 3, "widths", path), "start": _sides(table["start"], 3, "start", path)}
+    for key in ("cl_lengths", "cf2_lengths"):
+        found[key] = _sides(table[key], 2, key, path)
+        if not found[key][0] < found[key][1]:
+            raise DesignError(f"{path}: steps3to5.{key} must rise")
+    for key, least in (("grid", 2), ("iterations", 1)):
+        if not (isinstance(table[key], int) and not isinstance(table[key], bool) and table[key] >= least):
+            raise DesignError(f"{path}: steps3to5.{key} must be a whole number of {least} or more, not {table[key]!r}")
+        found[key] = table[key]
+    if not (_is_number(table["gain_margin_db"]) and table["gain_margin_db"] >= 0):
+        raise DesignError(f"{path}: steps3to5.gain_margin_db must be a number of 0 or more")
+    found["gain_margin_db"] = float(table["gain_margin_db"])
+    points = table["balance_points"]
+    if not (isinstance(points, list) and len(points) == 2):
+        raise DesignError(f"{path}: steps3to5.balance_points must hold two points, one on either side of P = 0.5")
+    found["balance_points"] = [_sides(point, 3, "balance_points", path) for point in points]
+    return found
+
+
 def load(path):
     path = Path(path)
     try:
@@ -113,7 +148,7 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
 
-    known = {"block", "nominal", "step1", "bias", "step2", "parts", "parasitics", "sizes"}
+    known = {"block", "nominal", "step1", "bias", "step2", "steps3to5", "parts", "parasitics", "sizes"}
     if unknown := sorted(set(table) - known):
         raise DesignError(f"{path}: unknown key {', '.join(unknown)}")
     for key in ("block", "nominal"):
@@ -128,6 +163,7 @@ def load(path):
             raise DesignError(f"{path}: step2.{key} must be a whole number of 2 or more, not {step2[key]!r}")
     if step2["s11_margin_db"] < 0 or step2["pad_c"] < 0:
         raise DesignError(f"{path}: step2.s11_margin_db and step2.pad_c must not be negative")
+    steps3to5 = _steps3to5(table.get("steps3to5"), path)
     inductors, capacitors = _parts(table.get("parts"), path)
     parasitics = _numbers(table.get("parasitics"), PARASITICS, "parasitics", path, positive=False)
     if any(value < 0 for value in parasitics.values()):
@@ -140,7 +176,7 @@ def load(path):
     expected = {"hbt", "cascode", "feedforward", "rppd", "cmim", "board"}
     if unknown := sorted(set(sizes) - expected):
         raise DesignError(f"{path}: [sizes] has unknown section {', '.join(unknown)}")
-    return Design(path, table["block"], table["nominal"], step1, bias, step2, inductors, capacitors, parasitics, sizes)
+    return Design(path, table["block"], table["nominal"], step1, bias, step2, steps3to5, inductors, capacitors, parasitics, sizes)
 
 
 def sizes_text(design, sized, source):
@@ -171,9 +207,11 @@ def sizes_text(design, sized, source):
 
     lines.append("[cmim]")
     cmim = dict(section("cmim"))
-    if "cex" in cmim:
-        raise DesignError(f"{design.path}: [sizes.cmim] must leave cex to step 1")
-    cmim["cex"] = [sized["cmim.cex"], sized["cmim.cex"], 1]
+    for name in ("cex", "cc", "cl", "cf2"):
+        if name in cmim:
+            raise DesignError(f"{design.path}: [sizes.cmim] must leave {name} to Scry's steps")
+        width, length = sized[f"cmim.{name}"]
+        cmim[name] = [width, length, 1]
     for key in CAPACITORS:
         if key not in cmim:
             raise DesignError(f"{design.path}: [sizes.cmim] lacks {key}")

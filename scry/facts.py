@@ -14,7 +14,7 @@ EPSILON_OX = 3.9 * 8.854e-12
 HBT = "q.xq.qnpn13g2"
 NMOS = "n.xm.nsg13_lv_nmos"
 HBT_VALUES = ("gm", "gpi", "gx", "cbe", "cbex", "cbep", "cbc", "cbcx", "cbcp")
-NMOS_VALUES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cjs", "lp_tox", "vdss")
+NMOS_VALUES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cjs", "lp_tox", "vdss", "sid")
 DIGITS = 7
 
 # bias sweeps
@@ -157,6 +157,7 @@ def nmos_facts(traces, ids, vds):
         "gmb": value(f"@{NMOS}[gmb]"),
         "gds": value(f"@{NMOS}[gds]"),
         "cjs": value(f"@{NMOS}[cjs]"),
+        "sid": value(f"@{NMOS}[sid]"),
         "cgs": value(f"@{NMOS}[cgs]") + value(f"@{NMOS}[cgsol]"),
         "cgd": value(f"@{NMOS}[cgd]") + value(f"@{NMOS}[cgdol]"),
         "cox": EPSILON_OX / value(f"@{NMOS}[lp_tox]"),
@@ -252,6 +253,7 @@ class Cache:
     def __init__(self, path):
         self.path = Path(path)
         self.points = {}
+        self.used = set()
         if self.path.exists():
             self._read()
 
@@ -278,10 +280,18 @@ class Cache:
 
     def get(self, deck):
         entry = self.points.get(self.key(deck))
+        if entry:
+            self.used.add(self.key(deck))
         return dict(entry["facts"]) if entry else None
 
     def put(self, kind, deck, facts):
         self.points[self.key(deck)] = {"kind": kind, "title": deck.split("\n", 1)[0], "facts": dict(facts)}
+        self.used.add(self.key(deck))
+
+    def prune(self):
+        """Drop every point that this run did not ask for, and save."""
+        self.points = {key: entry for key, entry in self.points.items() if key in self.used}
+        self.save()
 
     def save(self):
         text = json.dumps({"generator": generator(), "points": self.points}, indent=1, sort_keys=True) + "\n"

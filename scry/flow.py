@@ -1,17 +1,25 @@
 """Sizing flow of gnss_lna"""
 
+import copy
 import dataclasses
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from . import balancecheck as balancechecklib
+from . import board as boardlib
 from . import check
 from . import design as designlib
 from . import facts as factslib
 from . import spec as speclib
+from . import spice
 from . import step1 as step1lib
 from . import step2 as step2lib
+from . import step3 as step3lib
+from . import step5 as step5lib
 from .inputstage import Stage
 from .sizes import load as load_sizes
 
@@ -49,8 +57,10 @@ def requests(design, sizes):
     for side in CMIM_PROBES:
         found[f"cmim{side:g}"] = {"device": "passive", "instance": f"XC a 0 cap_cmim w={_um(side * 1e-6)} l={_um(side * 1e-6)}",
                                   "va": 0.0, "freq": design.step1["f_mid"]}
-    for name in ("rb", "rgf", "rd"):
-        width, length, bends = rppd[name]
+    resistors = {name: rppd[name] for name in ("rb", "rgf", "rd", "rl", "rf")}
+    for index, (_, width, length) in enumerate(design.steps3to5["balance_points"], 1):
+        resistors[f"rf_point{index}"] = [width, length, 0]
+    for name, (width, length, bends) in resistors.items():
         found[name] = {"device": "passive", "instance": f"XR a 0 0 rppd w={_um(width * 1e-6)} l={_um(length * 1e-6)} b={bends}",
                        "va": 0.0, "freq": 1e6}
     return found
@@ -104,6 +114,34 @@ def stage(design, sizes, found, cex_side):
         c_e1=pad + found["esd"]["c"] + parasitic["e1"], c_x=parasitic["x"])
 
 
+def block_values(design, sizes, found, cex_side, cload, parasitics=True):
+    """Element values of the block model at one corner."""
+    hbt, caps = sizes["hbt"], sizes["cmim"]
+    cmim = cmim_model(found)
+    parasitic = design.parasitics if parasitics else {name: 0.0 for name in design.parasitics}
+    pad = design.step2["pad_c"]
+    values = {"cload": cload}
+    for prefix, units in (("q1", hbt["q1_units"]), ("q2", hbt["q2_units"])):
+        device = found[prefix]
+        for name in ("gm", "cpi", "gpi", "cmu", "cbx", "ccs", "ic"):
+            values[f"{prefix}_{name}"] = units * device[name]
+        values[f"{prefix}_rb"] = device["rb"] / units
+        values[f"{prefix}_re"] = device["re"] / units
+    for prefix in ("m3", "m4", "mf"):
+        for name in ("gm", "gmb", "gds", "cgs", "cgd", "cjs", "sid"):
+            values[f"{prefix}_{name}"] = found[prefix][name]
+    for name in ("cin", "cc", "cl", "cf1", "cf2"):
+        values[name] = cmim.capacitance(*caps[name][:2], caps[name][2])
+    values["cex"] = cmim.capacitance(cex_side, cex_side)
+    for name, key in (("r_load", "rl"), ("r_bias", "rb"), ("r_gate", "rgf"), ("r_drain", "rd"), ("r_feed", "rf")):
+        values[name] = 1 / found[key]["g"]
+    values["c_rfin"] = pad + found["esd"]["c"] + parasitic["rfin"]
+    values["c_e1"] = pad + found["esd"]["c"] + parasitic["e1"]
+    for net in ("b1", "x", "b2", "y", "outp", "outn", "gf", "df", "ff"):
+        values[f"c_{net}"] = parasitic[net]
+    return values
+
+
 def bands_of(spec, design):
     s11 = []
     for name in ("s11_l2", "s11_l1"):
@@ -130,6 +168,8 @@ class Outcome:
     sized: dict
     sizes_text: str
     reference: dict
+    feedforward: "Feedforward"
+    sizes: dict
     schematic_model: dict = None
 
 
@@ -139,27 +179,13 @@ def size(spec_path, design_path, facts_path, runs):
     design = designlib.load(design_path)
     if design.nominal not in [corner.name for corner in spec.corners]:
         raise designlib.DesignError(f"{design.path}: nominal corner {design.nominal} is not a corner of {spec.path}")
-    sizes = design.sizes
+    start = design.steps3to5["start"]
+    widths = dict(zip(("cc", "cl", "cf2"), design.steps3to5["widths"]))
+    sizes = with_lengths(design.sizes, widths, cc=start[0], cl=start[1], cf2=start[2])
     progress(f"{spec.path}: {len(spec.corners)} corners, {len(spec.rows)} rows; design {design.path}")
 
     # device facts at every corner
-    cache = factslib.Cache(facts_path)
-    wanted = requests(design, sizes)
-    progress(f"device facts: {len(wanted)} points at each corner (cache {facts_path})")
-    found = factslib.facts_for(spec.corners, wanted, Path(runs) / "facts", cache)
-
-    # small-signal Cpi of each HBT at RF, at its own operating point
-    for corner in spec.corners:
-        at_rf = {}
-        for name in ("q1", "q2"):
-            op = found[corner.name][name]
-            at_rf[name + "_ac"] = {"device": "hbt_ac", "nx": wanted[name]["nx"], "vbe": op["vbe"], "vce": wanted[name]["vce"],
-                                   "freq": design.step1["f_mid"], "rb": op["rb"], "gm": op["gm"], "cmu": op["cmu"], "cbx": op["cbx"]}
-        measured = factslib.facts_for([corner], at_rf, Path(runs) / "facts", cache)[corner.name]
-        for name in ("q1", "q2"):
-            op = found[corner.name][name]
-            op["cbe"], op["ft_op"] = op["cpi"], op["ft"]
-            op.update(measured[name + "_ac"])
+    found, cache = measured_facts(spec, design, sizes, facts_path, runs)
     nominal = found[design.nominal]
     cmims = {corner: cmim_model(values) for corner, values in found.items()}
 
@@ -178,27 +204,220 @@ def size(spec_path, design_path, facts_path, runs):
         {"reference": {"device": "nmos", "w": width * 1e-6, "l": first.length, "ng": int(width / REFERENCE_FINGER),
                        "ids": design.bias["q1_ic"], "vds": design.bias["cascode_vds"], "vsb": 0.0}},
         Path(runs) / "facts", cache)[design.nominal]["reference"]
+    cache.prune()
 
-    # step 2
-    stages = {corner: stage(design, sizes, values, first.cex_side) for corner, values in found.items()}
+    # step 2, then steps 3 to 5 on its board, then step 2 again with their Cc and CL
     bands = bands_of(spec, design)
-    second = step2lib.choose(stages, bands, step2lib.Parts(design.parts, design.capacitors), design.nominal,
-                             design.step2["poles"], progress)
+    parts = step2lib.Parts(design.parts, design.capacitors)
+    stages = {corner: stage(design, sizes, values, first.cex_side) for corner, values in found.items()}
+    second = step2lib.choose(stages, bands, parts, design.nominal, design.step2["poles"], progress)
+    feedforward = steps3to5(spec, design, found, first, second.chosen.board, bands, sizes)
+    sizes = with_lengths(sizes, widths, cc=feedforward.cc_length, cl=feedforward.cl_length, cf2=feedforward.cf2_length)
+    stages = {corner: stage(design, sizes, values, first.cex_side) for corner, values in found.items()}
+    second = step2lib.choose(stages, bands, parts, design.nominal, design.step2["poles"], progress)
     board = second.chosen.board
     progress(f"step 2: L1 {board.l1 * 1e9:.2f} nH, C1 {board.c1 * 1e12:.2f} pF, L2 {board.l2 * 1e9:.2f} nH, "
              f"Ls {board.ls * 1e9:.2f} nH; worst S11 {second.chosen.worst_s11_db[0]:.2f} dB (L2), "
              f"{second.chosen.worst_s11_db[1]:.2f} dB (L1) with tolerances; {second.holding} of {second.tried} boards hold")
+    if board != feedforward.board:
+        progress("step 2 chose another board after steps 3 to 5; their figures are those of the first board")
 
-    sized = {"cmim.cex": first.cex_side, "board.ls": board.ls, "board.l1": board.l1, "board.c1": board.c1,
+    sized = {"cmim.cex": [first.cex_side, first.cex_side], "cmim.cc": sizes["cmim"]["cc"][:2], "cmim.cl": sizes["cmim"]["cl"][:2],
+             "cmim.cf2": sizes["cmim"]["cf2"][:2], "board.ls": board.ls, "board.l1": board.l1, "board.c1": board.c1,
              "board.l2": board.l2, "board.q": spec.param("q_offchip")}
     text = designlib.sizes_text(design, sized, f"{design.path.name} beside it")
-    return Outcome(spec, design, found, cmims, first, stages, bands, second, sized, text, reference)
+    return Outcome(spec, design, found, cmims, first, stages, bands, second, sized, text, reference, feedforward, sizes)
+
+
+@dataclass(frozen=True)
+class Feedforward:
+    """Steps 3 to 5: the lengths of Cc, CL and CF2 at their design widths, with the figures that chose them."""
+    cc_length: float
+    cl_length: float
+    cf2_length: float
+    balances: tuple
+    cancellations: tuple
+    cl_scan: tuple
+    cf2_scan: tuple
+    estimates: dict
+    without_feedforward: dict
+    iterations: int
+    board: object
+
+
+def with_lengths(sizes, widths, **lengths):
+    """A copy of the sizes with the named cap_cmim units set to their widths and the given lengths."""
+    changed = copy.deepcopy(sizes)
+    for name, length in lengths.items():
+        changed["cmim"][name] = [widths[name], round(length, 3), 1]
+    return changed
+
+
+def steps3to5(spec, design, found, first, board, bands, sizes, progress=progress):
+    """Cc from the balance, CL and the feedforward gain from the noise estimate, iterated until they settle."""
+    choice = design.steps3to5
+    cload = spec.param("cload")
+    kelvin = {corner.name: corner.temp + 273.15 for corner in spec.corners}
+    nominal = design.nominal
+    cmim = cmim_model(found[nominal])
+
+    widths = dict(zip(("cc", "cl", "cf2"), choice["widths"]))
+
+    def values(corner, sides):
+        return block_values(design, with_lengths(sizes, widths, **sides), found[corner], first.cex_side, cload)
+
+    def balanced(sides):
+        """Cc that balances the outputs at the nominal corner, the mean of the two band centres."""
+        found_balances = [step3lib.balance(values(nominal, sides), board, fc, bands.q, bands.rs, kelvin[nominal])
+                          for fc in bands.centres]
+        cc = float(np.mean([item.cc for item in found_balances]))
+        return step1lib.cmim_length(cc, widths["cc"], cmim.area, cmim.perimeter), found_balances
+
+    def judged(sides):
+        """The worst NF and the least gain of the block model over every corner and both band centres."""
+        results = {corner: step5lib.estimate(values(corner, sides), board, bands, kelvin[corner]) for corner in found}
+        return max(max(item.nf_db) for item in results.values()), min(min(item.gain_db) for item in results.values()), results
+
+    gain_floor = spec.row("gain_l2").min + choice["gain_margin_db"]
+    sides = {"cc": choice["start"][0], "cl": choice["start"][1], "cf2": choice["start"][2]}
+    for iteration in range(1, choice["iterations"] + 1):
+        before = dict(sides)
+
+        # step 3
+        sides["cc"], balances = balanced(sides)
+
+        # step 4: CL with the balance held
+        cl_scan = []
+        for length in np.linspace(*choice["cl_lengths"], choice["grid"]):
+            trial = dict(sides, cl=round(round(float(length) / step1lib.CMIM_STEP) * step1lib.CMIM_STEP, 3))
+            trial["cc"], _ = balanced(trial)
+            nf, gain, _ = judged(trial)
+            cl_scan.append((trial["cl"], trial["cc"], nf, gain))
+        allowed = [item for item in cl_scan if item[3] >= gain_floor] or cl_scan
+        best = min(allowed, key=lambda item: item[2])
+        sides["cl"], sides["cc"] = best[0], best[1]
+
+        # step 5: the feedforward gain, up to the one that cancels Q1's collector noise at Q2's base
+        cancellations = [step5lib.cancellation(values(nominal, sides), board, fc, bands.q, bands.rs, kelvin[nominal])
+                         for fc in bands.centres]
+        limit = max(abs(item.af_cancel) for item in cancellations)
+        cf2_scan = []
+        for length in np.linspace(*choice["cf2_lengths"], choice["grid"]):
+            trial = dict(sides, cf2=round(round(float(length) / step1lib.CMIM_STEP) * step1lib.CMIM_STEP, 3))
+            af = max(abs(step5lib.feedforward_gain(values(nominal, trial), board, fc, bands.q, bands.rs, kelvin[nominal]))
+                     for fc in bands.centres)
+            if af > limit:
+                break
+            trial["cc"], _ = balanced(trial)
+            nf, gain, _ = judged(trial)
+            cf2_scan.append((trial["cf2"], trial["cc"], nf, gain, af))
+        if not cf2_scan:
+            raise step5lib.Step5Error("even the smallest CF2 gives more feedforward gain than cancels Q1's noise")
+        allowed = [item for item in cf2_scan if item[3] >= gain_floor] or cf2_scan
+        best = min(allowed, key=lambda item: item[2])
+        sides["cf2"], sides["cc"] = best[0], best[1]
+        progress(f"steps 3 to 5, pass {iteration}: lengths Cc {sides['cc']:g} um, CL {sides['cl']:g} um, CF2 {sides['cf2']:g} um, "
+                 f"worst NF {best[2]:.2f} dB, least gain {best[3]:.1f} dB")
+        if sides == before:
+            break
+    else:
+        raise step5lib.Step5Error(f"Cc, CL and CF2 did not settle in {choice['iterations']} passes")
+
+    # figures of the final sides, with and without the feedforward
+    sides["cc"], balances = balanced(sides)
+    cancellations = [step5lib.cancellation(values(nominal, sides), board, fc, bands.q, bands.rs, kelvin[nominal])
+                     for fc in bands.centres]
+    estimates = {corner: step5lib.estimate(values(corner, sides), board, bands, kelvin[corner]) for corner in found}
+    without = {corner: step5lib.estimate(values(corner, sides), board, bands, kelvin[corner], feedforward=False)
+               for corner in found}
+    return Feedforward(sides["cc"], sides["cl"], sides["cf2"], tuple(balances), tuple(cancellations),
+                       tuple(cl_scan), tuple(cf2_scan), estimates, without, iteration, board)
+
+
+def estimates_without_parasitics(outcome, corner):
+    """The block model's gain and NF at each band centre, for the schematic (no layout parasitics), with and
+    without the feedforward."""
+    kelvin = outcome.spec.corner(corner).temp + 273.15
+    values = block_values(outcome.design, outcome.sizes, outcome.facts[corner], outcome.step1.cex_side,
+                          outcome.spec.param("cload"), parasitics=False)
+    board = outcome.step2.chosen.board
+    return {name: step5lib.estimate(values, board, outcome.bands, kelvin, feedforward=name == "with")
+            for name in ("with", "without")}
+
+
+def nested(flat):
+    """Sizes as the design file's sections hold them, from the flat sizes of scry.sizes."""
+    sizes = {}
+    for key, value in flat.items():
+        section, name, *field = key.split(".")
+        if section in ("rppd", "cmim"):
+            index = ("w", "l", "b" if section == "rppd" else "units").index(field[0])
+            sizes.setdefault(section, {}).setdefault(name, [None, None, None])[index] = value
+        else:
+            sizes.setdefault(section, {})[name] = value
+    return sizes
+
+
+def measured_facts(spec, design, sizes, facts_path, runs):
+    """Device facts at every corner, with the HBTs' Cpi from their current gain at f_mid."""
+    cache = factslib.Cache(facts_path)
+    wanted = requests(design, sizes)
+    progress(f"device facts: {len(wanted)} points at each corner (cache {facts_path})")
+    found = factslib.facts_for(spec.corners, wanted, Path(runs) / "facts", cache)
+    for corner in spec.corners:
+        at_rf = {}
+        for name in ("q1", "q2"):
+            op = found[corner.name][name]
+            at_rf[name + "_ac"] = {"device": "hbt_ac", "nx": wanted[name]["nx"], "vbe": op["vbe"], "vce": wanted[name]["vce"],
+                                   "freq": design.step1["f_mid"], "rb": op["rb"], "gm": op["gm"], "cmu": op["cmu"], "cbx": op["cbx"]}
+        measured = factslib.facts_for([corner], at_rf, Path(runs) / "facts", cache)[corner.name]
+        for name in ("q1", "q2"):
+            op = found[corner.name][name]
+            op["cbe"], op["ft_op"] = op["cpi"], op["ft"]
+            op.update(measured[name + "_ac"])
+    return found, cache
+
+
+def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs):
+    """Step 3's Cc at the design's feedforward and at the design file's two check points, against the schematic."""
+    spec, design = speclib.load(spec_path), designlib.load(design_path)
+    flat = load_sizes(sizes_path)
+    sizes = nested(flat)
+    found, _ = measured_facts(spec, design, sizes, facts_path, runs)
+    nominal = design.nominal
+    corner = spec.corner(nominal)
+    kelvin = corner.temp + 273.15
+    bands = bands_of(spec, design)
+    board = boardlib.Board(flat["board.l1"], flat["board.c1"], flat["board.l2"], flat["board.ls"])
+    cmim = cmim_model(found[nominal])
+    # the schematic has no layout parasitics, so neither has the model it is held against
+    values = block_values(design, sizes, found[nominal], flat["cmim.cex.w"], spec.param("cload"), parasitics=False)
+
+    # step 3 at each feedforward point
+    rf = sizes["rppd"]["rf"]
+    points = [balancechecklib.Point("design", flat["cmim.cf2.w"], rf[0], rf[1])]
+    points += [balancechecklib.Point(name, *point) for name, point in zip(("weak", "strong"), design.steps3to5["balance_points"])]
+    predictions = {}
+    for index, point in enumerate(points):
+        resistor = "rf" if index == 0 else f"rf_point{index}"
+        trial = dict(values, cf2=cmim.capacitance(point.cf2, point.cf2), r_feed=1 / found[nominal][resistor]["g"])
+        for band, fc in enumerate(bands.centres):
+            predictions[(point.name, band)] = step3lib.balance(trial, board, fc, bands.q, bands.rs, kelvin)
+    progress("step 3: " + ", ".join(f"{name} {check.BAND_NAMES[band]} P {item.p:.2f} Cc {item.cc * 1e15:.1f} fF"
+                                    for (name, band), item in predictions.items()))
+
+    # the sweep on the schematic
+    subcircuit = check.block_subcircuit(netlist, design.block)
+    simulated = balancechecklib.sweep(points, subcircuit, spice.corner_header(corner), flat, bands,
+                                      design.step2["pad_c"], spec.param("cload"), cmim, runs)
+    return [balancechecklib.Result(name, check.BAND_NAMES[band], item.p, item.cc, simulated[(name, band)])
+            for (name, band), item in predictions.items()]
 
 
 def schematic_model(outcome):
     """The model of the schematic alone: the stages without the layout's net capacitances."""
     bare = dataclasses.replace(outcome.design, parasitics={name: 0.0 for name in outcome.design.parasitics})
-    stages = {corner: stage(bare, bare.sizes, values, outcome.step1.cex_side) for corner, values in outcome.facts.items()}
+    stages = {corner: stage(bare, outcome.sizes, values, outcome.step1.cex_side) for corner, values in outcome.facts.items()}
     chip = step2lib.Chip(stages, outcome.bands)
     board = outcome.step2.chosen.board
     worst = check.worst_s11_exact(chip, board, outcome.bands)

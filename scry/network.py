@@ -22,9 +22,35 @@ class Element:
     control: tuple = ()
 
 
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+@dataclass(frozen=True)
+class Noise:
+    """A white noise current of psd (A^2/Hz, one-sided) from node a to node b."""
+    name: str
+    a: str
+    b: str
+    psd: float
+
+
 class Network:
     def __init__(self):
         self.elements = []
+        self.noises = []
+
+    def add_noise(self, name, a, b, psd):
+        if not np.isfinite(psd) or psd < 0:
+            raise NetworkError(f"{name}: a noise density of {psd!r} is not possible")
+        if any(noise.name == name for noise in self.noises):
+            raise NetworkError(f"{name}: two noise sources have this name")
+        self.noises.append(Noise(name, a, b, float(psd)))
+
+    def add_resistor(self, name, a, b, value, kelvin):
+        """A resistor with its thermal noise at kelvin."""
+        self.add("R", name, a, b, value)
+        self.add_noise(f"R{name}", a, b, 4 * BOLTZMANN * kelvin / value)
 
     def add(self, kind, name, a, b, value, control=()):
         if kind not in "RCLG" or len(kind) != 1:
@@ -43,11 +69,9 @@ class Network:
                     found.append(node)
         return found
 
-    def impedance(self, node, freq):
-        """Driving-point impedance from node to ground at each frequency of freq."""
+    def matrix(self, freq):
+        """Nodes, their indices and the admittance matrix at each frequency of freq."""
         nodes = self.nodes()
-        if node not in nodes:
-            raise NetworkError(f"no element touches node {node}")
         index = {name: position for position, name in enumerate(nodes)}
         freq = np.atleast_1d(np.asarray(freq, dtype=float))
         omega = 2 * np.pi * freq
@@ -75,15 +99,48 @@ class Network:
             stamp(element.b, element.b, admittance)
             stamp(element.a, element.b, -admittance)
             stamp(element.b, element.a, -admittance)
+        return nodes, index, matrix
 
-        # drive one ampere into the node
-        current = np.zeros((len(freq), len(nodes)), dtype=complex)
-        current[:, index[node]] = 1
+    def inverse(self, freq):
+        """Nodes, their indices and the impedance matrix (the inverse of the admittance matrix) at each frequency."""
+        nodes, index, matrix = self.matrix(freq)
         try:
-            voltages = np.linalg.solve(matrix, current[..., None])[..., 0]
+            return nodes, index, np.linalg.inv(matrix)
         except np.linalg.LinAlgError:
-            raise NetworkError(f"the network seen from {node} is singular (a floating node?)") from None
-        return voltages[:, index[node]]
+            raise NetworkError("the network is singular (a floating node?)") from None
+
+    def impedance(self, node, freq):
+        """Driving-point impedance from node to ground at each frequency of freq."""
+        if node not in self.nodes():
+            raise NetworkError(f"no element touches node {node}")
+        _, index, inverse = self.inverse(freq)
+        return inverse[:, index[node], index[node]]
+
+    def transfer(self, freq, plus, minus=GROUND):
+        """A function of (a, b) giving v(plus) - v(minus) for one ampere from a to b through a source."""
+        nodes, index, inverse = self.inverse(freq)
+        for node in (plus, minus):
+            if node != GROUND and node not in index:
+                raise NetworkError(f"no element touches node {node}")
+
+        def row(node):
+            return inverse[:, index[node], :] if node != GROUND else np.zeros((inverse.shape[0], len(nodes)), dtype=complex)
+        out = row(plus) - row(minus)
+
+        def of(a, b):
+            # a source from a to b pushes its current into b and draws it from a
+            value = np.zeros(out.shape[0], dtype=complex)
+            if b != GROUND:
+                value = value + out[:, index[b]]
+            if a != GROUND:
+                value = value - out[:, index[a]]
+            return value
+        return of
+
+    def output_noise(self, freq, plus, minus=GROUND):
+        """{noise source: output noise density (V^2/Hz) of v(plus) - v(minus)} at each frequency."""
+        of = self.transfer(freq, plus, minus)
+        return {noise.name: noise.psd * np.abs(of(noise.a, noise.b)) ** 2 for noise in self.noises}
 
     def spice(self):
         """The same network as SPICE element lines."""

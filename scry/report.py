@@ -5,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+from . import balancecheck, check
 from . import board as boardlib
 from . import step2 as step2lib
+from . import step5 as step5lib
 from .check import BAND_NAMES, S11_TOLERANCE_DB, Z_TOLERANCE
 
 
@@ -55,7 +57,118 @@ def plot(outcome, path):
     pyplot.close(figure)
 
 
-def write(outcome, points, halved, simulated, command, path):
+def _steps3to5(outcome):
+    feedforward, design, bands = outcome.feedforward, outcome.design, outcome.bands
+    nominal = design.nominal
+    lines = ["## Steps 3 to 5: balance, load capacitor and feedforward", "",
+             "Q2's base takes the signal along two paths: Cc from X, and Mf from Q1's base through RF and CF2. "
+             "P is the part of |outn| that the feedforward alone gives at outp, with Cc loading both nodes. Step 3 "
+             "sets Cc so that its path carries the remaining 1 - P (Eq. 3), from a balance derived with sympy from "
+             "the node equations of X, Q2's base and Mf's drain, whose admittances are read from the block model "
+             "with Cc and CF2 left out. The part of the feedforward in quadrature with the Cc path takes "
+             "1 - sqrt(1 - q^2) off what Cc must carry. The published Eq. 5 is evaluated beside it with Q1's gm "
+             "for gm1, M3's Cgs for Cgs3 and Q2's Cpi for Cgs2.", ""]
+    rows = [[check_band(item.freq, bands), f"{item.p:.3f}", f"{item.in_phase:.3f}", _f(item.cc, 1e15, 4) + " fF",
+             _f(item.published, 1e15, 3) + " fF"] for item in feedforward.balances]
+    widths = design.steps3to5["widths"]
+    lines += [f"Cc, CL and CF2 are drawn {widths[0]:g}, {widths[1]:g} and {widths[2]:g} um wide, and the steps set their "
+              "lengths. Step 3 at the nominal corner, with the final CL and CF2:", "",
+              table(["band", "P", "P in phase", "Cc, step 3", "Cc, published Eq. 5"], rows), "",
+              f"Cc is drawn for the mean of the two bands, {feedforward.cc_length:g} um long. Eq. 5 as printed gives a "
+              "negative Cc (design review finding 5).", ""]
+
+    # step 4
+    floor = outcome.spec.row("gain_l2").min + design.steps3to5["gain_margin_db"]
+    lines += ["### Step 4: CL", "",
+              "Section 2.3.1 adds CL to cut the share Cc / (Cgs2 + Cc) of Q1's noise that reaches the right-hand side. "
+              "Re-derived for Q2's base with the balance held, that share is pinned: Q2 must carry as much signal "
+              "whatever CL is, so Cc grows with CL and Q1's collector noise reaches Q2 in the same proportion as "
+              "the signal. What CL still moves is X's impedance, Q1's Miller capacitance, the gain and the noise of "
+              "the other devices. Step 4 therefore takes the CL with the least worst-case NF of the block model over "
+              f"every corner and both band centres, with Cc re-balanced at each CL and the least gain kept at "
+              f"{floor:g} dB or more.", ""]
+    rows = [[f"{length:g}", f"{cc:g}", f"{nf:.3f}", f"{gain:.2f}", "chosen" if length == feedforward.cl_length else ""]
+            for length, cc, nf, gain in feedforward.cl_scan]
+    lines += [table(["CL length (um)", "Cc length (um)", "worst NF (dB)", "least gain (dB)", ""], rows), ""]
+
+    # step 5
+    lines += ["### Step 5: feedforward gain", "",
+              "Q1's collector noise reaches Q2's base through Cc from X, and reaches Q1's base through Ls and CT with "
+              "the opposite sign to the signal. Af, the voltage gain from Q1's base to Q2's base through Mf, RF and "
+              "CF2, cancels it at Q2's base when Af = -v(b2) / v(b1) for that noise (the published Eq. 14 at Q2's "
+              "base). A larger Af also brings more of Mf's own noise (Eq. 19), so step 5 searches CF2 up to the "
+              "cancelling Af for the least worst-case NF.", ""]
+    rows = [[check_band(item.freq, bands), f"{abs(item.af_cancel):.3f} at {np.degrees(np.angle(item.af_cancel)):.0f} deg",
+             f"{abs(item.af):.3f} at {np.degrees(np.angle(item.af)):.0f} deg",
+             f"{abs(np.degrees(np.angle(item.af / item.af_cancel))):.0f} deg", f"{(1 - item.residual) * 100:+.1f} %"]
+            for item in feedforward.cancellations]
+    lines += [table(["band", "Af that cancels", "Af of the design", "phase apart", "Q1 noise at Q2's base removed"], rows), "",
+              "The feedforward reaches Q2's base through CF2 at a phase apart from the cancelling one, so even at the "
+              "cancelling magnitude the sine of that angle of Q1's noise stays at Q2's base.", ""]
+    rows = [[f"{length:g}", f"{cc:g}", f"{af:.3f}", f"{nf:.3f}", f"{gain:.2f}", "chosen" if length == feedforward.cf2_length else ""]
+            for length, cc, nf, gain, af in feedforward.cf2_scan]
+    lines += [table(["CF2 length (um)", "Cc length (um)", "Af", "worst NF (dB)", "least gain (dB)", ""], rows), "",
+              f"Steps 3 to 5 settled after {feedforward.iterations} passes.", ""]
+
+    # estimates
+    rows = []
+    for corner, estimate in feedforward.estimates.items():
+        without = feedforward.without_feedforward[corner]
+        for band in (0, 1):
+            rows.append([corner, check.BAND_NAMES[band], f"{estimate.gain_db[band]:.2f}", f"{estimate.nf_db[band]:.3f}",
+                         f"{without.nf_db[band]:.3f}", f"{estimate.imbalance_db[band]:+.2f}"])
+    lines += ["### Estimates of the block model, with the layout's net capacitances", "",
+              "Gain is the differential output into cload over half the source EMF, and NF is referred to 290 K, "
+              "at each band centre.", "",
+              table(["corner", "band", "gain (dB)", "NF (dB)", "NF without feedforward (dB)", "outp over outn (dB)"], rows), ""]
+    return lines
+
+
+def check_band(freq, bands):
+    return check.BAND_NAMES[list(bands.centres).index(freq)] if freq in bands.centres else f"{freq / 1e6:.1f} MHz"
+
+
+def _against_ngspice(outcome, estimates, balances):
+    lines = []
+    if estimates is not None:
+        lines += ["## Step 5's estimates against ngspice", "",
+                  "The block model without the layout's net capacitances, against the schematic: gain from an ac run "
+                  "(output over half the EMF), NF from a .noise run at the band centre (referred to 290 K as the "
+                  "testbench does) and the sparam testbench's worst NF in the band. The published Eq. 21 is given "
+                  "beside the gain.", ""]
+        rows = []
+        for corner, (model, simulated) in estimates.items():
+            for name in ("with", "without"):
+                for band in (0, 1):
+                    figures = simulated[(name, band)]
+                    rows.append([corner, name, check.BAND_NAMES[band], f"{model[name].gain_db[band]:.2f}",
+                                 f"{figures['gain_db']:.2f}", f"{model[name].nf_db[band]:.3f}", f"{figures['nf_noise_db']:.3f}",
+                                 f"{figures['nf_sp_worst_db']:.3f}"])
+        lines += [table(["corner", "feedforward", "band", "gain model (dB)", "gain ac (dB)", "NF model (dB)",
+                         "NF .noise (dB)", "NF sp, worst in band (dB)"], rows), ""]
+        gains = [f"{check.BAND_NAMES[band]} {20 * math.log10(published_eq21_of(outcome, band)):.1f} dB" for band in (0, 1)]
+        lines += [f"The published Eq. 21 gives {', '.join(gains)} at {outcome.design.nominal} with the same values.", ""]
+    if balances is not None:
+        lines += ["## Balance check", "",
+                  "Cc swept on the schematic at the nominal corner, at the design's feedforward and at two more "
+                  "feedforward points of the design file, one on either side of P = 0.5, and the Cc at which "
+                  "|outp| = |outn| found at each band centre. Step 3 (on the block model without the layout's net "
+                  f"capacitances) must find it within {balancecheck.TOLERANCE * 100:g} %.", ""]
+        rows = [[item.point, item.band, f"{item.p:.2f}", _f(item.predicted, 1e15, 4), _f(item.simulated, 1e15, 4),
+                 f"{item.error * 100:+.1f} %", "holds" if item.holds else "fails"] for item in balances]
+        lines += [table(["feedforward", "band", "P", "Cc, step 3 (fF)", "Cc, schematic (fF)", "difference", "check"], rows), ""]
+    return lines
+
+
+def published_eq21_of(outcome, band):
+    from .flow import block_values
+    nominal = outcome.design.nominal
+    values = block_values(outcome.design, outcome.sizes, outcome.facts[nominal], outcome.step1.cex_side,
+                          outcome.spec.param("cload"), parasitics=False)
+    return step5lib.published_eq21(values, outcome.step2.chosen.board, outcome.bands.centres[band], outcome.bands.rs)
+
+
+def write(outcome, points, halved, simulated, estimates, balances, command, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     first, second, bands, design = outcome.step1, outcome.step2, outcome.bands, outcome.design
@@ -171,6 +284,8 @@ def write(outcome, points, halved, simulated, command, path):
                              f"{values['nf_db'][band]:.2f}"])
         lines += [table(["corner", "band", "worst S11 model (dB)", "worst S11 schematic (dB)", "difference (dB)",
                          "Zin model (ohm)", "Zin schematic (ohm)", "NF schematic (dB)"], rows), ""]
+    lines += _steps3to5(outcome)
+    lines += _against_ngspice(outcome, estimates, balances)
     path.write_text("\n".join(lines))
     plot(outcome, path.parent / f"{design.block}_s11.png")
     return path

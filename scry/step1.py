@@ -32,7 +32,15 @@ def cmim_side(capacitance, area_cap, perimeter_cap):
     # solve ca s^2 + 4 cp s = C for s
     a, b = area_cap, 4 * perimeter_cap
     side = (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
-    return round(side / CMIM_STEP) * CMIM_STEP
+    return round(round(side / CMIM_STEP) * CMIM_STEP, 3)
+
+
+def cmim_length(capacitance, width, area_cap, perimeter_cap):
+    """Length in um of a cap_cmim of the given width and capacitance, on the drawing step."""
+    length = (capacitance - 2 * perimeter_cap * width) / (area_cap * width + 2 * perimeter_cap)
+    if not length > 0:
+        raise Step1Error(f"a cap_cmim {width:g} um wide can't be as small as {capacitance * 1e15:.1f} fF")
+    return round(round(length / CMIM_STEP) * CMIM_STEP, 3)
 
 
 def cmim_capacitance(width, length, area_cap, perimeter_cap):

@@ -32,7 +32,7 @@ def test_case_and_block_design_load():
 
 def test_sizes_text_reads_back(tmp_path):
     found = design.load(DESIGN)
-    sized = {"cmim.cex": 21.85, "board.ls": 1.2e-9, "board.l1": 0.6e-9, "board.c1": 22e-12, "board.l2": 11e-9, "board.q": 40.0}
+    sized = {"cmim.cex": [21.85, 21.85], "cmim.cc": [12.0, 15.3], "cmim.cl": [10.0, 18.1], "cmim.cf2": [4.0, 9.9], "board.ls": 1.2e-9, "board.l1": 0.6e-9, "board.c1": 22e-12, "board.l2": 11e-9, "board.q": 40.0}
     path = tmp_path / "sizes.toml"
     path.write_text(design.sizes_text(found, sized, "the case"))
     flat = sizes.load(path)
@@ -67,7 +67,7 @@ def test_bad_design_fails(tmp_path, old, new, message):
 def test_design_that_sets_a_sized_value_fails(tmp_path):
     found = design.load(changed(tmp_path, "iref = 360e-6", "iref = 360e-6\nls = 1e-9"))
     with pytest.raises(design.DesignError, match="leave ls to step 2"):
-        design.sizes_text(found, {"cmim.cex": 20.0, "board.ls": 1e-9, "board.l1": 1e-9, "board.c1": 1e-12, "board.l2": 1e-9, "board.q": 40.0}, "x")
+        design.sizes_text(found, {"cmim.cex": [20.0, 20.0], "cmim.cc": [12.0, 10.0], "cmim.cl": [10.0, 10.0], "cmim.cf2": [4.0, 5.0], "board.ls": 1e-9, "board.l1": 1e-9, "board.c1": 1e-12, "board.l2": 1e-9, "board.q": 40.0}, "x")
 
 
 def test_missing_and_garbled_files_fail(tmp_path):

@@ -30,7 +30,8 @@ B1_BUS = (-5.0, -3.4)
 B1_SHEET = (-5.0, -1.0)  # Metal4 to TopMetal1 over the units
 E1_BUS = (-10.4, -7.6)
 B2_BUS = (-12.6, -11.0)  # below e1, which screens it from b1
-B2_POST = (-7.3, -5.3)  # beside Cc, outside the ring
+B2_POST = (-7.3, -5.3)  # where the b2 bus meets the column of balance caps
+CC_TOP = 10.0  # top edge of Cc's MIM above the row's emitter line
 ROW_TOP, ROW_BOTTOM = 10.5, -13.2
 
 # Floorplan, in um from the block's lower left corner
@@ -441,34 +442,51 @@ def inputs(block, row):
 # Balance caps
 
 def balance(block, row, feeds):
-    """Cc between x and b2, Cl from b2 to vss and Cf2 from ff to b2, at the row's right end."""
+    """Cc between x and b2, Cf2 from ff to b2 and Cl from b2 to vss, in a column at the row's right end.
+
+    Each unit keeps its width and grows downwards with its length: Cc from a fixed top edge, then the b2
+    post, Cf2 beside the post and Cl below both, so that no size moves a unit into its neighbour.
+    """
     ring, y = row["ring"], ROW_AT[1]
     right = ring.right
 
-    # place Cc with x on top; its bottom plate is b2
-    cc = block.caps("cc", right + 8.0, y - 2.0)
+    # place Cc with x on top, its top edge fixed; its bottom plate is b2
+    length = block.sizes["cmim"]["cc"][1]
+    cc = block.caps("cc", right + 8.0, y + CC_TOP - length)
     stack = box(right + 1.5, y + 4.5, right + 4.0, y + 7.0)
     block.stack(stack, "Metal2", "TopMetal1")
     block.draw("TopMetal1", box(stack.left, stack.bottom, cc["top"].left + 2.0, stack.top))
 
-    # drop b2 from the bus to Cc's bottom plate and to Cl's top plate
-    post = box(right + 8.0, y + B2_POST[0], right + 11.0, y + B2_POST[1])
+    # drop b2 from the bus to a post below Cc, and join Cc's bottom plate to it
+    top = cc["bottom"].bottom - 1.2
+    post = box(right + 8.0, top - 2.0, right + 11.0, top)
     block.stack(post, "Metal3", "TopMetal1")
     block.draw("Metal5", box(post.left, post.bottom, post.right, cc["bottom"].bottom + 1.0))
-    cl = block.caps("cl", right + 8.0, y - 22.0)
-    block.draw("TopMetal1", box(post.left, cl["top"].top - 2.0, post.right, post.top))
+    bus = box(right + 8.0, y + B2_POST[0], right + 11.0, y + B2_POST[1])
+    for layer in ("Metal3", "Metal4"):
+        block.draw(layer, box(post.left, min(post.bottom, bus.bottom), post.right, max(post.top, bus.top)))
 
-    # tie Cl's bottom plate to the row's ring
-    corner = box(ring.right - RING, ring.bottom, ring.right, ring.bottom + RING)
-    block.stack(corner, "Metal1", "Metal5")
-    block.draw("Metal5", box(corner.left, corner.bottom, cl["bottom"].left + 1.0, corner.top))
-
-    # place Cf2 beside the post, b2 below and ff on top, and lift ff to Metal4
-    cf2 = block.caps("cf2", right + 14.0, y - 8.3)
+    # place Cf2 beside the post, its top at the post's top, and lift ff to Metal4 beside it
+    length = block.sizes["cmim"]["cf2"][1]
+    cf2 = block.caps("cf2", right + 14.0, post.top - length)
     block.draw("Metal5", box(post.right - 0.5, post.bottom, cf2["bottom"].left + 0.5, post.top))
     lift = box(right + 20.0, post.bottom, right + 23.0, post.top)
     block.stack(lift, "Metal4", "TopMetal1")
     block.draw("TopMetal1", box(cf2["top"].right - 1.0, lift.bottom, lift.right, lift.top))
+
+    # place Cl below the post and Cf2, and run its top plate up to the post
+    length = block.sizes["cmim"]["cl"][1]
+    cl_top = min(post.bottom, cf2["bottom"].bottom) - 2.0
+    cl = block.caps("cl", right + 8.0, cl_top - 0.6 - length)
+    block.draw("TopMetal1", box(post.left, cl["top"].top - 2.0, post.right, post.top))
+
+    # tie Cl's bottom plate to the row's ring: down the ring's edge to a height within Cl, then across
+    corner = box(ring.right - RING, ring.bottom, ring.right, ring.bottom + RING)
+    block.stack(corner, "Metal1", "Metal5")
+    plate = cl["bottom"]
+    level = min(max(corner.bottom, plate.bottom + 0.5), plate.top - 1.5)
+    block.draw("Metal5", box(corner.left, min(level, corner.bottom), corner.right, max(level + RING, corner.top)))
+    block.draw("Metal5", box(corner.left, level, plate.left + 1.0, level + RING))
     feeds.update({"cc": cc, "cl": cl, "cf2": cf2, "b2": post, "ff": lift})
 
 

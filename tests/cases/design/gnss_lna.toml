@@ -30,6 +30,21 @@ poles = 120          # resonator poles tried between the bands
 s11_margin_db = 0.5  # the model must hold S11 this far inside the row's limit
 pad_c = 30e-15       # each of rfin and e1, as in the testbenches
 
+# Cc, CL and CF2 are cap_cmim units of fixed widths, which the layout stacks in a column, and Scry sets
+# their lengths (um). Step 3 balances the outputs with Cc, step 4 searches CL and step 5 CF2 (the
+# feedforward gain) for the least NF of the block model over every corner, keeping the least gain this
+# far over the row. The balance check runs two more feedforward points, each as a square CF2 side and
+# the RF width and length, one on either side of P = 0.5.
+[steps3to5]
+widths = [12.0, 10.0, 4.0]
+start = [12.0, 10.0, 4.0]
+cl_lengths = [4.0, 40.0]
+cf2_lengths = [4.0, 40.0]
+grid = 12
+gain_margin_db = 3.0
+iterations = 6
+balance_points = [[12.0, 2.0, 2.0], [40.0, 4.0, 0.5]]
+
 # Purchasable off-chip parts. A tolerance tier [below, absolute, relative] holds for values under its
 # bound, and its tolerance is the larger of the two parts. L1 is under 1 nH, where +/-0.1 nH moves the
 # resonator pole so far that no member of the family holds S11 at the tolerance extremes, so the
@@ -42,13 +57,19 @@ capacitor_e24 = [0.5e-12, 100e-12]
 capacitor_tolerance = [[1e-6, 0.1e-12, 0.02]]
 
 # capacitance of each net in the extracted first-cut layout (signoff extract, summed over each net's
-# pieces), counted beside the devices in the input-stage model
+# pieces), counted beside the devices in the models
 [parasitics]
 rfin = 204e-15
 b1 = 110e-15
 e1 = 79e-15
 x = 48e-15
 b2 = 36e-15
+y = 31e-15
+outp = 27e-15
+outn = 27e-15
+gf = 29e-15
+df = 12e-15
+ff = 11e-15
 
 # sizes that steps 1 and 2 do not set, copied into sizes.toml
 [sizes.hbt]
@@ -79,10 +100,7 @@ rbt = [0.5, 30.0, 1]
 
 [sizes.cmim]
 cin = [70.0, 70.0, 4]
-cc = [12.0, 12.0, 1]
-cl = [10.0, 10.0, 1]
 cf1 = [30.0, 30.0, 1]
-cf2 = [4.0, 4.0, 1]
 csf = [40.0, 40.0, 4]
 cvb = [40.0, 40.0, 1]
 cdec = [60.0, 60.0, 2]

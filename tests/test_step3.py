@@ -1,0 +1,84 @@
+"""Tests of step 3"""
+
+import math
+
+import numpy as np
+import pytest
+import sympy
+
+from scry import step3
+
+F = 1.4e9
+W = 2 * math.pi * F
+CB = 300e-15
+
+
+def node(p_feedforward=0.0, yx=10.0):
+    """X held by a large conductance, Q2's base a plain capacitance, and outputs that follow their nodes one to one."""
+    return step3.Node(F, yx, 1j * W * CB, 0j, 1e-3 + 0j, p_feedforward, 1.0, 1.0)
+
+
+def test_derivation_solves_the_node_equations():
+    found = step3.derivation()
+    s, cc, yx, yb, yf, yd, jf = found["symbols"]
+    values = {s: 2j * math.pi * F, cc: 200e-15, yx: 0.017 + 0.002j, yb: 2e-4 + 2e-3j, yf: 1e-4 + 1e-3j, yd: 4e-3 + 3e-4j, jf: 0.08 + 0.05j}
+
+    # solve the same three nodes with numpy for one ampere of i1
+    sv = values[s] * values[cc]
+    matrix = np.array([[values[yx] + sv, -sv, 0], [-sv, values[yb] + sv + values[yf], -values[yf]], [0, -values[yf], values[yd] + values[yf]]])
+    vx, vb, _ = np.linalg.solve(matrix, [-1, 0, -values[jf]])
+    assert complex(found["x"].subs(values)) == pytest.approx(vx, rel=1e-9)
+    assert complex((found["cc"] + found["feedforward"]).subs(values)) == pytest.approx(vb, rel=1e-9)
+    assert complex(found["feedforward"].subs({**values, jf: 0})) == 0
+
+
+@pytest.mark.parametrize("p", [0.25, 0.5, 0.75])
+def test_cc_against_the_capacitive_divider(p):
+    # with X held still, Cc / (Cc + Cb) = 1 - P, so Cc = (1 - P) Cb / P
+    cc = step3.cc_for_share(node(yx=1e6), p)
+    print(f"P {p}: Cc {cc * 1e15:.2f} fF")
+    assert cc > 0
+    assert cc == pytest.approx((1 - p) * CB / p, rel=1e-3)
+
+
+def test_larger_p_needs_less_cc():
+    low, high = step3.cc_for_share(node(), 0.2), step3.cc_for_share(node(), 0.4)
+    assert low > high
+
+
+def test_quadrature_takes_share_off_cc():
+    plain, turned = step3.cc_for_share(node(), 0.3), step3.cc_for_share(node(), 0.3, quadrature=0.4)
+    assert turned < plain
+
+
+@pytest.mark.parametrize("p, quadrature", [(0.0, 0.0), (1.0, 0.0), (-0.01, 0.0), (0.3, 1.0), (0.3, -1.0)])
+def test_shares_past_their_limits_fail(p, quadrature):
+    with pytest.raises(step3.Step3Error):
+        step3.cc_for_share(node(), p, quadrature)
+
+
+def test_shares_just_inside_their_limits_hold():
+    assert step3.cc_for_share(node(yx=1e6), 0.02) > step3.cc_for_share(node(yx=1e6), 0.99) > 0
+    step3.cc_for_share(node(), 0.3, quadrature=0.5)
+
+
+def test_share_out_of_reach_fails():
+    # a base too large for any drawable Cc to bring up to the share
+    with pytest.raises(step3.Step3Error, match="no Cc"):
+        step3.cc_for_share(step3.Node(F, 10.0, 1j * W * 1e-9, 0j, 1e-3 + 0j, 0.0, 1.0, 1.0), 0.001)
+
+
+def test_published_eq5_is_negative_for_an_hbt():
+    # gm1 is far above w Cgs3, so Eq. 5 tends to -(1 - P) / (2 - P) Cgs2 (design review finding 5)
+    for p in (0.1, 0.5, 0.9):
+        value = step3.published_eq5(p, 0.075, 35e-15, 40e-15, F)
+        assert value < 0
+        assert value == pytest.approx(-(1 - p) / (2 - p) * 40e-15, rel=1e-3)
+
+
+def test_shares_of_a_node():
+    feedforward = step3.Node(F, 0.017 + 0.002j, 2e-4 + 2e-3j, 1e-4 + 1e-3j, 4e-3 + 3e-4j, 0.08 + 0.05j, 1.0, 1.0)
+    p, in_phase, quadrature = step3.shares(feedforward, 200e-15)
+    assert p > 0
+    assert in_phase ** 2 + quadrature ** 2 == pytest.approx(p ** 2)
+    assert step3.shares(node(), 200e-15)[0] == 0
