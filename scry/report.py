@@ -118,8 +118,12 @@ def _steps3to5(outcome):
             rows.append([corner, check.BAND_NAMES[band], f"{estimate.gain_db[band]:.2f}", f"{estimate.nf_db[band]:.3f}",
                          f"{without.nf_db[band]:.3f}", f"{estimate.imbalance_db[band]:+.2f}"])
     lines += ["### Estimates of the block model, with the layout's net capacitances", "",
-              "Gain is the differential output into cload over half the source EMF, and NF is referred to 290 K, "
-              "at each band centre.", "",
+              "The published Eq. 20 sums channel and induced gate noise of MOSFETs, which the HBTs do not have, so "
+              "the NF estimate is re-derived as the noise of the block model: the thermal noise of every resistor "
+              "and loss, the shot noise of each HBT's base and collector currents and the channel noise of each "
+              "sg13_lv_nmos at its operating point, each carried to the differential output. Gain is the "
+              "differential output into cload over half the source EMF, and NF is referred to 290 K, at each band "
+              "centre.", "",
               table(["corner", "band", "gain (dB)", "NF (dB)", "NF without feedforward (dB)", "outp over outn (dB)"], rows), ""]
     return lines
 

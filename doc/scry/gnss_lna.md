@@ -166,7 +166,7 @@ Steps 3 to 5 settled after 3 passes.
 
 ### Estimates of the block model, with the layout's net capacitances
 
-Gain is the differential output into cload over half the source EMF, and NF is referred to 290 K, at each band centre.
+The published Eq. 20 sums channel and induced gate noise of MOSFETs, which the HBTs do not have, so the NF estimate is re-derived as the noise of the block model: the thermal noise of every resistor and loss, the shot noise of each HBT's base and collector currents and the channel noise of each sg13_lv_nmos at its operating point, each carried to the differential output. Gain is the differential output into cload over half the source EMF, and NF is referred to 290 K, at each band centre.
 
 | corner | band | gain (dB) | NF (dB) | NF without feedforward (dB) | outp over outn (dB) |
 |---|---|---|---|---|---|
