@@ -5,6 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 VENV = build/venv
 BLOCK = build/gnss_lna
+BENCHES = sparam supply gain noise ip3 stability
 XSCHEM_HOME = $(CURDIR)/build/xschem-home
 XSCHEM = HOME=$(XSCHEM_HOME) xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s -q -x
 
@@ -41,7 +42,7 @@ balance: setup netlist
 	$(VENV)/bin/python -m scry balance signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist $(BLOCK)/gnss_lna.spice
 
 # netlist schematic and testbenches
-netlist: $(BLOCK)/gnss_lna.spice $(BLOCK)/tb_sparam.spice $(BLOCK)/tb_supply.spice
+netlist: $(BLOCK)/gnss_lna.spice $(addprefix $(BLOCK)/tb_,$(addsuffix .spice,$(BENCHES)))
 
 $(BLOCK)/sizes.tcl: blocks/gnss_lna/sizes.toml blocks/gnss_lna/gnss_lna.sch scry/sizes.py
 	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --schematic blocks/gnss_lna/gnss_lna.sch --tcl $@

@@ -52,37 +52,74 @@ temperature. The referral was compared once with a second simulation: a
 noise factor of 1.723 at 85 C, which is 2.77 dB when referred to 290 K by
 hand, against 2.79 dB from the sparam bench on that netlist (a study deck
 outside the repository, before the wiring of b1 and e1 was widened). The
-noise bench will make this comparison at every sign-off.
+noise bench makes this comparison at every corner of every sign-off.
 
-Benches not built yet
----------------------
-
-These are rows of ``signoff/pending`` until they exist. Each must hold the rule
-given here.
+Gain, noise, ip3 and stability
+------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 88
+   :widths: 12 38 50
 
    * - Bench
-     - Rule
+     - Analysis
+     - Prints
    * - gain
-     - ac with the 50 ohm source and cload on each output. The gain is the
-       differential output over half the source EMF, worst of at least five
-       points a band. It also prints amplitude and phase imbalance in each band,
-       over 30 fixed-seed mismatch samples at tt as well, and notch_depth_db.
+     - ``ac`` from a 1 V source behind rsource through the board network,
+       cload on each output, 11 points from each band's lower to upper edge
+       with the board's R at that band's centre, then 161 points between
+       the bands with the R at the mean of the two centres. The gain is the
+       differential output over half the source EMF.
+     - av_l2_db, av_l1_db (worst, the least), amp_imbalance_l2_db and
+       amp_imbalance_l1_db (the largest |outp| over |outn| in dB),
+       phase_imbalance_l2_deg and phase_imbalance_l1_deg (the largest error
+       from 180 degrees), and notch_depth_db, the lower of the two in-band
+       gains less the least gain between the bands. The sign-off also runs
+       it over 30 fixed-seed mismatch samples at tt for the imbalance rows.
    * - noise
-     - .noise at one point a band. Its NF, referred to t_ref, is held against
-       the sparam bench's NF tightly enough to catch a factor of 2 or a wrong
-       temperature.
+     - Two copies of the block in one deck, each on its own board, pads and
+       Ls: ``.noise`` of v(outp, outn) from the plain source on the first,
+       and ``sp`` with the ports of the sparam bench on the second, both at
+       each band centre.
+     - nf_noise_l2_db and nf_noise_l1_db (from .noise, F = inoise^2 /
+       (4 k T rsource), referred to t_ref as the sparam bench does),
+       nf_sp_l2_db and nf_sp_l1_db (from sp at the same point), and
+       nf_gap_l2_db and nf_gap_l1_db, their difference. The project's rows
+       nf_noise_l2 and nf_noise_l1 hold the gap within 0.15 dB at every
+       corner, which a factor of 2 in noise power (3 dB) or a missing
+       temperature referral (0.4 dB at 85 C) would break.
    * - ip3
-     - Transient two-tone at ip3_pin_dbm and ip3_pin_low_dbm, with a coherent
-       FFT over whole periods of the 5 MHz bin. IIP3 is computed from each of
-       the two IM3 products of a band (2 f1 - f2 and 2 f2 - f1), and the lower
-       of the two is printed. The slope check between the two levels applies
-       to both products.
+     - Transient of two tones from the source, ip3_l*_f1 and ip3_l*_f2, each
+       of ip3_pin_dbm and then ip3_pin_low_dbm of available power, in each
+       band with the board's R at its centre. Each run settles for 200 ns
+       and then records a 200 ns window, whole periods of the 5 MHz bin, at
+       a 10 ps step (method gear, reltol 1e-4); the deck writes the window
+       of v(outp) and v(outn) to ip3_BAND_LEVEL.raw. The post script
+       ``python -m scry.ip3`` takes a coherent FFT of the differential
+       output and checks the window, the noise floor under each product and
+       the slopes.
+     - iip3_l2_dbm and iip3_l1_dbm, the lower of the two IM3 products' IIP3
+       at ip3_pin_dbm, IIP3 = Pin + (tone - IM3) / 2, with 2 f1 - f2
+       against f1 and 2 f2 - f1 against f2; each product's own figure; the
+       slope of each product (2.5 to 3.5) and of each tone (0.8 to 1.2)
+       between the two levels. A slope out of its range fails the run.
    * - stability
-     - sp from k_f_lo to k_f_hi. k_min and mu_min are the least values, over
-       every frequency, of two two-ports: rfin to the differential output and
-       rfin to the common-mode output of the pair. Both are judged by the k
-       and mu rows, so a common-mode instability fails the sign-off.
+     - ``sp`` of a three-port: port 1 at the source, port 2 the differential
+       output (2 rsource) and port 3 the common-mode output (rsource / 2),
+       through an ideal mixed-mode transformer AC-coupled to the outputs,
+       from a little below k_f_lo to k_f_hi, 50 points a decade. The board
+       takes the lower of each part's two resistances (the inductors' at
+       L2's centre, C1's at L1's centre). The deck writes the S-parameters
+       to stability.raw, and ``python -m scry.stability`` reads them.
+     - k_min and mu_min, the least Rollett K and Edwards-Sinsky mu from
+       k_f_lo to k_f_hi over both two-ports, rfin to the differential
+       output and rfin to the common-mode output, so that a common-mode
+       instability fails the rows; and each two-port's least K and mu with
+       its frequency.
+
+The step and settling of the ip3 bench come from one extracted run at
+slow_cold (``signoff sim`` and decks built from it, outside the
+repository): the four runs took 184 s at a 10 ps step with 200 ns of
+settling. A 20 ps step gave IIP3 0.15 to 0.22 dB higher, and 50 ns of
+settling at 20 ps moved it by about 0.1 dB, so the bench keeps 10 ps and
+200 ns.

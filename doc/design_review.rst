@@ -67,7 +67,8 @@ Findings of the first review
        spacing.
      - Cin is 29 pF (four 70 x 70 um units), out of the resonance, and the
        bases are fed from a node held by a 2.4 pF capacitor.
-     - Sizes covered. The ip3 bench is not built yet.
+     - Covered. The ip3 bench measures IIP3 at every corner after
+       extraction.
    * - 9
      - The gain budget was optimistic.
      - The loads are about 56 ohm (``doc/first_cut.rst``). Scry's gain
@@ -83,7 +84,8 @@ Findings of the first review
    * - 11
      - The IM3 slope needs two drive levels.
      - The locked ip3_pin_low_dbm parameter.
-     - The ip3 bench and its slope check are not built yet.
+     - Covered. The ip3 bench's post script fails a run whose IM3 slope
+       lies outside 2.5 to 3.5 for either product.
    * - 12
      - S11 within 1.5 dB is ill-posed at deep match.
      - Scry's report compares the worst in-band S11 and gives Zin in ohms
@@ -128,7 +130,8 @@ benches) and the part is a row of ``signoff/pending``.
        pin of the terminated block died away at every corner. This design
        shows no instability, but the rule of the stability bench is that
        k_min and mu_min are the least over both two-ports.
-     - Not built yet (rows k and mu).
+     - Fixed. The stability bench's k_min and mu_min are the least over
+       both two-ports (``scry/stability.py``).
    * - 2
      - The board parts are exact in the benches, but real parts have a
        tolerance, and step 2 leaves no margin.
@@ -148,7 +151,8 @@ benches) and the part is a row of ``signoff/pending``.
        at slow_cold and by up to 4.1 dB at fast_hot, where the lower product
        was the larger. The ip3 bench must compute IIP3 from both products,
        print the lower, and check the slope of both.
-     - Not built yet (rows iip3_l2 and iip3_l1).
+     - Fixed. The ip3 bench prints the lower of the two products' IIP3 and
+       checks the slope of both (``scry/ip3.py``).
 
 The same study put the first cut's IIP3 at -16.4 dBm (L2) and -14.9 dBm (L1)
 at slow_cold with -35 dBm tones, with an IM3 slope of 2.7 to 2.9 between the
