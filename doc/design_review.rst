@@ -74,7 +74,8 @@ Findings of the first review
      - The loads are about 56 ohm (``doc/first_cut.rst``). Scry's gain
        estimate is held against an ac run of the schematic at tt and
        slow_hot (``doc/scry/gnss_lna.md``).
-     - The gain bench is not built yet.
+     - Covered. The gain bench measures av_l2_db and av_l1_db into 200 fF at
+       every corner after extraction (20.2 dB at worst, fast_hot, L1).
    * - 10
      - The least-loss rule alone picks a broken network.
      - Scry's step 2 takes the least loss only among boards whose S11 holds
@@ -90,7 +91,9 @@ Findings of the first review
      - S11 within 1.5 dB is ill-posed at deep match.
      - Scry's report compares the worst in-band S11 and gives Zin in ohms
        beside it (``doc/scry/gnss_lna.md``).
-     - Covered for S11. Gain and NF predictions are not built yet.
+     - Covered for S11, and for gain and NF at the band centres at tt and
+       slow_hot. The worst-in-band comparison at every corner is not built
+       yet (row scry:prediction:gnss_lna).
    * - 13
      - The kit's bondpad model is an empty placeholder.
      - The testbenches model each of rfin and e1 as 30 fF with the kit's
@@ -109,9 +112,9 @@ Cases of the second review
 Three more cases were found by reading the plan. Each was checked with a
 short simulation of the first-cut schematic (study decks outside the
 repository, on the first-cut board values, at all five corners). Each held
-for the plan, and each part that it concerns is not built yet, so the rule
-is written into that part's description (``doc/benches.rst`` for the
-benches) and the part is a row of ``signoff/pending``.
+for the plan. The rule of each is written into the description of the part
+that it concerns (``doc/benches.rst`` for the benches, ``doc/sizing.rst`` for
+step 2), and the state column says how each part holds it now.
 
 .. list-table::
    :header-rows: 1

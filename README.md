@@ -48,17 +48,18 @@ the block:
     make size
 
 runs `scry size signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml`,
-which measures the device facts at bias (ngspice operating points of the kit's
-models at every corner, cached in `blocks/gnss_lna/facts.json`), sizes Cex
-(step 1) and the board network L1, C1, L2 and Ls (step 2), writes
-`blocks/gnss_lna/sizes.toml`, netlists the new sizes and writes the report
-`doc/scry/gnss_lna.md`. The report gives each step's equation, the published
-form and the simulated values side by side, holds the step-2 model against an
-ngspice sp of the same network (the command fails where they part), predicts
-S11 with Ls halved, and compares the model with the sparam testbench on the
-schematic at every corner. Commit the sizes, the facts and the report together:
-the sign-off sizes the block again into `build/` (`make report`) and fails
-where the committed files differ. The design file, the model and the parts'
+which measures the device facts at bias (ngspice runs of the kit's models at
+every corner, cached in `blocks/gnss_lna/facts.json`), sizes Cex (step 1), the
+board network L1, C1, L2 and Ls (step 2), and Cc, CL and the feedforward's CF2
+(steps 3 to 5), writes `blocks/gnss_lna/sizes.toml`, netlists the new sizes
+and writes the report `doc/scry/gnss_lna.md`. The report gives each step's
+equation, the published form and the simulated values side by side, holds the
+step-2 model against an ngspice sp of the same network (the command fails
+where they part), predicts S11 with Ls halved, compares the model with the
+testbenches on the schematic, and runs the balance check, which `make balance`
+also runs alone. Commit the sizes, the facts and the report together: the
+sign-off sizes the block again into `build/` (`make report`) and fails where
+the committed files differ. The design file, the model and the parts'
 tolerances are described in `doc/sizing.rst`.
 
 ## How the block is built
@@ -68,7 +69,7 @@ tolerances are described in `doc/sizing.rst`.
 | `blocks/gnss_lna/design.toml`, `signoff/gnss_lna.limits.toml` | `blocks/gnss_lna/sizes.toml` (committed) | `make size` |
 | `blocks/gnss_lna/sizes.toml` | `build/gnss_lna/sizes.tcl` | `python3 -m scry.sizes` |
 | `blocks/gnss_lna/gnss_lna.sch`, `.sym` | `build/gnss_lna/gnss_lna.spice` | xschem |
-| `blocks/gnss_lna/tb_sparam.sch`, `tb_supply.sch` | `build/gnss_lna/tb_*.spice` | xschem |
+| `blocks/gnss_lna/tb_*.sch` (sparam, supply, gain, noise, ip3, stability) | `build/gnss_lna/tb_*.spice` | xschem |
 | `blocks/gnss_lna/layout.py`, `layout/` | `build/gnss_lna/gnss_lna.gds` | KLayout's Python module |
 
 Every size lives in `sizes.toml`, which `make size` writes from the design
