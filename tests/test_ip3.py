@@ -289,7 +289,7 @@ def test_missing_raw_file_fails(tmp_path, capsys, monkeypatch):
 
 def test_garbled_raw_file_fails(tmp_path, capsys, monkeypatch):
     write_bench(tmp_path)
-    shutil.copy(CASES / "garbled.raw", tmp_path / "ip3_l2_high.raw")
+    shutil.copy(CASES / "garbled_raw.txt", tmp_path / "ip3_l2_high.raw")
     code, figures, err = run(tmp_path, capsys, monkeypatch)
     assert code == 1
     assert "cannot read" in err and "ip3_l2_high.raw" in err

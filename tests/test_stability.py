@@ -327,8 +327,8 @@ def test_script_reads_ngspice_names(tmp_path, band, capsys):
 
 @pytest.mark.parametrize("source, message", [
     (None, "does not exist"),
-    ("garbled.raw", "not a readable ngspice raw file"),
-    ("header_only.raw", "Not enough data"),
+    ("garbled_raw.txt", "not a readable ngspice raw file"),
+    ("header_only_raw.txt", "Not enough data"),
 ])
 def test_bad_raw_files_fail(tmp_path, band, capsys, source, message):
     if source:
