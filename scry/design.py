@@ -1,11 +1,10 @@
 """Design file reader"""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import board as boardlib
-from .sizes import CAPACITORS, RESISTORS, SECTIONS
+from .sizes import CAPACITORS, RESISTORS, SECTIONS, read_table
 
 STEP1 = ("f_mid", "length", "ct_scale")
 BIAS = ("q1_ic", "q1_vce", "cascode_vds", "q2_ic", "q2_vce", "mf_ids", "mf_vds", "mf_vsb")
@@ -141,12 +140,7 @@ def _steps3to5(table, path):
 
 def load(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
+    table = read_table(path, DesignError)
 
     known = {"block", "nominal", "step1", "bias", "step2", "steps3to5", "parts", "parasitics", "sizes"}
     if unknown := sorted(set(table) - known):

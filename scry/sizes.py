@@ -39,15 +39,21 @@ def _number(value, kind, where):
     return kind(value)
 
 
+def read_table(path, error=None):
+    """A TOML file as a dict; a missing or garbled file raises error (SizesError by default) naming the file."""
+    error = error or SizesError
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: {problem}") from None
+
+
 def load(path):
     """The sizes as a flat dict {"cmim.cin.w": 70.0, ...}; any missing, unknown or undrawable value raises SizesError."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizesError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: {error}") from None
+    table = read_table(path)
 
     expected = set(SECTIONS) | {"rppd", "cmim"}
     if unknown := sorted(set(table) - expected):

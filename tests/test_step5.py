@@ -40,28 +40,26 @@ def test_estimates_are_those_of_an_amplifier(values):
     assert all(0.5 < nf < 3 for nf in found.nf_db)
 
 
-def test_noise_of_a_resistor_attenuator():
-    # a matched source into a 50 ohm resistor and an ideal 1 S transconductor: F = 2 at the same temperature
+def attenuator(kelvin):
+    """A matched source into a 50 ohm resistor and an ideal 1 S transconductor, all at kelvin: F = 2 there."""
     net = Network()
-    net.add_resistor("s", "src", "0", 50.0, 290.0)
-    net.add_resistor("term", "src", "0", 50.0, 290.0)
+    net.add_resistor("s", "src", "0", 50.0, kelvin)
+    net.add_resistor("term", "src", "0", 50.0, kelvin)
     net.add("G", "m", "0", "outp", 1.0, ("src", "0"))
     net.add("R", "load", "outp", "0", 1.0)
     net.add("R", "loadn", "outn", "0", 1.0)
-    nf, shares = block.noise_figure(net, np.array([1e9]), 290.0)
+    return net
+
+
+def test_noise_of_a_resistor_attenuator():
+    nf, shares = block.noise_figure(attenuator(290.0), np.array([1e9]), 290.0)
     assert nf[0] == pytest.approx(10 * math.log10(2))
     assert shares["Rs"][0] == pytest.approx(0.5)
 
 
 def test_noise_figure_refers_to_290_kelvin():
-    net = Network()
-    net.add_resistor("s", "src", "0", 50.0, 360.0)
-    net.add_resistor("term", "src", "0", 50.0, 360.0)
-    net.add("G", "m", "0", "outp", 1.0, ("src", "0"))
-    net.add("R", "load", "outp", "0", 1.0)
-    net.add("R", "loadn", "outn", "0", 1.0)
-    nf, _ = block.noise_figure(net, np.array([1e9]), 360.0)
     # F at 360 K is 2; referred to 290 K it is 1 + 360 / 290
+    nf, _ = block.noise_figure(attenuator(360.0), np.array([1e9]), 360.0)
     assert nf[0] == pytest.approx(10 * math.log10(1 + 360 / 290))
 
 
