@@ -123,3 +123,12 @@ repository): the four runs took 184 s at a 10 ps step with 200 ns of
 settling. A 20 ps step gave IIP3 0.15 to 0.22 dB higher, and 50 ns of
 settling at 20 ps moved it by about 0.1 dB, so the bench keeps 10 ps and
 200 ns.
+
+Layout rule benches
+-------------------
+
+Two benches of the sign-off run a script of the project's own once on the
+built GDS rather than a deck at each corner: lu_b (``layout/lu_b.py``) and
+wide_space (``layout/wide_space.py``). Each prints ``violations``, which the
+rows lu_b and wide_space hold at 0, and the worst distance with its place.
+``doc/layout.rst`` describes what they measure.

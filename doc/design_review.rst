@@ -167,6 +167,19 @@ Findings of the project's own runs
 ----------------------------------
 
 The fault guard_ring_removed leaves out every guard ring of the layout. The
-kit's DRC deck found no LU.b fault in that layout, so the fault is caught by
-LVS, because the rings also carry vss to the dummies and the cmim bottom
-plates. The project's own LU.b script of the plan is not built yet.
+kit's DRC deck found no LU.b fault in that layout, because it counts the
+uncontacted p+ ring that every npn13G2 PCell draws as a substrate tie, and
+because it flags an N+ shape only when no part of it reaches the grown tie.
+Counted the same way, the farthest N+ part of the ring-less layout lies
+18.52 um from such a ring (the own script's functions with the contact
+requirement dropped, run once outside CI on the layout built with the
+fault's patch). The project's own LU.b script (``layout/lu_b.py``,
+described in ``doc/layout.rst``) takes only contacted p+ as a tie and every
+part of every N+ area, HBT collectors and emitters included, so the same
+layout has no tie left and fails row lu_b with all 43 N+ areas. The fault now
+names spec:lu_b. It also still fails LVS, because the rings carry vss to the
+dummies and the cmim bottom plates.
+
+The spacing beside wide lines on Metal1 to TopMetal2 is measured by
+``layout/wide_space.py``. The drawn block has no violation, and two Metal1
+places sit at exactly 0.220 um, the least space that the rule allows.

@@ -1,0 +1,132 @@
+Layout of gnss_lna
+==================
+
+``blocks/gnss_lna/layout.py`` draws the block with klayout.db into
+``build/gnss_lna/gnss_lna.gds`` (``make layout``). It places the kit's
+SG13_dev PCells (npn13G2, nmos, rppd, cmim) and draws the rest with the
+project's own primitives in ``layout/primitives.py``: the common-centroid row
+of Q1 and Q2 with its dummies, the guard rings, the rails and the wiring. The
+block is ringed by a 2 um p+ substrate tie that carries vss, and each group
+of devices (the input pair, the cascodes, the bias) has a 1 um ring of its own
+joined to it. The GDS is built, never committed.
+
+The sign-off runs the kit's full KLayout DRC deck and LVS on the GDS. Two of
+the kit's rules are also measured by scripts of the project's own, which the
+sign-off runs as the benches lu_b and wide_space and judges by the rows of the
+same names (at most 0 violations).
+
+LU.b script
+-----------
+
+``layout/lu_b.py`` asks that every part of every N+ area outside a well lies
+within 20 um of a substrate tie. It reads the GDS and the layer numbers by
+name from the kit's layer properties file (``sg13g2.lyp``, or ``--layers``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Region
+     - Drawn as
+   * - N+ area
+     - Activ (1/0) outside pSD (14/0) and nSD:block (7/21), which takes in
+       the sources and drains of every nMOS and the collector contact strips
+       of every npn13G2, plus the HBT emitter windows EmWind (33/0) and
+       EmWiHV (156/0); all of it outside NWell (31/0)
+   * - Substrate tie
+     - Activ inside pSD, outside NWell, PWell:block (46/21) and the HBT
+       region TRANS (26/0), in a merged piece that holds at least one
+       Cont (6/0)
+   * - Not N+
+     - Activ under nSD:block (the base region of an npn13G2) and N+ inside
+       NWell (an n-well tap)
+
+For each merged N+ area the script finds the point farthest from the nearest
+tie edge. It samples the area's corners, its edges and a grid inside at
+0.1 um, then searches a 0.2 um square around the best sample at 5 nm. An
+area is a violation when that distance exceeds 20 um. The script prints
+``violations``, ``worst_um`` (the greatest distance of any area) and the
+place of the worst, and names each area over the limit.
+
+The hand check is a tie whose corner lies 12 um left of and 16 um below an
+N+ corner, so the distance is the 3-4-5 triangle's 20.000 um, which the script
+reports to 1 nm and does not count (``tests/test_lu_b.py``). The tests also
+hold a bar between two ties, whose farthest point lies in its middle, away
+from any corner.
+
+The kit's own LU.b is narrower. It takes only N+ Activ of FETs, counts any p+
+Activ on the substrate as a tie whether contacted or not, and flags an N+
+shape only when no part of it touches the tie region grown by 20 um. The
+npn13G2 PCell draws an uncontacted p+ ring around its device, so in the
+kit's deck every HBT carries a tie of its own. With every guard ring left out
+(fault guard_ring_removed), the kit's deck found no LU.b fault, and the own
+script, counting the uncontacted rings as the kit does, put the farthest N+
+part 18.52 um from a ring (run once outside CI on the layout built with the
+fault's patch). With ties that hold a contact, as the own script
+asks, the same layout has no tie left and all 43 N+ areas fail, so the fault
+fails row lu_b.
+
+Spacing beside wide lines
+-------------------------
+
+``layout/wide_space.py`` measures the least space beside wide lines:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 22 24
+
+   * - Layer
+     - Line wider than
+     - Parallel run above
+     - Least space
+   * - Metal1 (8/0)
+     - 0.3 um
+     - 1 um
+     - 0.22 um
+   * - Metal1
+     - 10 um
+     - 10 um
+     - 0.6 um
+   * - Metal2 to Metal5 (10/0, 30/0, 50/0, 67/0)
+     - 0.39 um
+     - 1 um
+     - 0.24 um
+   * - Metal2 to Metal5
+     - 10 um
+     - 10 um
+     - 0.6 um
+   * - TopMetal2 (134/0)
+     - 5 um
+     - 50 um
+     - 5 um
+
+The wide part of a metal is found by shrinking it by half the width and
+growing it back, so a line exactly as wide as the rule's width is not wide.
+Each wide part is then checked against the whole metal with projection
+metrics and a least parallel run of the rule's run plus one database unit, so
+a run or a space exactly at the rule passes. Shielding is turned off, because
+the wide part lies on its own metal and a shielded check hides every pair
+whose far side is wide too (two wide lines, or a notch between two wide arms
+of one polygon). The markers of one place are merged and counted once per
+rule, at their least distance, so the count is not the kit's raw count of
+edge pairs. The script prints ``violations`` and, where there are any,
+``worst_um`` (the least space found) with its layer, rule and place. With no
+violation it prints ``least_um``, the closest neighbour of a wide line within
+twice the rule's space, with its place.
+
+The hand check is two 0.5 um Metal1 lines with 0.215 um between them over
+their whole length, which the script reports as 0.215 um and a violation
+(``tests/test_wide_space.py``). The kit's TM2.bR leaves inductor areas out of
+the wide part of TopMetal2, and this script does not, which makes no
+difference while gnss_lna draws nothing on TopMetal2.
+
+Figures of the drawn block
+--------------------------
+
+Run on the GDS of the committed sizes (``layout/lu_b.py`` and
+``layout/wide_space.py`` on ``build/gnss_lna/gnss_lna.gds``), LU.b has no
+violation and its farthest N+ part, near (182.2, 91.6) um in the
+common-centroid row of Q1 and Q2, lies 10.95 um from a tie. The spacing beside
+wide lines has no violation either, and two Metal1 places, at (247.4, 152.9)
+and (268.4, 104.6) um, sit at exactly 0.220 um, the least space that the rule
+allows.

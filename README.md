@@ -99,8 +99,8 @@ If you change Scry, a block or a testbench, read `DEVELOPERS.md` first.
 |---|---|
 | `scry/` | the sizing tool and the benches' scripts |
 | `blocks/gnss_lna/` | design file, device facts, sizes, schematic, symbol, testbenches and layout script |
-| `layout/` | the project's own layout primitives |
+| `layout/` | the project's own layout primitives and rule scripts (LU.b, spacing beside wide lines) |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `specs/` | the copied specification of l1_lna |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for the planted patches |
-| `doc/` | sizing guide, Scry's report, first-cut calculation, testbenches and the design review table |
+| `doc/` | sizing guide, Scry's report, first-cut calculation, testbenches, layout and the design review table |
