@@ -7,11 +7,12 @@ VENV = build/venv
 BLOCK = build/gnss_lna
 BENCHES = sparam supply gain noise ip3 stability
 XSCHEM_HOME = $(CURDIR)/build/xschem-home
-XSCHEM = HOME=$(XSCHEM_HOME) xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s -q -x
+XSCHEM_RUN = HOME=$(XSCHEM_HOME) xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -s -q -x
+XSCHEM = $(XSCHEM_RUN) -n
 
 export PDK_ROOT
 
-.PHONY: all setup size report balance netlist layout signoff test clean
+.PHONY: all setup size report balance netlist layout wired signoff test variants clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -47,11 +48,14 @@ netlist: $(BLOCK)/gnss_lna.spice $(addprefix $(BLOCK)/tb_,$(addsuffix .spice,$(B
 $(BLOCK)/sizes.tcl: blocks/gnss_lna/sizes.toml blocks/gnss_lna/gnss_lna.sch scry/sizes.py
 	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --schematic blocks/gnss_lna/gnss_lna.sch --tcl $@
 
-$(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.sym $(BLOCK)/sizes.tcl
+# The input pair's vector instances take their widths from the sizes (units.tcl) before the netlist is written.
+$(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/units.tcl $(BLOCK)/sizes.tcl
 	mkdir -p $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) --tcl "set undo_type memory; source $(BLOCK)/sizes.tcl; set top_is_subckt 1" -o $(BLOCK) $<
+	$(XSCHEM_RUN) --tcl "set undo_type memory; source $(BLOCK)/sizes.tcl; set top_is_subckt 1" \
+		--command "source blocks/gnss_lna/units.tcl" -o $(BLOCK) $<
 	grep -q '^\.subckt gnss_lna ' $@
 	! grep -q 'IS MISSING' $@
+	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --netlist $@
 
 $(BLOCK)/tb_%.spice: blocks/gnss_lna/tb_%.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/gnss_lna.sch $(BLOCK)/sizes.tcl
 	mkdir -p $(XSCHEM_HOME)/.xschem
@@ -67,13 +71,27 @@ layout: $(BLOCK)/gnss_lna.gds
 $(BLOCK)/gnss_lna.gds: blocks/gnss_lna/layout.py blocks/gnss_lna/sizes.toml $(wildcard layout/*.py)
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) blocks/gnss_lna/layout.py; status=$$?; rm -rf $$tmp; exit $$status
 
+# Magic's extraction with the measured wiring to each npn13G2 terminal, which the sign-off simulates
+# Magic extracts no wire resistance to an npn13G2, so layout/wire_r.py measures it on the GDS.
+wired: $(BLOCK)/gnss_lna_wired.spice
+
+$(BLOCK)/gnss_lna_wired.spice: $(BLOCK)/gnss_lna.gds $(BLOCK)/gnss_lna.spice layout/wire_r.py scry/wiring.py | setup
+	signoff extract signoff/gnss_lna.toml gnss_lna -D wired= --to build/magic --out build/signoff/magic
+	$(VENV)/bin/python layout/wire_r.py $(BLOCK)/gnss_lna.gds --cell gnss_lna --json $(BLOCK)/wire_r.json
+	$(VENV)/bin/python -m scry.wiring --extracted build/magic/gnss_lna.spice --wiring $(BLOCK)/wire_r.json --write $@
+
 # sign off the block
-signoff: setup netlist layout report
+signoff: setup netlist layout report wired
 	signoff run signoff/gnss_lna.toml; status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: setup netlist
 	$(VENV)/bin/python -m pytest -q tests
+
+# build every size variant in its own copy under build/variants/ and run DRC and LVS on it, at most JOBS
+# at once when JOBS is given (kept out of CI because it takes minutes)
+variants: setup
+	$(VENV)/bin/python -m scry.variants tests/cases/size_variants.toml $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

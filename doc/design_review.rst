@@ -183,3 +183,56 @@ dummies and the cmim bottom plates.
 The spacing beside wide lines on Metal1 to TopMetal2 is measured by
 ``layout/wide_space.py``. The drawn block has no violation, and two Metal1
 places sit at exactly 0.220 um, the least space that the rule allows.
+
+Findings of the layout review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - #
+     - Finding
+     - Covered by
+     - State
+   * - 1
+     - A fixed-seed draw of six single-size changes broke the layout twice
+       (CL at 10 x 5 um left its bottom plate open, CF2 at 2 x 4 um failed
+       TM1.a), because the floorplan held fixed coordinates.
+     - ``floorplan()`` in ``blocks/gnss_lna/layout.py`` moves every group by
+       what the sizes add or take, and ``make variants`` runs 61 single-size
+       changes through drc and lvs (``doc/layout.rst``).
+     - 58 of 61 clean. cc_l_half, cf2_w_half and cvb_l_twice stand in
+       ``signoff/pending`` with their errors.
+   * - 2
+     - The schematic held four Q1 and two Q2 instances, so a change of the
+       unit counts in the sizes could not be netlisted.
+     - Q1 and Q2 are vector instances whose widths ``units.tcl`` sets from
+       the sizes, and ``scry.sizes`` checks the netlist's counts
+       (``tests/test_sizes.py``).
+     - Covered. One fewer and one more unit of each, and four Q2 units,
+       are clean in drc and lvs.
+   * - 3
+     - The sizes reader passed sizes that the kit's PCells do not draw as
+       asked: the rppd PCell draws 0.5 um for a shorter length, so LVS would
+       miss the change, and a cmim over 8 pF or an nMOS finger outside 0.15
+       to 10 um are refused by the PCell.
+     - ``scry.sizes`` refuses each, with a case just inside and just past
+       every limit (``tests/test_sizes.py``, ``tests/test_variants.py``).
+     - Covered.
+   * - 4
+     - Magic extracts no wire resistance to an npn13G2, so the NF after
+       extraction left out the base and emitter wiring of Q1 and Q2.
+     - ``layout/wire_r.py`` measures the wiring of b1, e1, x, b2 and y to
+       each unit, and ``scry.wiring`` adds it to Magic's netlist
+       (``doc/wiring.rst``). The sign-off now signs off on that netlist
+       (``extracted``), which it matches against the schematic.
+     - Covered. At slow_hot the wiring adds 0.08 dB to NF in L2 and 0.12 dB
+       in L1 (sparam bench on the two netlists, ``doc/wiring.rst``).
+   * - 5
+     - klayout-pex gives the collector and Q2 base resistances, but puts
+       three of the four Q1 bases on the b1 sheet above the units and each
+       emitter on one window.
+     - The own estimate stands in for b1 and e1 (``doc/wiring.rst``).
+     - The capacitance comparison of the second extraction is not built
+       yet (row scry:second_extraction).

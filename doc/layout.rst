@@ -10,6 +10,89 @@ block is ringed by a 2 um p+ substrate tie that carries vss, and each group
 of devices (the input pair, the cascodes, the bias) has a 1 um ring of its own
 joined to it. The GDS is built, never committed.
 
+Floorplan
+---------
+
+The groups are placed from the sizes, not from fixed coordinates. The script
+holds the floorplan that was drawn for the first sizes, and ``floorplan()``
+moves each group by what the sizes add or take:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Size
+     - Moves
+   * - Cin's array width
+     - the row and everything right of it, both ways
+   * - Units in the input pair (Q1 and Q2)
+     - the row's length, its centre and the cascodes above it; a longer row
+       moves the right side out, and a shorter one leaves its gap
+   * - Widths of Cex, Cvb, Cc, Cl and Cf2
+     - Cvb, the feedforward group, the Csf and Cdec column and the lanes
+       beside them, to the right
+   * - Heights of Cin, Cf1, Csf with Cdec, and RGF's length
+     - the top of the block, the vdd rail and the lanes under it, upwards
+   * - Cc, Cl and Cf2 lengths
+     - the balance column, which grows downwards from Cc's fixed top edge
+
+The input pair's row is generated for any unit counts as a palindrome with
+the Q2 units nearest the centre and a dummy at each end (``D A A B B A A D``
+for four and two units). Both counts must not be odd, because such a row has
+no common centroid. The schematic draws Q1 and Q2 as vector instances
+(``Q1[3:0]``, ``Q2[1:0]``) whose widths ``blocks/gnss_lna/units.tcl`` sets
+from the sizes before xschem writes the netlist, and ``scry.sizes`` then
+checks the netlist's unit counts against the sizes.
+
+Size variants
+-------------
+
+``tests/cases/size_variants.toml`` holds a fixed list of 61 single-size
+changes from the committed sizes: each side of every cap_cmim at one half and
+at twice its value, the units of Q1 and Q2 one fewer and one more, the
+fingers of the cascodes and Mf two fewer and two more, and each rppd length
+at one half and at twice. Where the kit cannot draw a value, it is clamped
+and the entry says why (Cin and Cdec at 76.05 and 88.73 um, the cmim PCell's
+8 pF, and RL at 0.5 um, the rppd's least length). ``make variants`` builds
+each in a copy under ``build/variants/`` and runs ``signoff run
+signoff/gnss_lna.toml --only drc,lvs`` there, with at most the free cores at
+once (``JOBS=N`` sets fewer), and writes ``build/variants/summary.md``. It is
+not part of CI.
+
+The run of the committed layout script over the whole list (``make variants
+JOBS=3``, 6 min 50 s) left 58 variants clean and 3 not:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 58
+
+   * - Variant
+     - Change
+     - First error
+   * - cc_l_half
+     - Cc length 12.8 to 6.4 um
+     - LVS: ff, x and sf are one net. With Cc's top edge fixed, the b2 post
+       and the ff lift beside Cf2 rise to 92.4 to 94.4 um, into the
+       TopMetal1 lane that takes sf down to Csf from 89.5 um in the same x
+       range.
+   * - cf2_w_half
+     - Cf2 width 4 to 2 um
+     - DRC TM1.a: a TopMetal1 piece 1.64 um wide or less at (269.2, 83.5)
+   * - cvb_l_twice
+     - Cvb length 40 to 80 um
+     - LVS: ff, x and sf are one net. The floorplan raises the row by
+       40 um to clear Cvb, and the ff lift beside Cf2 rises with it into the
+       same sf lane.
+
+These three stand in ``signoff/pending`` as rows ``scry:layout_sizes:*``.
+The case q2_units_4 (four Q2 units) was added to the list after the IIP3
+attempts of ``doc/iip3_closure.rst`` found it broken: in the row
+``D A A B B B B A A D`` the cascodes sat 1.5 pitches from the centre, so
+M3's riser over x rose above a Q2 unit and through the y bus, and LVS found x
+and y one net. The cascodes now sit over the Q1 units nearest the centre on
+the left of every Q2 unit, and their mirror, which leaves today's row as it
+was (an XOR of the two GDS files is empty).
+
 The sign-off runs the kit's full KLayout DRC deck and LVS on the GDS. Two of
 the kit's rules are also measured by scripts of the project's own, which the
 sign-off runs as the benches lu_b and wide_space and judges by the rows of the
@@ -119,6 +202,14 @@ their whole length, which the script reports as 0.215 um and a violation
 (``tests/test_wide_space.py``). The kit's TM2.bR leaves inductor areas out of
 the wide part of TopMetal2, and this script does not, which makes no
 difference while gnss_lna draws nothing on TopMetal2.
+
+Wiring to the input pair
+------------------------
+
+Magic extracts no wire resistance to an npn13G2, so the sign-off simulates
+Magic's netlist with the wiring of b1, e1, x, b2 and y to each unit added
+from the drawn shapes (``make wired``). ``doc/wiring.rst`` gives the method,
+the kit's sheet and via values and the figures.
 
 Figures of the drawn block
 --------------------------

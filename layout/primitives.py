@@ -197,6 +197,20 @@ def check_sequence(sequence, dummy="D", allowed="AB"):
     return letters
 
 
+def centroid_sequence(first, second, dummy="D"):
+    """A palindromic row of first A units and second B units, Bs nearest the centre, with a dummy at each end."""
+    if first < 1 or second < 1:
+        raise ValueError(f"a row needs at least one unit of each device, not {first} and {second}")
+    if first % 2 and second % 2:
+        raise ValueError(f"{first} A and {second} B units have no common centroid in one row, because both counts are odd")
+
+    # fill one half outwards from the centre, and put the odd unit in the middle
+    half = ["B"] * (second // 2) + ["A"] * (first // 2)
+    middle = ["A"] if first % 2 else ["B"] if second % 2 else []
+    letters = [dummy] + half[::-1] + middle + half + [dummy]
+    return " ".join(letters)
+
+
 def npn_terminals(unit):
     """The collector and base Metal1 strips, the emitter Metal2 strip and the Metal1 pads under it, in unit's own um."""
     layout = unit.layout()

@@ -16,7 +16,7 @@ VALUES = (
     "m4_gm", "m4_gmb", "m4_gds", "m4_cgs", "m4_cgd", "m4_cjs", "m4_sid",
     "mf_gm", "mf_gds", "mf_cgs", "mf_cgd", "mf_sid",
     "cex", "cin", "cc", "cl", "cf1", "cf2",
-    "r_load", "r_bias", "r_gate", "r_drain", "r_feed",
+    "r_load", "r_bias", "r_bias2", "r_gate", "r_drain", "r_feed",
     "c_rfin", "c_b1", "c_e1", "c_x", "c_b2", "c_y", "c_outp", "c_outn", "c_gf", "c_df", "c_ff",
     "cload",
 )
@@ -107,7 +107,7 @@ def network(values, board, fc, q, rs, kelvin, feedforward=True):
     # Q2's base: Cc from X, CL and the bias resistor
     net.add("C", "c", "x", "b2", values["cc"])
     net.add("C", "l", "b2", "0", values["cl"] + values["c_b2"])
-    net.add_resistor("bias2", "b2", "0", values["r_bias"], kelvin)
+    net.add_resistor("bias2", "b2", "0", values["r_bias2"], kelvin)
     _hbt(net, "q2", values, "b2", "y", "0", kelvin)
     net.add("C", "y", "y", "0", values["c_y"])
     _cascode(net, "m4", values, "y", "outp")

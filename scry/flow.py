@@ -57,7 +57,7 @@ def requests(design, sizes):
     for side in CMIM_PROBES:
         found[f"cmim{side:g}"] = {"device": "passive", "instance": f"XC a 0 cap_cmim w={_um(side * 1e-6)} l={_um(side * 1e-6)}",
                                   "va": 0.0, "freq": design.step1["f_mid"]}
-    resistors = {name: rppd[name] for name in ("rb", "rgf", "rd", "rl", "rf")}
+    resistors = {name: rppd[name] for name in ("rb", "rb2", "rgf", "rd", "rl", "rf")}
     for index, (_, width, length) in enumerate(design.steps3to5["balance_points"], 1):
         resistors[f"rf_point{index}"] = [width, length, 0]
     for name, (width, length, bends) in resistors.items():
@@ -133,7 +133,8 @@ def block_values(design, sizes, found, cex_side, cload, parasitics=True):
     for name in ("cin", "cc", "cl", "cf1", "cf2"):
         values[name] = cmim.capacitance(*caps[name][:2], caps[name][2])
     values["cex"] = cmim.capacitance(cex_side, cex_side)
-    for name, key in (("r_load", "rl"), ("r_bias", "rb"), ("r_gate", "rgf"), ("r_drain", "rd"), ("r_feed", "rf")):
+    for name, key in (("r_load", "rl"), ("r_bias", "rb"), ("r_bias2", "rb2"), ("r_gate", "rgf"), ("r_drain", "rd"),
+                      ("r_feed", "rf")):
         values[name] = 1 / found[key]["g"]
     values["c_rfin"] = pad + found["esd"]["c"] + parasitic["rfin"]
     values["c_e1"] = pad + found["esd"]["c"] + parasitic["e1"]

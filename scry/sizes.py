@@ -12,7 +12,7 @@ SECTIONS = {
     "feedforward": {"w": float, "l": float, "ng": int},
     "board": {"iref": float, "ls": float, "l1": float, "c1": float, "l2": float, "q": float},
 }
-RESISTORS = ("rl", "rd", "rf", "rgf", "rb", "rr", "rbt")
+RESISTORS = ("rl", "rd", "rf", "rgf", "rb", "rb2", "rr", "rbt")
 CAPACITORS = ("cin", "cex", "cc", "cl", "cf1", "cf2", "csf", "cvb", "cdec")
 
 # instance names of the repeated units in the schematic
@@ -20,8 +20,18 @@ UNITS = {"hbt.q1_units": "Q1", "hbt.q2_units": "Q2", "cmim.cin.units": "CIN", "c
 
 # drawable ranges of the kit's PCells, in um
 NX_RANGE = (1, 10)
-RPPD_W_MIN = 0.4
+RPPD_W_MIN = 0.5
 CMIM_SIDE = (1.14, 150.0)
+RPPD_L_MIN = 0.5
+NMOS_FINGER_W = (0.15, 10.0)
+NMOS_NG_MAX = 100
+
+# The cmim PCell's Cmax, in fF, with the PCell's own formula (CbCapCalc) and its area, perimeter and
+# line-width terms. It is tighter than MIM.g, the deck's 5625 um2 a unit.
+CMIM_C_MAX = 8000.0
+CMIM_AREA_FF = 1.5
+CMIM_EDGE_FF = 0.04
+CMIM_LWD = 0.01
 NMOS_L_MIN = 0.13
 
 
@@ -100,15 +110,36 @@ def load(path):
     for name in RESISTORS:
         if flat[f"rppd.{name}.w"] < RPPD_W_MIN:
             raise SizesError(f"rppd.{name}.w = {flat[f'rppd.{name}.w']} um is under the rppd minimum of {RPPD_W_MIN} um")
+        if flat[f"rppd.{name}.l"] < RPPD_L_MIN:
+            raise SizesError(f"rppd.{name}.l = {flat[f'rppd.{name}.l']} um is under the rppd minimum of {RPPD_L_MIN} um")
     for name in CAPACITORS:
         for field in ("w", "l"):
             side = flat[f"cmim.{name}.{field}"]
             if not CMIM_SIDE[0] <= side <= CMIM_SIDE[1]:
                 raise SizesError(f"cmim.{name}.{field} = {side} um is outside {CMIM_SIDE[0]} to {CMIM_SIDE[1]} um")
+        width, length = flat[f"cmim.{name}.w"], flat[f"cmim.{name}.l"]
+        if cmim_ff(width, length) > CMIM_C_MAX:
+            raise SizesError(f"cmim.{name} = {width} x {length} um gives {cmim_ff(width, length):.0f} fF, over the"
+                             f" cmim maximum of {CMIM_C_MAX:.0f} fF")
+
     for key in ("cascode.l", "feedforward.l"):
         if flat[key] < NMOS_L_MIN:
             raise SizesError(f"{key} = {flat[key]} um is under the sg13_lv_nmos minimum of {NMOS_L_MIN} um")
+    for device in ("cascode", "feedforward"):
+        fingers = flat[f"{device}.ng"]
+        if fingers > NMOS_NG_MAX:
+            raise SizesError(f"{device}.ng = {fingers} is over the sg13_lv_nmos maximum of {NMOS_NG_MAX}")
+        finger = flat[f"{device}.w"] / fingers
+        if not NMOS_FINGER_W[0] <= finger <= NMOS_FINGER_W[1]:
+            raise SizesError(f"{device}.ng = {fingers} gives {finger:.3g} um fingers, outside the sg13_lv_nmos "
+                             f"range of {NMOS_FINGER_W[0]} to {NMOS_FINGER_W[1]} um")
     return flat
+
+
+def cmim_ff(width, length):
+    """Capacitance of one cmim unit as the kit's PCell works it out, in fF."""
+    width, length = width + CMIM_LWD, length + CMIM_LWD
+    return width * length * CMIM_AREA_FF + 2 * (width + length) * CMIM_EDGE_FF
 
 
 def tcl(flat):
@@ -118,17 +149,43 @@ def tcl(flat):
 
 
 def units_in_schematic(text):
-    """{instance prefix: count} of the repeated units that a schematic holds."""
-    names = re.findall(r"(?m)(?:^|\{)name=(\w+)\s*$", text)
-    return {prefix: sum(bool(re.fullmatch(rf"{prefix}(\d+|[A-Z])", name)) for name in names) for prefix in UNITS.values()}
+    """{instance prefix: count} of the repeated units that a schematic holds, and the prefixes drawn as vectors."""
+    names = re.findall(r"(?m)(?:^|\{)name=([\w\[\]:]+)\s*$", text)
+    counts, vectors = {}, set()
+    for prefix in UNITS.values():
+        counts[prefix] = 0
+        for name in names:
+            vector = re.fullmatch(rf"{prefix}\[(\d+):(\d+)\]", name)
+            if vector:
+                counts[prefix] += abs(int(vector.group(1)) - int(vector.group(2))) + 1
+                vectors.add(prefix)
+            elif re.fullmatch(rf"{prefix}(\d+|[A-Z])", name):
+                counts[prefix] += 1
+    return counts, vectors
 
 
-def check_units(flat, schematic):
-    """Raise SizesError where the schematic repeats a unit another number of times than the sizes ask."""
-    found = units_in_schematic(Path(schematic).read_text())
-    wrong = [f"{prefix} has {found[prefix]} units, the sizes ask for {flat[key]}" for key, prefix in UNITS.items() if found[prefix] != flat[key]]
+def units_in_netlist(text):
+    """{instance prefix: count} of the repeated units in a netlist that xschem wrote."""
+    names = re.findall(r"(?mi)^x(\S+)\s", text)
+    return {prefix: sum(bool(re.fullmatch(rf"{prefix}(\d+|[A-Z]|\[\d+\])", name, re.I)) for name in names) for prefix in UNITS.values()}
+
+
+def check_units(flat, schematic=None, netlist=None):
+    """Raise SizesError where a schematic or netlist repeats a unit another number of times than the sizes ask.
+
+    A unit drawn as a vector instance (Q1[3:0]) takes its width from the sizes when it is netlisted, so in
+    the schematic only its netlist can disagree.
+    """
+    if schematic:
+        found, vectors = units_in_schematic(Path(schematic).read_text())
+        where = schematic
+    else:
+        found, vectors = units_in_netlist(Path(netlist).read_text()), set()
+        where = netlist
+    wrong = [f"{prefix} has {found[prefix]} units, the sizes ask for {flat[key]}" for key, prefix in UNITS.items()
+             if found[prefix] != flat[key] and prefix not in vectors]
     if wrong:
-        raise SizesError(f"{schematic}: " + "; ".join(wrong))
+        raise SizesError(f"{where}: " + "; ".join(wrong))
 
 
 def main(argv=None):
@@ -136,11 +193,14 @@ def main(argv=None):
     parser.add_argument("sizes")
     parser.add_argument("--tcl", help="write the Tcl array here")
     parser.add_argument("--schematic", action="append", default=[], help="a schematic whose repeated units must agree")
+    parser.add_argument("--netlist", action="append", default=[], help="a netlist whose repeated units must agree")
     args = parser.parse_args(argv)
     try:
         flat = load(args.sizes)
         for schematic in args.schematic:
-            check_units(flat, schematic)
+            check_units(flat, schematic=schematic)
+        for netlist in args.netlist:
+            check_units(flat, netlist=netlist)
     except (SizesError, OSError) as error:
         print(f"sizes: {error}", file=sys.stderr)
         return 1

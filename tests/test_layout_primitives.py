@@ -80,6 +80,26 @@ def test_balanced_rows_are_accepted(sequence):
     assert "".join(letters) == sequence.replace(" ", "")
 
 
+@pytest.mark.parametrize("first, second, sequence", [
+    (4, 2, "D A A B B A A D"),
+    (3, 2, "D A B A B A D"),
+    (5, 2, "D A A B A B A A D"),
+    (4, 1, "D A A B A A D"),
+    (4, 3, "D A A B B B A A D"),
+    (1, 2, "D B A B D"),
+])
+def test_generated_rows_are_balanced(first, second, sequence):
+    assert primitives.centroid_sequence(first, second) == sequence
+    letters = primitives.check_sequence(sequence)
+    assert letters.count("A") == first and letters.count("B") == second
+
+
+@pytest.mark.parametrize("first, second", [(3, 1), (1, 1), (0, 2), (2, 0)])
+def test_rows_without_a_common_centroid_are_refused(first, second):
+    with pytest.raises(ValueError):
+        primitives.centroid_sequence(first, second)
+
+
 @pytest.mark.parametrize("sequence, reason", [
     ("D A B B A A D", "centroid"),
     ("A A B", "centroid"),

@@ -39,8 +39,8 @@ def test_tcl_array():
 
 @pytest.mark.parametrize("old, new", [
     ("unit_nx = 3 ", "unit_nx = 10 "),
-    ("rl = [4.0, 0.6, 0]", "rl = [0.4, 0.6, 0]"),
-    ("cin = [70.0, 70.0, 4]", "cin = [150.0, 70.0, 4]"),
+    ("rl = [4.0, 0.6, 0]", "rl = [0.5, 0.6, 0]"),
+    ("cin = [70.0, 70.0, 4]", "cin = [150.0, 35.0, 4]"),
     ("cex = [22.0, 22.0, 1]", "cex = [1.14, 22.0, 1]"),
     ("w = 40.0\nl = 0.13", "w = 40.0\nl = 0.13"),
 ])
@@ -51,8 +51,9 @@ def test_values_at_their_limits_pass(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, words", [
     ("unit_nx = 3 ", "unit_nx = 11 ", "npn13G2 range"),
     ("replica_nx = 2", "replica_nx = 0", "positive"),
-    ("rl = [4.0, 0.6, 0]", "rl = [0.39, 0.6, 0]", "rppd minimum"),
-    ("cin = [70.0, 70.0, 4]", "cin = [150.1, 70.0, 4]", "outside"),
+    ("rl = [4.0, 0.6, 0]", "rl = [0.49, 0.6, 0]", "rppd minimum"),
+    ("cin = [70.0, 70.0, 4]", "cin = [150.0, 35.5, 4]", "cmim maximum of 8000 fF"),
+    ("cin = [70.0, 70.0, 4]", "cin = [150.1, 30.0, 4]", "outside"),
     ("cex = [22.0, 22.0, 1]", "cex = [1.13, 22.0, 1]", "outside"),
     ("w = 40.0\nl = 0.13", "w = 40.0\nl = 0.129", "minimum"),
     ("rr = [0.5, 30.0, 3]", "rr = [0.5, 30.0, -1]", "bends"),
@@ -87,3 +88,58 @@ def test_unit_count_disagreement_fails(tmp_path):
 def test_command_line_fails_on_bad_file(tmp_path, capsys):
     assert sizes.main([str(tmp_path / "none.toml")]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_vector_units_follow_the_sizes_in_the_schematic(tmp_path):
+    path = changed(tmp_path, "q1_units = 4", "q1_units = 5")
+    sizes.check_units(sizes.load(path), SCHEMATIC)
+    counts, vectors = sizes.units_in_schematic(SCHEMATIC.read_text())
+    assert counts["Q1"] == 4 and counts["Q2"] == 2 and vectors == {"Q1", "Q2"}
+
+
+NETLIST = """.subckt gnss_lna rfin e1 outp outn iref vdd vss
+XQ1[2] x b1 e1 vss npn13G2 Nx=3
+XQ1[1] x b1 e1 vss npn13G2 Nx=3
+XQ1[0] x b1 e1 vss npn13G2 Nx=3
+XQ2[0] y b2 vss vss npn13G2 Nx=3
+XQD1 vss vss vss vss npn13G2 Nx=3
+XCIN1 rfin b1 cap_cmim w=70e-6 l=70e-6
+XCIN2 rfin b1 cap_cmim w=70e-6 l=70e-6
+XCIN3 rfin b1 cap_cmim w=70e-6 l=70e-6
+XCIN4 rfin b1 cap_cmim w=70e-6 l=70e-6
+XCSF1 sf vss cap_cmim w=40e-6 l=40e-6
+XCSF2 sf vss cap_cmim w=40e-6 l=40e-6
+XCSF3 sf vss cap_cmim w=40e-6 l=40e-6
+XCSF4 sf vss cap_cmim w=40e-6 l=40e-6
+XCDEC1 vdd vss cap_cmim w=60e-6 l=60e-6
+XCDEC2 vdd vss cap_cmim w=60e-6 l=60e-6
+.ends
+"""
+
+
+@pytest.mark.parametrize("q1, q2, passes", [(3, 1, True), (4, 1, False), (3, 2, False)])
+def test_netlist_units_must_equal_the_sizes(tmp_path, q1, q2, passes):
+    netlist = tmp_path / "gnss_lna.spice"
+    netlist.write_text(NETLIST)
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace("q1_units = 4", f"q1_units = {q1}").replace("q2_units = 2", f"q2_units = {q2}"))
+    if passes:
+        sizes.check_units(sizes.load(path), netlist=netlist)
+    else:
+        with pytest.raises(sizes.SizesError, match="units, the sizes ask for"):
+            sizes.check_units(sizes.load(path), netlist=netlist)
+
+
+@pytest.mark.parametrize("old, new, passes", [
+    ("cex = [22.0, 22.0, 1]", "cex = [72.9, 72.9, 1]", True),
+    ("cex = [22.0, 22.0, 1]", "cex = [73.0, 73.0, 1]", False),
+    ("rl = [4.0, 0.6, 0]", "rl = [4.0, 0.5, 0]", True),
+    ("rl = [4.0, 0.6, 0]", "rl = [4.0, 0.49, 0]", False),
+])
+def test_drawable_limits_of_cmim_capacitance_and_rppd_length(tmp_path, old, new, passes):
+    path = changed(tmp_path, old, new)
+    if passes:
+        sizes.load(path)
+    else:
+        with pytest.raises(sizes.SizesError, match="cmim maximum|rppd minimum"):
+            sizes.load(path)

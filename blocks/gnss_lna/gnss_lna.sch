@@ -11,7 +11,7 @@ C {opin.sym} -400 -480 0 0 {name=p4 lab=outp}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=outn}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1A
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[3:0]
 model=npn13G2
 spiceprefix=X
 Nx="tcleval($::sz(hbt.unit_nx))"
@@ -20,34 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l14 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 20 30 0 1 {name=l16 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 20 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 140 0 0 0 {name=Q1B
-model=npn13G2
-spiceprefix=X
-Nx="tcleval($::sz(hbt.unit_nx))"
-}
-C {lab_pin.sym} 160 -30 0 1 {name=l19 sig_type=std_logic lab=x}
-C {lab_pin.sym} 120 0 0 0 {name=l20 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 160 30 0 1 {name=l21 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 160 0 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 280 0 0 0 {name=Q1C
-model=npn13G2
-spiceprefix=X
-Nx="tcleval($::sz(hbt.unit_nx))"
-}
-C {lab_pin.sym} 300 -30 0 1 {name=l24 sig_type=std_logic lab=x}
-C {lab_pin.sym} 260 0 0 0 {name=l25 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 300 30 0 1 {name=l26 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 300 0 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 420 0 0 0 {name=Q1D
-model=npn13G2
-spiceprefix=X
-Nx="tcleval($::sz(hbt.unit_nx))"
-}
-C {lab_pin.sym} 440 -30 0 1 {name=l29 sig_type=std_logic lab=x}
-C {lab_pin.sym} 400 0 0 0 {name=l30 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 440 30 0 1 {name=l31 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 440 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q2A
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q2[1:0]
 model=npn13G2
 spiceprefix=X
 Nx="tcleval($::sz(hbt.unit_nx))"
@@ -56,15 +29,6 @@ C {lab_pin.sym} 620 -30 0 1 {name=l34 sig_type=std_logic lab=y}
 C {lab_pin.sym} 580 0 0 0 {name=l35 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 620 30 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 740 0 0 0 {name=Q2B
-model=npn13G2
-spiceprefix=X
-Nx="tcleval($::sz(hbt.unit_nx))"
-}
-C {lab_pin.sym} 760 -30 0 1 {name=l39 sig_type=std_logic lab=y}
-C {lab_pin.sym} 720 0 0 0 {name=l40 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 760 30 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 0 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=QD1
 model=npn13G2
 spiceprefix=X
@@ -332,12 +296,12 @@ m=1
 C {lab_pin.sym} 280 570 0 1 {name=l136 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 280 630 0 1 {name=l137 sig_type=std_logic lab=b1}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RB2
-w="tcleval($::sz(rppd.rb.w)e-6)"
-l="tcleval($::sz(rppd.rb.l)e-6)"
+w="tcleval($::sz(rppd.rb2.w)e-6)"
+l="tcleval($::sz(rppd.rb2.l)e-6)"
 model=rppd
 body=vss
 spiceprefix=X
-b="tcleval($::sz(rppd.rb.b))"
+b="tcleval($::sz(rppd.rb2.b))"
 m=1
 }
 C {lab_pin.sym} 400 570 0 1 {name=l139 sig_type=std_logic lab=iref}

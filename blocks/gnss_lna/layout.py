@@ -3,6 +3,7 @@
 import sys
 import time
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import klayout.db as db  # noqa: E402
 
 from primitives import (  # noqa: E402
-    CONTACT, CUTS, centroid_row, cut_array, guard_ring, label, new_layout, npn_terminals, pcell, place, rect, sbox, snap,
+    CONTACT, CUTS, centroid_row, centroid_sequence, cut_array, guard_ring, label, new_layout, npn_terminals, pcell, place, rect, sbox, snap,
     via_stack,
 )
 
@@ -34,10 +35,11 @@ B2_POST = (-7.3, -5.3)  # where the b2 bus meets the column of balance caps
 CC_TOP = 10.0  # top edge of Cc's MIM above the row's emitter line
 ROW_TOP, ROW_BOTTOM = 10.5, -13.2
 
-# Floorplan, in um from the block's lower left corner
+# Floorplan of today's sizes, in um from the block's lower left corner; floorplan() moves it to fit other sizes
 WIDTH, HEIGHT = 408.0, 170.0
 VSS_RAIL = (2.5, 8.5)
 VDD_RAIL = (161.0, 167.5)
+CIN_AT = (EDGE + 4.6, 14.0)
 ROW_AT = (171.85, 92.0)  # emitter line of the first unit of the input pair
 REPLICA_AT = (180.0, 30.0)
 RR_AT = (189.5, 15.0)
@@ -51,6 +53,96 @@ VB_BUS = (11.0, 12.5)
 VB_SPINE = (277.6, 279.2)
 SF_LANE = (276.0, 279.0)  # TopMetal1 down the gap between Cc and Csf
 GF_LANE = (140.0, 141.5)  # Metal4 above the loads
+
+# extents that the floorplan above was drawn for
+BASE_UNITS = 8  # units in the input pair's row, dummies included
+BASE_CIN = (143.6, 143.6)  # the 2 x 2 array of Cin
+BASE_CF1 = 31.2  # side of Cf1's bottom plate
+BASE_CDEC = (123.6, 61.2)  # the 2 x 1 array of Cdec
+BASE_CSF = (83.6, 83.6)  # the 2 x 2 array of Csf
+BASE_CVB = 41.2  # Cvb's bottom plate
+BASE_CEX = 21.5  # width of Cex, left of Cvb under the row
+BASE_RGF = 20.0  # length of RGF, which hangs from the top
+BASE_BALANCE = {"cc": 12.0, "cl": 10.0, "cf2": 4.0}  # widths of the balance caps' column
+
+
+@dataclass
+class Plan:
+    width: float
+    height: float
+    vss_rail: tuple
+    vdd_rail: tuple
+    row_at: tuple
+    replica_at: tuple
+    rr_at: tuple
+    cvb_at: tuple
+    lane_shift: float
+    cin_at: tuple
+    sink_at: tuple
+    mf_at: tuple
+    rgf_at: tuple
+    csf_at: tuple
+    cdec_at: tuple
+    vb_bus: tuple
+    vb_spine: tuple
+    sf_lane: tuple
+    gf_lane: tuple
+
+
+def array_extent(values, columns):
+    """Width and height of the bottom plates of a cap_cmim's units in a grid of columns."""
+    width, length, count = values
+    rows = -(-int(count) // columns)
+    columns = min(columns, int(count))
+    return columns * (width + 1.2) + (columns - 1) * GAP, rows * (length + 1.2) + (rows - 1) * GAP
+
+
+def floorplan(sizes):
+    """The places of every group for these sizes: the drawn floorplan, moved by what each size adds or takes."""
+    cmim, hbt = sizes["cmim"], sizes["hbt"]
+    cin = array_extent(cmim["cin"], 2)
+    cdec = array_extent(cmim["cdec"], 2)
+    csf = array_extent(cmim["csf"], 2)
+    cf1 = array_extent(cmim["cf1"], 1)
+    cvb = array_extent(cmim["cvb"], 1)
+
+    # move the row and all right of it with Cin's width, and the right side out with a longer row
+    # A shorter row leaves its gap, because the cascodes above it move by only half of it.
+    left = cin[0] - BASE_CIN[0] + max(0.0, cf1[0] - BASE_CF1)
+    units = hbt["q1_units"] + hbt["q2_units"] + 2
+    column_growth = max(0.0, cmim["cc"][0] - BASE_BALANCE["cc"], cmim["cl"][0] - BASE_BALANCE["cl"],
+                        cmim["cf2"][0] - BASE_BALANCE["cf2"])
+    below = max(0.0, cmim["cex"][0] - BASE_CEX)
+    row_growth = (units - BASE_UNITS) * PITCH
+    right = left + max(0.0, row_growth) + max(0.0, cvb[0] - BASE_CVB) + below + column_growth
+
+    # raise the row and all above it with Cvb's height, and the top with the tallest of Cin, Cf1, RGF and
+    # the right-hand column of Csf and Cdec
+    rise = max(0.0, cvb[1] - BASE_CVB)
+    lane = rise + max(0.0, cf1[1] - BASE_CF1)
+    column = max(0.0, csf[1] + cdec[1] - BASE_CSF[1] - BASE_CDEC[1])
+    _, length, bends = sizes["rppd"]["rgf"]
+    drop = (length - BASE_RGF) / (int(bends) + 1)
+    up = max(cin[1] - BASE_CIN[1], lane, column, rise + drop, 0.0)
+    width = WIDTH + right + max(0.0, cdec[0] - BASE_CDEC[0], csf[0] - BASE_CDEC[0])
+
+    def moved(place, dx, dy=0.0):
+        return (place[0] + dx, place[1] + dy)
+
+    def both(pair, offset):
+        return (pair[0] + offset, pair[1] + offset)
+
+    return Plan(
+        width=width, height=HEIGHT + up,
+        vss_rail=VSS_RAIL, vdd_rail=both(VDD_RAIL, up),
+        row_at=moved(ROW_AT, left, rise), replica_at=moved(REPLICA_AT, left), rr_at=moved(RR_AT, left),
+        cvb_at=moved(CVB_AT, left + below), lane_shift=right - left - row_growth,
+        cin_at=(CIN_AT[0], CIN_AT[1] + max(0.0, BASE_CIN[1] - cin[1])),
+        sink_at=moved(SINK_AT, right, rise), mf_at=moved(MF_AT, right, rise), rgf_at=moved(RGF_AT, right, up),
+        csf_at=moved(CSF_AT, right, max(0.0, BASE_CSF[1] - csf[1])), cdec_at=moved(CDEC_AT, right, max(0.0, csf[1] - BASE_CSF[1])),
+        vb_bus=VB_BUS, vb_spine=both(VB_SPINE, right), sf_lane=both(SF_LANE, right),
+        gf_lane=both(GF_LANE, lane),
+    )
 
 
 def um(value):
@@ -75,6 +167,7 @@ def span(*boxes):
 class Block:
     def __init__(self, sizes):
         self.sizes = sizes
+        self.plan = floorplan(sizes)
         self.layout = new_layout()
         self.top = self.layout.create_cell("gnss_lna")
         self.cells = {}
@@ -185,7 +278,7 @@ def main():
 def draw(block):
     frame = rails(block)
     print("layout: drew the guard ring and rails")
-    row = pair_row(block, *ROW_AT)
+    row = pair_row(block, *block.plan.row_at)
     print("layout: drew the input pair")
     cascodes(block, row)
     print("layout: drew the cascodes and loads")
@@ -206,19 +299,19 @@ def draw(block):
 def rails(block):
     """The block's own guard ring, the vss rail along the bottom and the vdd rail along the top."""
     top = block.top
-    outer = box(0, 0, WIDTH, HEIGHT)
+    outer = box(0, 0, block.plan.width, block.plan.height)
     guard_ring(top, outer.enlarged(-EDGE, -EDGE), EDGE)
 
     # lay the vss rail on the ring's lower side
-    block.draw("Metal1", box(0, 0, WIDTH, VSS_RAIL[1]))
-    vss = box(EDGE + 0.5, VSS_RAIL[0], WIDTH - EDGE - 0.5, VSS_RAIL[1])
+    block.draw("Metal1", box(0, 0, block.plan.width, block.plan.vss_rail[1]))
+    vss = box(EDGE + 0.5, block.plan.vss_rail[0], block.plan.width - EDGE - 0.5, block.plan.vss_rail[1])
     block.draw("Metal2", vss)
     block.draw("Metal3", vss)
     for left in range(int(vss.left) + 2, int(vss.right) - 10, 20):
         block.stack(box(left, vss.bottom, left + 8, vss.top), "Metal1", "Metal3")
 
     # lay the vdd rail below the ring's upper side
-    vdd = box(EDGE + 0.5, VDD_RAIL[0], WIDTH - EDGE - 0.5, VDD_RAIL[1])
+    vdd = box(EDGE + 0.5, block.plan.vdd_rail[0], block.plan.width - EDGE - 0.5, block.plan.vdd_rail[1])
     block.draw("Metal3", vdd)
     block.draw("Metal4", vdd)
     for left in range(int(vdd.left) + 2, int(vdd.right) - 10, 20):
@@ -234,9 +327,7 @@ def rails(block):
 def pair_row(block, x, y):
     """Q1 and Q2 as one common-centroid row inside its own guard ring, with their buses."""
     hbt = block.sizes["hbt"]
-    sequence = "D A A B B A A D"
-    if sequence.count("A") != hbt["q1_units"] or sequence.count("B") != hbt["q2_units"]:
-        raise ValueError(f"the row {sequence} does not hold {hbt['q1_units']} Q1 and {hbt['q2_units']} Q2 units")
+    sequence = centroid_sequence(int(hbt["q1_units"]), int(hbt["q2_units"]))
     unit = block.device("npn13G2", Nx=int(hbt["unit_nx"]))
     ends = npn_terminals(unit)
     outline = unit.dbbox()
@@ -288,14 +379,21 @@ def pair_row(block, x, y):
         return sum(stub[index].center().x for stub in stubs[letter]) / len(stubs[letter])
 
     # draw the buses, stacked where they carry signal current
-    centre = x + 3.5 * PITCH + outline.center().x
-    found = {"ring": ring, "centre": centre, "placed": placed, "drops": stubs}
+    centre = x + (len(placed) - 1) / 2 * PITCH + outline.center().x
+
+    # put the cascodes over the Q1 units nearest the centre on the left of every Q2 unit, and their mirror,
+    # because M3's riser from x must not rise through the y bus over a Q2 unit
+    letters = [one.letter for one in placed]
+    first = letters.index("B")
+    inner_a = [index for index in range(first) if letters[index] == "A"]
+    offset = ((len(letters) - 1) / 2 - inner_a[-1]) * PITCH if inner_a else 1.5 * PITCH
+    found = {"ring": ring, "centre": centre, "offset": offset, "placed": placed, "drops": stubs}
     left, right = reach("A", 0)
     block.stack(box(left, y + X_BUS[0], ring.right - RING, y + X_BUS[1]), "Metal2", "Metal4")
     found["x"] = block.draw("Metal2", box(left, y + X_BUS[0], ring.right + 4.0, y + X_BUS[1]))
     block.draw("Metal3", found["x"])
     left, right = reach("B", 0)
-    found["y"] = block.stack(box(left, y + Y_BUS[0], centre + 1.5 * PITCH + 1.5, y + Y_BUS[1]), "Metal2", "Metal4")
+    found["y"] = block.stack(box(left, y + Y_BUS[0], centre + offset + 1.5, y + Y_BUS[1]), "Metal2", "Metal4")
 
     # lay b1 as a sheet from Metal3 to TopMetal1, with vias only below the units
     left, right = reach("A", 1)
@@ -337,7 +435,7 @@ def cascodes(block, row):
     level = floor + RING + 1.0 + 1.6
     sides = {}
     for name, sign, feed in (("outn", -1, row["x"]), ("outp", 1, row["y"])):
-        middle = snap(row["centre"] + sign * 1.5 * PITCH)
+        middle = snap(row["centre"] + sign * row["offset"])
         device = block.nmos(size, middle - 2.19, level)
         sides[name] = (sign, middle, device)
 
@@ -384,14 +482,14 @@ def cascodes(block, row):
             exit_box = box(drop.left - 3.3, drop.bottom, drop.left - 0.8, drop.bottom + 2.5)
         block.draw("Metal2", box(min(drop.left, exit_box.left), drop.bottom, max(drop.right, exit_box.right), drop.bottom + 0.7))
         block.stack(exit_box, "Metal2", "Metal5")
-        out = block.draw("Metal5", box(exit_box.left, exit_box.bottom, exit_box.right, HEIGHT))
-        label(block.top, "Metal5", name, out.center().x, HEIGHT - 1.0)
+        out = block.draw("Metal5", box(exit_box.left, exit_box.bottom, exit_box.right, block.plan.height))
+        label(block.top, "Metal5", name, out.center().x, block.plan.height - 1.0)
 
         # feed the load's upper end and the gate from the vdd rail
         rise = block.draw("Metal1", box(high.left, high.bottom, high.right, high.top + 1.4))
         block.stack(box(rise.left, rise.top - 0.9, rise.right, rise.top), "Metal1", "Metal3")
-        block.draw("Metal3", box(rise.left, rise.top - 0.9, rise.right, VDD_RAIL[1]))
-        block.draw("Metal3", box(lift.left, lift.bottom, lift.right, VDD_RAIL[1]))
+        block.draw("Metal3", box(rise.left, rise.top - 0.9, rise.right, block.plan.vdd_rail[1]))
+        block.draw("Metal3", box(lift.left, lift.bottom, lift.right, block.plan.vdd_rail[1]))
 
 
 # Input and emitter caps
@@ -403,7 +501,7 @@ def inputs(block, row):
     # place Cin as a 2 x 2 array with rfin on its bottom plate
     # The bottom plate's capacitance to the substrate is about 0.2 pF, so it goes on rfin, where the
     # board network absorbs it, and not on the base.
-    cin = block.caps("cin", EDGE + 4.6, 14.0, columns=2)
+    cin = block.caps("cin", *block.plan.cin_at, columns=2)
     middle = cin["bottom"].center().y
     rfin = block.draw("Metal5", box(0, middle - 5.0, cin["bottom"].left + 2.0, middle + 5.0))
     label(block.top, "Metal5", "rfin", 1.0, rfin.center().y)
@@ -425,9 +523,14 @@ def inputs(block, row):
     block.draw("Metal4", e1)
     block.stack(box(e1.left, e1.bottom, e1.right, ring.bottom - 0.5), "Metal4", "Metal5")
     block.draw("Metal5", box(e1.left, cex["bottom"].top - 1.0, e1.right, ring.bottom - 0.5))
+    plate = cex["bottom"]
+    if plate.right < e1.left + 1.0:
+        block.draw("Metal5", box(plate.right - 2.0, plate.top - 1.0, e1.right, plate.top + 1.0))
 
     # run the pin down on Metal4 and Metal5, tied at both ends
-    pin = block.draw("Metal5", box(cex["bottom"].left + 0.6, 0, cex["bottom"].right - 0.6, cex["bottom"].bottom + 1.0))
+    # Keep it under 30 um wide, because wider Metal4 and Metal5 need slits.
+    pin_right = min(plate.right - 0.6, plate.left + 0.6 + 25.0)
+    pin = block.draw("Metal5", box(plate.left + 0.6, 0, pin_right, plate.bottom + 1.0))
     block.draw("Metal4", box(pin.left, pin.bottom, pin.right, cex["bottom"].bottom))
     block.stack(box(pin.left, pin.bottom, pin.right, pin.bottom + 4.0), "Metal4", "Metal5")
     block.stack(box(pin.left, cex["bottom"].bottom - 4.0, pin.right, cex["bottom"].bottom), "Metal4", "Metal5")
@@ -447,7 +550,7 @@ def balance(block, row, feeds):
     Each unit keeps its width and grows downwards with its length: Cc from a fixed top edge, then the b2
     post, Cf2 beside the post and Cl below both, so that no size moves a unit into its neighbour.
     """
-    ring, y = row["ring"], ROW_AT[1]
+    ring, y = row["ring"], block.plan.row_at[1]
     right = ring.right
 
     # place Cc with x on top, its top edge fixed; its bottom plate is b2
@@ -470,9 +573,12 @@ def balance(block, row, feeds):
     length = block.sizes["cmim"]["cf2"][1]
     cf2 = block.caps("cf2", right + 14.0, post.top - length)
     block.draw("Metal5", box(post.right - 0.5, post.bottom, cf2["bottom"].left + 0.5, post.top))
-    lift = box(right + 20.0, post.bottom, right + 23.0, post.top)
+    lift_left = max(right + 20.0 + block.plan.lane_shift, cf2["bottom"].right + 1.4)
+    lift = box(lift_left, post.bottom, lift_left + 3.0, post.top)
     block.stack(lift, "Metal4", "TopMetal1")
-    block.draw("TopMetal1", box(cf2["top"].right - 1.0, lift.bottom, lift.right, lift.top))
+    # start the join inside a narrow top plate, where a short overlap would leave a sliver under TM1.a
+    join = cf2["top"].right - 1.0 if cf2["top"].width() >= 3.0 else cf2["top"].left
+    block.draw("TopMetal1", box(join, lift.bottom, lift.right, lift.top))
 
     # place Cl below the post and Cf2, and run its top plate up to the post
     length = block.sizes["cmim"]["cl"][1]
@@ -499,7 +605,7 @@ def bias(block, row, feeds, frame):
     # place RB1 between Cin and Cex, its upper end just below the b1 post
     post = feeds["post"]
     (low, high), _ = block.resistor(values["rb"], post.left - 6.0, post.bottom - 25.0)
-    vb = block.draw("Metal2", box(low.left - 0.75, VB_BUS[0], VB_SPINE[1], VB_BUS[1]))
+    vb = block.draw("Metal2", box(low.left - 0.75, block.plan.vb_bus[0], block.plan.vb_spine[1], block.plan.vb_bus[1]))
 
     def to_vb(end, left=None, right=None):
         """Run a resistor's lower end down to the vb bus."""
@@ -518,7 +624,7 @@ def bias(block, row, feeds, frame):
     block.stack(box(pad.left, vb.bottom, pad.right, vb.top), "Metal2", "Metal3")
 
     # feed b2 from RB2, beside the row's right end
-    (low, high), _ = block.resistor(values["rb"], ring.right + 2.8, 16.0)
+    (low, high), _ = block.resistor(values["rb2"], ring.right + 2.8, 16.0)
     to_vb(low, low.left - 0.2, low.right + 0.2)
     rise = block.draw("Metal1", box(high.left - 0.2, high.bottom, high.right + 0.2, high.top + 1.2))
     block.stack(box(rise.left, rise.top - 1.0, rise.right, rise.top), "Metal1", "Metal3")
@@ -526,7 +632,7 @@ def bias(block, row, feeds, frame):
 
     # place the replica in its own ring
     nx = int(block.sizes["hbt"]["replica_nx"])
-    replica = block.npn(nx, *REPLICA_AT)
+    replica = block.npn(nx, *block.plan.replica_at)
     outline = replica["outline"]
     inner = box(outline.left - 2.0, outline.bottom - 3.2, outline.right + 2.0, outline.top + 3.2)
     tie = guard_ring(block.top, inner, RING)
@@ -540,13 +646,13 @@ def bias(block, row, feeds, frame):
     middle = collector.center().x
     block.draw("Metal1", box(middle - 1.0, collector.bottom, middle + 1.0, inner.top - 0.5))
     block.stack(box(middle - 1.0, inner.top - 1.9, middle + 1.0, inner.top - 0.5), "Metal1", "Metal3")
-    drop = RR_AT[0] + 4.5
+    drop = block.plan.rr_at[0] + 4.5
     block.draw("Metal3", box(middle - 1.0, inner.top - 1.9, drop + 1.5, inner.top - 0.5))
     block.draw("Metal3", box(drop, vb.bottom, drop + 1.5, inner.top - 0.5))
     block.stack(box(drop, vb.bottom, drop + 1.5, vb.top), "Metal2", "Metal3")
 
     # place RR beside the replica: vb at its first end, vbr at its second
-    (first, second), _ = block.resistor(values["rr"], *RR_AT)
+    (first, second), _ = block.resistor(values["rr"], *block.plan.rr_at)
     ends = sorted((first, second), key=lambda one: one.left)
     to_vb(ends[0], ends[0].left - 0.2, ends[0].right + 0.2)
     base = replica["b"]
@@ -560,18 +666,24 @@ def bias(block, row, feeds, frame):
     block.draw("Metal2", box(ends[1].left - 0.2, vb.top + 1.2, ends[1].right + 0.2, level.top))
 
     # place Cvb: vb on top, its bottom plate on the vss rail, and bring iref in below
-    cvb = block.caps("cvb", *CVB_AT)
-    lift = box(CVB_AT[0] + 5.0, vb.bottom - 1.0, CVB_AT[0] + 9.0, vb.top + 1.0)
+    cvb = block.caps("cvb", *block.plan.cvb_at)
+    lift = box(block.plan.cvb_at[0] + 5.0, vb.bottom - 1.0, block.plan.cvb_at[0] + 9.0, vb.top + 1.0)
     block.stack(lift, "Metal2", "TopMetal1")
     block.draw("TopMetal1", box(lift.left, lift.bottom, lift.right, cvb["top"].bottom + 2.0))
     pin = block.draw("Metal4", box(lift.left, 0, lift.right, lift.top))
     label(block.top, "Metal4", "iref", pin.center().x, 1.0)
-    sink = box(cvb["bottom"].right - 15.6, frame["vss"].bottom, cvb["bottom"].right - 5.6, frame["vss"].top)
+    sink_left = max(cvb["bottom"].right - 15.6, lift.right + 1.5)
+    sink = box(sink_left, frame["vss"].bottom, max(sink_left + 3.0, cvb["bottom"].right - 5.6), frame["vss"].top)
     block.stack(sink, "Metal3", "Metal5")
     block.draw("Metal5", box(sink.left, sink.bottom, sink.right, cvb["bottom"].bottom + 1.0))
 
     # tie the row's ring to the vss rail
-    strap = box(drop + 3.0, ring.bottom, drop + 7.0, ring.bottom + RING)
+    # keep the strap's vias clear of the Q2 emitter drops that land on the same side of the ring
+    left = drop + 3.0
+    for _, _, emitter in sorted(row["drops"]["B"], key=lambda stub: stub[2].left):
+        if emitter.left - 0.8 < left + 4.0 and emitter.right + 0.8 > left:
+            left = emitter.right + 0.8
+    strap = box(left, ring.bottom, left + 4.0, ring.bottom + RING)
     block.stack(strap, "Metal1", "Metal4")
     block.draw("Metal4", box(strap.left, frame["vss"].bottom, strap.right, strap.top))
     block.stack(box(strap.left, frame["vss"].bottom, strap.right, frame["vss"].top), "Metal3", "Metal4")
@@ -585,8 +697,8 @@ def feedforward(block, feeds, frame):
     values = block.sizes["rppd"]
 
     # place QT and Mf in their own ring
-    sink = block.npn(int(block.sizes["hbt"]["sink_nx"]), *SINK_AT)
-    mf = block.nmos(block.sizes["feedforward"], *MF_AT)
+    sink = block.npn(int(block.sizes["hbt"]["sink_nx"]), *block.plan.sink_at)
+    mf = block.nmos(block.sizes["feedforward"], *block.plan.mf_at)
     outline = sink["outline"]
     inner = box(outline.left - 1.5, outline.bottom - 3.5, mf["active"].right + 4.5, mf["drain"].top + 1.0)
     ring = guard_ring(block.top, inner, RING)
@@ -611,10 +723,10 @@ def feedforward(block, feeds, frame):
     block.draw("Metal2", box(sf.left, sf.bottom, middle, sf.top))
     block.stack(sf, "Metal2", "TopMetal1")
     landing = feeds["csf"]["top"]
-    block.draw("TopMetal1", box(sf.left, ring.top + 1.0, SF_LANE[1], ring.top + 3.0))
+    block.draw("TopMetal1", box(sf.left, ring.top + 1.0, block.plan.sf_lane[1], ring.top + 3.0))
     block.draw("TopMetal1", box(sf.left, sf.bottom, sf.right, ring.top + 3.0))
-    block.draw("TopMetal1", box(SF_LANE[0], landing.top - 4.3, SF_LANE[1], ring.top + 3.0))
-    block.draw("TopMetal1", box(SF_LANE[0], landing.top - 4.3, landing.left + 2.0, landing.top - 0.8))
+    block.draw("TopMetal1", box(block.plan.sf_lane[0], landing.top - 4.3, block.plan.sf_lane[1], ring.top + 3.0))
+    block.draw("TopMetal1", box(block.plan.sf_lane[0], landing.top - 4.3, landing.left + 2.0, landing.top - 0.8))
 
     # bring bt from RBT to QT's base on Metal3
     base = sink["b"]
@@ -633,7 +745,7 @@ def feedforward(block, feeds, frame):
     block.draw("Metal1", box(ends[0].left, ring.bottom - 3.2, ends[0].right, ends[0].top))
     pad = block.draw("Metal1", box(ends[0].left - 1.5, ring.bottom - 3.2, ends[0].right, ring.bottom - 2.0))
     block.stack(box(pad.left, pad.bottom, ends[0].left - 0.2, pad.top), "Metal1", "Metal3")
-    spine = box(VB_SPINE[0], feeds["vb"].bottom, VB_SPINE[1], pad.top)
+    spine = box(block.plan.vb_spine[0], feeds["vb"].bottom, block.plan.vb_spine[1], pad.top)
     block.draw("Metal3", box(pad.left, pad.bottom, spine.right, pad.top))
     block.draw("Metal3", spine)
     block.stack(box(spine.left, feeds["vb"].bottom, spine.right, feeds["vb"].top), "Metal2", "Metal3")
@@ -643,14 +755,14 @@ def feedforward(block, feeds, frame):
     pad = block.draw("Metal1", box(active.right + 0.4, active.top - 0.8, active.right + 2.2, gate.top))
     block.draw("Metal1", box(gate.right, gate.bottom, pad.right, gate.top))
     block.stack(box(active.right + 0.45, pad.bottom, pad.right, pad.top), "Metal1", "Metal4")
-    block.draw("Metal4", box(active.right + 0.45, pad.bottom, pad.right, GF_LANE[1]))
+    block.draw("Metal4", box(active.right + 0.45, pad.bottom, pad.right, block.plan.gf_lane[1]))
 
     # take gf from Cf1's bottom plate across the cascodes
     cf1 = feeds["cf1"]
-    tab = box(cf1["bottom"].right - 4.0, cf1["bottom"].top - 1.0, cf1["bottom"].right, GF_LANE[1])
+    tab = box(cf1["bottom"].right - 4.0, cf1["bottom"].top - 1.0, cf1["bottom"].right, block.plan.gf_lane[1])
     block.draw("Metal5", tab)
-    block.stack(box(tab.left, GF_LANE[0], tab.right, GF_LANE[1]), "Metal4", "Metal5")
-    block.draw("Metal4", box(tab.left, GF_LANE[0], pad.right, GF_LANE[1]))
+    block.stack(box(tab.left, block.plan.gf_lane[0], tab.right, block.plan.gf_lane[1]), "Metal4", "Metal5")
+    block.draw("Metal4", box(tab.left, block.plan.gf_lane[0], pad.right, block.plan.gf_lane[1]))
 
     # place RD and RF above the ring on the drain
     drain = mf["drain"]
@@ -667,7 +779,7 @@ def feedforward(block, feeds, frame):
     high = rd_ends[1]
     rise = block.draw("Metal1", box(high.left, high.bottom, high.right, high.top + 1.2))
     block.stack(box(rise.left, rise.top - 0.9, rise.right, rise.top), "Metal1", "Metal3")
-    block.draw("Metal3", box(rise.left, rise.top - 0.9, rise.right, VDD_RAIL[1]))
+    block.draw("Metal3", box(rise.left, rise.top - 0.9, rise.right, block.plan.vdd_rail[1]))
 
     # take ff from RF down the Metal4 spine to Cf2
     high = rf_ends[1]
@@ -678,33 +790,33 @@ def feedforward(block, feeds, frame):
     block.draw("Metal4", box(lift.left + 0.5, lift.bottom, lift.right - 0.5, rise.top))
 
     # place RGF turned over, its ends up by the vdd rail
-    (first, second), _ = block.resistor(values["rgf"], *RGF_AT, turn=180)
+    (first, second), _ = block.resistor(values["rgf"], *block.plan.rgf_at, turn=180)
     ends = sorted((first, second), key=lambda one: one.left)
-    x, y = RGF_AT
+    x, y = block.plan.rgf_at
     supply = block.draw("Metal1", box(ends[1].left, ends[1].bottom, ends[1].right, y + 4.2))
     block.stack(box(supply.left - 0.3, y + 3.0, supply.right + 0.3, y + 4.2), "Metal1", "Metal3")
-    block.draw("Metal3", box(supply.left - 0.3, y + 3.0, supply.right + 0.3, VDD_RAIL[1]))
+    block.draw("Metal3", box(supply.left - 0.3, y + 3.0, supply.right + 0.3, block.plan.vdd_rail[1]))
     block.draw("Metal1", box(ends[0].left, ends[0].bottom, ends[0].right, y + 1.6))
     block.draw("Metal1", box(x - 5.0, y + 0.6, ends[0].right, y + 1.6))
     block.stack(box(x - 5.0, y + 0.4, x - 3.0, y + 1.8), "Metal1", "Metal4")
-    block.draw("Metal4", box(x - 5.0, GF_LANE[0], x - 3.0, y + 1.8))
+    block.draw("Metal4", box(x - 5.0, block.plan.gf_lane[0], x - 3.0, y + 1.8))
 
 
 # Decoupling
 
 def decoupling(block, frame):
     """Cdec across the rails at the top right, and Csf below it with sf on top."""
-    cdec = block.caps("cdec", *CDEC_AT, columns=2)
+    cdec = block.caps("cdec", *block.plan.cdec_at, columns=2)
     for left in (cdec["top"].left + 10.0, cdec["top"].right - 20.0):
-        lift = box(left, VDD_RAIL[0] + 0.3, left + 10.0, VDD_RAIL[1] - 0.3)
+        lift = box(left, block.plan.vdd_rail[0] + 0.3, left + 10.0, block.plan.vdd_rail[1] - 0.3)
         block.stack(lift, "Metal4", "TopMetal1")
         block.draw("TopMetal1", box(lift.left, cdec["top"].top - 2.0, lift.right, lift.top))
-    edge = box(WIDTH - EDGE + 0.2, cdec["bottom"].bottom + 12.0, WIDTH - 0.2, cdec["bottom"].bottom + 42.0)
+    edge = box(block.plan.width - EDGE + 0.2, cdec["bottom"].bottom + 12.0, block.plan.width - 0.2, cdec["bottom"].bottom + 42.0)
     block.stack(edge, "Metal1", "Metal5")
     block.draw("Metal5", box(cdec["bottom"].right - 1.0, edge.bottom, edge.right, edge.top))
 
     # place Csf and tie its bottom plate down to the vss rail
-    csf = block.caps("csf", *CSF_AT, columns=2)
+    csf = block.caps("csf", *block.plan.csf_at, columns=2)
     for left in (csf["bottom"].left + 5.0, csf["bottom"].right - 15.0):
         drop = box(left, frame["vss"].bottom, left + 10.0, frame["vss"].top)
         block.stack(drop, "Metal3", "Metal5")

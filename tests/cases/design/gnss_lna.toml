@@ -95,6 +95,7 @@ rd = [2.0, 2.0, 0]
 rf = [2.0, 2.0, 0]
 rgf = [0.5, 20.0, 1]
 rb = [0.5, 20.0, 0]
+rb2 = [0.5, 20.0, 0]
 rr = [0.5, 30.0, 3]
 rbt = [0.5, 30.0, 1]
 

@@ -22,7 +22,8 @@ rl = [4.0, 0.6, 0]      # RL1, RL2
 rd = [2.0, 2.0, 0]      # Mf drain load
 rf = [2.0, 2.0, 0]      # feedforward series resistor
 rgf = [0.5, 20.0, 1]    # Mf gate bias from vdd
-rb = [0.5, 20.0, 0]     # Q1 and Q2 base feeds
+rb = [0.5, 20.0, 0]     # Q1 base feed
+rb2 = [0.5, 20.0, 0]    # Q2 base feed
 rr = [0.5, 30.0, 3]    # replica base, rb scaled by the emitter ratio
 rbt = [0.5, 30.0, 1]    # sink base, rb scaled by the emitter ratio
 

@@ -71,12 +71,18 @@ tolerances are described in `doc/sizing.rst`.
 | `blocks/gnss_lna/gnss_lna.sch`, `.sym` | `build/gnss_lna/gnss_lna.spice` | xschem |
 | `blocks/gnss_lna/tb_*.sch` (sparam, supply, gain, noise, ip3, stability) | `build/gnss_lna/tb_*.spice` | xschem |
 | `blocks/gnss_lna/layout.py`, `layout/` | `build/gnss_lna/gnss_lna.gds` | KLayout's Python module |
+| `build/gnss_lna/gnss_lna.gds` | `build/gnss_lna/gnss_lna_wired.spice`, the netlist that the sign-off simulates | `make wired`: Magic's extraction (`signoff extract`), with the wiring to each npn13G2 terminal from `layout/wire_r.py` |
 
 Every size lives in `sizes.toml`, which `make size` writes from the design
 file. The schematic reads it through `tcleval()` attributes, the testbenches
 take the board parts from it, and the layout script draws from it. Change a
 choice in `design.toml`, run `make size` and then `make signoff`. The first-cut
 sizes and their hand calculation are in `doc/first_cut.rst`.
+
+The layout places every group from the sizes (`doc/layout.rst`). `make
+variants` builds 61 single-size changes of the committed sizes, each in its own
+copy under `build/variants/`, and runs the kit's DRC and LVS on each; it takes
+about 5 minutes with 4 jobs and is not part of CI.
 
 While you work on a bench, `signoff sim signoff/gnss_lna.toml sparam --corner
 tt --schematic` runs one bench at one corner on the schematic and prints its
