@@ -109,10 +109,11 @@ The table gives, for each device:
 IM3 at slow_cold, L2, -35 dBm
 -----------------------------
 
-The run used ``build/gnss_lna/gnss_lna_wired.spice``, the extracted netlist
-with the wiring to the npn13G2 terminals, with tones at 1225 and 1230 MHz. The
-output holds 92.9 mV at f1 (-16.66 dBm) and 807.6 uV at 1220 MHz (-57.88 dBm),
-which puts the lower intercept at -14.39 dBm as the ip3 bench gives it.
+The run used ``build/gnss_lna/gnss_lna_wired.spice`` of the kept design (Q2
+at five units, loads of 4 x 1.4 um), the extracted netlist with the wiring to
+the npn13G2 terminals, with tones at 1225 and 1230 MHz. The output holds
+166.3 mV at f1 (-11.61 dBm) and 753.3 uV at 1220 MHz (-58.48 dBm), which puts
+the lower intercept at -11.57 dBm, as the ip3 bench gives it (-11.56 dBm).
 
 .. list-table::
    :header-rows: 1
@@ -128,55 +129,55 @@ which puts the lower intercept at -14.39 dBm as the ip3 bench gives it.
      - f1 c/d uA
    * - Q1
      - 4
-     - 1.055
-     - 0.014
-     - 77.5
-     - 13.5
-     - 9.3
-     - 7.9
-     - 697.1
+     - 1.072
+     - 0.017
+     - 147.2
+     - 10.6
+     - 19.2
+     - 15.9
+     - 688.9
    * - Q2
-     - 2
-     - 11.116
-     - 0.010
-     - 649.5
-     - -1.3
-     - 80.4
-     - 81.1
-     - 760.1
+     - 5
+     - 5.092
+     - 0.002
+     - 489.6
+     - -6.8
+     - 64.5
+     - 64.1
+     - 724.9
    * - M3
      - 8
-     - 1.082
-     - 0.004
-     - 60.0
-     - -13.9
-     - 7.2
-     - 7.2
-     - 689.6
+     - 0.585
+     - 0.015
+     - 58.7
+     - 30.3
+     - 6.7
+     - 6.3
+     - 681.5
    * - M4
      - 8
-     - 5.642
-     - 0.018
-     - 28.6
-     - 28.7
-     - 3.1
-     - 3.1
-     - 759.1
+     - 3.621
+     - 0.008
+     - 72.9
+     - 3.5
+     - 9.7
+     - 9.5
+     - 722.5
    * - Mf
      - 4
-     - 0.036
+     - 0.035
      - 0.000
-     - 1.6
-     - -106.8
+     - 1.9
+     - -121.4
      - -0.1
      - -0.1
-     - 65.5
+     - 65.1
    * - residual
      -
      -
      -
-     - 0.9
-     - -89.1
+     - 1.5
+     - -86.4
      - 0.0
      -
      -
@@ -184,17 +185,17 @@ which puts the lower intercept at -14.39 dBm as the ip3 bench gives it.
      -
      -
      -
-     - 807.6
+     - 753.3
      - 0.0
      - 100.0
      -
      -
 
-Q2 makes 80 % of the output IM3, nearly all of it in its collector current.
-Q1 and the cascode M3 add 9 and 7 %. M4 generates five times the IM3 current
-of M3, but its transfer to the output is about a tenth of M3's. The residual
-is 0.9 uV. The same command with ``--level low`` gave 29.9 uV in
-all, of which Q2 82 %, Q1 9 %, M3 5 % and M4 4 %.
+Q2 makes 65 % of the output IM3, against 80 % in the first cut (two units,
+649.5 of 807.6 uV at -14.39 dBm). Its IM3 collector current fell from 11.1 to
+5.1 uA for about the same current at f1, because its bias rose from 1.39 to
+2.37 mA. Q1 now gives 19 % and the cascodes 16 %, so a further gain in Q2's
+linearity moves IIP3 less than it did. The residual is 1.5 uV.
 
 The IM3 voltages at the inner nodes were:
 
@@ -205,20 +206,20 @@ The IM3 voltages at the inner nodes were:
      - f1 (mV)
      - IM3 (uV)
    * - b1
-     - 12.201
-     - 6.2
+     - 12.109
+     - 5.9
    * - e1
-     - 6.552
-     - 5.6
+     - 6.482
+     - 6.2
    * - x
-     - 41.465
-     - 81.8
+     - 43.242
+     - 66.3
    * - b2
-     - 17.711
-     - 19.8
+     - 8.835
+     - 8.3
    * - output
-     - 92.901
-     - 807.6
+     - 166.256
+     - 753.3
 
 How the noise split is defined
 ------------------------------
@@ -245,10 +246,10 @@ npn13G2 terminals.
 Noise at slow_hot, L1
 ---------------------
 
-The run used ``build/gnss_lna/gnss_lna_wired.spice`` at 1575.42 MHz and
-85 C. The output noise is 6.652 nV/rtHz, the noise factor at 358.15 K is
-1.7532, and the NF referred to 290 K is 2.856 dB, the same as the noise
-bench's ``nf_noise_l1_db`` at that corner.
+The run used ``build/gnss_lna/gnss_lna_wired.spice`` of the kept design at
+1575.42 MHz and 85 C. The output noise is 11.15 nV/rtHz, the noise factor at
+358.15 K is 1.79, and the NF referred to 290 K is 2.957 dB, the same as the
+noise bench's ``nf_noise_l1_db`` at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -257,75 +258,77 @@ bench's ``nf_noise_l1_db`` at that corner.
      - nV/rtHz
      - Share (%)
    * - source (RSRC)
-     - 5.024
-     - 57.04
+     - 8.334
+     - 55.87
    * - L1 loss (RL1)
-     - 0.916
-     - 1.90
+     - 1.520
+     - 1.86
    * - C1 loss (RC1)
-     - 1.042
-     - 2.45
+     - 1.728
+     - 2.40
    * - L2 loss (RL2)
-     - 1.172
-     - 3.11
+     - 1.945
+     - 3.04
    * - Ls loss (RLS)
-     - 0.270
+     - 0.444
      - 0.16
    * - ESD pads
-     - 0.078
+     - 0.130
      - 0.01
    * - Q1
-     - 2.461
-     - 13.69
+     - 4.204
+     - 14.21
    * - Q2
-     - 1.954
-     - 8.63
+     - 3.590
+     - 10.36
    * - load XRL1
-     - 1.090
-     - 2.68
+     - 1.516
+     - 1.85
    * - load XRL2
-     - 1.057
-     - 2.53
+     - 1.434
+     - 1.65
    * - cascode M3
-     - 0.749
-     - 1.27
+     - 1.106
+     - 0.98
    * - cascode M4
-     - 0.082
-     - 0.02
+     - 0.309
+     - 0.08
    * - Mf
-     - 0.362
-     - 0.30
+     - 0.408
+     - 0.13
    * - Mf drain RD
-     - 0.282
-     - 0.18
+     - 0.314
+     - 0.08
    * - Mf feed RF
-     - 0.409
-     - 0.38
+     - 0.505
+     - 0.21
    * - Mf gate RGF
-     - 0.477
-     - 0.51
+     - 0.785
+     - 0.50
    * - Mf tail QT
      - 0.078
-     - 0.01
+     - 0.00
    * - bias RB1
-     - 0.689
-     - 1.07
+     - 1.143
+     - 1.05
    * - bias RB2
-     - 0.465
-     - 0.49
+     - 0.981
+     - 0.77
    * - bias replica (QR, RR, RBT)
-     - 0.070
-     - 0.01
+     - 0.075
+     - 0.00
    * - MIM capacitor loss
-     - 0.159
+     - 0.275
      - 0.06
    * - extracted wiring
-     - 1.246
-     - 3.51
+     - 2.420
+     - 4.71
    * - total
-     - 6.652
+     - 11.150
      - 100.00
 
-After the source, Q1 gives the most noise (14 %), then Q2 (9 %), the board's
-L1, C1 and L2 losses (7 %), the two loads (5 %) and the extracted wiring
-(3.5 %).
+After the source, Q1 gives the most noise (14 %), then Q2 (10 %), the board's
+L1, C1 and L2 losses (7 %), the extracted wiring (4.7 %) and the two loads
+(3.5 %). In the first cut (2.856 dB) the source gave 57.0 %, Q2 8.6 % and the
+loads 5.2 %. The longer loads took half of their share off, and the larger Q2
+and its wiring added more than that.

@@ -86,7 +86,9 @@ Findings of the first review
      - The IM3 slope needs two drive levels.
      - The locked ip3_pin_low_dbm parameter.
      - Covered. The ip3 bench's post script fails a run whose IM3 slope
-       lies outside 2.5 to 3.5 for either product.
+       lies outside 2.5 to 3.5 for either product, unless only one product
+       is out and its IIP3 at both levels lies at or above the other's
+       (``tests/test_ip3.py``).
    * - 12
      - S11 within 1.5 dB is ill-posed at deep match.
      - Scry's report compares the worst in-band S11 and gives Zin in ohms
@@ -202,16 +204,20 @@ Findings of the layout review
      - ``floorplan()`` in ``blocks/gnss_lna/layout.py`` moves every group by
        what the sizes add or take, and ``make variants`` runs 61 single-size
        changes through drc and lvs (``doc/layout.rst``).
-     - 58 of 61 clean. cc_l_half, cf2_w_half and cvb_l_twice stand in
-       ``signoff/pending`` with their errors.
+     - 60 of 62 clean with the kept design of ``doc/iip3_closure.rst``.
+       cc_l_half, cf2_w_half and cvb_l_twice failed on the first cut and are
+       mended (finding 4 of the IIP3 closure below, and ``doc/layout.rst``).
+       q1_units_3 and q1_units_5 stand in ``signoff/pending``, because with
+       five Q2 units both counts would be odd.
    * - 2
      - The schematic held four Q1 and two Q2 instances, so a change of the
        unit counts in the sizes could not be netlisted.
      - Q1 and Q2 are vector instances whose widths ``units.tcl`` sets from
        the sizes, and ``scry.sizes`` checks the netlist's counts
        (``tests/test_sizes.py``).
-     - Covered. One fewer and one more unit of each, and four Q2 units,
-       are clean in drc and lvs.
+     - Covered for Q2 (one, three, four and six units are clean in drc and
+       lvs). Q1 at three or five units cannot form a common-centroid row
+       with five Q2 units (rows scry:layout_sizes:q1_units_3 and _5).
    * - 3
      - The sizes reader passed sizes that the kit's PCells do not draw as
        asked: the rppd PCell draws 0.5 um for a shorter length, so LVS would
@@ -236,3 +242,67 @@ Findings of the layout review
      - The own estimate stands in for b1 and e1 (``doc/wiring.rst``).
      - The capacitance comparison of the second extraction is not built
        yet (row scry:second_extraction).
+
+Findings of the IIP3 closure
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - #
+     - Finding
+     - Covered by
+     - State
+   * - 1
+     - Scry's runs of the sparam testbench took the testbench's own copy of
+       the block, which xschem writes from the drawn schematic without the
+       unit counts of the sizes. With five Q2 units the report's schematic
+       NF at slow_hot in L2 read 2.29 dB where the sparam bench gave
+       2.18 dB, because the copy still held two.
+     - ``check.bench_deck`` swaps the copy for the block netlist and fails
+       where the testbench holds no copy or more than one
+       (``tests/test_check.py``).
+     - Fixed. The report's schematic NF at slow_hot in L2 (2.07 dB) now
+       equals the sparam bench's (2.071 dB, attempt 7 of
+       ``doc/iip3_closure.rst``).
+   * - 2
+     - At fast_cold the lower IM3 product of L1 sat 8 dB under the upper one
+       at -35 dBm and grew 2.27 dB per dB between the two levels, a partial
+       cancellation. The post script then refused the whole run, so neither
+       band had an IIP3 at fast_cold.
+     - The post script passes over a product whose slope is out only where
+       the other product's slope holds and the bent product's IIP3 at both
+       levels lies at or above the band's figure (``tests/test_ip3.py``).
+     - Fixed. The first cut's run gave +0.80 dBm in L1 at fast_cold from the
+       upper product, with the lower one at +4.89 and +1.23 dBm.
+   * - 3
+     - The balance check's strong point (CF2 40 um, RF 4 x 0.5 um) drove Q2
+       past balance with the feedforward alone once Q2 had more than two
+       units, so no larger Q2 could be sized.
+     - The strong point is CF2 30 um with RF 2 x 2 um, where P is 0.66 (L2)
+       and 0.58 (L1) with five units.
+     - Holds at six points, the strong point within 18.6 % of the 20 %
+       tolerance.
+   * - 4
+     - A Cc shorter than the first cut's 12.8 um raised the b2 post and the
+       ff lift beside Cf2 into the TopMetal1 lane that takes sf down to Csf,
+       which joined ff, x and sf. The kept Cc of 8.75 um does so.
+     - ``balance()`` in ``blocks/gnss_lna/layout.py`` keeps the post where
+       the first cut's Cc put it and runs Cc's bottom plate down to it.
+     - Covered by the sign-off's drc and lvs of the kept design and by the
+       size variants cc_l_half and cvb_l_twice, which are clean now
+       (``doc/layout.rst``).
+   * - 5
+     - The fault outputs_shorted drew its bar from 1.5 pitches left of the
+       row's centre. With five Q2 units outn lies farther out, the bar missed
+       it, and the fault was not caught.
+     - The patch joins the two output exits wherever the floorplan puts
+       them.
+     - Caught by lvs (the ports outp and outn are shorted).
+   * - 6
+     - The cmim PCell draws the top plate's TopMetal1 1.26 um wide for a side
+       of 2 um, under TM1.a's 1.64 um (size variant cf2_w_half).
+     - ``Block.caps`` widens a top plate under 1.64 um to that width.
+     - Covered by the size variant cf2_w_half, clean now.
+

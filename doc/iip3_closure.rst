@@ -1,22 +1,27 @@
 Closure of IIP3 and NF
 ======================
 
-The committed design misses iip3_l2 at slow_cold (-14.39 dBm after extraction
-with the wiring to the npn13G2 terminals, -12 dBm asked) and nf_l1 at
-slow_hot (2.86 dB, 2.5 dB asked). The contribution bench puts 80 % of the
-differential IM3 at slow_cold in L2 on Q2, 9 % on Q1, 7 % on M3 and 3 % on M4
-(``doc/contributions.rst``). This page records the attempts to move IIP3
-without spending noise, with the sizes, the runs and the reason each was kept
-or dropped.
+The first cut, with Q2 at two units and loads of 4 x 0.6 um, missed iip3_l2 at
+slow_cold (-14.39 dBm after extraction with the wiring to the npn13G2
+terminals, -12 dBm asked) and iip3_l1 there (-12.58 dBm), and nf_l1 at
+slow_hot (2.86 dB, 2.5 dB asked). The contribution bench put 80 % of the
+differential IM3 at slow_cold in L2 on Q2, 9 % on Q1, 7 % on M3 and 3 % on M4.
+The design now takes Q2 at five units and loads of 4 x 1.4 um (attempt 7),
+which meets both IIP3 rows at every corner after extraction while nf_l2,
+S11, gain, idd, K and mu hold. nf_l1 stays open. This page records every
+attempt, with the sizes, the runs and the reason each was kept or dropped.
 
 Every attempt was screened on the schematic in a copy of the project, with
 the bias of the design file taken from an operating point of the supply
 testbench at tt and Cc, CL and CF2 sized again by ``make size``. The figures
 come from ``signoff sim signoff/gnss_lna.toml BENCH --corner CORNER
---schematic`` in that copy: ip3 and gain at slow_cold, sparam at slow_hot. For
-the committed design the extracted netlist with its wiring reads IIP3 0.13 dB
-(L2) and 0.53 dB (L1) higher than the schematic, and NF 0.28 dB (L2) and
-0.46 dB (L1) higher, so a screened NF must clear its row by that margin.
+--schematic`` in that copy: ip3 and gain at slow_cold, sparam at slow_hot,
+supply at tt. For the first cut the extracted netlist with its wiring read
+IIP3 0.13 dB (L2) and 0.53 dB (L1) higher than the schematic, and NF 0.28 dB
+(L2) and 0.46 dB (L1) higher. With Q2 at five units the NF shift grew to
+0.38 dB (L2) and 0.60 dB (L1), so a screened NF must clear its row by that
+margin. Attempts 5, 7 and 7b were also run through ``make signoff`` in their
+copies, which gave the extracted figures below.
 
 Attempts
 --------
@@ -31,7 +36,7 @@ Attempts
      - NF L2, L1 (dB)
      - Imbalance L2 (dB)
      - idd at tt (mA)
-   * - Committed design
+   * - First cut (Q2 at two units, 1.39 mA)
      - Cc 12 x 12.8, CL 10 x 13.8, CF2 4 x 7.25 um
      - -14.52, -13.11
      - 2.075, 2.400
@@ -67,6 +72,48 @@ Attempts
      - 2.166, 2.507
      - 0.91
      - 5.25
+   * - 4: RB2 at 8 um (Q2 at 1.77 mA), CL up to 20 um wide
+     - Cc 12 x 15.45, CL 20 x 13.8, CF2 4 x 10.55 um
+     - -12.30, -10.87
+     - 2.245, 2.629
+     - 0.97
+     - 4.92
+   * - 4b: RB2 at 4 um, CL up to 20 um wide
+     - Cc 12 x 16.45, CL 20 x 17.1, CF2 4 x 10.55 um
+     - -11.36, -9.92
+     - 2.369, 2.779
+     - not recorded
+     - 5.12
+   * - 5: Q2 from two to five units (2.37 mA), strong balance point at CF2 30 um, RF 2 x 2 um
+     - Cc 12 x 9.15, CL 10 x 23.65, CF2 4 x 4 um
+     - -11.67, -10.13
+     - 2.181, 2.528
+     - 0.77
+     - 5.51
+   * - 6: as 5, with RL 4 x 0.8 um
+     - Cc 12 x 9.05, CL 10 x 23.65, CF2 4 x 4 um
+     - -11.65, -10.10
+     - 2.139, 2.468
+     - 0.76
+     - 5.51
+   * - 6b: as 5, with RL 4 x 1.0 um
+     - Cc 12 x 8.95, CL 10 x 23.65, CF2 4 x 4 um
+     - -11.62, -10.07
+     - 2.110, 2.426
+     - 0.75
+     - 5.51
+   * - 7: as 5, with RL 4 x 1.4 um (kept)
+     - Cc 12 x 8.75, CL 10 x 23.65, CF2 4 x 4 um
+     - -11.54, -9.99
+     - 2.071, 2.370
+     - 0.74
+     - 5.51
+   * - 7b: as 5, with RL 4 x 1.8 um
+     - Cc 12 x 8.5, CL 10 x 23.65, CF2 4 x 4 um
+     - -11.42, -9.87
+     - 2.046, 2.337
+     - 0.69
+     - 5.51
 
 A larger CT, sized by Scry with ct_scale at 1.8 and 2.1 in place of 1.5,
 gained 1.05 and 1.73 dB in L2 (-13.47 and -12.79 dBm) for 0.20 and 0.42 dB of
@@ -120,6 +167,81 @@ findings, and the second is mended since:
   because M3's riser rose over a Q2 unit and through the y bus. The layout
   now places the cascodes clear of the Q2 units, and four Q2 units are a
   clean size variant (``doc/layout.rst``).
+
+Attempt 4 let step 4 take CL up to 20 um wide, in case a CL beyond the
+10 um column had carried RB2's gain at less noise. Scry's optimum of CL lies
+inside what the 10 um column reaches as well (276 and 342 um2 in the two
+runs, 368 um2 in attempt 2), so the wider column changed nothing: with RB2 at 4 um (4b) the figures are those of attempt 2, and with
+RB2 at 8 um the L2 NF of 2.245 dB would read about 2.52 dB after extraction
+for an IIP3 still 0.3 dB short. The figures of 4b come from an earlier
+screening whose copy was not kept, and those of 4 from a rerun of the same
+edits.
+
+A smaller CT (``ct_scale`` 1.4 in place of 1.5, with Q2 at five units) leaves
+step 2 without a board: the best purchasable member reaches -11.03 dB (L2)
+and -10.18 dB (L1) of S11 at its worst band point, corner and tolerance
+extreme, against the -10.5 dB that step 2 asks with its 0.5 dB margin. CT
+therefore stays at 1.5 times the noise optimum.
+
+Attempt 5 takes the supply's room into Q2's current, the cheapest lever of
+attempts 1 to 3 (0.04 dB of L2 NF per dB of IIP3, against about 0.09 dB for
+RB2). At five units Q2 draws 2.37 mA and L2 gains 2.9 dB. The balance check
+holds once its strong point moves from CF2 40 um with RF 4 x 0.5 um to CF2
+30 um with RF 2 x 2 um, where P is 0.66 (L2) and 0.58 (L1) and step 3 finds
+the balancing Cc 17.6 % and 15.9 % low (18.6 % and 16.7 % with the kept
+loads), so the check keeps one point on either side of P = 0.5 and is no
+longer dominated by the small rest that Cc carries. That margin to the 20 %
+tolerance is thin, and step 3's error grows with P at every point of the
+check (7 %, 11 % and 17 to 19 %). Through ``make signoff`` the copy read -11.62 dBm (L2) and -9.64 dBm (L1) at
+slow_cold and met both IIP3 rows at every corner, but nf_l2 read 2.557 dB at
+slow_hot and failed. Step 5 takes CF2 at the least length of its search
+(4 um), but the NF is flat there: with the search opened down to 2 um (attempt
+8) it took 5.45 um for the same NF.
+
+Attempts 6 and 7 spend the surplus gain on the loads. A longer RL lowers the
+share of the loads' noise in the output and raises the gain, and IIP3 moves by
+0.1 to 0.25 dB only, because Q2's base drive is set by the balance and not by
+the load. Through ``make signoff`` in their copies, RL at 1.4 um read nf_l2
+2.439 dB, iip3_l2 -11.56 dBm and iip3_l1 -9.60 dBm at slow_cold, nf_l1
+2.961 dB, idd 5.52 mA at fast_hot, mu 1.239 and an NMOS headroom of 0.161 V;
+RL at 1.8 um read nf_l2 2.415 dB and iip3_l2 -11.53 dBm with mu 1.190 and a
+headroom of 0.106 V. RL at 1.4 um was kept. The 1.8 um load buys 0.024 dB of
+NF for 0.055 V of headroom at fast_hot and 1.6 dB more gain, where the least
+gain already stands 10 dB above its row.
+
+Attempts on nf_l1
+-----------------
+
+Two more attempts on the kept design aimed at nf_l1 alone, screened the same
+way:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 14 16
+
+   * - Attempt
+     - Sizes from Scry
+     - IIP3 L2, L1 (dBm)
+     - NF L2, L1 (dB)
+     - idd at tt (mA)
+   * - Kept design (attempt 7)
+     - Cc 12 x 8.75, CL 10 x 23.65, CF2 4 x 4 um
+     - -11.54, -9.99
+     - 2.071, 2.370
+     - 5.51
+   * - 8: CF2's search from 2 um in place of 4 um
+     - Cc 12 x 8.6, CL 10 x 23.65, CF2 4 x 5.45 um
+     - -11.57, -10.04
+     - 2.073, 2.373
+     - 5.51
+   * - 9: iref 5 % higher (378 uA), every branch with it
+     - Cc 12 x 8.75, CL 10 x 23.65, CF2 4 x 4 um
+     - -11.41, -9.85
+     - 2.071, 2.364
+     - 5.78
+
+Neither moves NF in L1 by more than 0.01 dB, and attempt 9 spends 0.27 mA of
+the 0.48 mA left at the worst corner. Both were dropped.
 
 Probes of Q2's drive and degeneration
 -------------------------------------
@@ -202,14 +324,27 @@ these points is taken into the design.
 Analysis
 --------
 
-With Q2 at two units, every lever that moves L2 at slow_cold by the 2.4 dB it
-lacks either spends NF that nf_l2 does not have after extraction (RB2), or
-takes Q2's current to where Scry's balance is ill-conditioned (three and four
-units). The supply has the room (5.25 mA at tt with four units). The rows
-iip3_l2 and iip3_l1 therefore stay in ``signoff/pending`` with the committed
-design's figures after extraction and attempt 3's figure on the schematic as
-the best seen. Emitter degeneration of Q2 buys NF but no IIP3 at balance
-(probes above), so a next attempt must linearise Q2 at a fixed share of the
-output, for example with its current raised while its base stays
-voltage-driven at the tone spacing, and needs a balance check whose
-conditioning does not depend on Q2's size.
+With Q2 at two units, every lever that moved L2 at slow_cold by the 2.4 dB it
+lacked either spent NF that nf_l2 did not have after extraction (RB2), or
+took Q2's current to where the balance check's strong point at CF2 40 um was
+ill-conditioned (three and four units). Q2's IM3 at a fixed output current
+falls with its bias current, and the emitter count sets that current through
+the replica mirror at unchanged noise per unit of current, so the units were
+the lever. Moving the strong point of the balance check to a feedforward
+where P lies near 0.6 made five units checkable. The loads then took the NF
+back (0.11 dB in L2 on the schematic) that the stronger Q2 and its wiring had
+cost.
+
+nf_l1 stays open at 2.96 dB after extraction. It was 2.86 dB with the first
+cut, so the kept design trades 0.10 dB of it for the two IIP3 rows. The
+contribution bench on the kept design's extracted netlist
+(``doc/contributions.rst``) gives the source 55.9 % of the output noise at
+slow_hot in L1, so the noise factor at 358 K is 1.79. The row asks 1.63
+(2.5 dB referred to 290 K), which leaves 0.63 times the source's noise for
+everything else, against 0.79 today. Q2 gives 0.19 of that and Q1 0.25, so
+the row would need, for example, a noiseless Q2 (2.42 dB) or 63 % of Q1's
+noise gone. Neither the loads, nor the feedforward, nor 5 % more current
+(attempts 6 to 9) comes near, a smaller CT leaves step 2 without a board, and
+the supply has 0.48 mA left at its worst corner. The row stays in
+``signoff/pending`` with its figure, after the three attempts on it (7, 8 and
+9) and the loads of attempt 6.

@@ -34,11 +34,14 @@ moves each group by what the sizes add or take:
    * - Heights of Cin, Cf1, Csf with Cdec, and RGF's length
      - the top of the block, the vdd rail and the lanes under it, upwards
    * - Cc, Cl and Cf2 lengths
-     - the balance column, which grows downwards from Cc's fixed top edge
+     - the balance column, which grows downwards from Cc's fixed top edge;
+       the b2 post under Cc never rises above the place that the first cut's
+       Cc (12.8 um) gave it, and a shorter Cc only lengthens the strap from
+       its bottom plate down to the post
 
 The input pair's row is generated for any unit counts as a palindrome with
 the Q2 units nearest the centre and a dummy at each end (``D A A B B A A D``
-for four and two units). Both counts must not be odd, because such a row has
+for four and two units, ``D A A B B B B B A A D`` for four and five). Both counts must not be odd, because such a row has
 no common centroid. The schematic draws Q1 and Q2 as vector instances
 (``Q1[3:0]``, ``Q2[1:0]``) whose widths ``blocks/gnss_lna/units.tcl`` sets
 from the sizes before xschem writes the netlist, and ``scry.sizes`` then
@@ -47,7 +50,7 @@ checks the netlist's unit counts against the sizes.
 Size variants
 -------------
 
-``tests/cases/size_variants.toml`` holds a fixed list of 61 single-size
+``tests/cases/size_variants.toml`` holds a fixed list of 62 single-size
 changes from the committed sizes: each side of every cap_cmim at one half and
 at twice its value, the units of Q1 and Q2 one fewer and one more, the
 fingers of the cascodes and Mf two fewer and two more, and each rppd length
@@ -60,7 +63,9 @@ once (``JOBS=N`` sets fewer), and writes ``build/variants/summary.md``. It is
 not part of CI.
 
 The run of the committed layout script over the whole list (``make variants
-JOBS=3``, 6 min 50 s) left 58 variants clean and 3 not:
+JOBS=4``, 4 min 55 s for the first 61 entries, and ``python -m scry.variants
+tests/cases/size_variants.toml --only q2_units_6`` for the last) left 60
+variants clean and 2 not:
 
 .. list-table::
    :header-rows: 1
@@ -69,22 +74,25 @@ JOBS=3``, 6 min 50 s) left 58 variants clean and 3 not:
    * - Variant
      - Change
      - First error
-   * - cc_l_half
-     - Cc length 12.8 to 6.4 um
-     - LVS: ff, x and sf are one net. With Cc's top edge fixed, the b2 post
-       and the ff lift beside Cf2 rise to 92.4 to 94.4 um, into the
-       TopMetal1 lane that takes sf down to Csf from 89.5 um in the same x
-       range.
-   * - cf2_w_half
-     - Cf2 width 4 to 2 um
-     - DRC TM1.a: a TopMetal1 piece 1.64 um wide or less at (269.2, 83.5)
-   * - cvb_l_twice
-     - Cvb length 40 to 80 um
-     - LVS: ff, x and sf are one net. The floorplan raises the row by
-       40 um to clear Cvb, and the ff lift beside Cf2 rises with it into the
-       same sf lane.
+   * - q1_units_3
+     - Q1 from four to three units
+     - Not built. Three Q1 and five Q2 units have no common centroid in one
+       row, because both counts are odd, and the row generator refuses them.
+   * - q1_units_5
+     - Q1 from four to five units
+     - Not built, for the same reason with five and five.
 
-These three stand in ``signoff/pending`` as rows ``scry:layout_sizes:*``.
+These two stand in ``signoff/pending`` as rows ``scry:layout_sizes:*``. Three
+variants failed on the layout of the first cut and are clean now:
+
+- cc_l_half (Cc 6.4 um) and cvb_l_twice (Cvb 80 um) joined ff, x and sf,
+  because the b2 post and the ff lift beside Cf2 rose into the TopMetal1 lane
+  that takes sf down to Csf. The post no longer rises above the place that
+  the first cut's Cc gave it, and Csf and Cdec rise with the row.
+- cf2_w_half (Cf2 2 um wide) failed TM1.a, because the cmim PCell draws the
+  top plate's TopMetal1 1.26 um wide for a 2 um side. The script widens a
+  top plate under 1.64 um to that width.
+
 The case q2_units_4 (four Q2 units) was added to the list after the IIP3
 attempts of ``doc/iip3_closure.rst`` found it broken: in the row
 ``D A A B B B B A A D`` the cascodes sat 1.5 pitches from the centre, so

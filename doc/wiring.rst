@@ -2,13 +2,16 @@ Wiring to the input pair
 ========================
 
 The input pair is a common-centroid row of npn13G2 units (Nx = 3). Four Q1
-units sit on x, b1 and e1, and two Q2 units sit on y and b2. Magic extracts no
-resistance in the wires to an npn13G2 and hangs every HBT terminal on the node
-where its net's extraction starts, which is the net's label. The feeds, via
-stacks and buses between each label and the units are therefore missing from
-the netlist that the sign-off simulates. A few ohms in b1 or e1 cost tenths of
-a dB of NF, so the project measures that wiring itself and adds it to Magic's
-netlist.
+units sit on x, b1 and e1, and five Q2 units sit on y and b2. The figures on
+this page were measured on the first cut, which had two Q2 units. On the kept
+design of ``doc/iip3_closure.rst`` the ``make signoff`` run measured the
+wiring of b1, e1, x, b2 and y, from each label to all its terminals joined, at
+1.14, 0.97, 0.69, 1.03 and 0.37 ohm. Magic extracts no resistance in the wires
+to an npn13G2 and hangs every HBT terminal on the node where its net's
+extraction starts, which is the net's label. The feeds, via stacks and buses
+between each label and the units are therefore missing from the netlist that
+the sign-off simulates. A few ohms in b1 or e1 cost tenths of a dB of NF, so
+the project measures that wiring itself and adds it to Magic's netlist.
 
 ``layout/wire_r.py`` measures the resistance on the drawn GDS, and
 ``scry/wiring.py`` splits each HBT terminal of Magic's netlist onto a node of

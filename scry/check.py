@@ -1,6 +1,7 @@
 """Step 2 against ngspice"""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -164,9 +165,21 @@ def zin_deck(corner, header, subcircuit, sizes, fc, bands, pad_c, cload):
         f".sp lin 1 {fc:.9g} {fc:.9g}", ".end"]) + "\n"
 
 
-def bench_deck(header, bench, text=None):
-    """A testbench deck with the corner's models and parameters after its title line."""
+def with_block(text, subcircuit, block="gnss_lna"):
+    """The testbench with its own copy of the block's .subckt swapped for the given one."""
+    # xschem writes the testbench's copy from the drawn schematic, without the unit counts of the sizes
+    pattern = re.compile(rf"(?ims)^\.subckt\s+{re.escape(block)}\s.*?^\.ends\b[^\n]*\n?")
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise CheckError(f"the testbench holds {len(found)} copies of .subckt {block}, not one")
+    return pattern.sub(lambda match: subcircuit.rstrip("\n") + "\n", text)
+
+
+def bench_deck(header, bench, text=None, block=None):
+    """A testbench deck with the corner's models and parameters after its title line, and the block's own netlist."""
     text = Path(bench).read_text() if text is None else text
+    if block is not None:
+        text = with_block(text, block)
     title, _, rest = text.partition("\n")
     return f"{title}\n{header}{rest}"
 
@@ -178,7 +191,7 @@ def schematic(spec, sizes, netlist, bench, bands, pad_c, runs):
     decks = {}
     for corner in spec.corners:
         header = spice.corner_header(corner)
-        decks[f"{corner.name}-sparam"] = bench_deck(header, bench)
+        decks[f"{corner.name}-sparam"] = bench_deck(header, bench, block=subcircuit)
         for band, fc in enumerate(bands.centres):
             decks[f"{corner.name}-{BAND_NAMES[band].lower()}-zin"] = zin_deck(corner.name, header, subcircuit, sizes, fc, bands, pad_c, cload)
     traces = spice.run_many(decks, Path(runs) / "schematic")
@@ -248,8 +261,5 @@ def estimator_decks(corner, header, subcircuit, sizes, bands, pad_c, cload, benc
                 [f"scry noise of the schematic at {corner}, {name} feedforward, {fc / 1e6:.2f} MHz", *common,
                  ".control", f"noise v(outp,outn) VIN lin 1 {fc:.9g} {fc:.9g}", "setplot noise1",
                  "let input_noise = inoise_spectrum", "print input_noise", ".endc", ".end"]) + "\n"
-        text = Path(bench).read_text()
-        if name == "without":
-            text = without_feedforward(text)
-        decks[f"{corner}-{name}-sparam"] = bench_deck(header, None, text)
+        decks[f"{corner}-{name}-sparam"] = bench_deck(header, bench, block=block)
     return decks

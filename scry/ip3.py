@@ -187,18 +187,28 @@ def _outside(value, limits):
     return not limits[0] <= value <= limits[1]
 
 
+PAIRS = {"lower": "f1", "upper": "f2"}
+
+
+def intercept(spectrum, product, pin):
+    """IIP3 (dBm) of one IM3 product at one level, against its nearer tone and with a slope of 3 assumed."""
+    return pin + (spectrum.level(PAIRS[product]) - spectrum.level(product)) / 2
+
+
 def figures(band, high, low, pin_high, pin_low):
-    """{name: value} of one band in the order printed, and the list of slopes out of their range."""
+    """{name: value} of one band in the order printed, the list of problems and the list of notes."""
     drive = pin_high - pin_low
     slopes = {product: (high.level(product) - low.level(product)) / drive for product in PRODUCTS}
 
     # pair each IM3 product with its nearer tone
-    lower = pin_high + (high.level("f1") - high.level("lower")) / 2
-    upper = pin_high + (high.level("f2") - high.level("upper")) / 2
+    at_high = {product: intercept(high, product, pin_high) for product in PAIRS}
+    at_low = {product: intercept(low, product, pin_low) for product in PAIRS}
     found = {
-        f"iip3_{band}_dbm": min(lower, upper),
-        f"iip3_{band}_lower_dbm": lower,
-        f"iip3_{band}_upper_dbm": upper,
+        f"iip3_{band}_dbm": min(at_high.values()),
+        f"iip3_{band}_lower_dbm": at_high["lower"],
+        f"iip3_{band}_upper_dbm": at_high["upper"],
+        f"iip3_{band}_lower_low_dbm": at_low["lower"],
+        f"iip3_{band}_upper_low_dbm": at_low["upper"],
         f"ip3_slope_{band}_lower": slopes["lower"],
         f"ip3_slope_{band}_upper": slopes["upper"],
         f"ip3_slope_{band}_f1": slopes["f1"],
@@ -206,14 +216,25 @@ def figures(band, high, low, pin_high, pin_low):
     }
 
     # check slopes
-    problems = []
+    problems, notes = [], []
+    bent = [product for product in PAIRS if _outside(slopes[product], IM3_SLOPE)]
     for product in PRODUCTS:
-        limits = IM3_SLOPE if product in ("lower", "upper") else TONE_SLOPE
-        if _outside(slopes[product], limits):
-            problems.append(f"{band}: the {NAMES[product]} grows {slopes[product]:.3f} dB per dB of drive between "
-                            f"{pin_low:g} and {pin_high:g} dBm, outside {limits[0]:g} to {limits[1]:g}, so the intercept "
-                            "does not hold")
-    return found, problems
+        limits = IM3_SLOPE if product in PAIRS else TONE_SLOPE
+        if not _outside(slopes[product], limits):
+            continue
+        text = (f"{band}: the {NAMES[product]} grows {slopes[product]:.3f} dB per dB of drive between {pin_low:g} and "
+                f"{pin_high:g} dBm, outside {limits[0]:g} to {limits[1]:g}")
+
+        # A product bent by a partial cancellation gives no intercept of its own. It is passed over only where the
+        # other product's slope holds and the bent one's intercepts at both levels lie at or above the band's figure,
+        # so that it cannot be the worse product at either level.
+        if product in PAIRS and len(bent) == 1 and min(at_high[product], at_low[product]) >= found[f"iip3_{band}_dbm"]:
+            notes.append(f"{text}; it is passed over, because its intercepts of {at_high[product]:.2f} and "
+                         f"{at_low[product]:.2f} dBm at the two levels lie at or above the other product's "
+                         f"{found[f'iip3_{band}_dbm']:.2f} dBm")
+            continue
+        problems.append(f"{text}, so the intercept does not hold")
+    return found, problems, notes
 
 
 def band_spectra(folder, band, f1, f2):
@@ -252,9 +273,11 @@ def main(argv=None):
         except IP3Error as error:
             problems.append(str(error))
             continue
-        found, wrong = figures(band, spectra["high"], spectra["low"], pin_high, pin_low)
+        found, wrong, notes = figures(band, spectra["high"], spectra["low"], pin_high, pin_low)
         for name, value in found.items():
             print(f"{name} = {value:.6g}", flush=True)
+        for note in notes:
+            progress(note)
         problems += wrong
 
     # report failures

@@ -80,6 +80,45 @@ def test_block_subcircuit(tmp_path):
         check.block_subcircuit(netlist, "gnss_lna")
 
 
+BENCH = """** sch_path: tb_sparam.sch
+x1 rfin e1 outp outn iref vdd 0 gnss_lna
+.control
+sp lin 11 1e9 2e9 1
+.endc
+
+* expanding   symbol:  gnss_lna.sym # of pins=7
+.subckt gnss_lna rfin e1 outp outn iref vdd vss
+XQ2[1] y b2 vss vss npn13G2 Nx=3
+XQ2[0] y b2 vss vss npn13G2 Nx=3
+.ends
+
+.end
+"""
+BLOCK = ".subckt gnss_lna rfin e1 outp outn iref vdd vss\n" + "".join(
+    f"XQ2[{index}] y b2 vss vss npn13G2 Nx=3\n" for index in range(5)) + ".ends\n"
+
+
+def test_bench_deck_takes_the_block_netlist(tmp_path):
+    bench = tmp_path / "tb.spice"
+    bench.write_text(BENCH)
+    deck = check.bench_deck(".temp 85\n", bench, block=BLOCK)
+    assert deck.startswith("** sch_path: tb_sparam.sch\n.temp 85\nx1 ")
+    assert deck.count("XQ2[") == 5 and "XQ2[4]" in deck
+    assert deck.count(".subckt gnss_lna") == 1
+    assert deck.rstrip().endswith(".end")
+    # without a block the testbench's own copy stays
+    assert check.bench_deck("", bench).count("XQ2[") == 2
+
+
+@pytest.mark.parametrize("text, copies", [(BENCH.replace(".subckt gnss_lna", ".subckt other"), 0),
+                                          (BENCH + BENCH, 2), ("", 0)])
+def test_bench_deck_needs_one_copy_of_the_block(tmp_path, text, copies):
+    bench = tmp_path / "tb.spice"
+    bench.write_text(text)
+    with pytest.raises(check.CheckError, match=f"holds {copies} copies"):
+        check.bench_deck("", bench, block=BLOCK)
+
+
 def test_printed_figures(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Doing analysis\ns11_l2_db = -1.22537e+01\nnf_l2_db = 1.3\n")

@@ -39,7 +39,7 @@ def by_name():
 # the fixed list
 
 def test_list_parses_against_the_block_sizes():
-    assert len(variants.load(LIST, SIZES)) == 61
+    assert len(variants.load(LIST, SIZES)) == 62
 
 
 @pytest.mark.parametrize("name", sizes.CAPACITORS)
@@ -70,8 +70,8 @@ def test_unit_and_finger_variants():
     for variant in by_name().values():
         values.setdefault(variant.key, []).append(variant.value)
     assert sorted(values["hbt.q1_units"]) == [3, 5]
-    # four Q2 units is the case that the IIP3 attempts found broken
-    assert sorted(values["hbt.q2_units"]) == [1, 3, 4]
+    # four Q2 units is the case that the IIP3 attempts found broken, and six is one more than the kept five
+    assert sorted(values["hbt.q2_units"]) == [1, 3, 4, 6]
     for key in ("cascode.ng", "feedforward.ng"):
         fewer, more = sorted(values[key])
         assert more - fewer == 4

@@ -23,6 +23,7 @@ PITCH = 10.4  # npn13G2 units of the input pair, side by side with their pSD abu
 RING = 1.0  # inner guard rings
 EDGE = 2.0  # the block's own guard ring
 GAP = 1.2  # between the bottom plates of parallel MIM units
+TM1_WIDTH = 1.64  # TopMetal1's least width (TM1.a)
 
 # Bus levels of the input pair, in um from the units' emitter line
 X_BUS = (5.0, 6.5)
@@ -64,6 +65,7 @@ BASE_CVB = 41.2  # Cvb's bottom plate
 BASE_CEX = 21.5  # width of Cex, left of Cvb under the row
 BASE_RGF = 20.0  # length of RGF, which hangs from the top
 BASE_BALANCE = {"cc": 12.0, "cl": 10.0, "cf2": 4.0}  # widths of the balance caps' column
+BASE_CC_LENGTH = 12.8  # the first cut's Cc, whose post sets the lowest place of the ff lift
 
 
 @dataclass
@@ -116,14 +118,16 @@ def floorplan(sizes):
     row_growth = (units - BASE_UNITS) * PITCH
     right = left + max(0.0, row_growth) + max(0.0, cvb[0] - BASE_CVB) + below + column_growth
 
-    # raise the row and all above it with Cvb's height, and the top with the tallest of Cin, Cf1, RGF and
-    # the right-hand column of Csf and Cdec
+    # raise the row and all above it with Cvb's height, Csf and Cdec with it, and the top with the tallest
+    # of Cin, Cf1, RGF and the right-hand column of Csf and Cdec
+    # Csf must rise with the row, because the sf lane from Csf to the feedforward ring would otherwise cross
+    # the ff lift beside Cf2.
     rise = max(0.0, cvb[1] - BASE_CVB)
     lane = rise + max(0.0, cf1[1] - BASE_CF1)
     column = max(0.0, csf[1] + cdec[1] - BASE_CSF[1] - BASE_CDEC[1])
     _, length, bends = sizes["rppd"]["rgf"]
     drop = (length - BASE_RGF) / (int(bends) + 1)
-    up = max(cin[1] - BASE_CIN[1], lane, column, rise + drop, 0.0)
+    up = max(cin[1] - BASE_CIN[1], lane, rise + column, rise + drop, 0.0)
     width = WIDTH + right + max(0.0, cdec[0] - BASE_CDEC[0], csf[0] - BASE_CDEC[0])
 
     def moved(place, dx, dy=0.0):
@@ -139,7 +143,8 @@ def floorplan(sizes):
         cvb_at=moved(CVB_AT, left + below), lane_shift=right - left - row_growth,
         cin_at=(CIN_AT[0], CIN_AT[1] + max(0.0, BASE_CIN[1] - cin[1])),
         sink_at=moved(SINK_AT, right, rise), mf_at=moved(MF_AT, right, rise), rgf_at=moved(RGF_AT, right, up),
-        csf_at=moved(CSF_AT, right, max(0.0, BASE_CSF[1] - csf[1])), cdec_at=moved(CDEC_AT, right, max(0.0, csf[1] - BASE_CSF[1])),
+        csf_at=moved(CSF_AT, right, rise + max(0.0, BASE_CSF[1] - csf[1])),
+        cdec_at=moved(CDEC_AT, right, rise + max(0.0, csf[1] - BASE_CSF[1])),
         vb_bus=VB_BUS, vb_spine=both(VB_SPINE, right), sf_lane=both(SF_LANE, right),
         gf_lane=both(GF_LANE, lane),
     )
@@ -207,6 +212,14 @@ class Block:
             ux, uy = snap(x + column * pitch_x), snap(y + row * pitch_y)
             place(self.top, cell, ux, uy)
             units.append({"mim": shift(mim, ux, uy), "top": shift(plate, ux, uy), "bottom": shift(bottom, ux, uy)})
+
+            # widen a top plate that the PCell draws under TM1.a, as it does for a side of 2 um
+            top = units[-1]["top"]
+            if top.width() < TM1_WIDTH or top.height() < TM1_WIDTH:
+                middle = top.center()
+                width, height = max(top.width(), TM1_WIDTH), max(top.height(), TM1_WIDTH)
+                left, bottom = snap(middle.x - width / 2), snap(middle.y - height / 2)
+                self.draw("TopMetal1", box(left, bottom, left + width, bottom + height))
         joined = {name: span(*(unit[name] for unit in units)) for name in ("mim", "top", "bottom")}
         if len(units) > 1:
             self.draw("Metal5", joined["bottom"])
@@ -561,7 +574,9 @@ def balance(block, row, feeds):
     block.draw("TopMetal1", box(stack.left, stack.bottom, cc["top"].left + 2.0, stack.top))
 
     # drop b2 from the bus to a post below Cc, and join Cc's bottom plate to it
-    top = cc["bottom"].bottom - 1.2
+    # A Cc shorter than the first cut's leaves the post where that Cc put it, because a higher post would
+    # lift ff beside Cf2 into the TopMetal1 lane that takes sf down to Csf.
+    top = cc["bottom"].bottom - max(0.0, BASE_CC_LENGTH - length) - 1.2
     post = box(right + 8.0, top - 2.0, right + 11.0, top)
     block.stack(post, "Metal3", "TopMetal1")
     block.draw("Metal5", box(post.left, post.bottom, post.right, cc["bottom"].bottom + 1.0))

@@ -4,6 +4,8 @@
 # sizes of the time and are kept as they are when the sizes move: cap sides at half and twice, Q1 and Q2
 # units one fewer and one more, cascode and Mf fingers two fewer and two more, resistor lengths at half
 # and twice. A value that the kit's PCell cannot draw is clamped to its limit, and the entry says so.
+# q2_units_4 and q2_units_6 were added later: the first for the IIP3 attempts, the second as one more than
+# the five units that the design took then.
 # `make variants` builds every variant and runs DRC and LVS on it.
 
 # MIM sides
@@ -218,6 +220,11 @@ value = 3
 name = "q2_units_4"
 key = "hbt.q2_units"
 value = 4
+
+[[variant]]
+name = "q2_units_6"
+key = "hbt.q2_units"
+value = 6
 
 # NMOS fingers
 
