@@ -175,11 +175,9 @@ def with_block(text, subcircuit, block="gnss_lna"):
     return pattern.sub(lambda match: subcircuit.rstrip("\n") + "\n", text)
 
 
-def bench_deck(header, bench, text=None, block=None):
-    """A testbench deck with the corner's models and parameters after its title line, and the block's own netlist."""
-    text = Path(bench).read_text() if text is None else text
-    if block is not None:
-        text = with_block(text, block)
+def bench_deck(header, bench, block):
+    """A testbench deck with the corner's models and parameters after its title line, and the given block."""
+    text = with_block(Path(bench).read_text(), block)
     title, _, rest = text.partition("\n")
     return f"{title}\n{header}{rest}"
 
@@ -191,7 +189,7 @@ def schematic(spec, sizes, netlist, bench, bands, pad_c, runs):
     decks = {}
     for corner in spec.corners:
         header = spice.corner_header(corner)
-        decks[f"{corner.name}-sparam"] = bench_deck(header, bench, block=subcircuit)
+        decks[f"{corner.name}-sparam"] = bench_deck(header, bench, subcircuit)
         for band, fc in enumerate(bands.centres):
             decks[f"{corner.name}-{BAND_NAMES[band].lower()}-zin"] = zin_deck(corner.name, header, subcircuit, sizes, fc, bands, pad_c, cload)
     traces = spice.run_many(decks, Path(runs) / "schematic")
@@ -261,5 +259,5 @@ def estimator_decks(corner, header, subcircuit, sizes, bands, pad_c, cload, benc
                 [f"scry noise of the schematic at {corner}, {name} feedforward, {fc / 1e6:.2f} MHz", *common,
                  ".control", f"noise v(outp,outn) VIN lin 1 {fc:.9g} {fc:.9g}", "setplot noise1",
                  "let input_noise = inoise_spectrum", "print input_noise", ".endc", ".end"]) + "\n"
-        decks[f"{corner}-{name}-sparam"] = bench_deck(header, bench, block=block)
+        decks[f"{corner}-{name}-sparam"] = bench_deck(header, bench, block)
     return decks

@@ -101,13 +101,11 @@ BLOCK = ".subckt gnss_lna rfin e1 outp outn iref vdd vss\n" + "".join(
 def test_bench_deck_takes_the_block_netlist(tmp_path):
     bench = tmp_path / "tb.spice"
     bench.write_text(BENCH)
-    deck = check.bench_deck(".temp 85\n", bench, block=BLOCK)
+    deck = check.bench_deck(".temp 85\n", bench, BLOCK)
     assert deck.startswith("** sch_path: tb_sparam.sch\n.temp 85\nx1 ")
     assert deck.count("XQ2[") == 5 and "XQ2[4]" in deck
     assert deck.count(".subckt gnss_lna") == 1
     assert deck.rstrip().endswith(".end")
-    # without a block the testbench's own copy stays
-    assert check.bench_deck("", bench).count("XQ2[") == 2
 
 
 @pytest.mark.parametrize("text, copies", [(BENCH.replace(".subckt gnss_lna", ".subckt other"), 0),
@@ -116,7 +114,7 @@ def test_bench_deck_needs_one_copy_of_the_block(tmp_path, text, copies):
     bench = tmp_path / "tb.spice"
     bench.write_text(text)
     with pytest.raises(check.CheckError, match=f"holds {copies} copies"):
-        check.bench_deck("", bench, block=BLOCK)
+        check.bench_deck("", bench, BLOCK)
 
 
 def test_printed_figures(tmp_path):
