@@ -103,12 +103,8 @@ Gain, noise, ip3 and stability
        against f1 and 2 f2 - f1 against f2; each product's own figure; the
        slope of each product (2.5 to 3.5) and of each tone (0.8 to 1.2)
        between the two levels; each product's IIP3 at ip3_pin_low_dbm. A
-       slope out of its range fails the run, with one exception. Where one
-       IM3 product is bent by a partial cancellation and the other product's
-       slope holds, the bent product is passed over if its IIP3 at both
-       levels lies at or above the band's figure, because it then cannot be
-       the worse product at either level. The post script says so in its
-       log.
+       slope out of its range fails the run, also where the bent product is
+       the better one.
    * - stability
      - ``sp`` of a three-port: port 1 at the source, port 2 the differential
        output (2 rsource) and port 3 the common-mode output (rsource / 2),

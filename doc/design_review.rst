@@ -86,9 +86,7 @@ Findings of the first review
      - The IM3 slope needs two drive levels.
      - The locked ip3_pin_low_dbm parameter.
      - Covered. The ip3 bench's post script fails a run whose IM3 slope
-       lies outside 2.5 to 3.5 for either product, unless only one product
-       is out and its IIP3 at both levels lies at or above the other's
-       (``tests/test_ip3.py``).
+       lies outside 2.5 to 3.5 for either product.
    * - 12
      - S11 within 1.5 dB is ill-posed at deep match.
      - Scry's report compares the worst in-band S11 and gives Zin in ohms
@@ -267,15 +265,18 @@ Findings of the IIP3 closure
        equals the sparam bench's (2.071 dB, attempt 7 of
        ``doc/iip3_closure.rst``).
    * - 2
-     - At fast_cold the lower IM3 product of L1 sat 8 dB under the upper one
-       at -35 dBm and grew 2.27 dB per dB between the two levels, a partial
-       cancellation. The post script then refused the whole run, so neither
-       band had an IIP3 at fast_cold.
-     - The post script passes over a product whose slope is out only where
-       the other product's slope holds and the bent product's IIP3 at both
-       levels lies at or above the band's figure (``tests/test_ip3.py``).
-     - Fixed. The first cut's run gave +0.80 dBm in L1 at fast_cold from the
-       upper product, with the lower one at +4.89 and +1.23 dBm.
+     - With the first cut, the lower IM3 product of L1 at fast_cold sat 8 dB
+       under the upper one at -35 dBm and grew 2.27 dB per dB between the two
+       levels, a partial cancellation. The post script refused the whole run,
+       so neither band had an IIP3 at fast_cold, although the upper product
+       gave +0.80 dBm with a slope of 3.07.
+     - The refusal stands: a bent product fails the run even where it is the
+       better one (``tests/test_ip3.py``). The post script now also prints
+       each product's IIP3 at the lower level, so a log shows how far the
+       two levels agree.
+     - With the kept design every IM3 slope lies between 2.96 and 3.03 at
+       all five corners after extraction, and both bands are measured at
+       fast_cold.
    * - 3
      - The balance check's strong point (CF2 40 um, RF 4 x 0.5 um) drove Q2
        past balance with the feedforward alone once Q2 had more than two

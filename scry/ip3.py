@@ -196,7 +196,7 @@ def intercept(spectrum, product, pin):
 
 
 def figures(band, high, low, pin_high, pin_low):
-    """{name: value} of one band in the order printed, the list of problems and the list of notes."""
+    """{name: value} of one band in the order printed, and the list of slopes out of their range."""
     drive = pin_high - pin_low
     slopes = {product: (high.level(product) - low.level(product)) / drive for product in PRODUCTS}
 
@@ -216,25 +216,14 @@ def figures(band, high, low, pin_high, pin_low):
     }
 
     # check slopes
-    problems, notes = [], []
-    bent = [product for product in PAIRS if _outside(slopes[product], IM3_SLOPE)]
+    problems = []
     for product in PRODUCTS:
         limits = IM3_SLOPE if product in PAIRS else TONE_SLOPE
-        if not _outside(slopes[product], limits):
-            continue
-        text = (f"{band}: the {NAMES[product]} grows {slopes[product]:.3f} dB per dB of drive between {pin_low:g} and "
-                f"{pin_high:g} dBm, outside {limits[0]:g} to {limits[1]:g}")
-
-        # A product bent by a partial cancellation gives no intercept of its own. It is passed over only where the
-        # other product's slope holds and the bent one's intercepts at both levels lie at or above the band's figure,
-        # so that it cannot be the worse product at either level.
-        if product in PAIRS and len(bent) == 1 and min(at_high[product], at_low[product]) >= found[f"iip3_{band}_dbm"]:
-            notes.append(f"{text}; it is passed over, because its intercepts of {at_high[product]:.2f} and "
-                         f"{at_low[product]:.2f} dBm at the two levels lie at or above the other product's "
-                         f"{found[f'iip3_{band}_dbm']:.2f} dBm")
-            continue
-        problems.append(f"{text}, so the intercept does not hold")
-    return found, problems, notes
+        if _outside(slopes[product], limits):
+            problems.append(f"{band}: the {NAMES[product]} grows {slopes[product]:.3f} dB per dB of drive between "
+                            f"{pin_low:g} and {pin_high:g} dBm, outside {limits[0]:g} to {limits[1]:g}, so the intercept "
+                            "does not hold")
+    return found, problems
 
 
 def band_spectra(folder, band, f1, f2):
@@ -273,11 +262,9 @@ def main(argv=None):
         except IP3Error as error:
             problems.append(str(error))
             continue
-        found, wrong, notes = figures(band, spectra["high"], spectra["low"], pin_high, pin_low)
+        found, wrong = figures(band, spectra["high"], spectra["low"], pin_high, pin_low)
         for name, value in found.items():
             print(f"{name} = {value:.6g}", flush=True)
-        for note in notes:
-            progress(note)
         problems += wrong
 
     # report failures

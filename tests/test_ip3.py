@@ -115,7 +115,7 @@ def test_level_definition():
 def test_cubic_intercept_matches_hand_calculation():
     high = ip3.measure(*cubic(PIN_HIGH), F1, F2)
     low = ip3.measure(*cubic(PIN_LOW), F1, F2)
-    found, problems, notes = ip3.figures("l2", high, low, PIN_HIGH, PIN_LOW)
+    found, problems = ip3.figures("l2", high, low, PIN_HIGH, PIN_LOW)
     expected = ip3.dbm(math.sqrt(4 / 3 * abs(A1 / A3)))
     assert problems == []
     for name in ("iip3_l2_dbm", "iip3_l2_lower_dbm", "iip3_l2_upper_dbm"):
@@ -130,7 +130,7 @@ def test_lower_intercept_is_printed_in_either_order(worse, other):
     extra = {{"lower": 2 * F1 - F2, "upper": 2 * F2 - F1}[worse]: 0.5}
     high = ip3.measure(*cubic(PIN_HIGH, extra=extra), F1, F2)
     low = ip3.measure(*cubic(PIN_LOW, extra=extra), F1, F2)
-    found, problems, notes = ip3.figures("l2", high, low, PIN_HIGH, PIN_LOW)
+    found, problems = ip3.figures("l2", high, low, PIN_HIGH, PIN_LOW)
     expected = ip3.dbm(math.sqrt(4 / 3 * abs(A1 / A3)))
     assert problems == []
     # the extra half of the product is 20 log10(1.5) dB on the IM3, so half that off the intercept
@@ -141,7 +141,7 @@ def test_lower_intercept_is_printed_in_either_order(worse, other):
 
 def test_each_product_pairs_with_its_own_tone():
     high = ip3.measure(*tones(f2=0.5), F1, F2)
-    found, _, _ = ip3.figures("l2", high, high, PIN_HIGH, PIN_LOW)
+    found, _ = ip3.figures("l2", high, high, PIN_HIGH, PIN_LOW)
     assert found["iip3_l2_lower_dbm"] == pytest.approx(PIN_HIGH + 30)
     assert found["iip3_l2_upper_dbm"] == pytest.approx(PIN_HIGH + 30 + 10 * math.log10(0.5))
 
@@ -149,46 +149,33 @@ def test_each_product_pairs_with_its_own_tone():
 @pytest.mark.parametrize("product", ["lower", "upper"])
 @pytest.mark.parametrize("slope, holds", [(2.49, False), (2.51, True), (3.49, True), (3.51, False), (2.0, False)])
 def test_im3_slope_limits(product, slope, holds):
-    found, problems, notes = ip3.figures("l2", *sloped(product, slope), PIN_HIGH, PIN_LOW)
+    found, problems = ip3.figures("l2", *sloped(product, slope), PIN_HIGH, PIN_LOW)
     assert found[f"ip3_slope_l2_{product}"] == pytest.approx(slope)
-    said = problems + notes
-    assert (said == []) is holds
+    assert (problems == []) is holds
     if not holds:
-        assert f"{product} IM3" in said[0]
+        assert f"{product} IM3" in problems[0]
 
 
-def bent(product, margin, other_slope=3.0):
-    """High and low spectra 10 dB apart: the other product at IIP3 PIN_HIGH + 30 dBm with other_slope, and product 8 dB
+def bent(product, margin):
+    """High and low spectra 10 dB apart: the other product at IIP3 PIN_HIGH + 30 dBm with a slope of 3, and product 8 dB
     under it at the high level, at margin dB above that intercept at the low level."""
     other = {"lower": "upper", "upper": "lower"}[product]
     high = {"f1": 1.0, "f2": 1.0, other: 1e-3, product: 1e-3 * 10 ** (-8 / 20)}
-    low = {"f1": 10 ** -0.5, "f2": 10 ** -0.5, other: 1e-3 * 10 ** (-other_slope / 2),
-           product: 10 ** ((-90 - 2 * margin) / 20)}
+    low = {"f1": 10 ** -0.5, "f2": 10 ** -0.5, other: 1e-3 * 10 ** -1.5, product: 10 ** ((-90 - 2 * margin) / 20)}
     return ip3.measure(*tones(**high), F1, F2), ip3.measure(*tones(**low), F1, F2)
 
 
 @pytest.mark.parametrize("product", ["lower", "upper"])
-@pytest.mark.parametrize("margin, passed", [(0.01, True), (-0.01, False), (1.0, True), (-3.0, False)])
-def test_bent_product_passed_over_only_above_the_figure(product, margin, passed):
-    found, problems, notes = ip3.figures("l2", *bent(product, margin), PIN_HIGH, PIN_LOW)
+def test_bent_product_fails_even_as_the_better_one(product):
+    # a partly cancelled product gives no intercept, even where it lies above the other one at both levels
+    found, problems = ip3.figures("l2", *bent(product, 1.0), PIN_HIGH, PIN_LOW)
     assert found["iip3_l2_dbm"] == pytest.approx(PIN_HIGH + 30)
     assert found[f"iip3_l2_{product}_dbm"] == pytest.approx(PIN_HIGH + 34)
-    assert found[f"iip3_l2_{product}_low_dbm"] == pytest.approx(PIN_HIGH + 30 + margin)
-    assert not 2.5 <= found[f"ip3_slope_l2_{product}"] <= 3.5
-    if passed:
-        assert problems == [] and len(notes) == 1 and "passed over" in notes[0]
-    else:
-        assert notes == [] and len(problems) == 1 and f"{product} IM3" in problems[0]
+    assert found[f"iip3_l2_{product}_low_dbm"] == pytest.approx(PIN_HIGH + 31)
+    assert len(problems) == 1 and f"{product} IM3" in problems[0]
 
 
-@pytest.mark.parametrize("product", ["lower", "upper"])
-def test_bent_product_not_passed_over_when_both_bend(product):
-    found, problems, notes = ip3.figures("l2", *bent(product, 1.0, other_slope=2.0), PIN_HIGH, PIN_LOW)
-    assert notes == []
-    assert len(problems) == 2
-
-
-def test_cancelled_product_leaves_the_run_measured(tmp_path, capsys, monkeypatch):
+def test_cancelled_product_fails_the_run(tmp_path, capsys, monkeypatch):
     # the lower product of L1 sits 8 dB under the upper at the high level and gives 2.3 dB per dB
     high = {"f1": 1.0, "f2": 1.0, "upper": 1e-3, "lower": 1e-3 * 10 ** (-8 / 20)}
     low = {"f1": 10 ** -0.5, "f2": 10 ** -0.5, "upper": 10 ** -4.5, "lower": 10 ** (-91 / 20)}
@@ -196,16 +183,16 @@ def test_cancelled_product_leaves_the_run_measured(tmp_path, capsys, monkeypatch
             "l1_low": comb({L1_F1: low["f1"], L1_F2: low["f2"], 2 * L1_F1 - L1_F2: low["lower"], 2 * L1_F2 - L1_F1: low["upper"]})}
     write_bench(tmp_path, runs)
     code, figures, err = run(tmp_path, capsys, monkeypatch)
-    assert code == 0, err
+    assert code == 1
     assert figures["iip3_l1_dbm"] == pytest.approx(PIN_HIGH + 30)
     assert figures["ip3_slope_l1_lower"] == pytest.approx(2.3)
-    assert "passed over" in err and "both bands measured" in err
+    assert "l1: the lower IM3 (2 f1 - f2) grows 2.300 dB per dB" in err
 
 
 @pytest.mark.parametrize("product", ["f1", "f2"])
 @pytest.mark.parametrize("slope, holds", [(0.79, False), (0.81, True), (1.19, True), (1.21, False)])
 def test_tone_slope_limits(product, slope, holds):
-    found, problems, notes = ip3.figures("l2", *sloped(product, slope), PIN_HIGH, PIN_LOW)
+    found, problems = ip3.figures("l2", *sloped(product, slope), PIN_HIGH, PIN_LOW)
     assert found[f"ip3_slope_l2_{product}"] == pytest.approx(slope)
     assert (problems == []) is holds
     if not holds:
