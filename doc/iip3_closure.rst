@@ -121,7 +121,7 @@ NF in L2 (2.280 and 2.493 dB) and 0.23 and 0.58 dB in L1, a dearer trade than
 Q2's current.
 
 Side probes, not sized again by Scry: cascodes of 60 and 80 um (12 and 16
-fingers) gained 1.06 and 1.77 dB of IIP3 with the committed Cc and CL, but
+fingers) gained 1.06 and 1.77 dB of IIP3 with the first cut's Cc and CL, but
 only 0.18 dB once Scry balanced the outputs again with Q2 at three units
 (-13.14 and -11.69 dBm). With Q2 at three units and the cascodes at 80 um, CL
 held between 8 and 12 um or between 12 and 16 um moved IIP3 by under 0.1 dB
@@ -145,7 +145,7 @@ into IM3 (finding 8 of the design review). At 2.2 kohm, which also raises Q2's
 current by lowering the drop across RB2, L2 gains 3.1 dB and meets its row on
 the schematic. RB2's current noise reaches Q2's base unbalanced, and NF rises
 by 0.28 dB in L2 and 0.37 dB in L1 at slow_hot. After extraction L2 would then
-read about 2.63 dB and fail its row, which the committed design meets, so the
+read about 2.63 dB and fail its row, which the first cut meets, so the
 attempt was dropped. The base feed of Q2 is now a size of its own
 (``rppd.rb2``), which Scry's block model and the layout take.
 
@@ -168,14 +168,14 @@ findings, and the second is mended since:
   now places the cascodes clear of the Q2 units, and four Q2 units are a
   clean size variant (``doc/layout.rst``).
 
-Attempt 4 let step 4 take CL up to 20 um wide, in case a CL beyond the
-10 um column had carried RB2's gain at less noise. Scry's optimum of CL lies
-inside what the 10 um column reaches as well (276 and 342 um2 in the two
-runs, 368 um2 in attempt 2), so the wider column changed nothing: with RB2 at 4 um (4b) the figures are those of attempt 2, and with
-RB2 at 8 um the L2 NF of 2.245 dB would read about 2.52 dB after extraction
-for an IIP3 still 0.3 dB short. The figures of 4b come from an earlier
-screening whose copy was not kept, and those of 4 from a rerun of the same
-edits.
+Attempt 4 let step 4 take CL up to 20 um wide, in case a CL beyond the 10 um
+column had carried RB2's gain at less noise. Scry's optimum of CL lies inside
+what the 10 um column reaches as well (276 and 342 um2 in the two runs, 368
+um2 in attempt 2), so the wider column changed nothing: with RB2 at 4 um (4b)
+the figures are those of attempt 2, and with RB2 at 8 um the L2 NF of 2.245 dB
+would read about 2.52 dB after extraction for an IIP3 still 0.3 dB short. The
+figures of 4b come from an earlier screening whose copy was not kept, and
+those of 4 from a rerun of the same edits.
 
 A smaller CT (``ct_scale`` 1.4 in place of 1.5, with Q2 at five units) leaves
 step 2 without a board: the best purchasable member reaches -11.03 dB (L2)
@@ -186,15 +186,15 @@ therefore stays at 1.5 times the noise optimum.
 Attempt 5 takes the supply's room into Q2's current, the cheapest lever of
 attempts 1 to 3 (0.04 dB of L2 NF per dB of IIP3, against about 0.09 dB for
 RB2). At five units Q2 draws 2.37 mA and L2 gains 2.9 dB. The balance check
-holds once its strong point moves from CF2 40 um with RF 4 x 0.5 um to CF2
-30 um with RF 2 x 2 um, where P is 0.66 (L2) and 0.58 (L1) and step 3 finds
-the balancing Cc 17.6 % and 15.9 % low (18.6 % and 16.7 % with the kept
-loads), so the check keeps one point on either side of P = 0.5 and is no
-longer dominated by the small rest that Cc carries. That margin to the 20 %
-tolerance is thin, and step 3's error grows with P at every point of the
-check (7 %, 11 % and 17 to 19 %). Through ``make signoff`` the copy read -11.62 dBm (L2) and -9.64 dBm (L1) at
-slow_cold and met both IIP3 rows at every corner, but nf_l2 read 2.557 dB at
-slow_hot and failed. Step 5 takes CF2 at the least length of its search
+holds once its strong point moves from CF2 40 um with RF 4 x 0.5 um to CF2 30
+um with RF 2 x 2 um, where P is 0.66 (L2) and 0.58 (L1) and step 3 finds the
+balancing Cc 17.6 % and 15.9 % low (18.6 % and 16.7 % with the kept loads), so
+the check keeps one point on either side of P = 0.5 and is no longer dominated
+by the small rest that Cc carries. That margin to the 20 % tolerance is thin,
+and step 3's error grows with P at every point of the check (7 %, 11 % and 17
+to 19 %). Through ``make signoff`` the copy read -11.62 dBm (L2) and -9.64 dBm
+(L1) at slow_cold and met both IIP3 rows at every corner, but nf_l2 read 2.557
+dB at slow_hot and failed. Step 5 takes CF2 at the least length of its search
 (4 um), but the NF is flat there: with the search opened down to 2 um (attempt
 8) it took 5.45 um for the same NF.
 
@@ -249,7 +249,7 @@ Probes of Q2's drive and degeneration
 These probes edit the schematic netlist of a copy directly: Q2's units, an
 ideal resistor from Q2's emitters to vss (RE2, a probe of degeneration and
 not a drawn part) and Cc's length (12 um wide), with Scry's other sizes of the
-committed design. The outputs are not balanced by Scry here, so the amplitude
+first cut. The outputs are not balanced by Scry here, so the amplitude
 imbalance at tt (gain bench) is given beside each point. The figures come from
 the same three ``signoff sim ... --schematic`` runs as above.
 
@@ -312,13 +312,13 @@ the same three ``signoff sim ... --schematic`` runs as above.
      - -11.85, -10.19
      - 1.993, 2.304
 
-Degeneration lowered NF in these probes, by 0.12 dB in L2 at balance, but
-it lowered IIP3 too (-15.37 dBm with the outputs within 0.02 dB). With 10 ohm
-the emitter drop took idd from 4.55 to 4.28 mA at tt, and Cc had to grow to
-32 um to balance the outputs. IIP3 rises only as Q2's share of the output falls. Every point
-that meets -12 dBm in L2 leaves the outputs 3 dB or more apart, which turns
-the pseudo-differential output into a mostly single-ended one and misses the
-0.5 dB imbalance goal by more than the committed design's 1.0 dB. None of
+Degeneration lowered NF in these probes, by 0.12 dB in L2 at balance, but it
+lowered IIP3 too (-15.37 dBm with the outputs within 0.02 dB). With 10 ohm the
+emitter drop took idd from 4.55 to 4.28 mA at tt, and Cc had to grow to 32 um
+to balance the outputs. IIP3 rises only as Q2's share of the output falls.
+Every point that meets -12 dBm in L2 leaves the outputs 3 dB or more apart,
+which turns the pseudo-differential output into a mostly single-ended one and
+misses the 0.5 dB imbalance goal by more than the first cut's 1.0 dB. None of
 these points is taken into the design.
 
 Analysis
