@@ -36,6 +36,14 @@ fewer nets, ``--values high`` for the kit's maximum values and ``--temp`` to
 scale the sheets to a temperature. Both scripts exit with 2 and a message
 when an input is missing or cannot be read.
 
+``scry.wiring`` also exits with 2 when the wiring file does not cover the
+netlist. The file must hold each of b1, e1, x, b2 and y, and every npn13G2
+of the netlist with a terminal on one of them must pair with a unit of the
+file whose terminals sit on exactly the same nets. A net whose network
+leaves a terminal unjoined to the label, which includes an empty network, is
+refused. A file written with ``--nets`` for fewer nets is therefore refused,
+so the per-net rows of the NF table below cannot be made again this way.
+
 Sheet and via values
 --------------------
 

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -15,6 +16,9 @@ LETTERS = ("C", "B", "E")
 FIGURES = ("nf_l2_db", "nf_l1_db", "s11_l2_db", "s11_l1_db", "s21_l2_db", "s21_l1_db")
 PAIR = ("magic", "wired")
 
+# nets that layout/wire_r.py measures
+MEASURED = ("b1", "e1", "x", "b2", "y")
+
 
 class WiringError(Exception):
     pass
@@ -24,24 +28,128 @@ def progress(text):
     print(f"wiring: {text}", file=sys.stderr, flush=True)
 
 
-def read_wiring(path):
+def read_text(path, what):
     path = Path(path)
     if not path.is_file():
-        raise WiringError(f"wiring file {path} does not exist; write it with layout/wire_r.py --json")
+        raise WiringError(f"{what} {path} does not exist")
     try:
-        found = json.loads(path.read_text())
-        units = {unit["index"]: unit["nets"] for unit in found["units"]}
-        nets = found["nets"]
-        for name, net in nets.items():
-            for terminal in net["terminals"]:
-                if units[terminal["unit"]].get(terminal["terminal"]) != name:
-                    raise KeyError(f"unit {terminal['unit']} {terminal['terminal']}")
-            for a, b, ohm in net["network"]:
-                if not (0 <= a <= len(net["terminals"]) and 0 <= b <= len(net["terminals"]) and ohm > 0):
-                    raise ValueError(f"resistor {a} {b} {ohm} of net {name}")
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        return path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise WiringError(f"{what} {path} is not UTF-8 text") from None
+    except OSError as error:
+        raise WiringError(f"{what} {path} cannot be read ({error.strerror})") from None
+
+
+def is_whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_units(units):
+    """{unit index: {letter: net or None}} of the wiring file's units."""
+    if not isinstance(units, list):
+        raise ValueError("units is not a list")
+    found = {}
+    for unit in units:
+        if not isinstance(unit, dict):
+            raise ValueError(f"unit {unit!r} is not an object")
+        index, nets = unit.get("index"), unit.get("nets")
+        if not is_whole(index):
+            raise ValueError(f"unit index {index!r} is not a whole number")
+        if index in found:
+            raise ValueError(f"unit {index} is listed twice")
+        if not (is_number(unit.get("x")) and is_number(unit.get("y"))):
+            raise ValueError(f"unit {index} has no place x, y")
+        if not isinstance(nets, dict) or set(nets) != set(LETTERS):
+            raise ValueError(f"unit {index} does not give the nets of exactly C, B and E")
+        if not all(net is None or (isinstance(net, str) and net) for net in nets.values()):
+            raise ValueError(f"unit {index} names a net that is not a string")
+        found[index] = nets
+    return found
+
+
+def check_net(name, net, units):
+    """Refuse a net whose terminals disagree with the units or whose network leaves a terminal off its label."""
+    if not isinstance(net, dict) or not isinstance(net.get("terminals"), list) or not isinstance(net.get("network"), list):
+        raise ValueError(f"net {name} has no list of terminals and network")
+    terminals = net["terminals"]
+    if not terminals:
+        raise ValueError(f"net {name} has no terminal")
+    seen = set()
+    for terminal in terminals:
+        if not isinstance(terminal, dict):
+            raise ValueError(f"terminal {terminal!r} of net {name} is not an object")
+        key = (terminal.get("unit"), terminal.get("terminal"))
+        if not is_whole(key[0]) or key[0] not in units or key[1] not in LETTERS:
+            raise ValueError(f"net {name} names terminal {key[1]!r} of unit {key[0]!r}, which the units do not hold")
+        if units[key[0]][key[1]] != name:
+            raise ValueError(f"net {name} holds unit {key[0]} {key[1]}, which the unit puts on {units[key[0]][key[1]]}")
+        if key in seen:
+            raise ValueError(f"net {name} holds unit {key[0]} {key[1]} twice")
+        seen.add(key)
+
+    # join the nodes through the network, node 0 being the label
+    count = len(terminals)
+    group = list(range(count + 1))
+
+    def root(node):
+        while group[node] != node:
+            node = group[node]
+        return node
+
+    for resistor in net["network"]:
+        if not (isinstance(resistor, list) and len(resistor) == 3):
+            raise ValueError(f"resistor {resistor!r} of net {name} is not [node, node, ohm]")
+        a, b, ohm = resistor
+        if not (is_whole(a) and is_whole(b) and 0 <= a <= count and 0 <= b <= count and a != b):
+            raise ValueError(f"resistor {a} {b} of net {name} does not join two of its nodes 0 to {count}")
+        if not (is_number(ohm) and ohm > 0):
+            raise ValueError(f"resistor {a} {b} of net {name} has {ohm!r} ohm, which is not a finite positive number")
+        group[root(a)] = root(b)
+    loose = [position for position in range(1, count + 1) if root(position) != root(0)]
+    if loose:
+        names = ", ".join(f"{position} (unit {terminals[position - 1]['unit']} {terminals[position - 1]['terminal']})"
+                          for position in loose)
+        noun = "terminal" if len(loose) == 1 else "terminals"
+        raise ValueError(f"the network of net {name} leaves {noun} {names} unjoined to its label")
+
+
+def read_wiring(path):
+    if not Path(path).is_file():
+        raise WiringError(f"wiring file {path} does not exist; write it with layout/wire_r.py --json")
+    text = read_text(path, "wiring file")
+    if not text.strip():
+        raise WiringError(f"wiring file {path} is empty; write it with layout/wire_r.py --json")
+    try:
+        found = json.loads(text)
+    except json.JSONDecodeError as error:
         raise WiringError(f"wiring file {path} is not JSON: {error}") from None
-    except (KeyError, TypeError, ValueError) as error:
+    try:
+        if not isinstance(found, dict):
+            raise ValueError("it is not an object")
+        units = check_units(found.get("units"))
+        nets = found.get("nets")
+        if not isinstance(nets, dict):
+            raise ValueError("nets is not an object")
+        if not units or not nets:
+            raise ValueError(f"it holds {len(units)} units and {len(nets)} nets")
+        for name, net in nets.items():
+            check_net(name, net, units)
+
+        # check that each unit's terminal is listed by its net
+        listed = {(terminal["unit"], terminal["terminal"]) for net in nets.values() for terminal in net["terminals"]}
+        for index, letters in units.items():
+            for letter, name in letters.items():
+                if name is None:
+                    continue
+                if name not in nets:
+                    raise ValueError(f"unit {index} has {letter} on {name}, and the file has no net {name}")
+                if (index, letter) not in listed:
+                    raise ValueError(f"unit {index} has {letter} on {name}, and net {name} does not list it")
+    except ValueError as error:
         raise WiringError(f"wiring file {path} is garbled ({error})") from None
     return found
 
@@ -70,37 +178,53 @@ def hbt_nodes(line):
     if not words or not words[0].upper().startswith("X"):
         return None
     plain = [word for word in words[1:] if "=" not in word]
-    if len(plain) < 4 or plain[-1].lower() != DEVICE:
+    if not plain or plain[-1].lower() != DEVICE:
         return None
+    if len(plain) != 5:
+        raise WiringError(f"the netlist's line {line.strip()!r} is garbled: an npn13G2 takes four nodes")
     return plain[:3]
+
+
+def describe(nets):
+    return ", ".join(f"{letter} on {nets[letter] or 'none of ' + ', '.join(MEASURED)}" for letter in LETTERS)
 
 
 def split(text, wiring, cell=CELL):
     """Magic's netlist with each measured HBT terminal on a node of its own, joined to its net's label node
     through the reduced network of layout/wire_r.py. Returns the netlist and the count of resistors added."""
     lines, start, end = block_lines(text, cell)
-    measured = set(wiring["nets"])
+    measured = set(MEASURED) | set(wiring["nets"])
     units = sorted(wiring["units"], key=lambda unit: unit["index"])
     positions = {(terminal["unit"], terminal["terminal"]): (name, position)
                  for name, net in wiring["nets"].items() for position, terminal in enumerate(net["terminals"], 1)}
-
-    # pair each unit with a device of Magic's whose terminals sit on the same label nodes
     devices = [(index, hbt_nodes(lines[index])) for index in range(start + 1, end)]
     devices = [(index, nodes) for index, nodes in devices if nodes]
+
+    # check that the wiring file holds every measured net that the netlist's npn13G2 reach
+    for name in MEASURED:
+        reaching = [lines[index].split()[0] for index, nodes in devices if name in nodes]
+        if not reaching:
+            raise WiringError(f"no npn13G2 of the netlist has a terminal on {name}, which layout/wire_r.py measures")
+        if name not in wiring["nets"]:
+            raise WiringError(f"the wiring file has no net {name}, which {', '.join(reaching)} of the netlist reach")
+
+    # pair each unit with a device of Magic's whose measured terminals sit on exactly the unit's nets
     free = list(devices)
     for unit in units:
-        wanted = {letter: net for letter, net in unit["nets"].items() if net}
+        wanted = {letter: unit["nets"][letter] for letter in LETTERS}
         match = next((one for one in free
-                      if all(one[1][LETTERS.index(letter)] == net for letter, net in wanted.items())), None)
+                      if all((node if node in measured else None) == wanted[letter]
+                             for letter, node in zip(LETTERS, one[1]))), None)
         if match is None:
-            where = ", ".join(f"{letter} on {net}" for letter, net in wanted.items())
-            raise WiringError(f"no npn13G2 of the netlist is left with {where} (unit at {unit['x']:g}, {unit['y']:g} um)")
+            raise WiringError(f"no npn13G2 of the netlist is left with {describe(wanted)} "
+                              f"(unit {unit['index']} at {unit['x']:g}, {unit['y']:g} um)")
         free.remove(match)
         index = match[0]
         words = lines[index].split()
-        for letter in wanted:
-            name, position = positions[(unit["index"], letter)]
-            words[1 + LETTERS.index(letter)] = f"{name}__hbt{position}"
+        for letter, name in wanted.items():
+            if name is not None:
+                name, position = positions[(unit["index"], letter)]
+                words[1 + LETTERS.index(letter)] = f"{name}__hbt{position}"
         lines[index] = " ".join(words)
 
     # refuse a device left on a label node, which would bypass the wiring
@@ -136,11 +260,11 @@ def compare(limits, bench, extracted, wiring_path, corner_name, runs):
     spec = speclib.load(limits)
     corner = spec.corner(corner_name)
     wiring = read_wiring(wiring_path)
-    magic = Path(extracted).read_text()
+    magic = read_text(extracted, "extracted netlist")
     wired, count = split(magic, wiring)
     progress(f"split {sum(len(net['terminals']) for net in wiring['nets'].values())} terminals from "
              f"{', '.join(wiring['nets'])} with {count} resistors ({wiring.get('values', 'unnamed')} values)")
-    text = Path(bench).read_text()
+    text = read_text(bench, "testbench")
     decks = {f"{corner.name}-{name}": deck(corner, cells, text) for name, cells in zip(PAIR, (magic, wired))}
     progress(f"running {Path(bench).name} at {corner.name} on Magic's netlist and on the wired one")
     found = spice.run_many(decks, runs, workers=2)
@@ -181,7 +305,7 @@ def main(argv=None):
     try:
         if options.write:
             wiring = read_wiring(options.wiring)
-            wired, count = split(Path(options.extracted).read_text(), wiring)
+            wired, count = split(read_text(options.extracted, "extracted netlist"), wiring)
             Path(options.write).parent.mkdir(parents=True, exist_ok=True)
             Path(options.write).write_text(wired)
             progress(f"wrote {options.write} with {count} resistors")
