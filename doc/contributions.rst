@@ -33,6 +33,16 @@ exits with 1 and a message, and prints no figure, when the netlist is missing
 or garbled, when an ngspice run fails, when a vector is missing, or when the
 window does not hold whole periods of the tones and products.
 
+Before it runs, the bench holds the extracted netlist to the schematic
+netlist group by group. Every device group of the schematic (the Q1 units,
+the fingers of M3, the cmim units of CIN and the like) must be matched by
+nets with the same number of units of the same size, and every extracted
+device must match a group. A netlist with a Q1 unit fewer, or with a finger
+of M3 more, is refused with a message that names the group. The schematic
+netlist is the reference because it names every device, whereas the sizes
+count only the repeated groups. ``make netlist`` holds the repeated units of
+that netlist to ``blocks/gnss_lna/sizes.toml`` with ``scry.sizes --netlist``.
+
 An im3 run takes about two minutes, nearly all of it the two-tone transient.
 A noise run takes about a second.
 

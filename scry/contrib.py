@@ -164,6 +164,89 @@ def identify(elements, schematic):
     return found
 
 
+# parameters that size one unit of each device
+UNIT_SIZES = {"npn13g2": ("nx",), "sg13_lv_nmos": ("w", "l"), "rppd": ("w", "l", "b"), "cap_cmim": ("w", "l")}
+WHOLE = ("nx", "b", "ng", "m")
+DEFAULTS = {"nx": 1, "b": 0, "ng": 1, "m": 1}
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        return None
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
+def parameter(item, name, where):
+    words = {key.lower(): value for key, _, value in (word.partition("=") for word in item.words[1:] if "=" in word)}
+    if name not in words:
+        if name in DEFAULTS:
+            return DEFAULTS[name]
+        raise ContribError(f"{where}: {item.name} ({item.model}) gives no {name}")
+    value = spice_number(words[name])
+    if value is None or not math.isfinite(value) or value < 0 or (name != "b" and value == 0):
+        raise ContribError(f"{where}: {item.name} has {name}={words[name]}, which is no size")
+    if name in WHOLE:
+        if value != round(value):
+            raise ContribError(f"{where}: {item.name} has {name}={words[name]}, which is not a whole number")
+        return round(value)
+    return value
+
+
+def unit_sizes(item, where):
+    """The size of one unit of a subcircuit call, and how many units it stands for (its m, and ng for an nMOS)."""
+    names = UNIT_SIZES.get(item.model, ())
+    count = parameter(item, "m", where)
+    fingers = parameter(item, "ng", where) if item.model == "sg13_lv_nmos" else 1
+    size = []
+    for name in names:
+        value = parameter(item, name, where)
+        if name == "w":
+            value /= fingers
+        # keep lengths in whole picometres, so that 40u over 8 fingers equals 5u
+        size.append((name, value if name in WHOLE else round(value * 1e12)))
+    return tuple(size), count * fingers
+
+
+def describe_units(counts):
+    if not counts:
+        return "none"
+    parts = []
+    for size, count in sorted(counts.items()):
+        shown = " ".join(f"{name}={value}" if name in WHOLE else f"{name}={value / 1e6:g}u" for name, value in size)
+        parts.append(f"{count} of {shown}" if shown else str(count))
+    return ", ".join(parts)
+
+
+def check_groups(elements, schematic, where, drawn_where):
+    """Refuse a netlist whose devices, matched to the schematic's by nets, differ from the schematic's in number
+    or size in any group, and one with a device that matches none."""
+    groups = {}
+    for item in schematic:
+        if item.model:
+            group = groups.setdefault(signature(item), {"names": [], "drawn": {}, "found": {}})
+            group["names"].append(bus(item.name))
+            size, count = unit_sizes(item, drawn_where)
+            group["drawn"][size] = group["drawn"].get(size, 0) + count
+    strays = []
+    for item in elements:
+        if not item.model:
+            continue
+        group = groups.get(signature(item))
+        if group is None:
+            strays.append(f"{item.name} ({item.model} on {', '.join(signature(item)[1])})")
+            continue
+        size, count = unit_sizes(item, where)
+        group["found"][size] = group["found"].get(size, 0) + count
+    if strays:
+        raise ContribError(f"{where} holds {', '.join(strays)}, which match no device of {drawn_where} by their nets")
+    differ = [f"{'/'.join(dict.fromkeys(group['names']))} has {describe_units(group['found'])} "
+              f"against {describe_units(group['drawn'])}" for group in groups.values() if group["found"] != group["drawn"]]
+    if differ:
+        raise ContribError(f"{where} does not hold the devices of {drawn_where}: {'; '.join(differ)}")
+
+
 # bench reading
 
 @dataclass
@@ -481,6 +564,7 @@ def im3(netlist, corner, band, level, out, schematic=SCHEMATIC, bench_path=IP3_B
     out = Path(out)
     extracted = cell(read_text(netlist, "netlist"), f"netlist {netlist}")
     drawn = cell(read_text(schematic, "schematic netlist"), f"schematic netlist {schematic}")
+    check_groups(extracted.elements, drawn.elements, f"netlist {netlist}", f"schematic netlist {schematic}")
     devices = probed_devices(extracted.elements, identify(extracted.elements, drawn.elements))
     testbench = bench(bench_path)
     ports, call = extracted.ports, testbench.call
@@ -690,6 +774,7 @@ def noise(netlist, corner, band, out, schematic=SCHEMATIC, bench_path=NOISE_BENC
     out = Path(out)
     extracted = cell(read_text(netlist, "netlist"), f"netlist {netlist}")
     drawn = cell(read_text(schematic, "schematic netlist"), f"schematic netlist {schematic}")
+    check_groups(extracted.elements, drawn.elements, f"netlist {netlist}", f"schematic netlist {schematic}")
     names = {name.lower(): group for name, group in identify(extracted.elements, drawn.elements).items()}
     wiring = {item.name.lower() for item in extracted.elements if not item.model}
     capacitors = {item.name.lower() for item in extracted.elements if item.model == "cap_cmim"}

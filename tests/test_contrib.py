@@ -321,3 +321,129 @@ def test_noise_sources_fall_in_their_rows(source, row):
 def test_garbled_noise_table_fails(tmp_path, text, message):
     with pytest.raises(contrib.ContribError, match=message):
         contrib.read_noise(write(tmp_path / "noise.txt", text))
+
+
+# device groups of the extracted netlist against the schematic netlist
+
+CASES = ROOT / "tests" / "cases" / "contrib"
+GROUP_SCHEMATIC = (CASES / "schematic.spice").read_text()
+GROUP_EXTRACTED = (CASES / "extracted.spice").read_text()
+Q2_SECOND = "X50 y__hbt2 b2__hbt2 vss vss\n+ npn13g2 nx=3\n"
+
+
+def check_case(extracted=GROUP_EXTRACTED, schematic=GROUP_SCHEMATIC):
+    contrib.check_groups(contrib.cell(extracted, "extracted").elements, contrib.cell(schematic, "schematic").elements,
+                         "netlist", "schematic netlist")
+
+
+def line_of(text, name):
+    return next(line for line in text.splitlines(keepends=True) if line.startswith(f"{name} "))
+
+
+def test_matching_groups_pass():
+    check_case()
+
+
+# one unit or finger fewer in each group
+@pytest.mark.parametrize("removed, message", [
+    ("X45", "XQ1 has 1 of nx=3 against 2 of nx=3"),
+    ("X49", "XQ2 has 1 of nx=3 against 2 of nx=3"),
+    ("X54", "XQD1 has none against 1 of nx=3"),
+    ("XQR", "XQR has none against 1 of nx=2"),
+    ("X7", "XCIN1/XCIN2 has 1 of w=70u l=70u against 2 of w=70u l=70u"),
+    ("X3", "XM3 has 1 of w=5u l=0.13u against 2 of w=5u l=0.13u"),
+    ("X5", "XRL1 has none against 1 of w=4u l=1.4u b=0"),
+    ("X29", "XRGF has none against 1 of w=0.5u l=20u b=1"),
+])
+def test_netlist_short_of_a_unit_fails(removed, message):
+    text = GROUP_EXTRACTED.replace(Q2_SECOND, "") if removed == "X49" else \
+        GROUP_EXTRACTED.replace(line_of(GROUP_EXTRACTED, removed), "")
+    with pytest.raises(contrib.ContribError, match=f"netlist does not hold the devices of schematic netlist: {message}$"):
+        check_case(text)
+
+
+# one unit or finger more in each group
+@pytest.mark.parametrize("copied, message", [
+    ("X46", "XQ1 has 3 of nx=3 against 2"),
+    ("X54", "XQD1 has 2 of nx=3 against 1"),
+    ("X2", "XCIN1/XCIN2 has 3 of w=70u l=70u against 2"),
+    ("X1", "XM3 has 3 of w=5u l=0.13u against 2"),
+    ("X5", "XRL1 has 2 of w=4u l=1.4u b=0 against 1"),
+])
+def test_netlist_with_a_unit_more_fails(copied, message):
+    line = line_of(GROUP_EXTRACTED, copied)
+    text = GROUP_EXTRACTED.replace(line, line + line.replace(copied, copied + "0", 1))
+    with pytest.raises(contrib.ContribError, match=message):
+        check_case(text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X45 x__hbt1 b1__hbt1 e1__hbt1 vss npn13g2 nx=3", "X45 x__hbt1 b1__hbt1 e1__hbt1 vss npn13g2 nx=4",
+     "XQ1 has 1 of nx=3, 1 of nx=4 against 2 of nx=3"),
+    ("w=5u l=0.13u pre_layout=0\nX3", "w=5.005u l=0.13u pre_layout=0\nX3", "XM3 has 1 of w=5u l=0.13u, 1 of w=5.005u"),
+    ("rppd l=1.4u w=4u b=0", "rppd l=1.4u w=4u b=1", "XRL1 has 1 of w=4u l=1.4u b=1 against 1 of w=4u l=1.4u b=0"),
+])
+def test_netlist_with_a_unit_of_another_size_fails(old, new, message):
+    assert old in GROUP_EXTRACTED
+    with pytest.raises(contrib.ContribError, match=message):
+        check_case(GROUP_EXTRACTED.replace(old, new))
+
+
+def test_device_that_matches_no_schematic_device_fails():
+    text = GROUP_EXTRACTED.replace("XQR iref", "X60 x__hbt3 b1__hbt3 vss vss npn13g2 nx=3\nXQR iref")
+    with pytest.raises(contrib.ContribError, match=r"holds X60 \(npn13g2 on b1, vss, x\), which match no device"):
+        check_case(text)
+
+
+def test_multiplier_and_fingers_count_as_units():
+    schematic = GROUP_SCHEMATIC.replace("XCIN2 b1 rfin cap_cmim w=70.0e-6 l=70.0e-6 m=1\n", "") \
+        .replace("XCIN1 b1 rfin cap_cmim w=70.0e-6 l=70.0e-6 m=1", "XCIN1 b1 rfin cap_cmim w=70.0e-6 l=70.0e-6 m=2")
+    check_case(schematic=schematic)
+    one_finger = GROUP_SCHEMATIC.replace("w=10.0u l=0.13u ng=2", "w=10.0u l=0.13u ng=1")
+    with pytest.raises(contrib.ContribError, match="XM3 has 2 of w=5u l=0.13u against 1 of w=10u l=0.13u"):
+        check_case(schematic=one_finger)
+
+
+@pytest.mark.parametrize("old, new, where, message", [
+    ("npn13g2 nx=3\nX46", "npn13g2 nx=three\nX46", "extracted", "X45 has nx=three, which is no size"),
+    ("npn13g2 nx=3\nX46", "npn13g2 nx=2.5\nX46", "extracted", "X45 has nx=2.5, which is not a whole number"),
+    ("rppd l=1.4u w=4u", "rppd l=1.4u", "extracted", r"X5 \(rppd\) gives no w"),
+    ("rppd l=1.4u w=4u", "rppd l=1.4u w=0u", "extracted", "X5 has w=0u, which is no size"),
+    ("XM3 outn vdd x vss sg13_lv_nmos w=10.0u", "XM3 outn vdd x vss sg13_lv_nmos w=-10.0u", "schematic",
+     "XM3 has w=-10.0u, which is no size"),
+    ("XCIN2 b1 rfin cap_cmim w=70.0e-6 l=70.0e-6 m=1", "XCIN2 b1 rfin cap_cmim w=70.0e-6 l=70.0e-6 m=0", "schematic",
+     "XCIN2 has m=0, which is no size"),
+])
+def test_garbled_size_fails(old, new, where, message):
+    if where == "extracted":
+        assert old in GROUP_EXTRACTED
+        call = {"extracted": GROUP_EXTRACTED.replace(old, new, 1)}
+    else:
+        assert old in GROUP_SCHEMATIC
+        call = {"schematic": GROUP_SCHEMATIC.replace(old, new, 1)}
+    with pytest.raises(contrib.ContribError, match=message):
+        check_case(**call)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("70.0e-6", 70e-6), ("70u", 70e-6), ("40.0u", 40e-6), ("1.4e-6", 1.4e-6), ("5meg", 5e6), ("2k", 2e3),
+    ("3", 3.0), ("0.5um", 0.5e-6), ("abc", None), ("", None), ("1.2.3", None),
+])
+def test_spice_numbers(text, value):
+    found = contrib.spice_number(text)
+    assert found == (None if value is None else pytest.approx(value))
+
+
+@pytest.mark.parametrize("mode", ["im3", "noise"])
+def test_netlist_short_of_a_q1_unit_fails_without_figures(tmp_path, capsys, mode):
+    netlist = write(tmp_path / "cut.spice", GROUP_EXTRACTED.replace(line_of(GROUP_EXTRACTED, "X46"), ""))
+    schematic = CASES / "schematic.spice"
+    bench = write(tmp_path / "tb_noise.spice", NOISE_BENCH)
+    code, out, err = run_main(capsys, mode, "--netlist", str(netlist), "--corner", "slow_hot", "--band", "l1",
+                              "--limits", str(LIMITS), "--schematic", str(schematic), "--bench", str(bench),
+                              "--out", str(tmp_path / "run"))
+    assert code == 1
+    assert out == ""
+    assert "XQ1 has 1 of nx=3 against 2 of nx=3" in err
+    assert not (tmp_path / "run").exists()
+    print(f"test_contrib: {mode} refused a netlist short of a Q1 unit")
