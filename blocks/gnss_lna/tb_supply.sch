@@ -96,11 +96,8 @@ only_toplevel=false
 value=".control
 op
 let idd_ma = -i(VDD) * 1000
-let vce_q1 = v(x1.x) - v(e1)
-let vbc_q1 = v(x1.b1) - v(x1.x)
-let vce_q2 = v(x1.y)
-let vbc_q2 = v(x1.b2) - v(x1.y)
-print idd_ma vce_q1 vbc_q1 vce_q2 vbc_q2
-* every nMOS, for the headroom script
+print idd_ma
+* every node and every nMOS, for the headroom script
+print all > supply_op.txt
 show n : vds vdss
 .endc"}

@@ -1,0 +1,1 @@
+* a netlist without the cell
