@@ -26,6 +26,9 @@ TONE_SLOPE = (0.8, 1.2)
 FLOOR_MARGIN_DB = 20.0
 FLOOR_BINS = 8
 SOURCE_RESISTANCE = 50.0
+LEVEL_TOLERANCE_DB = 0.1
+
+WAVES = ("time", "v(outp)", "v(outn)", "v(src)", "v(tone)")
 
 PRODUCTS = ("f1", "f2", "lower", "upper")
 NAMES = {"f1": "tone f1", "f2": "tone f2", "lower": "lower IM3 (2 f1 - f2)", "upper": "upper IM3 (2 f2 - f1)"}
@@ -134,7 +137,7 @@ def measure(time, outp, outn, f1, f2, where="the run"):
 
 
 def read(path):
-    """time, v(outp) and v(outn) of an ngspice raw file."""
+    """time, v(outp), v(outn), v(src) and v(tone) of an ngspice raw file."""
     path = Path(path)
     if not path.is_file():
         raise IP3Error(f"{path} is missing: the deck wrote no such raw file")
@@ -144,18 +147,42 @@ def read(path):
         plots = len(raw.plots)
         if plots != 1:
             raise IP3Error(f"{path} holds {plots} plots, and the deck must write one run a file")
-        missing = [name for name in ("time", "v(outp)", "v(outn)") if name not in names]
+        missing = [name for name in WAVES if name not in names]
         if missing:
             raise IP3Error(f"{path} holds no {' and no '.join(missing)}")
-        waves = [numpy.asarray(raw.get_trace(names[name]).get_wave(0)) for name in ("time", "v(outp)", "v(outn)")]
+        waves = [numpy.asarray(raw.get_trace(names[name]).get_wave(0)) for name in WAVES]
     except IP3Error:
         raise
     except Exception as error:
         raise IP3Error(f"cannot read {path}: {error}") from None
 
     # take abs of the real part of time, because spicelib can hand back the axis negative or complex
-    time, outp, outn = (numpy.real(wave) for wave in waves)
-    return numpy.abs(time), outp, outn
+    time, *voltages = (numpy.real(wave) for wave in waves)
+    return (numpy.abs(time), *voltages)
+
+
+def drive(time, src, tone, f1, f2, where="the run"):
+    """Available power (dBm) of each tone, from the EMFs v(src) - v(tone) at f1 and v(tone) at f2."""
+    time, src, tone = (numpy.asarray(wave, dtype=float) for wave in (time, src, tone))
+    if not len(time) == len(src) == len(tone):
+        raise IP3Error(f"{where}: time, v(src) and v(tone) hold {len(time)}, {len(src)} and {len(tone)} points")
+    if not (numpy.isfinite(src).all() and numpy.isfinite(tone).all()):
+        raise IP3Error(f"{where}: v(src) or v(tone) holds a value that is not a finite number")
+    points, step = _grid(time, where)
+    window = points * step
+    found = {}
+    for name, wave, frequency in (("f1", src - tone, f1), ("f2", tone, f2)):
+        amplitude = 2 * abs(numpy.fft.rfft(wave)[round(frequency * window)]) / points
+        found[name] = dbm(amplitude) if amplitude > 0 else -math.inf
+    return found
+
+
+def check_drive(found, told, name, where):
+    """Refuse a run whose tones differ from the level that the sign-off gives in name."""
+    for tone, level in found.items():
+        if not abs(level - told) <= LEVEL_TOLERANCE_DB:
+            raise IP3Error(f"{where}: tone {tone} ran at {level:.2f} dBm, and {name} gives {told:g} dBm, more than "
+                           f"{LEVEL_TOLERANCE_DB:g} dB away, so the intercept would rest on a level that the deck did not run")
 
 
 def _setting(environ, name):
@@ -226,12 +253,17 @@ def figures(band, high, low, pin_high, pin_low):
     return found, problems
 
 
-def band_spectra(folder, band, f1, f2):
+def band_spectra(folder, band, f1, f2, told):
+    """{level: Spectrum} of a band, where told is {level: (input level in dBm, the setting that gave it)}."""
     spectra = {}
     for level in LEVELS:
         path = Path(folder) / f"ip3_{band}_{level}.raw"
         progress(f"reading {path}")
-        spectrum = measure(*read(path), f1, f2, where=path.name)
+        time, outp, outn, src, tone = read(path)
+        spectrum = measure(time, outp, outn, f1, f2, where=path.name)
+        found = drive(time, src, tone, f1, f2, where=path.name)
+        progress(f"{path.name}: tones of {found['f1']:.3f} and {found['f2']:.3f} dBm")
+        check_drive(found, *told[level], path.name)
         floor = dbm(spectrum.floor) if spectrum.floor > 0 else -math.inf
         progress(f"{path.name}: {spectrum.points} points at {spectrum.step * 1e12:.4g} ps, levels (dBm) "
                  + " ".join(f"{product} {spectrum.level(product):.2f}" for product in PRODUCTS) + f" floor {floor:.1f}")
@@ -258,7 +290,8 @@ def main(argv=None):
     for band in BANDS:
         try:
             f1, f2 = tones(os.environ, band)
-            spectra = band_spectra(args.folder, band, f1, f2)
+            told = {"high": (pin_high, PIN_HIGH), "low": (pin_low, PIN_LOW)}
+            spectra = band_spectra(args.folder, band, f1, f2, told)
         except IP3Error as error:
             problems.append(str(error))
             continue

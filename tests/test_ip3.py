@@ -72,26 +72,40 @@ def sloped(product, slope):
     return ip3.measure(*tones(**high), F1, F2), ip3.measure(*tones(**low), F1, F2)
 
 
-def write_raw(path, time, outp, outn, flags="real"):
+def sources(time, levels, f1=F1, f2=F2):
+    """v(src) and v(tone) of the deck's two stacked sources, each tone at its level (dBm) of available power."""
+    tone = ip3.emf(levels[1]) * numpy.sin(2 * math.pi * f2 * time)
+    return tone + ip3.emf(levels[0]) * numpy.sin(2 * math.pi * f1 * time), tone
+
+
+def write_raw(path, time, outp, outn, src, tone, flags="real"):
     """An ngspice binary raw file of one transient run."""
     header = "\n".join([
         "Title: scry ip3 test", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis (linearized)",
-        f"Flags: {flags}", "No. Variables: 3", f"No. Points: {len(time)}", "Variables:",
-        "\t0\ttime\ttime", "\t1\tv(outp)\tvoltage", "\t2\tv(outn)\tvoltage", "Binary:", ""])
+        f"Flags: {flags}", "No. Variables: 5", f"No. Points: {len(time)}", "Variables:",
+        "\t0\ttime\ttime", "\t1\tv(outp)\tvoltage", "\t2\tv(outn)\tvoltage", "\t3\tv(src)\tvoltage",
+        "\t4\tv(tone)\tvoltage", "Binary:", ""])
     kind = "<c16" if flags == "complex" else "<f8"
-    data = numpy.column_stack([time, outp, outn]).astype(kind)
+    data = numpy.column_stack([time, outp, outn, src, tone]).astype(kind)
     Path(path).write_bytes(header.encode() + data.tobytes())
 
 
-def write_bench(folder, runs=None):
-    """The four raw files of a good run, with runs {name: waveform} in place of some."""
+RUNS = {"l2_high": (PIN_HIGH, F1, F2), "l2_low": (PIN_LOW, F1, F2),
+        "l1_high": (PIN_HIGH, L1_F1, L1_F2), "l1_low": (PIN_LOW, L1_F1, L1_F2)}
+
+
+def write_bench(folder, runs=None, levels=None):
+    """The four raw files of a good run, with runs {name: waveform} in place of some, and the sources of some at
+    levels {name: (f1 dBm, f2 dBm)} in place of the run's own level."""
     waves = {
         "l2_high": cubic(PIN_HIGH), "l2_low": cubic(PIN_LOW),
         "l1_high": cubic(PIN_HIGH, L1_F1, L1_F2, a3=A3 / 2), "l1_low": cubic(PIN_LOW, L1_F1, L1_F2, a3=A3 / 2),
     }
     waves.update(runs or {})
     for name, wave in waves.items():
-        write_raw(Path(folder) / f"ip3_{name}.raw", *wave)
+        pin, f1, f2 = RUNS[name]
+        drive = (levels or {}).get(name, (pin, pin))
+        write_raw(Path(folder) / f"ip3_{name}.raw", *wave, *sources(wave[0], drive, f1, f2))
 
 
 def run(folder, capsys, monkeypatch, environment=ENVIRONMENT):
@@ -294,10 +308,11 @@ def test_bench_prints_every_figure(tmp_path, capsys, monkeypatch):
 @pytest.mark.parametrize("flags, sign", [("real", -1), ("complex", 1)])
 def test_time_axis_negative_or_complex(tmp_path, flags, sign):
     time, outp, outn = cubic(PIN_HIGH)
-    write_raw(tmp_path / "run.raw", sign * time, outp, outn, flags)
+    write_raw(tmp_path / "run.raw", sign * time, outp, outn, *sources(time, (PIN_HIGH, PIN_HIGH)), flags)
     read = ip3.read(tmp_path / "run.raw")
     assert numpy.allclose(read[0], time, rtol=0, atol=1e-18)
-    assert ip3.measure(*read, F1, F2).f1 > 0
+    assert ip3.measure(*read[:3], F1, F2).f1 > 0
+    assert ip3.drive(read[0], read[3], read[4], F1, F2) == {"f1": pytest.approx(PIN_HIGH), "f2": pytest.approx(PIN_HIGH)}
 
 
 def test_slope_of_two_fails_after_printing(tmp_path, capsys, monkeypatch):
@@ -357,3 +372,54 @@ def test_bad_levels_fail(tmp_path, capsys, monkeypatch, high, low, message):
     code, figures, err = run(tmp_path, capsys, monkeypatch, environment)
     assert code == 1 and not figures
     assert message in err
+
+
+def test_levels_above_the_run_fail(tmp_path, capsys, monkeypatch):
+    # the settings 10 dB above the levels that the deck ran would give an intercept 10 dB high
+    write_bench(tmp_path)
+    environment = dict(ENVIRONMENT, SIGNOFF_IP3_PIN_DBM=str(PIN_HIGH + 10), SIGNOFF_IP3_PIN_LOW_DBM=str(PIN_LOW + 10))
+    code, figures, err = run(tmp_path, capsys, monkeypatch, environment)
+    assert code == 1 and not figures
+    assert "ip3_l2_high.raw: tone f1 ran at -40.00 dBm, and SIGNOFF_IP3_PIN_DBM gives -30 dBm" in err
+    assert "ip3_l1_high.raw: tone f1 ran at -40.00 dBm" in err
+
+
+@pytest.mark.parametrize("run_name, setting", [("l2_high", "SIGNOFF_IP3_PIN_DBM"), ("l1_low", "SIGNOFF_IP3_PIN_LOW_DBM")])
+@pytest.mark.parametrize("tone", [0, 1])
+@pytest.mark.parametrize("offset, holds", [(0.09, True), (0.11, False), (-0.09, True), (-0.11, False)])
+def test_level_tolerance(tmp_path, capsys, monkeypatch, run_name, setting, tone, offset, holds):
+    pin = RUNS[run_name][0]
+    drive = [pin, pin]
+    drive[tone] += offset
+    write_bench(tmp_path, levels={run_name: tuple(drive)})
+    code, figures, err = run(tmp_path, capsys, monkeypatch)
+    if holds:
+        assert code == 0, err
+    else:
+        band = run_name[:2]
+        assert code == 1
+        assert f"iip3_{band}_dbm" not in figures
+        assert f"ip3_{run_name}.raw: tone f{tone + 1} ran at {pin + offset:.2f} dBm, and {setting} gives {pin:g} dBm" in err
+
+
+def test_raw_file_without_sources_fails(tmp_path, capsys, monkeypatch):
+    write_bench(tmp_path)
+    time, outp, outn = cubic(PIN_HIGH)
+    path = tmp_path / "ip3_l2_high.raw"
+    header = "\n".join(["Title: t", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis", "Flags: real",
+                        "No. Variables: 3", f"No. Points: {POINTS}", "Variables:", "\t0\ttime\ttime",
+                        "\t1\tv(outp)\tvoltage", "\t2\tv(outn)\tvoltage", "Binary:", ""])
+    path.write_bytes(header.encode() + numpy.column_stack([time, outp, outn]).astype("<f8").tobytes())
+    code, figures, err = run(tmp_path, capsys, monkeypatch)
+    assert code == 1
+    assert "holds no v(src) and no v(tone)" in err
+    assert "iip3_l2_dbm" not in figures and "iip3_l1_dbm" in figures
+
+
+def test_silent_tone_fails():
+    time = grid()
+    src, tone = sources(time, (PIN_HIGH, PIN_HIGH))
+    found = ip3.drive(time, src - tone, numpy.zeros(POINTS), F1, F2)
+    assert found["f2"] == -math.inf
+    with pytest.raises(ip3.IP3Error, match="tone f2 ran at -inf dBm"):
+        ip3.check_drive(found, PIN_HIGH, ip3.PIN_HIGH, "the run")

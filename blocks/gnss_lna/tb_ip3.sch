@@ -145,33 +145,34 @@ value=".param band=0 level=0
 .csparam tstop=\{settle+window-step\}
 .csparam tstart=\{settle\}
 .option method=gear reltol=1e-4
+* the two EMFs, v(src) - v(tone) and v(tone), go with each run for the level check
 .control
 * L2 band, high level
 alterparam band=0
 alterparam level=0
 reset
 tran $&tstep $&tstop $&tstart $&tstep
-linearize v(outp) v(outn)
-write ip3_l2_high.raw v(outp) v(outn)
+linearize v(outp) v(outn) v(src) v(tone)
+write ip3_l2_high.raw v(outp) v(outn) v(src) v(tone)
 * L2 band, low level
 alterparam band=0
 alterparam level=1
 reset
 tran $&tstep $&tstop $&tstart $&tstep
-linearize v(outp) v(outn)
-write ip3_l2_low.raw v(outp) v(outn)
+linearize v(outp) v(outn) v(src) v(tone)
+write ip3_l2_low.raw v(outp) v(outn) v(src) v(tone)
 * L1 band, high level
 alterparam band=1
 alterparam level=0
 reset
 tran $&tstep $&tstop $&tstart $&tstep
-linearize v(outp) v(outn)
-write ip3_l1_high.raw v(outp) v(outn)
+linearize v(outp) v(outn) v(src) v(tone)
+write ip3_l1_high.raw v(outp) v(outn) v(src) v(tone)
 * L1 band, low level
 alterparam band=1
 alterparam level=1
 reset
 tran $&tstep $&tstop $&tstart $&tstep
-linearize v(outp) v(outn)
-write ip3_l1_low.raw v(outp) v(outn)
+linearize v(outp) v(outn) v(src) v(tone)
+write ip3_l1_low.raw v(outp) v(outn) v(src) v(tone)
 .endc"}
