@@ -40,10 +40,14 @@ Built benches
        referred to t_ref by F = 1 + (F_T - 1) T / t_ref), and s21 (least) and
        s22 (highest) of each band for the datasheet.
    * - supply
-     - ``op`` with rfin held at 0 V, Ls on e1 and cload on each output.
-     - idd_ma, vce_q1, vbc_q1, vce_q2, vbc_q2, and vds_margin_min, the least
-       VDS - VDsat of the nMOS devices, which the post script
-       ``python3 -m scry.headroom`` reads from the deck's ``show`` table.
+     - ``op`` with rfin held at 0 V, Ls on e1 and cload on each output. The
+       deck writes every node voltage to ``supply_op.txt`` and lists the
+       nMOS devices with ``show n : vds vdss``.
+     - idd_ma from the deck. From the post script ``python -m
+       scry.headroom``: vce_q1 and vce_q2, the least VCE over the
+       npn13G2 units of Q1 and Q2; vbc_q1 and vbc_q2, the greatest VBC over
+       the same units; vds_margin_min, the least VDS - VDsat of the nMOS
+       devices.
 
 The circuit temperature for the 290 K referral is read inside the deck from a
 behavioural source with V = temper, so the deck needs no copy of the corner's
@@ -53,6 +57,57 @@ noise factor of 1.723 at 85 C, which is 2.77 dB when referred to 290 K by
 hand, against 2.79 dB from the sparam bench on that netlist (a study deck
 outside the repository, before the wiring of b1 and e1 was widened). The
 noise bench makes this comparison at every corner of every sign-off.
+
+Headroom
+--------
+
+The headroom script reads the run folder of the supply bench: the deck that
+ran (``run.sp``) with the netlist it includes, the log and
+``supply_op.txt``. The devices come from that netlist, so the script holds
+on the schematic and on the extracted netlist, where ``signoff`` renumbers
+them.
+
+Q1 is every npn13G2 of gnss_lna with its collector on net x, and Q2 every
+one with its collector on net y. On the schematic the units sit on the label
+nodes. On the wired netlist each unit has its own nodes (``x__hbt1``,
+``e1__hbt1`` and so on) behind the measured wiring of ``layout/wire_r.py``,
+and VCE and VBC are read there, so the drop across that wiring is included.
+
+vds_margin_min needs a vds and vdss column for every sg13_lv_nmos of the
+netlist. The script fails, with a message and exit code 1, when the log
+lacks a device, lists a device twice, lists an nMOS that the netlist does
+not hold, has a line with an ngspice error anywhere, or has a table with a
+row missing, garbled or running on. It also fails when the netlist has no
+unit of Q1 or Q2, or when ``supply_op.txt`` lacks one of their terminals.
+
+The wiring moves the VCE figures at slow_hot as follows (``signoff sim
+signoff/gnss_lna.toml supply --corner slow_hot``, with and without
+``--schematic``, before and after the change to the terminals). On the
+wired netlist the least unit of Q1 is 3.8 mV under the label nodes, and
+the least unit of Q2 is 1.0 mV under them. The Q1 figure agrees with
+a reading of ``supply_op.txt`` of that run, x__hbt4 - e1__hbt4 = 0.42334 -
+0.00281 = 0.42053 V. vds_margin_min was 0.25015 V on
+the wired netlist and 0.26047 V on the schematic in both runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Netlist
+     - vce_q1 at the labels (V)
+     - vce_q1 at the units (V)
+     - vce_q2 at the labels (V)
+     - vce_q2 at the units (V)
+   * - schematic
+     - 0.43153
+     - 0.43153
+     - 0.42017
+     - 0.42017
+   * - wired
+     - 0.42431
+     - 0.42053
+     - 0.40883
+     - 0.40781
 
 Gain, noise, ip3 and stability
 ------------------------------
@@ -94,10 +149,15 @@ Gain, noise, ip3 and stability
        band with the board's R at its centre. Each run settles for 200 ns
        and then records a 200 ns window, whole periods of the 5 MHz bin, at
        a 10 ps step (method gear, reltol 1e-4); the deck writes the window
-       of v(outp) and v(outn) to ip3_BAND_LEVEL.raw. The post script
-       ``python -m scry.ip3`` takes a coherent FFT of the differential
-       output and checks the window, the noise floor under each product and
-       the slopes.
+       of v(outp) and v(outn) to ip3_BAND_LEVEL.raw, together with the
+       two source EMFs, v(src) - v(tone) for f1 and v(tone) for f2. The
+       post script ``python -m scry.ip3`` takes a coherent FFT of the
+       differential output and checks the window, the noise floor under
+       each product and the slopes. It also takes each tone's available
+       power from its EMF and fails where it lies more than 0.1 dB from
+       the level that the sign-off gives the script (SIGNOFF_IP3_PIN_DBM
+       and SIGNOFF_IP3_PIN_LOW_DBM), because the intercept is computed
+       from that level.
      - iip3_l2_dbm and iip3_l1_dbm, the lower of the two IM3 products' IIP3
        at ip3_pin_dbm, IIP3 = Pin + (tone - IM3) / 2, with 2 f1 - f2
        against f1 and 2 f2 - f1 against f2; each product's own figure; the
