@@ -186,6 +186,11 @@ settling. A 20 ps step gave IIP3 0.15 to 0.22 dB higher, and 50 ns of
 settling at 20 ps moved it by about 0.1 dB, so the bench keeps 10 ps and
 200 ns.
 
+The tones that the deck records lay within 0.011 dB of ip3_pin_dbm and
+ip3_pin_low_dbm in two runs of ``signoff sim signoff/gnss_lna.toml ip3``, at
+tt with ``--schematic`` and at slow_hot on the wired netlist, well inside
+the 0.1 dB that the post script allows.
+
 Layout rule benches
 -------------------
 
