@@ -1,9 +1,9 @@
 # Scry and its blocks
 
-PYTHON ?= python3
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 VENV = build/venv
+PYTHON = $(VENV)/bin/python
 BLOCK = build/gnss_lna
 BENCHES = sparam supply gain noise ip3 stability
 XSCHEM_HOME = $(CURDIR)/build/xschem-home
@@ -12,18 +12,32 @@ XSCHEM = $(XSCHEM_RUN) -n
 
 export PDK_ROOT
 
-.PHONY: all setup size report balance netlist layout wired signoff test variants clean
+.PHONY: all setup size report balance netlist layout wired signoff test variants clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff
 
 # set up the Python environment
+# Every Python step runs the venv's interpreter, which is made from PYTHON_EXE and sees its KLayout
+# module, so that the layout, the rule scripts and the tests read the same KLayout whatever PATH holds.
+KLAYOUT_VERSION = import sys, klayout.db as db; print(sys.version.split()[0], db.__version__, db.__file__)
+
 setup: $(VENV)/done
 
-$(VENV)/done: pyproject.toml
-	$(PYTHON) -m venv --system-site-packages $(VENV)
+$(VENV)/done: pyproject.toml $(VENV)/interpreter
+	$(PYTHON_EXE) -m venv --clear --system-site-packages $(VENV)
+	found=$$($(PYTHON) -c '$(KLAYOUT_VERSION)' 2>/dev/null); wanted=$$($(PYTHON_EXE) -c '$(KLAYOUT_VERSION)'); \
+	[ "$$found" = "$$wanted" ] || { echo "setup: the venv made from $(PYTHON_EXE) reads Python and KLayout as '$$found', not '$$wanted'" >&2; exit 1; }
 	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(PYTHON_EXE) -c '$(KLAYOUT_VERSION)' > $(VENV)/interpreter
 	touch $@
+
+# record the interpreter and its KLayout, rewritten only when they change so that the venv follows them
+$(VENV)/interpreter: FORCE
+	@mkdir -p $(VENV)
+	@found=$$($(PYTHON_EXE) -c '$(KLAYOUT_VERSION)' 2>/dev/null) || { \
+	  echo "setup: $(PYTHON_EXE) is no Python with KLayout's module (klayout.db); set PYTHON_EXE to one" >&2; exit 1; }; \
+	[ "$$(cat $@ 2>/dev/null)" = "$$found" ] || echo "$$found" > $@
 
 # size the block from its specification and design file, then report on the schematic of the new sizes
 SIZE = $(VENV)/bin/scry size signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --command-line "make size"
@@ -40,16 +54,16 @@ report: setup netlist
 
 # hold step 3's Cc against a sweep of Cc on the schematic
 balance: setup netlist
-	$(VENV)/bin/python -m scry balance signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist $(BLOCK)/gnss_lna.spice
+	$(PYTHON) -m scry balance signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist $(BLOCK)/gnss_lna.spice
 
 # netlist schematic and testbenches
 netlist: $(BLOCK)/gnss_lna.spice $(addprefix $(BLOCK)/tb_,$(addsuffix .spice,$(BENCHES)))
 
-$(BLOCK)/sizes.tcl: blocks/gnss_lna/sizes.toml blocks/gnss_lna/gnss_lna.sch scry/sizes.py
+$(BLOCK)/sizes.tcl: blocks/gnss_lna/sizes.toml blocks/gnss_lna/gnss_lna.sch scry/sizes.py | setup
 	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --schematic blocks/gnss_lna/gnss_lna.sch --tcl $@
 
 # The input pair's vector instances take their widths from the sizes (units.tcl) before the netlist is written.
-$(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/units.tcl $(BLOCK)/sizes.tcl
+$(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/units.tcl $(BLOCK)/sizes.tcl | setup
 	mkdir -p $(XSCHEM_HOME)/.xschem
 	$(XSCHEM_RUN) --tcl "set undo_type memory; source $(BLOCK)/sizes.tcl; set top_is_subckt 1" \
 		--command "source blocks/gnss_lna/units.tcl" -o $(BLOCK) $<
@@ -68,17 +82,17 @@ layout: $(BLOCK)/gnss_lna.gds
 
 # The kit's PCell library writes and deletes fixed file names in TMPDIR when it loads, so runs that
 # start together (the sign-off's faults) each get a folder of their own.
-$(BLOCK)/gnss_lna.gds: blocks/gnss_lna/layout.py blocks/gnss_lna/sizes.toml $(wildcard layout/*.py)
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) blocks/gnss_lna/layout.py; status=$$?; rm -rf $$tmp; exit $$status
+$(BLOCK)/gnss_lna.gds: blocks/gnss_lna/layout.py blocks/gnss_lna/sizes.toml $(wildcard layout/*.py) $(VENV)/done
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON) blocks/gnss_lna/layout.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # Magic's extraction with the measured wiring to each npn13G2 terminal, which the sign-off simulates
 # Magic extracts no wire resistance to an npn13G2, so layout/wire_r.py measures it on the GDS.
 wired: $(BLOCK)/gnss_lna_wired.spice
 
-$(BLOCK)/gnss_lna_wired.spice: $(BLOCK)/gnss_lna.gds $(BLOCK)/gnss_lna.spice layout/wire_r.py scry/wiring.py | setup
+$(BLOCK)/gnss_lna_wired.spice: $(BLOCK)/gnss_lna.gds $(BLOCK)/gnss_lna.spice layout/wire_r.py scry/wiring.py $(VENV)/done
 	signoff extract signoff/gnss_lna.toml gnss_lna -D wired= --to build/magic --out build/signoff/magic
-	$(VENV)/bin/python layout/wire_r.py $(BLOCK)/gnss_lna.gds --cell gnss_lna --json $(BLOCK)/wire_r.json
-	$(VENV)/bin/python -m scry.wiring --extracted build/magic/gnss_lna.spice --wiring $(BLOCK)/wire_r.json --write $@
+	$(PYTHON) layout/wire_r.py $(BLOCK)/gnss_lna.gds --cell gnss_lna --json $(BLOCK)/wire_r.json
+	$(PYTHON) -m scry.wiring --extracted build/magic/gnss_lna.spice --wiring $(BLOCK)/wire_r.json --write $@
 
 # sign off the block
 signoff: setup netlist layout report wired
@@ -86,12 +100,12 @@ signoff: setup netlist layout report wired
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: setup netlist
-	$(VENV)/bin/python -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # build every size variant in its own copy under build/variants/ and run DRC and LVS on it, at most JOBS
 # at once when JOBS is given (kept out of CI because it takes minutes)
 variants: setup
-	$(VENV)/bin/python -m scry.variants tests/cases/size_variants.toml $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m scry.variants tests/cases/size_variants.toml $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

@@ -17,9 +17,8 @@ under `$PDK_ROOT` (default `/opt/pdk`):
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and the planted faults |
 | xschem | netlisting the schematic and the testbenches |
 | ngspice | every simulation, run by `signoff` |
-| KLayout's Python module (`$PYTHON_EXE`, or `python3` with `klayout`) | the layout script |
-| python3 (3.11 or newer) with venv | Scry and the tests, with numpy, scipy, sympy, spicelib, matplotlib and pytest from PyPI (`make setup` installs them in `build/venv`) |
-| make, patch | the build and the planted faults |
+| Python 3.11 or newer with venv and KLayout's module 0.30.12 or newer (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) | `build/venv`, made from it by `make setup` with numpy, scipy, sympy, spicelib, matplotlib and pytest from PyPI, which runs Scry, the layout script, the rule scripts, the sign-off's posts and the tests |
+| make, patch, git | the build, the planted faults and the size variants |
 
 `signoff` is a tool that this project needs and does not contain. Only a run
 whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
