@@ -219,6 +219,74 @@ Magic's netlist with the wiring of b1, e1, x, b2 and y to each unit added
 from the drawn shapes (``make wired``). ``doc/wiring.rst`` gives the method,
 the kit's sheet and via values and the figures.
 
+One KLayout for every script
+----------------------------
+
+The layout script, ``layout/lu_b.py``, ``layout/wide_space.py``,
+``layout/wire_r.py``, every post and command of the sign-off and the tests run
+on the venv's Python (``build/venv/bin/python``). ``make setup`` makes the
+venv with the system's site packages from the interpreter that ``PYTHON_EXE``
+names (default ``/opt/eda/bin/python3``, Python 3.11.7 with KLayout 0.30.12),
+so the figures do not depend on which ``python3`` comes first on your PATH.
+``make setup`` refuses an interpreter that cannot import ``klayout.db`` and a
+venv that reads another KLayout than its interpreter, and it makes the venv
+again when the interpreter or its KLayout changes.
+
+The rule scripts copy every shape out of the Layout that they read. KLayout
+0.30.8 returns an empty region for a layer of a single polygon once the Layout
+is freed, when the region was built on the cell's shape iterator, so a GDS
+with one N+ box and no tie read as clean (``tests/test_gdsread.py`` and
+``tests/test_lu_b.py`` hold both cases).
+
+``layout/wire_r.py`` refuses a KLayout older than 0.30.12. Release 0.30.8
+ignores the extractor's mesh settings (fixed by KLayout pull request 2431).
+In a run outside CI, the strip of 40 squares of Metal1 behind the label's bar
+in ``tests/test_wire_r.py`` read 4.140 ohm under 0.30.8 with each of four
+meshes, which is less than its 40 squares alone (4.400 ohm). Under 0.30.12 it
+read 4.533 ohm with the script's mesh (triangles of 1 um2 at most and
+``triangulation_min_b`` 0.5), 4.558 ohm with a quarter of that area and
+3.880 ohm with no refinement.
+
+The two KLayout modules on this machine were compared once, outside CI, on
+the GDS that ``make layout`` built under 0.30.12 from the committed sizes. The
+0.30.8 venv was made with ``/usr/bin/python3 -m venv --system-site-packages``
+(Python 3.13.5) and given numpy 2.2.4 and pytest 9.2.0 from PyPI. Each venv
+ran ``python -m pytest -q tests/test_lu_b.py tests/test_wide_space.py
+tests/test_wire_r.py tests/test_layout_primitives.py tests/test_gdsread.py``
+and ``python layout/SCRIPT.py build/gnss_lna/gnss_lna.gds --cell gnss_lna``
+for lu_b, wide_space and wire_r.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Run
+     - KLayout 0.30.12
+     - KLayout 0.30.8
+   * - Tests
+     - 196 passed
+     - 179 passed, and the 17 command-line tests of ``test_wire_r.py`` fail
+       because wire_r refuses the release
+   * - lu_b
+     - 55 N+ areas, 5 contacted ties, 0 violations, worst 10.950 um
+     - the same
+   * - wide_space
+     - 0 violations, least 0.220 um at (278.610, 152.865) um
+     - the same
+   * - wire_r
+     - e1 joined 0.9737 ohm, b1 1.1387, x 0.6949, b2 1.0276, y 0.3716
+     - refused (exit 2)
+   * - wire_r with the release check lifted by hand
+     -
+     - e1 joined 0.9087 ohm (6.7 % low, and each e1 unit 0.065 to 0.066 ohm low),
+       b1 1.1309, x 0.6890, b2 1.0219, y 0.3706
+
+The scripts of the commit before this change gave the same wire_r figures
+under 0.30.8 as the lifted run, so the wiring's difference comes from the
+extractor alone. On this GDS they also gave the same lu_b and wide_space
+figures as the table. Under 0.30.8 they failed 11 LU.b tests and the wire_r
+test of unequal parallel paths.
+
 Figures of the drawn block
 --------------------------
 

@@ -85,6 +85,16 @@ def check_layers(layout, layers, path):
         raise RuleInputError(f"{path} has layers that the layer map does not name: {', '.join(unknown)}")
 
 
+def flat_region(cell, index):
+    """The shapes of one layer under a cell, flattened and copied into a region of its own."""
+    # Copy the shapes in rather than build the region on the cell's iterator. Under KLayout 0.30.8 such
+    # a region, merged to a single polygon, still reads the Layout and comes back empty once it is freed.
+    region = db.Region()
+    if index is not None:
+        region.insert(cell.begin_shapes_rec(index))
+    return region
+
+
 def load(path, cell_name=None, layer_map=None, needed=()):
     """Merged regions of the needed layers, flattened from the cell, with the dbu and cell name."""
     layers = read_map(layer_map, needed)
@@ -93,8 +103,14 @@ def load(path, cell_name=None, layer_map=None, needed=()):
     regions = {}
     for name in needed:
         index = layout.find_layer(*layers[name])
-        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-        regions[name.split(".")[0]] = region.merged()
+        regions[name.split(".")[0]] = flat_region(cell, index).merged()
+
+    # refuse a cell with nothing to judge
+    if all(region.is_empty() for region in regions.values()):
+        if cell.bbox().empty():
+            raise RuleInputError(f"cell {cell.name} of {path} is empty, so there is nothing to judge")
+        raise RuleInputError(f"cell {cell.name} of {path} draws nothing on {', '.join(needed)}, "
+                             "so there is nothing to judge")
     return regions, layout.dbu, cell.name
 
 

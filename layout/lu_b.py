@@ -130,10 +130,6 @@ def measure(layers, dbu=0.001):
 
 def report(areas, tie_count, limit=LIMIT):
     print(f"lu_b: {len(areas)} N+ areas outside a well, {tie_count} contacted substrate ties, limit {limit:.3f} um")
-    if not areas:
-        print("lu_b: no N+ area outside a well, nothing to judge")
-        print("violations = 0")
-        return 0
     over = sorted((area for area in areas if area.distance > limit), key=lambda area: -area.distance)
     worst = max(areas, key=lambda area: area.distance)
     if tie_count == 0:
@@ -161,6 +157,9 @@ def main(argv=None):
             gdsread.check_netlist(options.netlist, cell_name)
         print(f"lu_b: reading {options.gds}, cell {cell_name}", flush=True)
         areas, tie_count = measure(layers, dbu)
+        if not areas:
+            raise RuleInputError(f"cell {cell_name} of {options.gds} has no N+ area outside a well, "
+                                 "so there is nothing to judge")
     except RuleInputError as error:
         print(f"lu_b: {error}", file=sys.stderr)
         return 2

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,6 +45,11 @@ MAX_TRIANGLE = 1.0  # um2
 MIN_B = 0.5
 CUT_SIZES = [0.19, 0.19, 0.19, 0.19, 0.42]  # um
 
+# Refuse a KLayout older than the release that these figures were checked on. Release 0.30.8 ignores
+# the two mesh settings above (fixed by KLayout pull request 2431) and reads a strip of 40 squares as
+# 37.6 squares.
+LEAST_KLAYOUT = (0, 30, 12)
+
 
 @dataclass
 class Terminal:
@@ -79,6 +85,16 @@ class Net:
     nodes: int
 
 
+def check_klayout(version=None):
+    version = db.__version__ if version is None else version
+    numbers = re.fullmatch(r"(\d+)\.(\d+)\.(\d+)\S*", str(version).strip())
+    if not numbers:
+        raise RuleInputError(f"KLayout's version {version!r} can't be read")
+    if tuple(int(number) for number in numbers.groups()) < LEAST_KLAYOUT:
+        least = ".".join(map(str, LEAST_KLAYOUT))
+        raise RuleInputError(f"KLayout {version} is older than {least}, whose extractor honours the mesh settings")
+
+
 def layer_names():
     names = [f"{name}.drawing" for name in CONDUCTORS + CUTS]
     names += [f"{name}.text" for name in CONDUCTORS] + list(PINS) + ["TEXT.drawing"]
@@ -89,7 +105,7 @@ def flat_regions(layout, cell, numbers):
     regions = {}
     for name in CONDUCTORS + CUTS:
         index = layout.find_layer(*numbers[f"{name}.drawing"])
-        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        region = gdsread.flat_region(cell, index)
         regions[name] = region if name in CUTS else region.merged()
     return regions
 
@@ -274,6 +290,7 @@ def measure_net(regions, label, units, dbu, tech):
 
 
 def measure(path, cell_name=None, nets=NETS, values="nominal", temp=None, layer_map=None):
+    check_klayout()
     numbers = gdsread.read_map(layer_map, layer_names())
     layout, cell = gdsread.read_layout(path, cell_name)
     regions = flat_regions(layout, cell, numbers)

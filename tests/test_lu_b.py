@@ -91,12 +91,14 @@ def test_two_violations_report_the_worse(tmp_path, order):
 
 
 def test_n_plus_in_a_well_and_hbt_base_are_not_n_plus(tmp_path):
-    shapes = tie(0, 0, 1, 1) + [
+    shapes = tie(0, 0, 1, 1) + n_plus(3, 0, 4, 1) + [
         (ACTIV, 40, 0, 41, 1), (NWELL, 39, -1, 42, 2),
         (ACTIV, 60, 0, 61, 1), (NSD_BLOCK, 59.5, -0.5, 61.5, 1.5),
     ]
-    _, figures = run(draw(tmp_path / "excluded.gds", shapes))
+    result, figures = run(draw(tmp_path / "excluded.gds", shapes))
+    assert "lu_b: 1 N+ areas outside a well" in result.stdout
     assert figures["violations"] == 0
+    assert figures["worst_um"] == pytest.approx(3.0, abs=0.001)
 
 
 def test_hbt_emitter_counts_as_n_plus(tmp_path):
@@ -117,13 +119,38 @@ def test_uncontacted_or_well_p_plus_is_no_tie(tmp_path):
     assert "worst_um" not in figures
 
 
-def test_no_n_plus_has_nothing_to_judge(tmp_path):
-    result, figures = run(draw(tmp_path / "ties_only.gds", tie(0, 0, 1, 1)))
-    assert result.returncode == 0
-    assert figures == {"violations": 0}
+# one N+ box and nothing else, a layer of a single shape, which KLayout 0.30.8 read empty once its Layout was freed
+def test_lone_n_plus_box_without_a_tie_fails_the_rule(tmp_path):
+    result, figures = run(draw(tmp_path / "lone.gds", n_plus(0, 0, 1, 1)))
+    assert result.returncode == 0, result.stderr
+    assert figures == {"violations": 1}
+    assert "no contacted substrate tie" in result.stdout and "without a tie" in result.stdout
 
 
 # inputs that must fail
+def test_no_n_plus_has_nothing_to_judge(tmp_path):
+    result, figures = run(draw(tmp_path / "ties_only.gds", tie(0, 0, 1, 1)))
+    assert result.returncode == 2
+    assert "has no N+ area outside a well, so there is nothing to judge" in result.stderr
+    assert not figures
+
+
+def test_empty_cell_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("gnss_lna")
+    other = layout.create_cell("other")
+    for number, left, bottom, right, top in tie(0, 0, 1, 1) + n_plus(3, 0, 4, 1):
+        other.shapes(layout.layer(*number)).insert(db.DBox(left, bottom, right, top))
+    path = tmp_path / "empty_cell.gds"
+    layout.write(str(path))
+    result, figures = run(path, "--cell", "gnss_lna")
+    assert result.returncode == 2
+    assert "cell gnss_lna" in result.stderr and "is empty, so there is nothing to judge" in result.stderr
+    assert not figures
+    result, figures = run(path, "--cell", "other")
+    assert result.returncode == 0 and figures["violations"] == 0
+
+
 def test_missing_gds_fails(tmp_path):
     result, figures = run(tmp_path / "absent.gds")
     assert result.returncode == 2 and "does not exist" in result.stderr and not figures

@@ -284,6 +284,33 @@ def test_cell_choice(tmp_path):
     assert len([line for line in result.stdout.splitlines() if line.startswith(("Metal", "TopMetal"))]) == 11
 
 
+def test_empty_cell_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("gnss_lna")
+    layout.create_cell("other").shapes(layout.layer(*NUMBERS["Metal1"])).insert(db.DBox(0, 0, 1, 1))
+    path = tmp_path / "empty_cell.gds"
+    layout.write(str(path))
+    result = run_script(path, "--cell", "gnss_lna")
+    assert result.returncode == 2
+    assert "cell gnss_lna" in result.stderr and "is empty, so there is nothing to judge" in result.stderr
+    assert "violations" not in result.stdout
+
+
+# Activ, GatPoly and Cont are drawn and every metal is left out
+def test_cell_without_metal_fails(tmp_path):
+    path = draw(tmp_path / "no_metal.gds", [((1, 0), (0, 0, 5, 5)), ((5, 0), (1, 0, 1.5, 5)), ((6, 0), (2, 2, 2.16, 2.16))])
+    result = run_script(path)
+    assert result.returncode == 2
+    assert "draws nothing on Metal1.drawing" in result.stderr and "so there is nothing to judge" in result.stderr
+    assert "violations" not in result.stdout
+
+
+def test_one_metal_is_enough_to_judge(tmp_path):
+    path = draw(tmp_path / "top_only.gds", [("TopMetal2", (0, 0, 6, 60))])
+    result = run_script(path)
+    assert result.returncode == 0 and figures(result.stdout)["violations"] == 0
+
+
 def test_no_top_cell_fails(tmp_path):
     path = tmp_path / "blank.gds"
     db.Layout().write(str(path))

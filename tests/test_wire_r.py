@@ -1,6 +1,7 @@
 # Wiring resistance script tests
 
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,10 @@ import scripts
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "wire_r.py"
+sys.path.insert(0, str(ROOT / "layout"))
+
+import wire_r  # noqa: E402
+from gdsread import RuleInputError  # noqa: E402
 
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
          "TopMetal1": (126, 0)}
@@ -216,3 +221,23 @@ def test_garbled_gds_fails(tmp_path):
     result, _ = run(path, "--nets", "n")
     assert result.returncode == 2
     assert "is not a readable GDS" in result.stderr
+
+
+# the KLayout release that the mesh settings need, on both sides
+@pytest.mark.parametrize("version", ["0.30.12", "0.30.13", "0.31.0", "1.0.0-rc1"])
+def test_klayout_at_or_past_the_least_release_runs(version):
+    print(f"KLayout {version}")
+    wire_r.check_klayout(version)
+
+
+@pytest.mark.parametrize("version", ["0.30.11", "0.30.8", "0.29.12"])
+def test_klayout_before_the_least_release_fails(version):
+    print(f"KLayout {version}")
+    with pytest.raises(RuleInputError, match=f"KLayout {version} is older than 0.30.12"):
+        wire_r.check_klayout(version)
+
+
+@pytest.mark.parametrize("version", ["", "0.30", "thirty", "v0.30.12"])
+def test_garbled_klayout_version_fails(version):
+    with pytest.raises(RuleInputError, match="can't be read"):
+        wire_r.check_klayout(version)
