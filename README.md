@@ -66,7 +66,7 @@ tolerances are described in `doc/sizing.rst`.
 | Source | Built into | By |
 |---|---|---|
 | `blocks/gnss_lna/design.toml`, `signoff/gnss_lna.limits.toml` | `blocks/gnss_lna/sizes.toml` (committed) | `make size` |
-| `blocks/gnss_lna/sizes.toml` | `build/gnss_lna/sizes.tcl` | `python3 -m scry.sizes` |
+| `blocks/gnss_lna/sizes.toml` | `build/gnss_lna/sizes.tcl` | `build/venv/bin/python -m scry.sizes` |
 | `blocks/gnss_lna/gnss_lna.sch`, `.sym` | `build/gnss_lna/gnss_lna.spice` | xschem |
 | `blocks/gnss_lna/tb_*.sch` (sparam, supply, gain, noise, ip3, stability) | `build/gnss_lna/tb_*.spice` | xschem |
 | `blocks/gnss_lna/layout.py`, `layout/` | `build/gnss_lna/gnss_lna.gds` | KLayout's Python module |
