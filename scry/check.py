@@ -11,6 +11,7 @@ from . import board as boardlib
 from . import inputstage
 from . import spice
 from .network import BOLTZMANN
+from .sizes import read_text
 
 # the equivalent network must agree with ngspice this closely
 S11_TOLERANCE_DB = 0.05
@@ -121,7 +122,7 @@ def worst_s11_exact(chip, board, bands):
 
 def block_subcircuit(netlist, block):
     """The block's .subckt from its xschem netlist."""
-    text = Path(netlist).read_text()
+    text = read_text(netlist, CheckError)
     start = text.lower().find(f".subckt {block.lower()} ")
     end = text.lower().find(".ends", start)
     if start < 0 or end < 0:
@@ -177,7 +178,11 @@ def with_block(text, subcircuit, block="gnss_lna"):
 
 def bench_deck(header, bench, block):
     """A testbench deck with the corner's models and parameters after its title line, and the given block."""
-    text = with_block(Path(bench).read_text(), block)
+    text = read_text(bench, CheckError)
+    try:
+        text = with_block(text, block)
+    except CheckError as error:
+        raise CheckError(f"{bench}: {error}") from None
     title, _, rest = text.partition("\n")
     return f"{title}\n{header}{rest}"
 

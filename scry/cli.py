@@ -13,7 +13,8 @@ from .board import BoardError
 from .check import CheckError
 from .design import DesignError
 from .facts import FactsError
-from .sizes import SizesError
+from .network import NetworkError
+from .sizes import SizesError, read_text
 from .spec import SpecError
 from .spice import SpiceError
 from .step1 import Step1Error
@@ -21,8 +22,8 @@ from .step2 import Step2Error
 from .step3 import Step3Error
 from .step5 import Step5Error
 
-ERRORS = (BalanceError, BlockError, BoardError, CheckError, DesignError, FactsError, SizesError, SpecError, SpiceError,
-          Step1Error, Step2Error, Step3Error, Step5Error, OSError)
+ERRORS = (BalanceError, BlockError, BoardError, CheckError, DesignError, FactsError, NetworkError, SizesError, SpecError,
+          SpiceError, Step1Error, Step2Error, Step3Error, Step5Error, OSError)
 
 # board values as the testbench deck gives them, against the sizes file
 BENCH_PARAMETERS = {"ls_h": "board.ls", "l1_h": "board.l1", "c1_f": "board.c1", "l2_h": "board.l2", "iref_a": "board.iref"}
@@ -37,7 +38,7 @@ NETLIST_CAPACITORS = {"XCEX": "cmim.cex", "XCC": "cmim.cc", "XCL": "cmim.cl", "X
 
 def netlist_matches(netlist, sizes):
     """Raise CheckError where the block netlist was written from other sizes of the sized capacitors."""
-    text = Path(netlist).read_text()
+    text = read_text(netlist, CheckError)
     for name, key in NETLIST_CAPACITORS.items():
         for field in ("w", "l"):
             found = re.search(rf"(?im)^{name}\s.*\b{field}=([0-9.eE+-]+)", text)
@@ -51,7 +52,7 @@ def netlist_matches(netlist, sizes):
 
 def bench_matches(bench, sizes):
     """Raise CheckError where a testbench deck was netlisted from other board values than the sizes."""
-    text = Path(bench).read_text()
+    text = read_text(bench, CheckError)
     for name, key in BENCH_PARAMETERS.items():
         found = re.search(rf"\b{name}=([0-9.eE+-]+)", text)
         if not found:
@@ -68,8 +69,19 @@ def size(args):
     runs = Path(args.runs or f"build/scry/{block}/runs")
     report_path = Path(args.report or f"build/scry/{block}/report.md")
 
+    # check every input before the first run or write
+    spec, design, bands = flow.prepare(args.spec, args.design)
+    if args.netlist:
+        if NOISE_CORNER not in [corner.name for corner in spec.corners]:
+            raise SpecError(f"{spec.path}: no corner {NOISE_CORNER}, at which the estimates are held against the schematic")
+        if not spec.param("t_ref") > 0:
+            raise SpecError(f"{spec.path}: parameter t_ref is {spec.param('t_ref')!r}, not a positive temperature")
+        check.block_subcircuit(args.netlist, design.block)
+        check.bench_deck("", args.bench, "")
+    flow.may_write_sizes(sizes_path, spec)
+
     # steps 1 and 2
-    outcome = flow.size(args.spec, args.design, facts_path, runs)
+    outcome = flow.size(spec, design, bands, facts_path, runs)
     flow.write_sizes(outcome, sizes_path)
     flow.progress(f"wrote {sizes_path}")
 

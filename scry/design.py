@@ -1,10 +1,11 @@
 """Design file reader"""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import board as boardlib
-from .sizes import CAPACITORS, RESISTORS, SECTIONS, read_table
+from .sizes import CAPACITORS, RESISTORS, SECTIONS, corner_line, drawable, read_table, sections
 
 STEP1 = ("f_mid", "length", "ct_scale")
 BIAS = ("q1_ic", "q1_vce", "cascode_vds", "q2_ic", "q2_vce", "mf_ids", "mf_vds", "mf_vsb")
@@ -48,6 +49,8 @@ def _numbers(table, keys, where, path, positive=True):
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise DesignError(f"{path}: {where}.{key} must be a number, not {value!r}")
+        if not math.isfinite(value):
+            raise DesignError(f"{path}: {where}.{key} must be a finite number, not {value!r}")
         if positive and not value > 0:
             raise DesignError(f"{path}: {where}.{key} must be positive, not {value!r}")
         values[key] = value
@@ -55,7 +58,7 @@ def _numbers(table, keys, where, path, positive=True):
 
 
 def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _pair(value, where, path):
@@ -129,7 +132,7 @@ def _steps3to5(table, path):
             raise DesignError(f"{path}: steps3to5.{key} must be a whole number of {least} or more, not {table[key]!r}")
         found[key] = table[key]
     if not (_is_number(table["gain_margin_db"]) and table["gain_margin_db"] >= 0):
-        raise DesignError(f"{path}: steps3to5.gain_margin_db must be a number of 0 or more")
+        raise DesignError(f"{path}: steps3to5.gain_margin_db must be a finite number of 0 or more")
     found["gain_margin_db"] = float(table["gain_margin_db"])
     points = table["balance_points"]
     if not (isinstance(points, list) and len(points) == 2):
@@ -170,13 +173,17 @@ def load(path):
     expected = {"hbt", "cascode", "feedforward", "rppd", "cmim", "board"}
     if unknown := sorted(set(sizes) - expected):
         raise DesignError(f"{path}: [sizes] has unknown section {', '.join(unknown)}")
+    drawable(sections(sizes, path, DesignError, "sizes.", SIZED), path, DesignError)
     return Design(path, table["block"], table["nominal"], step1, bias, step2, steps3to5, inductors, capacitors, parasitics, sizes)
 
 
-def sizes_text(design, sized, source):
-    """sizes.toml: the design's own sizes with the sized values of steps 1 and 2 put in."""
+def sizes_text(design, sized, source, corners):
+    """sizes.toml: the design's own sizes with the sized values of steps 1 and 2 put in.
+
+    corners is the pair of corner names and definitions digest that the sizes were made at.
+    """
     given = design.sizes
-    lines = [f"# gnss_lna sizes", "#",
+    lines = [f"# gnss_lna sizes", corner_line(*corners),
              f"# Written by `scry size` from {source}; do not edit. Change the design file and run it again.", ""]
 
     def section(name):

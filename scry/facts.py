@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 from typing import Callable, NamedTuple
 
+from scry import spec as speclib
 from scry import spice
 
 EPSILON_OX = 3.9 * 8.854e-12
@@ -248,19 +249,26 @@ def generator():
 
 
 class Cache:
-    """Facts keyed by the deck that measured them, kept in a JSON file."""
+    """Facts keyed by the deck that measured them, kept in a JSON file.
 
-    def __init__(self, path):
+    Given the corners of a run, the cache records them and refuses a file that holds the facts of
+    another corner set, so that a run at other corners never prunes or rewrites it.
+    """
+
+    def __init__(self, path, corners=None):
         self.path = Path(path)
         self.points = {}
         self.used = set()
+        self.corners = None if corners is None else [speclib.record(corner) for corner in corners]
         if self.path.exists():
             self._read()
 
     def _read(self):
         try:
-            table = json.loads(self.path.read_text())
-        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            table = json.loads(self.path.read_text(encoding="utf-8"))
+        except UnicodeDecodeError:
+            raise FactsError(f"{self.path}: the facts cache is not UTF-8 text; delete it to measure every point again") from None
+        except (OSError, json.JSONDecodeError) as error:
             raise FactsError(f"{self.path}: the facts cache can't be read ({error}); delete it to measure every point again") from None
         if not isinstance(table, dict) or "scry.facts" not in str(table.get("generator")) or not isinstance(table.get("points"), dict):
             raise FactsError(f"{self.path} is not a facts cache written by scry.facts")
@@ -272,6 +280,21 @@ class Cache:
                 isinstance(number, (int, float)) and not isinstance(number, bool) for number in facts.values())
             if not re.fullmatch(r"[0-9a-f]{64}", key) or not numbers or not isinstance(entry.get("title"), str):
                 raise FactsError(f"{self.path}: point {key[:12]} is garbled; delete the file to measure every point again")
+
+        # check the corners
+        kept = table.get("corners")
+        if kept is not None and not (isinstance(kept, list) and all(isinstance(item, dict) and isinstance(item.get("name"), str)
+                                                                     for item in kept)):
+            raise FactsError(f"{self.path}: the corners are garbled; delete the file to measure every point again")
+        if self.corners is not None:
+            if kept is None:
+                raise FactsError(f"{self.path} records no corners, so it can't be told whether its facts are those of "
+                                 "the limits file; delete it to measure every point again")
+            if found := speclib.differences(kept, self.corners):
+                raise FactsError(f"{self.path} holds the facts of other corners than the limits file ({'; '.join(found)}); "
+                                 "it is left as it is, and a run at these corners needs another facts file")
+        else:
+            self.corners = kept
         self.points = table["points"]
 
     @staticmethod
@@ -294,7 +317,10 @@ class Cache:
         self.save()
 
     def save(self):
-        text = json.dumps({"generator": generator(), "points": self.points}, indent=1, sort_keys=True) + "\n"
+        table = {"generator": generator(), "points": self.points}
+        if self.corners is not None:
+            table["corners"] = self.corners
+        text = json.dumps(table, indent=1, sort_keys=True) + "\n"
         self.path.parent.mkdir(parents=True, exist_ok=True)
         temporary = self.path.with_name(self.path.name + ".new")
         temporary.write_text(text)

@@ -21,6 +21,7 @@ from . import step2 as step2lib
 from . import step3 as step3lib
 from . import step5 as step5lib
 from .inputstage import Stage
+from .sizes import SizesError, recorded_corners
 from .sizes import load as load_sizes
 
 # finger width of the reference MOSFET, um
@@ -28,6 +29,9 @@ REFERENCE_FINGER = 5.0
 
 # cap_cmim squares that give each corner's area and perimeter capacitance
 CMIM_PROBES = (10.0, 40.0)
+
+# band edges and centres of the limits file, in the order that they must rise
+FREQUENCIES = ("f_l2_lo", "f_l2", "f_l2_hi", "f_l1_lo", "f_l1", "f_l1_hi")
 
 
 def progress(message):
@@ -143,7 +147,18 @@ def block_values(design, sizes, found, cex_side, cload, parasitics=True):
     return values
 
 
+def _positive(spec, name, what):
+    value = spec.param(name)
+    if not value > 0:
+        raise speclib.SpecError(f"{spec.path}: parameter {name} is {value!r}, not a positive {what}")
+    return value
+
+
 def bands_of(spec, design):
+    frequencies = [_positive(spec, name, "frequency") for name in FREQUENCIES]
+    if any(low >= high for low, high in zip(frequencies, frequencies[1:])):
+        given = ", ".join(f"{name} {value / 1e6:g} MHz" for name, value in zip(FREQUENCIES, frequencies))
+        raise speclib.SpecError(f"{spec.path}: the band frequencies must rise from f_l2_lo to f_l1_hi, not {given}")
     s11 = []
     for name in ("s11_l2", "s11_l1"):
         row = spec.row(name)
@@ -151,9 +166,50 @@ def bands_of(spec, design):
             raise speclib.SpecError(f"{spec.path}: row {name} has no max")
         s11.append(row.max - design.step2["s11_margin_db"])
     return step2lib.Bands(
-        centres=(spec.param("f_l2"), spec.param("f_l1")),
-        edges=((spec.param("f_l2_lo"), spec.param("f_l2_hi")), (spec.param("f_l1_lo"), spec.param("f_l1_hi"))),
-        rs=spec.param("rsource"), q=spec.param("q_offchip"), s11_max=tuple(s11), points=design.step2["points"])
+        centres=(frequencies[1], frequencies[4]), edges=((frequencies[0], frequencies[2]), (frequencies[3], frequencies[5])),
+        rs=_positive(spec, "rsource", "resistance"), q=_positive(spec, "q_offchip", "quality factor"),
+        s11_max=tuple(s11), points=design.step2["points"])
+
+
+def prepare(spec_path, design_path):
+    """The limits file, the design file and the bands, with every value that Scry reads checked before any run."""
+    spec = speclib.load(spec_path)
+    design = designlib.load(design_path)
+    if design.nominal not in [corner.name for corner in spec.corners]:
+        raise designlib.DesignError(f"{design.path}: nominal corner {design.nominal} is not a corner of {spec.path}")
+    for corner in spec.corners:
+        if not corner.vdd > 0:
+            raise speclib.SpecError(f"{spec.path}: corner {corner.name} vdd {corner.vdd!r} V is not a positive supply")
+    if spec.param("cload") < 0:
+        raise speclib.SpecError(f"{spec.path}: parameter cload is {spec.param('cload')!r}, a negative capacitance")
+    if spec.row("gain_l2").min is None:
+        raise speclib.SpecError(f"{spec.path}: row gain_l2 has no min, which steps 4 and 5 keep the gain over")
+    return spec, design, bands_of(spec, design)
+
+
+def corner_record(spec):
+    """The corner names of a limits file and the digest of their definitions, as a sizes file records them."""
+    records = [speclib.record(corner) for corner in spec.corners]
+    return [corner.name for corner in spec.corners], speclib.digest(records)
+
+
+def may_write_sizes(path, spec):
+    """Raise SizesError where a sizes file is already there and was sized at other corners than the limits file's."""
+    path = Path(path)
+    if not path.exists():
+        return
+    names, digest = recorded_corners(path)
+    wanted, wanted_digest = corner_record(spec)
+    missing = [name for name in names if name not in wanted]
+    added = [name for name in wanted if name not in names]
+    if missing or added:
+        found = [f"no corner {name}" for name in missing] + [f"corner {name} added" for name in added]
+        raise SizesError(f"{path} was sized at the corners {', '.join(names)}, and {spec.path} has {'; '.join(found)}; "
+                         "it is left as it is, and sizes at these corners need another sizes file (--sizes)")
+    if digest != wanted_digest:
+        raise SizesError(f"{path} was sized at corners of the same names that {spec.path} defines otherwise (definitions "
+                         f"{digest}, not {wanted_digest}); it is left as it is, and sizes at these corners need another "
+                         "sizes file (--sizes)")
 
 
 @dataclass
@@ -174,12 +230,8 @@ class Outcome:
     schematic_model: dict = None
 
 
-def size(spec_path, design_path, facts_path, runs):
+def size(spec, design, bands, facts_path, runs):
     """Steps 1 and 2 for a design: facts at every corner, Cex, the board network, and the text of sizes.toml."""
-    spec = speclib.load(spec_path)
-    design = designlib.load(design_path)
-    if design.nominal not in [corner.name for corner in spec.corners]:
-        raise designlib.DesignError(f"{design.path}: nominal corner {design.nominal} is not a corner of {spec.path}")
     start = design.steps3to5["start"]
     widths = dict(zip(("cc", "cl", "cf2"), design.steps3to5["widths"]))
     sizes = with_lengths(design.sizes, widths, cc=start[0], cl=start[1], cf2=start[2])
@@ -208,7 +260,6 @@ def size(spec_path, design_path, facts_path, runs):
     cache.prune()
 
     # step 2, then steps 3 to 5 on its board, then step 2 again with their Cc and CL
-    bands = bands_of(spec, design)
     parts = step2lib.Parts(design.parts, design.capacitors)
     stages = {corner: stage(design, sizes, values, first.cex_side) for corner, values in found.items()}
     second = step2lib.choose(stages, bands, parts, design.nominal, design.step2["poles"], progress)
@@ -226,7 +277,7 @@ def size(spec_path, design_path, facts_path, runs):
     sized = {"cmim.cex": [first.cex_side, first.cex_side], "cmim.cc": sizes["cmim"]["cc"][:2], "cmim.cl": sizes["cmim"]["cl"][:2],
              "cmim.cf2": sizes["cmim"]["cf2"][:2], "board.ls": board.ls, "board.l1": board.l1, "board.c1": board.c1,
              "board.l2": board.l2, "board.q": spec.param("q_offchip")}
-    text = designlib.sizes_text(design, sized, f"{design.path.name} beside it")
+    text = designlib.sizes_text(design, sized, f"{design.path.name} beside it", corner_record(spec))
     return Outcome(spec, design, found, cmims, first, stages, bands, second, sized, text, reference, feedforward, sizes)
 
 
@@ -361,7 +412,7 @@ def nested(flat):
 
 def measured_facts(spec, design, sizes, facts_path, runs):
     """Device facts at every corner, with the HBTs' Cpi from their current gain at f_mid."""
-    cache = factslib.Cache(facts_path)
+    cache = factslib.Cache(facts_path, spec.corners)
     wanted = requests(design, sizes)
     progress(f"device facts: {len(wanted)} points at each corner (cache {facts_path})")
     found = factslib.facts_for(spec.corners, wanted, Path(runs) / "facts", cache)
@@ -381,14 +432,14 @@ def measured_facts(spec, design, sizes, facts_path, runs):
 
 def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs):
     """Step 3's Cc at the design's feedforward and at the design file's two check points, against the schematic."""
-    spec, design = speclib.load(spec_path), designlib.load(design_path)
+    spec, design, bands = prepare(spec_path, design_path)
     flat = load_sizes(sizes_path)
     sizes = nested(flat)
+    subcircuit = check.block_subcircuit(netlist, design.block)
     found, _ = measured_facts(spec, design, sizes, facts_path, runs)
     nominal = design.nominal
     corner = spec.corner(nominal)
     kelvin = corner.temp + 273.15
-    bands = bands_of(spec, design)
     board = boardlib.Board(flat["board.l1"], flat["board.c1"], flat["board.l2"], flat["board.ls"])
     cmim = cmim_model(found[nominal])
     # the schematic has no layout parasitics, so neither has the model it is held against
@@ -408,7 +459,6 @@ def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs)
                                     for (name, band), item in predictions.items()))
 
     # the sweep on the schematic
-    subcircuit = check.block_subcircuit(netlist, design.block)
     simulated = balancechecklib.sweep(points, subcircuit, spice.corner_header(corner), flat, bands,
                                       design.step2["pad_c"], spec.param("cload"), cmim, runs)
     return [balancechecklib.Result(name, check.BAND_NAMES[band], item.p, item.cc, simulated[(name, band)])

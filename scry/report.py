@@ -172,6 +172,11 @@ def published_eq21_of(outcome, band):
     return step5lib.published_eq21(values, outcome.step2.chosen.board, outcome.bands.centres[band], outcome.bands.rs)
 
 
+def corner_names(spec):
+    names = [corner.name for corner in spec.corners]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def write(outcome, points, halved, simulated, estimates, balances, command, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -181,7 +186,8 @@ def write(outcome, points, halved, simulated, estimates, balances, command, path
     f_low, f_high = bands.centres
     lines = [f"# Scry sizing report: {design.block}", "",
              f"Written by `{command}`. Device facts are ngspice runs of the kit's models at the bias of the "
-             f"design file, at every locked corner; every figure below comes from that run.", ""]
+             f"design file, at the corners {corner_names(outcome.spec)} of {outcome.spec.path.name}; every figure "
+             "below comes from that run.", ""]
 
     # device facts
     lines += ["## Device facts at bias", "",

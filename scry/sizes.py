@@ -1,6 +1,7 @@
 """Block sizes file"""
 
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -39,100 +40,160 @@ class SizesError(Exception):
     pass
 
 
-def _number(value, kind, where):
+def _number(value, kind, where, error=None):
+    error = error or SizesError
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SizesError(f"{where} must be a number, not {value!r}")
+        raise error(f"{where} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise error(f"{where} must be a finite number, not {value!r}")
     if kind is int and value != int(value):
-        raise SizesError(f"{where} must be a whole number, not {value!r}")
+        raise error(f"{where} must be a whole number, not {value!r}")
     if value <= 0:
-        raise SizesError(f"{where} must be positive, not {value!r}")
+        raise error(f"{where} must be positive, not {value!r}")
     return kind(value)
+
+
+def read_text(path, error=None):
+    """A UTF-8 text file; a missing, unreadable or binary file raises error (SizesError by default) naming the file."""
+    error = error or SizesError
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: not UTF-8 text") from None
+    except OSError as problem:
+        raise error(f"{path}: cannot be read ({problem.strerror or problem})") from None
 
 
 def read_table(path, error=None):
     """A TOML file as a dict; a missing or garbled file raises error (SizesError by default) naming the file."""
     error = error or SizesError
+    text = read_text(path, error)
     try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise error(f"{path}: no such file") from None
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{path}: {problem}") from None
 
 
-def load(path):
-    """The sizes as a flat dict {"cmim.cin.w": 70.0, ...}; any missing, unknown or undrawable value raises SizesError."""
-    path = Path(path)
-    table = read_table(path)
+def corner_line(names, digest):
+    """The second line of a sizes file: the corners it was sized at and the digest of their definitions."""
+    return f"# corners: {' '.join(names)} (definitions {digest})"
 
-    expected = set(SECTIONS) | {"rppd", "cmim"}
-    if unknown := sorted(set(table) - expected):
-        raise SizesError(f"{path}: unknown section {', '.join(unknown)}")
+
+def recorded_corners(path, error=None):
+    """The corner names and the digest that a sizes file written by scry size records."""
+    error = error or SizesError
+    lines = read_text(path, error).splitlines()
+    if not any(line.startswith("# Written by `scry size`") for line in lines[:4]):
+        raise error(f"{path} was not written by scry size")
+    found = re.fullmatch(r"# corners: (\S+(?: \S+)*) \(definitions ([0-9a-f]{12})\)", lines[1]) if len(lines) > 1 else None
+    if not found:
+        raise error(f"{path} records no corners that it was sized at")
+    return found[1].split(), found[2]
+
+
+def sections(table, path, error=None, prefix="", left=()):
+    """The sections of a sizes table as a flat dict, every key named in left ("cmim.cex", "board.ls") left out."""
+    error = error or SizesError
     flat = {}
 
     # read plain sections
     for section, keys in SECTIONS.items():
         given = table.get(section)
         if not isinstance(given, dict):
-            raise SizesError(f"{path}: section [{section}] is missing")
+            raise error(f"{path}: section [{prefix}{section}] is missing")
         if unknown := sorted(set(given) - set(keys)):
-            raise SizesError(f"{path}: [{section}] has unknown key {', '.join(unknown)}")
+            raise error(f"{path}: [{prefix}{section}] has unknown key {', '.join(unknown)}")
         for key, kind in keys.items():
+            if f"{section}.{key}" in left:
+                if key in given:
+                    raise error(f"{path}: [{prefix}{section}] must leave {key} to Scry's steps")
+                continue
             if key not in given:
-                raise SizesError(f"{path}: [{section}] lacks {key}")
-            flat[f"{section}.{key}"] = _number(given[key], kind, f"{section}.{key}")
+                raise error(f"{path}: [{prefix}{section}] lacks {key}")
+            flat[f"{section}.{key}"] = _number(given[key], kind, f"{path}: {prefix}{section}.{key}", error)
 
     # read resistor and capacitor lists
     for section, names, fields in (("rppd", RESISTORS, ("w", "l", "b")), ("cmim", CAPACITORS, ("w", "l", "units"))):
         given = table.get(section)
         if not isinstance(given, dict):
-            raise SizesError(f"{path}: section [{section}] is missing")
+            raise error(f"{path}: section [{prefix}{section}] is missing")
         if unknown := sorted(set(given) - set(names)):
-            raise SizesError(f"{path}: [{section}] has unknown key {', '.join(unknown)}")
+            raise error(f"{path}: [{prefix}{section}] has unknown key {', '.join(unknown)}")
         for name in names:
-            value = given.get(name)
+            if f"{section}.{name}" in left:
+                if name in given:
+                    raise error(f"{path}: [{prefix}{section}] must leave {name} to Scry's steps")
+                continue
+            if name not in given:
+                raise error(f"{path}: [{prefix}{section}] lacks {name}")
+            value = given[name]
             if not isinstance(value, list) or len(value) != 3:
-                raise SizesError(f"{path}: {section}.{name} must be a list of {', '.join(fields)}")
+                raise error(f"{path}: {prefix}{section}.{name} must be a list of {', '.join(fields)}")
             for field, number in zip(fields, value):
                 kind = float if field in ("w", "l") else int
                 where = f"{section}.{name}.{field}"
                 if field == "b":
                     if isinstance(number, bool) or not isinstance(number, int) or number < 0:
-                        raise SizesError(f"{where} must be a whole number of bends, 0 or more, not {number!r}")
+                        raise error(f"{path}: {prefix}{where} must be a whole number of bends, 0 or more, not {number!r}")
                     flat[where] = number
                 else:
-                    flat[where] = _number(number, kind, where)
+                    flat[where] = _number(number, kind, f"{path}: {prefix}{where}", error)
+    return flat
 
-    # check what the PCells can draw
+
+def drawable(flat, path, error=None):
+    """Raise error where a size is outside what the kit's PCells can draw; sizes not in flat are passed over."""
+    error = error or SizesError
+
+    def fail(message):
+        raise error(f"{path}: {message}")
+
     for key in ("hbt.unit_nx", "hbt.replica_nx", "hbt.sink_nx"):
-        if not NX_RANGE[0] <= flat[key] <= NX_RANGE[1]:
-            raise SizesError(f"{key} = {flat[key]} is outside the npn13G2 range {NX_RANGE[0]} to {NX_RANGE[1]}")
+        if key in flat and not NX_RANGE[0] <= flat[key] <= NX_RANGE[1]:
+            fail(f"{key} = {flat[key]} is outside the npn13G2 range {NX_RANGE[0]} to {NX_RANGE[1]}")
     for name in RESISTORS:
+        if f"rppd.{name}.w" not in flat:
+            continue
         if flat[f"rppd.{name}.w"] < RPPD_W_MIN:
-            raise SizesError(f"rppd.{name}.w = {flat[f'rppd.{name}.w']} um is under the rppd minimum of {RPPD_W_MIN} um")
+            fail(f"rppd.{name}.w = {flat[f'rppd.{name}.w']} um is under the rppd minimum of {RPPD_W_MIN} um")
         if flat[f"rppd.{name}.l"] < RPPD_L_MIN:
-            raise SizesError(f"rppd.{name}.l = {flat[f'rppd.{name}.l']} um is under the rppd minimum of {RPPD_L_MIN} um")
+            fail(f"rppd.{name}.l = {flat[f'rppd.{name}.l']} um is under the rppd minimum of {RPPD_L_MIN} um")
     for name in CAPACITORS:
+        if f"cmim.{name}.w" not in flat:
+            continue
         for field in ("w", "l"):
             side = flat[f"cmim.{name}.{field}"]
             if not CMIM_SIDE[0] <= side <= CMIM_SIDE[1]:
-                raise SizesError(f"cmim.{name}.{field} = {side} um is outside {CMIM_SIDE[0]} to {CMIM_SIDE[1]} um")
+                fail(f"cmim.{name}.{field} = {side} um is outside {CMIM_SIDE[0]} to {CMIM_SIDE[1]} um")
         width, length = flat[f"cmim.{name}.w"], flat[f"cmim.{name}.l"]
         if cmim_ff(width, length) > CMIM_C_MAX:
-            raise SizesError(f"cmim.{name} = {width} x {length} um gives {cmim_ff(width, length):.0f} fF, over the"
-                             f" cmim maximum of {CMIM_C_MAX:.0f} fF")
+            fail(f"cmim.{name} = {width} x {length} um gives {cmim_ff(width, length):.0f} fF, over the"
+                 f" cmim maximum of {CMIM_C_MAX:.0f} fF")
 
     for key in ("cascode.l", "feedforward.l"):
         if flat[key] < NMOS_L_MIN:
-            raise SizesError(f"{key} = {flat[key]} um is under the sg13_lv_nmos minimum of {NMOS_L_MIN} um")
+            fail(f"{key} = {flat[key]} um is under the sg13_lv_nmos minimum of {NMOS_L_MIN} um")
     for device in ("cascode", "feedforward"):
         fingers = flat[f"{device}.ng"]
         if fingers > NMOS_NG_MAX:
-            raise SizesError(f"{device}.ng = {fingers} is over the sg13_lv_nmos maximum of {NMOS_NG_MAX}")
+            fail(f"{device}.ng = {fingers} is over the sg13_lv_nmos maximum of {NMOS_NG_MAX}")
         finger = flat[f"{device}.w"] / fingers
         if not NMOS_FINGER_W[0] <= finger <= NMOS_FINGER_W[1]:
-            raise SizesError(f"{device}.ng = {fingers} gives {finger:.3g} um fingers, outside the sg13_lv_nmos "
-                             f"range of {NMOS_FINGER_W[0]} to {NMOS_FINGER_W[1]} um")
+            fail(f"{device}.ng = {fingers} gives {finger:.3g} um fingers, outside the sg13_lv_nmos "
+                 f"range of {NMOS_FINGER_W[0]} to {NMOS_FINGER_W[1]} um")
+
+
+def load(path):
+    """The sizes as a flat dict {"cmim.cin.w": 70.0, ...}; any missing, unknown or undrawable value raises SizesError."""
+    path = Path(path)
+    table = read_table(path)
+    expected = set(SECTIONS) | {"rppd", "cmim"}
+    if unknown := sorted(set(table) - expected):
+        raise SizesError(f"{path}: unknown section {', '.join(unknown)}")
+    flat = sections(table, path)
+    drawable(flat, path)
     return flat
 
 
@@ -177,10 +238,10 @@ def check_units(flat, schematic=None, netlist=None):
     the schematic only its netlist can disagree.
     """
     if schematic:
-        found, vectors = units_in_schematic(Path(schematic).read_text())
+        found, vectors = units_in_schematic(read_text(schematic))
         where = schematic
     else:
-        found, vectors = units_in_netlist(Path(netlist).read_text()), set()
+        found, vectors = units_in_netlist(read_text(netlist)), set()
         where = netlist
     wrong = [f"{prefix} has {found[prefix]} units, the sizes ask for {flat[key]}" for key, prefix in UNITS.items()
              if found[prefix] != flat[key] and prefix not in vectors]

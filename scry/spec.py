@@ -1,5 +1,7 @@
 """Limits file reader"""
 
+import hashlib
+import json
 import math
 import re
 import tomllib
@@ -17,6 +19,8 @@ ROW_KEYS = ("name", "figure", "min", "max", "unit", "about", "stretch", "samples
             "reason", "statistic", "at", "out_of_reach", "cell")
 
 FIGURE = re.compile(r"\w+\.\w+")
+
+ABSOLUTE_ZERO = -273.15
 
 
 class SpecError(Exception):
@@ -152,8 +156,10 @@ def _corner(table, index, path):
         raise SpecError(f"{where} params must be a table of numbers")
     params = {key: _number(value, f"{where} parameter {key}") for key, value in params.items()}
 
-    return Corner(name=name, process=process,
-                  vdd=_number(table["vdd"], f"{where} vdd"), temp=_number(table["temp"], f"{where} temp"),
+    temp = _number(table["temp"], f"{where} temp")
+    if not temp > ABSOLUTE_ZERO:
+        raise SpecError(f"{where} temp {temp!r} C is not above absolute zero")
+    return Corner(name=name, process=process, vdd=_number(table["vdd"], f"{where} vdd"), temp=temp,
                   res=deviations["res"], cap=deviations["cap"], hbt=deviations["hbt"], params=params)
 
 
@@ -251,3 +257,35 @@ def load(path):
     _unique(rows, "spec row", path)
 
     return Spec(path=path, kind=kind, kit=kit, corners=corners, rows=rows)
+
+
+def record(corner):
+    """A corner as plain values, to be kept beside what was measured or sized at it."""
+    return {"name": corner.name, "process": corner.process, "res": corner.res, "cap": corner.cap, "hbt": corner.hbt,
+            "vdd": corner.vdd, "temp": corner.temp, "params": dict(sorted(corner.params.items()))}
+
+
+def digest(records):
+    """A short SHA-256 of a corner set's definitions, the same in any order of the corners."""
+    text = json.dumps(sorted(records, key=lambda item: item["name"]), sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:12]
+
+
+def differences(kept, given):
+    """How the corners given differ from the kept ones, as phrases; none where the two sets are the same."""
+    kept = {item["name"]: item for item in kept}
+    given = {item["name"]: item for item in given}
+    found = [f"no corner {name}" for name in kept if name not in given]
+    found += [f"corner {name} added" for name in given if name not in kept]
+    for name in (name for name in given if name in kept):
+        old, new = kept[name], given[name]
+        for key in sorted(set(old) | set(new)):
+            if key == "params":
+                before, after = old.get(key) or {}, new.get(key) or {}
+                for parameter in sorted(set(before) | set(after)):
+                    if before.get(parameter) != after.get(parameter):
+                        found.append(f"corner {name} parameter {parameter} {after.get(parameter)!r}, "
+                                     f"not {before.get(parameter)!r}")
+            elif old.get(key) != new.get(key):
+                found.append(f"corner {name} {key} {new.get(key)!r}, not {old.get(key)!r}")
+    return found

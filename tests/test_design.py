@@ -34,11 +34,12 @@ def test_sizes_text_reads_back(tmp_path):
     found = design.load(DESIGN)
     sized = {"cmim.cex": [21.85, 21.85], "cmim.cc": [12.0, 15.3], "cmim.cl": [10.0, 18.1], "cmim.cf2": [4.0, 9.9], "board.ls": 1.2e-9, "board.l1": 0.6e-9, "board.c1": 22e-12, "board.l2": 11e-9, "board.q": 40.0}
     path = tmp_path / "sizes.toml"
-    path.write_text(design.sizes_text(found, sized, "the case"))
+    path.write_text(design.sizes_text(found, sized, "the case", (["tt", "slow_hot"], "0123456789ab")))
     flat = sizes.load(path)
     assert flat["cmim.cex.w"] == 21.85 and flat["cmim.cex.l"] == 21.85 and flat["cmim.cex.units"] == 1
     assert flat["board.l1"] == 0.6e-9 and flat["board.iref"] == 360e-6
     assert "Written by `scry size`" in path.read_text()
+    assert sizes.recorded_corners(path) == (["tt", "slow_hot"], "0123456789ab")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -64,10 +65,67 @@ def test_bad_design_fails(tmp_path, old, new, message):
         design.load(changed(tmp_path, old, new))
 
 
-def test_design_that_sets_a_sized_value_fails(tmp_path):
-    found = design.load(changed(tmp_path, "iref = 360e-6", "iref = 360e-6\nls = 1e-9"))
-    with pytest.raises(design.DesignError, match="leave ls to step 2"):
-        design.sizes_text(found, {"cmim.cex": [20.0, 20.0], "cmim.cc": [12.0, 10.0], "cmim.cl": [10.0, 10.0], "cmim.cf2": [4.0, 5.0], "board.ls": 1e-9, "board.l1": 1e-9, "board.c1": 1e-12, "board.l2": 1e-9, "board.q": 40.0}, "x")
+@pytest.mark.parametrize("old, new, message", [
+    ("iref = 360e-6", "iref = 360e-6\nls = 1e-9", r"\[sizes.board\] must leave ls to Scry's steps"),
+    ("cin = [70.0, 70.0, 4]", "cin = [70.0, 70.0, 4]\ncc = [12.0, 10.0, 1]", r"\[sizes.cmim\] must leave cc to Scry's steps"),
+])
+def test_design_that_sets_a_sized_value_fails(tmp_path, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(changed(tmp_path, old, new))
+
+
+def without_section(tmp_path, name):
+    text = DESIGN.read_text()
+    start = text.index(f"[{name}]\n")
+    end = text.find("\n[", start + 1)
+    path = tmp_path / "design.toml"
+    path.write_text(text[:start] + (text[end + 1:] if end >= 0 else ""))
+    return path
+
+
+@pytest.mark.parametrize("name", ["sizes.hbt", "sizes.cascode", "sizes.feedforward", "sizes.rppd", "sizes.cmim",
+                                  "sizes.board", "step1", "bias", "step2", "steps3to5", "parts", "parasitics"])
+def test_design_without_a_section_fails(tmp_path, name):
+    with pytest.raises(design.DesignError, match=rf"section \[{name}\] is missing"):
+        design.load(without_section(tmp_path, name))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # sizes of the block's other devices
+    ("cin = [70.0, 70.0, 4]\n", "", r"\[sizes.cmim\] lacks cin"),
+    ("rb2 = [0.5, 20.0, 0]\n", "", r"\[sizes.rppd\] lacks rb2"),
+    ("q1_units = 4\n", "", r"\[sizes.hbt\] lacks q1_units"),
+    ("iref = 360e-6", "", r"\[sizes.board\] lacks iref"),
+    ("q1_units = 4", "q1_units = 4.5", "sizes.hbt.q1_units must be a whole number"),
+    ("cin = [70.0, 70.0, 4]", "cin = [70.0, 70.0]", "sizes.cmim.cin must be a list of w, l, units"),
+    ("cin = [70.0, 70.0, 4]", "cin = [70.0, nan, 4]", "sizes.cmim.cin.l must be a finite number"),
+    ("iref = 360e-6", "iref = -360e-6", "sizes.board.iref must be positive"),
+    ("rl = [4.0, 0.6, 0]", "rl = [0.49, 0.6, 0]", "rppd minimum"),
+    ("cin = [70.0, 70.0, 4]", "cin = [150.1, 30.0, 4]", "outside 1.14 to 150.0 um"),
+    ("[sizes.board]", "[sizes.boards]", "unknown section boards"),
+    # values that are not finite
+    ("rfin = 204e-15", "rfin = nan", "parasitics.rfin must be a finite number"),
+    ("rfin = 204e-15", "rfin = inf", "parasitics.rfin must be a finite number"),
+    ("q1_ic = 2.11e-3", "q1_ic = inf", "bias.q1_ic must be a finite number"),
+    ("s11_margin_db = 0.5", "s11_margin_db = nan", "step2.s11_margin_db must be a finite number"),
+    ("f_mid = 1.385e9", "f_mid = -inf", "step1.f_mid must be a finite number"),
+    ("widths = [12.0, 10.0, 4.0]", "widths = [12.0, inf, 4.0]", "widths must be 3 positive numbers"),
+    ("gain_margin_db = 3.0", "gain_margin_db = inf", "gain_margin_db must be a finite number"),
+    ("capacitor_e24 = [0.5e-12, 100e-12]", "capacitor_e24 = [0.5e-12, inf]", "two numbers of 0 or more"),
+])
+def test_bad_sizes_and_values_fail(tmp_path, old, new, message):
+    with pytest.raises(design.DesignError, match=message) as error:
+        design.load(changed(tmp_path, old, new))
+    assert str(error.value).startswith(f"{tmp_path / 'design.toml'}")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("rl = [4.0, 0.6, 0]", "rl = [0.5, 0.6, 0]"),
+    ("cin = [70.0, 70.0, 4]", "cin = [150.0, 30.0, 4]"),
+    ("rfin = 204e-15", "rfin = 0.0"),
+])
+def test_sizes_and_values_at_their_limits_pass(tmp_path, old, new):
+    design.load(changed(tmp_path, old, new))
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
@@ -76,4 +134,7 @@ def test_missing_and_garbled_files_fail(tmp_path):
     path = tmp_path / "garbled.toml"
     path.write_text("[step1\nf_mid = 1\n")
     with pytest.raises(design.DesignError, match="line 1"):
+        design.load(path)
+    path.write_bytes(bytes(range(128, 256)) * 8)
+    with pytest.raises(design.DesignError, match="not UTF-8 text"):
         design.load(path)

@@ -191,3 +191,65 @@ def test_passive_reads_a_capacitor_and_a_resistor(tmp_path):
     assert 200 < 1 / found["res"]["g"] < 400
     with pytest.raises(facts.FactsError, match="node a"):
         facts.passive_deck(TT, "XC b 0 cap_cmim w=20u l=20u", 0.0, 1e9)
+
+
+def stored(path, corners):
+    """A cache holding one made-up point, recorded at the corners given."""
+    cache = facts.Cache(path, corners)
+    cache.put("hbt", "made-up deck at tt\n", {"gm": 0.05})
+    cache.save()
+    return path.read_bytes()
+
+
+@pytest.mark.parametrize("given, words", [
+    ([TT], "no corner slow_cold"),
+    ([TT, COLD, HOT], "corner slow_hot added"),
+    ([TT, Corner("slow_cold", "ss", 1.2, -39, "wcs", "wcs", "wcs")], "corner slow_cold temp -39, not -40"),
+    ([TT, Corner("slow_cold", "ss", 1.2, -40, "wcs", "wcs", "bcs")], "corner slow_cold hbt 'bcs', not 'wcs'"),
+])
+def test_cache_of_other_corners_is_refused_and_left_alone(tmp_path, given, words):
+    path = tmp_path / "facts.json"
+    written = stored(path, [TT, COLD])
+    with pytest.raises(facts.FactsError, match=words) as error:
+        facts.Cache(path, given)
+    assert "left as it is" in str(error.value)
+    assert path.read_bytes() == written
+
+
+def test_cache_of_the_same_corners_in_another_order_opens(tmp_path):
+    path = tmp_path / "facts.json"
+    written = stored(path, [TT, COLD])
+    cache = facts.Cache(path, [COLD, TT])
+    assert cache.get("made-up deck at tt\n") == {"gm": 0.05}
+    assert [item["name"] for item in json.loads(written)["corners"]] == ["tt", "slow_cold"]
+
+    # check that a cache opened without corners keeps the record
+    plain = facts.Cache(path)
+    plain.save()
+    assert [item["name"] for item in json.loads(path.read_text())["corners"]] == ["tt", "slow_cold"]
+
+
+def test_cache_without_a_corner_record_is_refused(tmp_path):
+    path = tmp_path / "facts.json"
+    written = stored(path, None)
+    assert "corners" not in json.loads(written)
+    with pytest.raises(facts.FactsError, match="records no corners"):
+        facts.Cache(path, [TT])
+    assert path.read_bytes() == written
+
+
+@pytest.mark.parametrize("corners", ["tt", [{"process": "tt"}], [["tt"]]])
+def test_garbled_corner_record_is_refused(tmp_path, corners):
+    path = tmp_path / "facts.json"
+    table = json.loads(stored(path, [TT]))
+    table["corners"] = corners
+    path.write_text(json.dumps(table))
+    with pytest.raises(facts.FactsError, match="corners are garbled"):
+        facts.Cache(path)
+
+
+def test_binary_cache_is_refused(tmp_path):
+    path = tmp_path / "facts.json"
+    path.write_bytes(bytes(range(128, 256)) * 16)
+    with pytest.raises(facts.FactsError, match="not UTF-8 text"):
+        facts.Cache(path, [TT])

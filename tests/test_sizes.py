@@ -143,3 +143,63 @@ def test_drawable_limits_of_cmim_capacitance_and_rppd_length(tmp_path, old, new,
     else:
         with pytest.raises(sizes.SizesError, match="cmim maximum|rppd minimum"):
             sizes.load(path)
+
+
+def binary(tmp_path):
+    path = tmp_path / "binary.bin"
+    path.write_bytes(bytes(range(128, 256)) * 16)
+    return path
+
+
+@pytest.mark.parametrize("argument", ["sizes", "--schematic", "--netlist"])
+def test_command_line_fails_on_a_binary_file(tmp_path, capsys, argument):
+    arguments = {"sizes": str(BLOCK_SIZES), "--schematic": None, "--netlist": None}
+    arguments[argument] = str(binary(tmp_path))
+    words = [arguments["sizes"]] + [word for key in ("--schematic", "--netlist") if arguments[key]
+                                    for word in (key, arguments[key])]
+    print("sizes", *words)
+    assert sizes.main(words) == 1
+    printed = capsys.readouterr().err
+    assert f"{tmp_path / 'binary.bin'}: not UTF-8 text" in printed
+    assert "Traceback" not in printed
+
+
+def test_directory_fails_with_its_name(tmp_path):
+    with pytest.raises(sizes.SizesError, match="cannot be read"):
+        sizes.load(tmp_path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ls = 1.2e-9", "ls = nan"),
+    ("ls = 1.2e-9", "ls = inf"),
+    ("cin = [70.0, 70.0, 4]", "cin = [70.0, nan, 4]"),
+])
+def test_value_that_is_not_finite_fails(tmp_path, old, new):
+    with pytest.raises(sizes.SizesError, match="must be a finite number"):
+        sizes.load(changed(tmp_path, old, new))
+
+
+def test_block_sizes_record_their_corners():
+    names, digest = sizes.recorded_corners(BLOCK_SIZES)
+    assert names == ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+    assert len(digest) == 12
+
+
+@pytest.mark.parametrize("second, words", [
+    ("#", "records no corners"),
+    ("# corners: tt slow_hot", "records no corners"),
+    ("# corners:  (definitions 0123456789ab)", "records no corners"),
+    ("# corners: tt (definitions 0123456789a)", "records no corners"),
+])
+def test_sizes_without_a_corner_line_fail(tmp_path, second, words):
+    lines = BLOCK_SIZES.read_text().splitlines()
+    lines[1] = second
+    path = tmp_path / "sizes.toml"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sizes.SizesError, match=words):
+        sizes.recorded_corners(path)
+
+
+def test_sizes_not_written_by_scry_fail():
+    with pytest.raises(sizes.SizesError, match="was not written by scry size"):
+        sizes.recorded_corners(SIZES)

@@ -195,3 +195,53 @@ def test_unknown_names_fail():
         with pytest.raises(spec.SpecError, match=name) as error:
             lookup(name)
         assert str(error.value).startswith(f"{TWO_CORNERS}: ")
+
+
+@pytest.mark.parametrize("temp, passes", [(-273.14, True), (-273.15, False), (-300, False)])
+def test_temperature_must_lie_above_absolute_zero(tmp_path, temp, passes):
+    path = changed(tmp_path, "temp = -40", f"temp = {temp}")
+    if passes:
+        assert spec.load(path).corner("slow_cold").temp == temp
+    else:
+        fails(path, "corner slow_cold temp .* is not above absolute zero")
+
+
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_bytes(bytes(range(128, 256)) * 16)
+    fails(path, "not UTF-8 text")
+
+
+def records(path):
+    return [spec.record(corner) for corner in spec.load(path).corners]
+
+
+def test_digest_follows_the_definitions_and_not_the_order(tmp_path):
+    kept = records(TWO_CORNERS)
+    assert spec.digest(kept) == spec.digest(list(reversed(kept)))
+    assert spec.differences(kept, list(reversed(kept))) == []
+    hotter = records(changed(tmp_path, "temp = -40", "temp = -39"))
+    assert spec.digest(hotter) != spec.digest(kept)
+
+
+@pytest.mark.parametrize("old, new, phrase", [
+    ("temp = -40", "temp = -39", "corner slow_cold temp -39.0, not -40.0"),
+    ("vdd = 1.08", "vdd = 1.2", "corner slow_cold vdd 1.2, not 1.08"),
+    ("process = \"ss\"", "process = \"sf\"", "corner slow_cold process 'sf', not 'ss'"),
+    ("temp = -40\nparams = {f_l1 = 1575.42e6", "temp = -40\nparams = {f_l1 = 1575.43e6",
+     "corner slow_cold parameter f_l1 1575430000.0, not 1575420000.0"),
+    ("name = \"slow_cold\"", "name = \"cold\"", "no corner slow_cold; corner cold added"),
+])
+def test_differences_name_each_change(tmp_path, old, new, phrase):
+    kept, given = records(TWO_CORNERS), records(changed(tmp_path, old, new))
+    assert "; ".join(spec.differences(kept, given)) == phrase
+
+
+def test_differences_in_both_orders():
+    both = records(TWO_CORNERS)
+    one = [item for item in both if item["name"] == "tt"]
+    assert spec.differences(both, one) == ["no corner slow_cold"]
+    assert spec.differences(one, both) == ["corner slow_cold added"]
+    cooler = [dict(item, temp=item["temp"] - 1) for item in both]
+    assert spec.differences(both, cooler) == ["corner tt temp 26.0, not 27.0", "corner slow_cold temp -41.0, not -40.0"]
+    assert spec.differences(cooler, both) == ["corner tt temp 27.0, not 26.0", "corner slow_cold temp -40.0, not -41.0"]

@@ -1,6 +1,6 @@
 # Scry sizing report: gnss_lna
 
-Written by `make size`. Device facts are ngspice runs of the kit's models at the bias of the design file, at every locked corner; every figure below comes from that run.
+Written by `make size`. Device facts are ngspice runs of the kit's models at the bias of the design file, at the corners tt, slow_cold, slow_hot, fast_cold and fast_hot of gnss_lna.limits.toml; every figure below comes from that run.
 
 ## Device facts at bias
 
