@@ -46,6 +46,11 @@ lines. Never edit them. The sign-off sizes the block again into `build/` and
 fails where a committed file differs, so commit them together with the change
 that moved them.
 
+The sizes and the facts record the corners they were made at. `scry size`
+refuses to overwrite them from a limits file whose corners differ, and names
+the corner that differs; give `--sizes` and `--facts` other files to size at
+fewer corners while you explore. The report names the corners it ran.
+
 ## The pending list
 
 `signoff/pending` holds one row per figure that is not met and per part of
