@@ -39,6 +39,17 @@ moves each group by what the sizes add or take:
        Cc (12.8 um) gave it, and a shorter Cc only lengthens the strap from
        its bottom plate down to the post
 
+Two places follow the sizes within a group. The cascodes are centred over
+their Q1 units for any finger count, and each gate's Metal3 lift to vdd keeps
+0.6 um from the Metal3 feed of its load above. The script used to place the
+cascodes by half the width of eight fingers, so with seven fingers the lift
+came 0.15 um from the feed and broke M3.b and the wide-line spacing. The
+TopMetal1 strap from the b1 post to Cin meets the unit of Cin's right column
+that the post overlaps most and stays inside that unit's bottom plate, moving
+along the post's TopMetal1 column where it must. With a 65 um Cin the upper
+unit began 0.4 um above the strap, which broke MIM.e. For the committed sizes
+both rules draw the layout as before (an XOR of the two GDS files is empty).
+
 The input pair's row is generated for any unit counts as a palindrome with
 the Q2 units nearest the centre and a dummy at each end (``D A A B B A A D``
 for four and two units, ``D A A B B B B B A A D`` for four and five). Both counts must not be odd, because such a row has
@@ -50,22 +61,22 @@ checks the netlist's unit counts against the sizes.
 Size variants
 -------------
 
-``tests/cases/size_variants.toml`` holds a fixed list of 62 single-size
-changes from the committed sizes: each side of every cap_cmim at one half and
-at twice its value, the units of Q1 and Q2 one fewer and one more, the
-fingers of the cascodes and Mf two fewer and two more, and each rppd length
-at one half and at twice. Where the kit cannot draw a value, it is clamped
-and the entry says why (Cin and Cdec at 76.05 and 88.73 um, the cmim PCell's
-8 pF, and RL at 0.5 um, the rppd's least length). ``make variants`` builds
-each in a copy under ``build/variants/`` and runs ``signoff run
-signoff/gnss_lna.toml --only drc,lvs`` there, with at most the free cores at
-once (``JOBS=N`` sets fewer), and writes ``build/variants/summary.md``. It is
-not part of CI.
+``tests/cases/size_variants.toml`` holds a fixed list of 68 changes from the
+committed sizes, each of one value or of both sides of one cap: each side of
+every cap_cmim at one half and at twice its value, Cin's square side at 0.9
+and 0.8 of its value (63 and 56 um), the units of Q1 and Q2 one fewer and one
+more, the fingers of the cascodes and Mf one and two fewer and more, and each
+rppd length at one half and at twice. An entry whose ``key`` is a list, such
+as ``["cmim.cin.w", "cmim.cin.l"]``, sets every key in it to the value. Where
+the kit cannot draw a value, it is clamped and the entry says why (Cin and
+Cdec at 76.05 and 88.73 um, the cmim PCell's 8 pF, and RL at 0.5 um, the
+rppd's least length). ``make variants`` builds each in a copy under
+``build/variants/`` and runs ``signoff run signoff/gnss_lna.toml --only
+drc,lvs`` there, with at most the free cores at once (``JOBS=N`` sets fewer),
+and writes ``build/variants/summary.md``. It is not part of CI.
 
 The run of the committed layout script over the whole list (``make variants
-JOBS=4``, 4 min 55 s for the first 61 entries, and ``python -m scry.variants
-tests/cases/size_variants.toml --only q2_units_6`` for the last) left 60
-variants clean and 2 not:
+JOBS=2``, 7 min 57 s) left 66 variants clean and 2 not:
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +93,9 @@ variants clean and 2 not:
      - Q1 from four to five units
      - Not built, for the same reason with five and five.
 
-These two stand in ``signoff/pending`` as rows ``scry:layout_sizes:*``. Three
+These two stand in ``signoff/pending`` as rows ``scry:layout_sizes:*``. The
+66 GDS files that the run built have no violation of ``layout/lu_b.py`` or
+``layout/wide_space.py`` either, each run on them once after the list. Three
 variants failed on the layout of the first cut and are clean now:
 
 - cc_l_half (Cc 6.4 um) and cvb_l_twice (Cvb 80 um) joined ff, x and sf,
@@ -100,6 +113,12 @@ M3's riser over x rose above a Q2 unit and through the y bus, and LVS found x
 and y one net. The cascodes now sit over the Q1 units nearest the centre on
 the left of every Q2 unit, and their mirror, which leaves today's row as it
 was (an XOR of the two GDS files is empty).
+
+Cin's side at 0.9 and 0.8 and the odd finger counts (cascode_ng_7,
+cascode_ng_9, feedforward_ng_3, feedforward_ng_5) were added after seven
+cascode fingers and a 65 um Cin failed DRC on the layout of their time. The
+cascodes' centring and the Cin strap described under Floorplan make them
+clean.
 
 The sign-off runs the kit's full KLayout DRC deck and LVS on the GDS. Two of
 the kit's rules are also measured by scripts of the project's own, which the

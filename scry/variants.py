@@ -34,9 +34,17 @@ class VariantsError(Exception):
 @dataclass
 class Variant:
     name: str
-    key: str
+    key: str | tuple
     value: float
     clamped: str = ""
+
+    @property
+    def keys(self):
+        return (self.key,) if isinstance(self.key, str) else tuple(self.key)
+
+    @property
+    def label(self):
+        return ", ".join(self.keys)
 
 
 @dataclass
@@ -127,37 +135,65 @@ def load(path, sizes_path=SIZES):
                 raise VariantsError(f"{where}: the name must be lower-case letters, digits and underscores")
             if name in {variant.name for variant in variants}:
                 raise VariantsError(f"{where}: the name is used twice")
-            if key not in base:
-                raise VariantsError(f"{where}: unknown key {key!r}, which {sizes_path} does not hold")
+
+            # take one key, or a list of keys that all take the value (both sides of a cap)
+            keys = [key] if isinstance(key, str) else key
+            if not isinstance(keys, list) or not keys or not all(isinstance(one, str) for one in keys):
+                raise VariantsError(f"{where}: the key must be a key of the sizes or a list of them, not {key!r}")
+            if len(set(keys)) < len(keys):
+                raise VariantsError(f"{where}: a key is listed twice")
+            for one in keys:
+                if one not in base:
+                    raise VariantsError(f"{where}: unknown key {one!r}, which {sizes_path} does not hold")
+            if len({_kind(one) for one in keys}) > 1:
+                raise VariantsError(f"{where}: {', '.join(keys)} are not all of one kind, so one value cannot fit them")
+            kind = _kind(keys[0])
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise VariantsError(f"{where}: the value must be a number, not {value!r}")
-            if _kind(key) is int and value != int(value):
-                raise VariantsError(f"{where}: {key} must be a whole number, not {value!r}")
-            if value == base[key]:
-                raise VariantsError(f"{where}: {key} is {value!r} already, so the variant changes nothing")
+            if kind is int and value != int(value):
+                raise VariantsError(f"{where}: {keys[0]} must be a whole number, not {value!r}")
+            for one in keys:
+                if value == base[one]:
+                    raise VariantsError(f"{where}: {one} is {value!r} already, so the variant does not change it")
             if not isinstance(entry.get("clamped", ""), str):
                 raise VariantsError(f"{where}: clamped must be the reason as a string")
 
             # check that the kit can draw the changed sizes
-            trial.write_text(change_text(base_text, key, _kind(key)(value)))
+            variant = Variant(name, key if isinstance(key, str) else tuple(keys), kind(value), entry.get("clamped", ""))
+            trial.write_text(changed(base_text, variant))
             try:
                 sizes.load(trial)
             except SizesError as error:
                 raise VariantsError(f"{where}: {error}") from None
-            variants.append(Variant(name, key, _kind(key)(value), entry.get("clamped", "")))
+            variants.append(variant)
     return variants
 
 
+def changed(text, variant):
+    """The text of a sizes file with every key of a variant set to its value."""
+    for key in variant.keys:
+        text = change_text(text, key, variant.value)
+    return text
+
+
 def apply(variant, sizes_path):
-    """Write the variant's value into a sizes file; return the old value."""
+    """Write the variant's value into a sizes file; return {key: old value}."""
     path = Path(sizes_path)
     before = sizes.load(path)
-    path.write_text(change_text(path.read_text(), variant.key, variant.value))
+    path.write_text(changed(path.read_text(), variant))
     after = sizes.load(path)
     moved = sorted(key for key in before if before[key] != after[key])
-    if moved != [variant.key]:
-        raise VariantsError(f"{path}: writing {variant.key} moved {', '.join(moved) or 'nothing'}")
-    return before[variant.key]
+    if moved != sorted(variant.keys):
+        raise VariantsError(f"{path}: writing {variant.label} moved {', '.join(moved) or 'nothing'}")
+    return {key: before[key] for key in variant.keys}
+
+
+def describe(variant, old):
+    """The change as one line, such as "cmim.cin.w, cmim.cin.l 70.0 → 63.0"."""
+    values = set(old.values())
+    if len(values) == 1:
+        return f"{variant.label} {values.pop()!r} → {variant.value!r}"
+    return ", ".join(f"{key} {value!r}" for key, value in old.items()) + f" → {variant.value!r}"
 
 
 def free_cores(cpus=None, load=None):
@@ -259,13 +295,13 @@ def read_report(path):
 def run_variant(variant, root, folder, build=BUILD, signoff=SIGNOFF, files=None):
     """Build one variant in its own copy of the project and judge it with DRC and LVS."""
     start = time.monotonic()
-    outcome = Outcome(variant, f"{variant.key} {variant.value!r}")
+    outcome = Outcome(variant, f"{variant.label} {variant.value!r}")
 
     # copy and change the project
     try:
         copy_project(root, folder, files)
         old = apply(variant, Path(folder) / SIZES)
-        outcome.change = f"{variant.key} {old!r} → {variant.value!r}" + (" (clamped)" if variant.clamped else "")
+        outcome.change = describe(variant, old) + (" (clamped)" if variant.clamped else "")
     except (OSError, SizesError, VariantsError) as error:
         outcome.errors = [f"copy: {error}"]
         outcome.seconds = time.monotonic() - start

@@ -39,7 +39,7 @@ def by_name():
 # the fixed list
 
 def test_list_parses_against_the_block_sizes():
-    assert len(variants.load(LIST, SIZES)) == 62
+    assert len(variants.load(LIST, SIZES)) == 68
 
 
 @pytest.mark.parametrize("name", sizes.CAPACITORS)
@@ -72,13 +72,20 @@ def test_unit_and_finger_variants():
     assert sorted(values["hbt.q1_units"]) == [3, 5]
     # four Q2 units is the case that the IIP3 attempts found broken, and six is one more than the kept five
     assert sorted(values["hbt.q2_units"]) == [1, 3, 4, 6]
+    base = sizes.load(SIZES)
     for key in ("cascode.ng", "feedforward.ng"):
-        fewer, more = sorted(values[key])
-        assert more - fewer == 4
+        assert sorted(values[key]) == [base[key] + step for step in (-2, -1, 1, 2)]
+
+
+def test_cin_side_at_nine_and_eight_tenths():
+    found, base = by_name(), sizes.load(SIZES)
+    for name, share in (("cin_side_0p9", 0.9), ("cin_side_0p8", 0.8)):
+        assert found[name].keys == ("cmim.cin.w", "cmim.cin.l")
+        assert found[name].value == pytest.approx(share * base["cmim.cin.w"]) == pytest.approx(share * base["cmim.cin.l"])
 
 
 def test_no_variant_changes_a_unit_count_of_a_cap_or_a_bend():
-    assert not [variant.name for variant in by_name().values() if variant.key.endswith((".units", ".b"))]
+    assert not [variant.name for variant in by_name().values() if any(key.endswith((".units", ".b")) for key in variant.keys)]
 
 
 @pytest.mark.parametrize("name", ["cin_w_twice", "cin_l_twice", "cdec_w_twice", "cdec_l_twice", "rl_l_half"])
@@ -104,10 +111,19 @@ def test_applying_a_variant_changes_exactly_its_value(tmp_path, variant):
     before = sizes.load(path)
     old = variants.apply(variant, path)
     after = sizes.load(path)
-    assert old == before[variant.key]
-    assert {key: value for key, value in after.items() if before[key] != value} == {variant.key: variant.value}
+    assert old == {key: before[key] for key in variant.keys}
+    assert {key: value for key, value in after.items() if before[key] != value} == {key: variant.value for key in variant.keys}
     changed_lines = set(path.read_text().splitlines()) - set(SIZES.read_text().splitlines())
     assert len(changed_lines) == 1
+
+
+@pytest.mark.parametrize("old, words", [
+    ({"cmim.cin.w": 70.0, "cmim.cin.l": 70.0}, "cmim.cin.w, cmim.cin.l 70.0 → 63.0"),
+    ({"cmim.cin.w": 70.0, "cmim.cin.l": 60.0}, "cmim.cin.w 70.0, cmim.cin.l 60.0 → 63.0"),
+    ({"cmim.cin.w": 60.0, "cmim.cin.l": 70.0}, "cmim.cin.w 60.0, cmim.cin.l 70.0 → 63.0"),
+])
+def test_change_of_both_sides_is_described(old, words):
+    assert variants.describe(Variant("side", ("cmim.cin.w", "cmim.cin.l"), 63.0), old) == words
 
 
 def test_unknown_line_fails():
@@ -182,7 +198,7 @@ def test_finger_width_limits(tmp_path, width, fingers, passes):
 @pytest.mark.parametrize("entries, words", [
     ([("hbt.q1_units", 3.5)], "whole number"),
     ([("cmim.cc.w", '"wide"')], "must be a number"),
-    ([("cmim.cc.w", 12.0)], "changes nothing"),
+    ([("cmim.cc.w", 12.0)], "does not change it"),
 ])
 def test_bad_values_fail(tmp_path, entries, words):
     with pytest.raises(VariantsError, match=words):
@@ -200,6 +216,36 @@ def test_bad_values_fail(tmp_path, entries, words):
 def test_bad_entries_fail(tmp_path, text, words):
     path = tmp_path / "variants.toml"
     path.write_text(text)
+    with pytest.raises(VariantsError, match=words):
+        variants.load(path, SIZES)
+
+
+SIDES = '[[variant]]\nname = "side"\nkey = {keys}\nvalue = {value}\n'
+
+
+@pytest.mark.parametrize("value, passes", [(72.96, True), (72.97, False)])
+def test_both_sides_just_inside_and_past_the_cmim_maximum(tmp_path, value, passes):
+    path = tmp_path / "variants.toml"
+    path.write_text(SIDES.format(keys='["cmim.cin.w", "cmim.cin.l"]', value=value))
+    if passes:
+        assert variants.load(path, SIZES)[0].keys == ("cmim.cin.w", "cmim.cin.l")
+    else:
+        with pytest.raises(VariantsError, match="over the cmim maximum of 8000 fF"):
+            variants.load(path, SIZES)
+
+
+@pytest.mark.parametrize("keys, value, words", [
+    ("[]", 63.0, "a list of them"),
+    ('["cmim.cin.w", 3]', 63.0, "a list of them"),
+    ("7", 63.0, "a list of them"),
+    ('["cmim.cin.w", "cmim.cin.w"]', 63.0, "listed twice"),
+    ('["cmim.cin.w", "cmim.cz.l"]', 63.0, "unknown key 'cmim.cz.l'"),
+    ('["cmim.cin.w", "cascode.ng"]', 7, "not all of one kind"),
+    ('["cmim.cc.w", "cmim.cc.l"]', 12.0, "cmim.cc.w is 12.0 already"),
+])
+def test_bad_lists_of_keys_fail(tmp_path, keys, value, words):
+    path = tmp_path / "variants.toml"
+    path.write_text(SIDES.format(keys=keys, value=value))
     with pytest.raises(VariantsError, match=words):
         variants.load(path, SIZES)
 
@@ -279,6 +325,14 @@ def test_clean_variant(project):
     assert outcome.change == "cmim.cc.w 12.0 → 6.0"
     assert sizes.load(project / "build" / "variants" / "a" / "blocks" / "gnss_lna" / "sizes.toml")["cmim.cc.w"] == 6.0
     assert sizes.load(project / "blocks" / "gnss_lna" / "sizes.toml")["cmim.cc.w"] == 12.0
+
+
+def test_clean_variant_of_both_sides(project):
+    side = Variant("cin_side", ("cmim.cin.w", "cmim.cin.l"), 63.0)
+    outcome = variants.run_variant(side, project, project / "build" / "variants" / "s", BUILT, report("pass", "pass"))
+    assert outcome.clean and outcome.change == "cmim.cin.w, cmim.cin.l 70.0 → 63.0"
+    changed = sizes.load(project / "build" / "variants" / "s" / "blocks" / "gnss_lna" / "sizes.toml")
+    assert (changed["cmim.cin.w"], changed["cmim.cin.l"]) == (63.0, 63.0)
 
 
 def test_failed_build_is_not_clean(project):

@@ -24,6 +24,8 @@ RING = 1.0  # inner guard rings
 EDGE = 2.0  # the block's own guard ring
 GAP = 1.2  # between the bottom plates of parallel MIM units
 TM1_WIDTH = 1.64  # TopMetal1's least width (TM1.a)
+LIFT_WIDTH = 1.75  # Metal3 lift of a cascode's gate
+LIFT_SPACE = 0.6  # from that lift to the load's vdd feed on Metal3
 
 # Bus levels of the input pair, in um from the units' emitter line
 X_BUS = (5.0, 6.5)
@@ -224,6 +226,7 @@ class Block:
         if len(units) > 1:
             self.draw("Metal5", joined["bottom"])
             self.draw("TopMetal1", joined["top"])
+        joined["units"] = units
         return joined
 
     def npn(self, nx, x, y):
@@ -247,6 +250,18 @@ class Block:
         trans = place(self.top, cell, x, y, turn=turn)
         ends = [trans * one for one in self.shapes(cell, (8, 0))]
         return sorted(ends, key=lambda one: (one.bottom, one.left)), trans * cell.dbbox()
+
+    def nmos_width(self, values):
+        """Width of an nMOS's active area, in um."""
+        cell = self.device("nmos", w=um(values["w"]), l=um(values["l"]), ng=int(values["ng"]))
+        return span(*self.shapes(cell, (1, 0))).width()
+
+    def resistor_span(self, values):
+        """Left and right edges of an rppd's Metal1 ends, from where its body starts."""
+        width, length, bends = values
+        cell = self.device("rppd", w=um(width), l=um(length), b=int(bends))
+        ends = self.shapes(cell, (8, 0))
+        return min(one.left for one in ends), max(one.right for one in ends)
 
     def nmos(self, values, x, y):
         """An nMOS with its gates joined above the channel. Even strips drop to a source bus, odd ones rise to a drain bus, both on Metal2."""
@@ -446,11 +461,25 @@ def cascodes(block, row):
     size, load = block.sizes["cascode"], block.sizes["rppd"]["rl"]
     floor = row["ring"].top + 2.0
     level = floor + RING + 1.0 + 1.6
+    width = block.nmos_width(size)
+    feeds = block.resistor_span(load)
     sides = {}
     for name, sign, feed in (("outn", -1, row["x"]), ("outp", 1, row["y"])):
         middle = snap(row["centre"] + sign * row["offset"])
-        device = block.nmos(size, middle - 2.19, level)
-        sides[name] = (sign, middle, device)
+        device = block.nmos(size, snap(middle - width / 2), level)
+
+        # set the gate's lift beside the device, clear of the load's vdd feed
+        # The load is centred over the device, so with fewer fingers the feed overhangs the channel and
+        # the lift moves out with it.
+        gate, active = device["gate"], device["active"]
+        left, right = middle - load[0] / 2 + feeds[0], middle - load[0] / 2 + feeds[1]
+        if sign < 0:
+            edge = min(active.left - 0.45, left - LIFT_SPACE)
+            lift = box(edge - LIFT_WIDTH, active.top - 0.8, edge, gate.top)
+        else:
+            edge = max(active.right + 0.45, right + LIFT_SPACE)
+            lift = box(edge, active.top - 0.8, edge + LIFT_WIDTH, gate.top)
+        sides[name] = (sign, middle, device, lift)
 
         # bring the collector bus up to the source on Metal2 and Metal3
         source = device["source"]
@@ -459,8 +488,10 @@ def cascodes(block, row):
         block.draw("Metal3", riser)
         block.stack(box(source.left, source.bottom, source.right, source.top), "Metal2", "Metal3")
 
-    outlines = [device["outline"] for _, _, device in sides.values()]
-    inner = box(min(one.left for one in outlines) - 3.5, floor + RING, max(one.right for one in outlines) + 3.5,
+    outlines = [device["outline"] for _, _, device, _ in sides.values()]
+    lifts = [lift for _, _, _, lift in sides.values()]
+    inner = box(min(min(one.left for one in outlines) - 3.5, min(one.left for one in lifts) - 1.3), floor + RING,
+                max(max(one.right for one in outlines) + 3.5, max(one.right for one in lifts) + 1.3),
                 max(one.top for one in outlines) + 1.0)
     ring = guard_ring(block.top, inner, RING)
 
@@ -468,17 +499,15 @@ def cascodes(block, row):
     for middle in (row["centre"] - 6.0, row["centre"] + 6.0):
         block.draw("Metal1", box(middle - 1.0, row["ring"].top - RING, middle + 1.0, ring.bottom + RING))
 
-    for name, (sign, middle, device) in sides.items():
+    for name, (sign, middle, device, lift) in sides.items():
         gate, active = device["gate"], device["active"]
 
         # lift the gate to Metal3 beside the device
         if sign < 0:
-            pad = block.draw("Metal1", box(active.left - 2.2, active.top - 0.8, gate.left, gate.top))
-            lift = box(pad.left, pad.bottom, active.left - 0.45, pad.top)
+            block.draw("Metal1", box(lift.left, lift.bottom, gate.left, lift.top))
         else:
-            pad = block.draw("Metal1", box(active.right + 0.4, active.top - 0.8, active.right + 2.2, gate.top))
-            lift = box(active.right + 0.45, pad.bottom, pad.right, pad.top)
-            block.draw("Metal1", box(gate.right, gate.bottom, pad.right, gate.top))
+            block.draw("Metal1", box(active.right + 0.4, lift.bottom, lift.right, lift.top))
+            block.draw("Metal1", box(gate.right, gate.bottom, lift.right, gate.top))
         block.stack(lift, "Metal1", "Metal3")
 
         # place the load above and join its lower end to the drain
@@ -523,7 +552,17 @@ def inputs(block, row):
     b1, sheet = row["b1"], row["sheet"]
     post = box(b1.left, b1.bottom - 0.8, b1.left + 4.5, sheet.top)
     block.stack(post, "Metal3", "TopMetal1")
-    block.draw("TopMetal1", box(cin["top"].right - 1.0, post.bottom, post.right, post.top))
+
+    # strap the post to the unit of Cin's right column that it meets most, within that unit's bottom plate
+    # A strap that stops just short of a unit's MIM breaks MIM.e, so the strap slides along the post's
+    # TopMetal1 column into the unit where the post alone does not reach it.
+    column = [unit for unit in cin["units"] if unit["top"].right >= cin["top"].right - 0.001]
+    unit = max(column, key=lambda one: min(post.top, one["bottom"].top) - max(post.bottom, one["bottom"].bottom))
+    plate = unit["bottom"]
+    height = min(post.height(), plate.height())
+    bottom = min(max(post.bottom, plate.bottom), plate.top - height)
+    block.draw("TopMetal1", box(unit["top"].right - 1.0, bottom, post.right, bottom + height))
+    block.draw("TopMetal1", box(post.left, min(bottom, post.bottom), post.right, max(bottom + height, post.top)))
 
     # place Cex below the row: b1 on top, e1 below
     side = block.sizes["cmim"]["cex"][1]

@@ -1,11 +1,12 @@
 # gnss_lna size variants
 #
-# Each variant changes one value of blocks/gnss_lna/sizes.toml. The values were worked out once from the
-# sizes of the time and are kept as they are when the sizes move: cap sides at half and twice, Q1 and Q2
-# units one fewer and one more, cascode and Mf fingers two fewer and two more, resistor lengths at half
-# and twice. A value that the kit's PCell cannot draw is clamped to its limit, and the entry says so.
-# q2_units_4 and q2_units_6 were added later: the first for the IIP3 attempts, the second as one more than
-# the five units that the design took then.
+# Each variant changes one value of blocks/gnss_lna/sizes.toml, or both sides of one cap. The values were
+# worked out once from the sizes of the time and are kept as they are when the sizes move: cap sides at
+# half and twice, Q1 and Q2 units one fewer and one more, cascode and Mf fingers one and two fewer and
+# more, resistor lengths at half and twice. A value that the kit's PCell cannot draw is clamped to its
+# limit, and the entry says so. Later additions: q2_units_4 for the IIP3 attempts, q2_units_6 as one more
+# than the five units that the design took then, Cin's square side at 0.9 and 0.8 of 70 um after a
+# 65 um Cin broke MIM.e, and the odd finger counts after seven cascode fingers broke M3.b.
 # `make variants` builds every variant and runs DRC and LVS on it.
 
 # MIM sides
@@ -194,6 +195,16 @@ key = "cmim.cdec.l"
 value = 88.73
 clamped = "twice 60 um breaks MIM.g and the cmim PCell's Cmax of 8 pF, so this is the longest side within Cmax"
 
+[[variant]]
+name = "cin_side_0p9"
+key = ["cmim.cin.w", "cmim.cin.l"]
+value = 63.0
+
+[[variant]]
+name = "cin_side_0p8"
+key = ["cmim.cin.w", "cmim.cin.l"]
+value = 56.0
+
 # HBT units
 
 [[variant]]
@@ -234,6 +245,16 @@ key = "cascode.ng"
 value = 6
 
 [[variant]]
+name = "cascode_ng_7"
+key = "cascode.ng"
+value = 7
+
+[[variant]]
+name = "cascode_ng_9"
+key = "cascode.ng"
+value = 9
+
+[[variant]]
 name = "cascode_ng_10"
 key = "cascode.ng"
 value = 10
@@ -242,6 +263,16 @@ value = 10
 name = "feedforward_ng_2"
 key = "feedforward.ng"
 value = 2
+
+[[variant]]
+name = "feedforward_ng_3"
+key = "feedforward.ng"
+value = 3
+
+[[variant]]
+name = "feedforward_ng_5"
+key = "feedforward.ng"
+value = 5
 
 [[variant]]
 name = "feedforward_ng_6"
