@@ -200,9 +200,11 @@ Findings of the layout review
        (CL at 10 x 5 um left its bottom plate open, CF2 at 2 x 4 um failed
        TM1.a), because the floorplan held fixed coordinates.
      - ``floorplan()`` in ``blocks/gnss_lna/layout.py`` moves every group by
-       what the sizes add or take, and ``make variants`` runs 61 single-size
-       changes through drc and lvs (``doc/layout.rst``).
-     - 60 of 62 clean with the kept design of ``doc/iip3_closure.rst``.
+       what the sizes add or take, and ``make variants`` runs 68 single-size
+       changes through drc and lvs (``doc/layout.rst``), among them Cin's
+       side at 0.9 and 0.8 of its value and one finger fewer and one more
+       on the cascodes and Mf.
+     - 66 of 68 clean with the kept design of ``doc/iip3_closure.rst``.
        cc_l_half, cf2_w_half and cvb_l_twice failed on the first cut and are
        mended (finding 4 of the IIP3 closure below, and ``doc/layout.rst``).
        q1_units_3 and q1_units_5 stand in ``signoff/pending``, because with
@@ -307,3 +309,87 @@ Findings of the IIP3 closure
      - ``Block.caps`` widens a top plate under 1.64 um to that width.
      - Covered by the size variant cf2_w_half, clean now.
 
+
+Findings of the review of the checks on bad input
+-------------------------------------------------
+
+The project's own scripts were fed missing, empty and garbled inputs and run
+under both KLayout modules of the machine. Each finding below now fails with
+a message and a non-zero exit, or reads the right figure, and has its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - #
+     - Finding
+     - Covered by
+     - State
+   * - 1
+     - The venv was made from the first python3 on PATH, so a bare PATH gave
+       KLayout 0.30.8, under which the rule scripts' regions read empty once
+       the Layout was freed and the wiring extractor ignores its mesh.
+     - The Makefile makes the venv from ``PYTHON_EXE`` alone and runs every
+       script and post with it; ``layout/gdsread.py`` copies the shapes out;
+       ``layout/wire_r.py`` refuses a KLayout older than 0.30.12.
+     - ``tests/test_gdsread.py``, ``tests/test_wire_r.py``, and the two
+       modules compared in ``doc/layout.rst``.
+   * - 2
+     - lu_b and wide_space read 0 violations on an empty cell or one without
+       metal.
+     - Both scripts refuse a cell with nothing to judge.
+     - ``tests/test_lu_b.py``, ``tests/test_wide_space.py``.
+   * - 3
+     - scry.wiring wrote Magic's own netlist from a wiring file without
+       nets or units, dropped e1's wiring when e1 was left out, and let the
+       Q1 bases float on an empty b1 network.
+     - The wiring file must cover every measured net and every npn13G2 unit
+       on it, each terminal joined to its label.
+     - ``tests/test_wiring.py``.
+   * - 4
+     - The contribution bench ran a netlist with one Q1 unit fewer.
+     - The extracted netlist is held to the schematic netlist group by group.
+     - ``tests/test_contrib.py``.
+   * - 5
+     - The headroom post kept the last of two tables of a device, passed a
+       log short of the worst device and one with ngspice errors.
+     - The devices come from the netlist that ran; a missing, repeated or
+       unknown device and any error line fail.
+     - ``tests/test_headroom.py``.
+   * - 6
+     - The supply bench read VCE between the label nodes, 3.8 mV high for
+       Q1 on the wired netlist at slow_hot.
+     - VCE and VBC are read at each unit's own terminals, the least VCE over
+       the units.
+     - ``tests/test_headroom.py``; ``doc/benches.rst`` gives the figures.
+   * - 7
+     - The ip3 post took the tone levels it was told, so a level 10 dB off
+       gave an IIP3 10 dB off.
+     - The bench records its source voltages and the post fails where a
+       tone differs from its level by more than 0.1 dB.
+     - ``tests/test_ip3.py``.
+   * - 8
+     - ``scry size`` sized at fewer corners over the committed files, and
+       several bad inputs gave tracebacks.
+     - The sizes and facts record their corners and are never overwritten
+       from other corners; every file and limit is checked before the first
+       run.
+     - ``tests/test_cli.py``, ``tests/test_design.py``, ``tests/test_spec.py``,
+       ``tests/test_sizes.py``, ``tests/test_facts.py``.
+   * - 9
+     - The fault halved_ls patched one written Ls, so it broke when Scry
+       chose another.
+     - The patch halves Ls where the sparam testbench reads it.
+     - ``tests/test_halved_ls.py``.
+   * - 10
+     - Cascodes of seven fingers failed M3.b and Cin at 4 x 65 um failed
+       MIM.e.
+     - The cascodes are centred for any finger count, and Cin's strap stays
+       inside the unit it joins.
+     - Size variants cascode_ng_7, cascode_ng_9, feedforward_ng_3,
+       feedforward_ng_5, cin_side_0p9 and cin_side_0p8, clean.
+   * - 11
+     - RBT at 1.0 um wide and CF2 at 2 um long were caught by no bench.
+     - No bench yet.
+     - Rows ``scry:size_draw:rbt_w1`` and ``scry:size_draw:cf2_l2`` of
+       ``signoff/pending``.

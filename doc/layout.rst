@@ -313,6 +313,7 @@ Run on the GDS of the committed sizes (``layout/lu_b.py`` and
 ``layout/wide_space.py`` on ``build/gnss_lna/gnss_lna.gds``), LU.b has no
 violation and its farthest N+ part, near (182.2, 91.6) um in the
 common-centroid row of Q1 and Q2, lies 10.95 um from a tie. The spacing beside
-wide lines has no violation either, and two Metal1 places, at (247.4, 152.9)
-and (268.4, 104.6) um, sit at exactly 0.220 um, the least space that the rule
-allows.
+wide lines has no violation either, and its least space, 0.220 um on Metal1
+near (278.6, 152.9) um, is exactly the least that the rule allows. Both
+scripts were run under KLayout 0.30.12 on ``make layout`` of the sizes as
+committed with the odd-finger and Cin repairs of the floorplan.

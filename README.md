@@ -79,9 +79,9 @@ choice in `design.toml`, run `make size` and then `make signoff`. The first-cut
 sizes and their hand calculation are in `doc/first_cut.rst`.
 
 The layout places every group from the sizes (`doc/layout.rst`). `make
-variants` builds 61 single-size changes of the committed sizes, each in its own
-copy under `build/variants/`, and runs the kit's DRC and LVS on each; it takes
-about 5 minutes with 4 jobs and is not part of CI.
+variants` builds 68 single-size changes of the committed sizes, each in its own
+copy under `build/variants/`, and runs the kit's DRC and LVS on each; it took
+8 minutes with 2 jobs and is not part of CI.
 
 While you work on a bench, `signoff sim signoff/gnss_lna.toml sparam --corner
 tt --schematic` runs one bench at one corner on the schematic and prints its
