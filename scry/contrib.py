@@ -14,6 +14,7 @@ from spicelib import RawRead
 from . import ip3
 from . import spec as speclib
 from . import spice
+from .wiring import read_text as read_named
 
 CELL = "gnss_lna"
 TOP = "x1"
@@ -78,15 +79,7 @@ class Cell:
 
 
 def read_text(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise ContribError(f"{what} {path} does not exist")
-    try:
-        return path.read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise ContribError(f"{what} {path} is not UTF-8 text") from None
-    except OSError as error:
-        raise ContribError(f"{what} {path} cannot be read ({error.strerror})") from None
+    return read_named(path, what, ContribError)
 
 
 def joined(text):

@@ -28,16 +28,16 @@ def progress(text):
     print(f"wiring: {text}", file=sys.stderr, flush=True)
 
 
-def read_text(path, what):
+def read_text(path, what, error=WiringError):
     path = Path(path)
     if not path.is_file():
-        raise WiringError(f"{what} {path} does not exist")
+        raise error(f"{what} {path} does not exist")
     try:
         return path.read_text(encoding="utf-8")
     except UnicodeDecodeError:
-        raise WiringError(f"{what} {path} is not UTF-8 text") from None
-    except OSError as error:
-        raise WiringError(f"{what} {path} cannot be read ({error.strerror})") from None
+        raise error(f"{what} {path} is not UTF-8 text") from None
+    except OSError as problem:
+        raise error(f"{what} {path} cannot be read ({problem.strerror})") from None
 
 
 def is_whole(value):
