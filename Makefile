@@ -12,7 +12,7 @@ XSCHEM = $(XSCHEM_RUN) -n
 
 export PDK_ROOT
 
-.PHONY: all setup size report balance netlist layout wired signoff test variants clean FORCE
+.PHONY: all setup size report balance impedances netlist layout wired signoff test variants clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -55,6 +55,11 @@ report: setup netlist
 # hold step 3's Cc against a sweep of Cc on the schematic
 balance: setup netlist
 	$(PYTHON) -m scry balance signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist $(BLOCK)/gnss_lna.spice
+
+# hold step 2's model against the schematic node by node, at most JOBS runs at once when JOBS is given
+impedances: setup netlist
+	$(PYTHON) -m scry.impedances signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist $(BLOCK)/gnss_lna.spice \
+		$(if $(JOBS),--jobs $(JOBS))
 
 # netlist schematic and testbenches
 netlist: $(BLOCK)/gnss_lna.spice $(addprefix $(BLOCK)/tb_,$(addsuffix .spice,$(BENCHES)))

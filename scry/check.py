@@ -17,6 +17,9 @@ from .sizes import read_text
 S11_TOLERANCE_DB = 0.05
 Z_TOLERANCE = 0.01
 
+# the model without layout parasitics must predict the schematic's worst S11 this closely
+SCHEMATIC_S11_TOLERANCE_DB = 0.5
+
 BAND_NAMES = ("L2", "L1")
 
 
@@ -211,6 +214,45 @@ def schematic(spec, sizes, netlist, bench, bands, pad_c, runs):
             "zin": tuple(sp_value(traces[f"{corner.name}-{name.lower()}-zin"], "Z_1_1") for name in BAND_NAMES),
         }
     return results
+
+
+@dataclass(frozen=True)
+class SchematicRow:
+    corner: str
+    band: str
+    model_s11_db: float
+    simulated_s11_db: float
+    model_z: complex
+    simulated_z: complex
+    nf_db: float
+
+    @property
+    def difference_db(self):
+        return self.model_s11_db - self.simulated_s11_db
+
+    @property
+    def holds(self):
+        return abs(self.difference_db) <= SCHEMATIC_S11_TOLERANCE_DB
+
+
+def against_schematic(model, simulated):
+    """The model's worst S11 and Zin beside the schematic's, at each corner the schematic was run at and each band."""
+    rows = []
+    for corner, values in simulated.items():
+        if corner not in model:
+            raise CheckError(f"the model has no corner {corner} to hold against the schematic")
+        for band, name in enumerate(BAND_NAMES):
+            try:
+                figures = [float(model[corner]["s11_db"][band]), float(values["s11_db"][band]), float(values["nf_db"][band])]
+                impedances = [complex(model[corner]["zin"][band]), complex(values["zin"][band])]
+            except (KeyError, IndexError, TypeError, ValueError) as error:
+                raise CheckError(f"the figures of {corner} in {name} are incomplete or garbled ({error!r})") from None
+            if not all(math.isfinite(number) for number in figures + [part for z in impedances for part in (z.real, z.imag)]):
+                raise CheckError(f"the figures of {corner} in {name} are not all finite numbers")
+            rows.append(SchematicRow(corner, name, figures[0], figures[1], impedances[0], impedances[1], figures[2]))
+    if not rows:
+        raise CheckError("no corner of the schematic was held against the model")
+    return rows
 
 
 def without_feedforward(subcircuit):

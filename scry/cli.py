@@ -109,6 +109,10 @@ def size(args):
         flow.progress(f"simulating the schematic {args.netlist} at {len(outcome.spec.corners)} corners")
         simulated = check.schematic(outcome.spec, flat, args.netlist, args.bench, outcome.bands,
                                     outcome.design.step2["pad_c"], runs)
+        for row in check.against_schematic(outcome.schematic_model, simulated):
+            if not row.holds:
+                flow.progress(f"step 2 against the schematic: worst S11 at {row.corner} in {row.band} differs by "
+                              f"{row.difference_db:+.2f} dB, over {check.SCHEMATIC_S11_TOLERANCE_DB:g} dB (flagged in the report)")
         estimates = {}
         for corner in (outcome.design.nominal, NOISE_CORNER):
             estimates[corner] = (flow.estimates_without_parasitics(outcome, corner),

@@ -12,6 +12,7 @@ from scry import spec as speclib
 from scry import spice
 
 EPSILON_OX = 3.9 * 8.854e-12
+KELVIN = 273.15
 HBT = "q.xq.qnpn13g2"
 NMOS = "n.xm.nsg13_lv_nmos"
 HBT_VALUES = ("gm", "gpi", "gx", "cbe", "cbex", "cbep", "cbc", "cbcx", "cbcp")
@@ -39,27 +40,46 @@ def _rounded(number):
 
 
 def _card_expression(parameter):
+    """The card's value of a VBIC parameter of npn13G2, quoted or plain, as text."""
     path = spice.model_folder() / "sg13g2_hbt_mod.lib"
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
         raise FactsError(f"cannot read the kit's npn13G2 model card: {error}") from None
     card = re.search(r"^\.subckt npn13G2 .*?^\.ends npn13G2", text, re.M | re.S)
-    found = card and re.search(rf"^\+\s*{parameter}\s*=\s*'([^']+)'", card[0], re.M)
+    found = card and re.search(rf"^\+\s*{parameter}\s*=\s*(?:'([^']+)'|([^\s']+))\s*$", card[0], re.M)
     if not found:
         raise FactsError(f"{path} gives npn13G2 no {parameter}")
-    return found[1]
+    return found[1] or found[2]
+
+
+def _card_number(parameter):
+    expression = _card_expression(parameter)
+    try:
+        return float(expression)
+    except ValueError:
+        raise FactsError(f"the npn13G2 card gives {parameter} as {expression!r}, not a number") from None
+
+
+def temperature_scale(celsius, exponent):
+    """VBIC's factor (T / tnom) ** exponent of a resistance at celsius, with tnom from the card."""
+    return ((celsius + KELVIN) / (_card_number("tnom") + KELVIN)) ** _card_number(exponent)
 
 
 def hbt_deck(corner, nx, ic, vce):
     """One npn13G2 whose emitter is pulled down by ic plus the base current, so that the collector takes exactly ic."""
     saves = " ".join(f"@{HBT}[{name}]" for name in HBT_VALUES)
 
-    # write re and rbx as the card does, for this Nx and the corner's factors
-    resistances = []
-    for name in ("re", "rbx"):
+    # write re and rbx as the card does, for this Nx, the corner's factors and its temperature
+    # VBIC scales re by xre and rbx by xrb; the device's own heating of about 1 K is left out.
+    card = []
+    for name, exponent in (("re", "xre"), ("rbx", "xrb")):
         expression = re.sub(r"\bNx\b", f"({nx})", _card_expression(name))
-        resistances.append(f"V{name} n{name} 0 {{{expression}}}")
+        card.append(f"V{name} n{name} 0 {{({expression}) * {temperature_scale(corner.temp, exponent):.10g}}}")
+
+    # write cbco, the fixed base-collector overlap, which the operating point does not report
+    expression = re.sub(r"\bNx\b", f"({nx})", _card_expression("cbco"))
+    card.append(f"Vcbco ncbco 0 {{{expression}}}")
 
     # Ramp the emitter current up to ic and read the last point. Newton from zero volts can land on a
     # second solution far from the real one when the current is forced in one step.
@@ -73,8 +93,8 @@ def hbt_deck(corner, nx, ic, vce):
         "Fe e 0 Vb -1",
         "Ec cx 0 e 0 1",
         f"Vc c cx {_value(vce)}",
-        *resistances,
-        f".save {saves} i(vc) v(e) v(c) v(nre) v(nrbx)",
+        *card,
+        f".save {saves} i(vc) v(e) v(c) v(nre) v(nrbx) v(ncbco)",
         f".dc Ie {step} {_value(ic)} {step}",
         ".end",
     ]) + "\n"
@@ -93,12 +113,15 @@ def hbt_facts(traces, ic, vce):
         "gpi": value(f"@{HBT}[gpi]"),
         "cpi": value(f"@{HBT}[cbe]") + value(f"@{HBT}[cbex]"),
         "cmu": value(f"@{HBT}[cbc]") + value(f"@{HBT}[cbcx]"),
-        "cbx": value(f"@{HBT}[cbep]"),
+        "cbco": value("v(ncbco)"),
         "ccs": value(f"@{HBT}[cbcp]"),
         "rbi": 1 / value(f"@{HBT}[gx]"),
         "rbx": value("v(nrbx)"),
         "re": value("v(nre)"),
     }
+
+    # cbco lies from the outer base to the collector, as cbep does
+    facts["cbx"] = value(f"@{HBT}[cbep]") + facts["cbco"]
     facts["rb"] = facts["rbx"] + facts["rbi"]
     facts["ft"] = facts["gm"] / (2 * math.pi * (facts["cpi"] + facts["cmu"] + facts["cbx"]))
 
@@ -169,9 +192,11 @@ def nmos_facts(traces, ids, vds):
 
 def hbt_ac_deck(corner, nx, vbe, vce, freq, rb, gm, cmu, cbx):
     """One npn13G2 held at the vbe of its operating point, emitter grounded and collector shorted for AC."""
+    # name the reader's inputs in the deck, so that the cache measures again when they change
     return "\n".join([
         f"npn13G2 Nx={nx} vbe={vbe:.7g} V vce={vce:g} V, y parameters at {freq / 1e6:g} MHz, at {corner.name} "
         f"({corner.process}, hbt {corner.hbt}, {corner.temp:g} C)",
+        f"* Cpi read with rb={_value(rb)} gm={_value(gm)} cmu={_value(cmu)} cbx={_value(cbx)}",
         spice.corner_header(corner).rstrip("\n"),
         f"XQ c b 0 0 npn13G2 Nx={nx}",
         f"Vc c 0 dc {_value(vce)} ac 0",

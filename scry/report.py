@@ -9,7 +9,7 @@ from . import balancecheck, check
 from . import board as boardlib
 from . import step2 as step2lib
 from . import step5 as step5lib
-from .check import BAND_NAMES, S11_TOLERANCE_DB, Z_TOLERANCE
+from .check import BAND_NAMES, S11_TOLERANCE_DB, SCHEMATIC_S11_TOLERANCE_DB, Z_TOLERANCE
 
 
 def _f(value, scale=1.0, digits=3):
@@ -284,16 +284,15 @@ def write(outcome, points, halved, simulated, estimates, balances, command, path
     else:
         lines += ["The sparam testbench and a port on rfin, run on the block's schematic at every corner. The model "
                   "column leaves out the layout's net capacitances, which the schematic does not have, so it predicts "
-                  "the schematic; the board was sized with them.", ""]
-        rows = []
-        for corner, values in simulated.items():
-            model = outcome.schematic_model[corner]
-            for band in (0, 1):
-                rows.append([corner, BAND_NAMES[band], f"{model['s11_db'][band]:.2f}", f"{values['s11_db'][band]:.2f}",
-                             f"{model['s11_db'][band] - values['s11_db'][band]:+.2f}", _z(model["zin"][band]), _z(values["zin"][band]),
-                             f"{values['nf_db'][band]:.2f}"])
+                  "the schematic; the board was sized with them. A row is flagged where the worst S11 of the model "
+                  f"and the schematic differ by more than {SCHEMATIC_S11_TOLERANCE_DB:g} dB; the flag does not stop "
+                  "the run.", ""]
+        rows = [[row.corner, row.band, f"{row.model_s11_db:.2f}", f"{row.simulated_s11_db:.2f}", f"{row.difference_db:+.2f}",
+                 _z(row.model_z), _z(row.simulated_z), f"{row.nf_db:.2f}",
+                 "holds" if row.holds else f"over {SCHEMATIC_S11_TOLERANCE_DB:g} dB"]
+                for row in check.against_schematic(outcome.schematic_model, simulated)]
         lines += [table(["corner", "band", "worst S11 model (dB)", "worst S11 schematic (dB)", "difference (dB)",
-                         "Zin model (ohm)", "Zin schematic (ohm)", "NF schematic (dB)"], rows), ""]
+                         "Zin model (ohm)", "Zin schematic (ohm)", "NF schematic (dB)", "check"], rows), ""]
     lines += _steps3to5(outcome)
     lines += _against_ngspice(outcome, estimates, balances)
     path.write_text("\n".join(lines))

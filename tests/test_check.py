@@ -130,3 +130,48 @@ def test_printed_figures(tmp_path):
     log.write_text("Doing analysis\n")
     with pytest.raises(spice.SpiceError, match="no printed figure"):
         spice.printed(log)
+
+
+def schematic_figures(model_s11, simulated_s11):
+    model = {"tt": {"s11_db": model_s11, "zin": (71.5 - 136.7j, 70.5 - 106.9j)}}
+    simulated = {"tt": {"s11_db": simulated_s11, "nf_db": (1.62, 1.81), "zin": (69.4 - 132.5j, 68.5 - 103.6j)}}
+    return model, simulated
+
+
+@pytest.mark.parametrize("model_s11, holds", [
+    ((-10.49, -12.0), (True, True)),
+    ((-9.995, -12.0), (True, True)),
+    ((-9.98, -12.0), (False, True)),
+    ((-10.985, -12.0), (True, True)),
+    ((-11.0, -12.0), (False, True)),
+    ((-10.5, -11.49), (True, False)),
+])
+def test_schematic_rows_flag_a_difference_over_half_a_db(model_s11, holds):
+    rows = check.against_schematic(*schematic_figures(model_s11, (-10.49, -12.0)))
+    for row in rows:
+        print(row.corner, row.band, row.model_s11_db, row.simulated_s11_db, f"{row.difference_db:+.3f}", row.holds)
+    assert [row.band for row in rows] == ["L2", "L1"]
+    assert tuple(row.holds for row in rows) == holds
+    assert rows[0].nf_db == 1.62 and rows[1].simulated_z == 68.5 - 103.6j
+
+
+def test_schematic_rows_of_a_corner_the_model_lacks_fail():
+    model, simulated = schematic_figures((-10.0, -12.0), (-10.0, -12.0))
+    simulated["slow_hot"] = simulated["tt"]
+    with pytest.raises(check.CheckError, match="no corner slow_hot"):
+        check.against_schematic(model, simulated)
+
+
+@pytest.mark.parametrize("model_s11, simulated_s11, words", [
+    ((-10.0,), (-10.0, -12.0), "incomplete or garbled"),
+    ((-10.0, "low"), (-10.0, -12.0), "incomplete or garbled"),
+    ((-10.0, -12.0), (float("nan"), -12.0), "not all finite"),
+])
+def test_schematic_rows_of_garbled_figures_fail(model_s11, simulated_s11, words):
+    with pytest.raises(check.CheckError, match=words):
+        check.against_schematic(*schematic_figures(model_s11, simulated_s11))
+
+
+def test_schematic_rows_of_nothing_fail():
+    with pytest.raises(check.CheckError, match="no corner of the schematic"):
+        check.against_schematic({}, {})

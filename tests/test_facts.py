@@ -57,12 +57,42 @@ def test_hbt_resistances_follow_the_card(typical):
     assert q1["ft"] == pytest.approx(q1["gm"] / (2 * math.pi * (q1["cpi"] + q1["cmu"] + q1["cbx"])), rel=1e-5)
 
 
-def test_hbt_resistances_follow_the_corner(hot_and_cold):
-    q1 = hot_and_cold["slow_cold"]["q1"]
+def test_hbt_resistances_follow_the_corner_and_its_temperature(hot_and_cold):
+    cold, hot = hot_and_cold["slow_cold"]["q1"], hot_and_cold["slow_hot"]["q1"]
 
-    # hbt_wcs scales re by 1.27 and rbx by 1.12
-    assert q1["re"] == pytest.approx(7.13 * 1.27)
-    assert q1["rbx"] == pytest.approx(6.93 * 1.12)
+    # hbt_wcs scales re by 1.27 and rbx by 1.12, and VBIC by (T / tnom) to the power xre = -0.42 and xrb = 0.9
+    assert cold["re"] == pytest.approx(7.13 * 1.27 * (233.15 / 300.15) ** -0.42)
+    assert cold["rbx"] == pytest.approx(6.93 * 1.12 * (233.15 / 300.15) ** 0.9)
+    assert hot["re"] == pytest.approx(7.13 * 1.27 * (358.15 / 300.15) ** -0.42)
+    assert hot["rbx"] == pytest.approx(6.93 * 1.12 * (358.15 / 300.15) ** 0.9)
+    assert hot["re"] < cold["re"] and not hot["rbx"] < cold["rbx"]
+
+
+def test_hbt_cbx_holds_the_base_collector_overlap(typical):
+    q1, _ = typical
+
+    # the card's cbco is 2.36 fF at Nx=4, and the operating point's cbep alone is smaller than Cbx
+    assert q1["cbco"] == pytest.approx(2.36e-15)
+    assert q1["cbco"] < q1["cbx"] < 3 * q1["cbco"]
+
+
+def test_card_values_that_are_missing_or_not_numbers_fail(monkeypatch):
+    with pytest.raises(facts.FactsError, match="no nosuchparameter"):
+        facts._card_expression("nosuchparameter")
+    assert facts.temperature_scale(27, "xre") == pytest.approx(1.0)
+    monkeypatch.setattr(facts, "_card_expression", lambda parameter: "0.9*Nx")
+    with pytest.raises(facts.FactsError, match="not a number"):
+        facts.temperature_scale(85, "xrb")
+
+
+def test_hbt_at_rf_deck_names_the_values_it_is_read_with():
+    arguments = dict(nx=3, vbe=0.81, vce=0.461, freq=1.385e9, rb=32.3, gm=0.0185, cmu=1.3e-15, cbx=3.0e-15)
+    deck = facts.hbt_ac_deck(TT, *arguments.values())
+    other = facts.hbt_ac_deck(TT, *dict(arguments, cbx=4.8e-15).values())
+
+    # check that a cached Cpi is not reused for another Cbx, and the cache title stays the same
+    assert facts.Cache.key(deck) != facts.Cache.key(other)
+    assert deck.splitlines()[0] == other.splitlines()[0]
 
 
 def test_cold_gm_is_larger(hot_and_cold):

@@ -29,12 +29,14 @@ error, drops a line or gives NaN raises; it is never read as a zero.
 
 ## Studies outside CI
 
-Three studies run on demand and are not part of CI. `make variants` builds the
+Four studies run on demand and are not part of CI. `make variants` builds the
 fixed size variants of `tests/cases/size_variants.toml` through DRC and LVS
 (`doc/layout.rst`). `python -m scry.contrib im3|noise` splits IM3 or output
 noise by device on an extracted netlist (`doc/contributions.rst`).
 `python -m scry.wiring` runs the sparam bench on Magic's netlist with and
-without the measured HBT wiring (`doc/wiring.rst`). When you change a size,
+without the measured HBT wiring (`doc/wiring.rst`). `make impedances` holds
+step 2's input-stage model against the schematic node by node
+(`doc/sizing.rst`). When you change a size,
 rerun the variants, and when you change the input pair's layout, rerun
 `make wired`, which the sign-off depends on.
 
