@@ -226,13 +226,13 @@ def unit_table(units):
 
 
 def bias_table(bias, design_vce):
-    return rst_table(["corner", "Q1 VCE, schematic (V)", "Q1 VCE, design file (V)"],
-                     [[corner, f"{vce:.3f}", f"{design_vce:.3f}"] for corner, vce in bias.items()])
+    return rst_table(["corner", "Q1 VCE, schematic (V)", "Q1 VCE, design file (V)", "Q1 unit's own heating (K)"],
+                     [[corner, f"{vce:.3f}", f"{design_vce:.3f}", f"{heating:.2f}"] for corner, (vce, heating) in bias.items()])
 
 
 def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners=None, jobs=None):
     """Model and ngspice impedances of every probe at both band centres, the Y parameters of one Q1 unit, and
-    Q1's VCE on the schematic, at each of the given corners."""
+    Q1's VCE and the heating of one of its units on the schematic, at each of the given corners."""
     spec, design, bands = flow.prepare(spec_path, design_path)
     chosen = [corner for corner in spec.corners if corners is None or corner.name in corners]
     missing = sorted(set(corners or ()) - {corner.name for corner in spec.corners})
@@ -263,7 +263,8 @@ def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners
                 decks[f"{corner.name}-{label}-unit-{port}"] = deck
         decks[f"{corner.name}-op"] = "\n".join([
             f"scry operating point of the schematic at {corner.name}", header.rstrip("\n"), subcircuit.rstrip("\n"),
-            *bench_lines(flat, bands.centres[0], bands, pad_c, cload), ".save v(x) v(e1)", ".op", ".end"]) + "\n"
+            *bench_lines(flat, bands.centres[0], bands, pad_c, cload), ".save v(x) v(e1) v(x1.xq1[0].t)", ".op",
+            ".end"]) + "\n"
     flow.progress(f"impedances: {len(decks)} runs at {len(chosen)} corners")
     traces = spice.run_many(decks, Path(runs) / "impedances", jobs)
 
@@ -276,7 +277,7 @@ def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners
             simulated = simulated_y(traces[f"{corner.name}-{label}-unit-b"], traces[f"{corner.name}-{label}-unit-c"])
             units[(corner.name, label)] = (model_y(found[corner.name]["q1"], fc), simulated)
         op = traces[f"{corner.name}-op"]
-        bias[corner.name] = float(np.real(op["v(x)"][0] - op["v(e1)"][0]))
+        bias[corner.name] = (float(np.real(op["v(x)"][0] - op["v(e1)"][0])), float(np.real(op["v(x1.xq1[0].t)"][0])))
     return rows, units, bias, design.bias["q1_vce"]
 
 

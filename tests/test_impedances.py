@@ -152,4 +152,6 @@ def test_model_meets_the_schematic_at_rfin(tmp_path):
     # check the base-collector capacitance of one unit, which held the cbco overlap out before
     for model, simulated in units.values():
         assert model[0, 1] == pytest.approx(simulated[0, 1], rel=0.01)
-    assert bias["tt"] == pytest.approx(design_vce, abs=0.005)
+    assert bias["tt"][0] == pytest.approx(design_vce, abs=0.005)
+    assert 0 < bias["tt"][1] < 5
+    assert "0.461" in impedances.bias_table(bias, design_vce)
