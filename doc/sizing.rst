@@ -43,8 +43,9 @@ again and leaves the rest.
 =================  ===========================================================
 Element            Facts
 =================  ===========================================================
-npn13G2 unit       gm, Cpi, Cmu, Cbx (the parasitic base-collector part),
-                   Ccs, rb (rbx + rbi), re, fT, from the VBIC operating point
+npn13G2 unit       gm, Cpi, Cmu, Cbx (the parasitic base-collector part and
+                   the card's overlap cbco), Ccs, rb (rbx + rbi), re, fT,
+                   from the VBIC operating point and the model card
 npn13G2 at RF      Cpi and fT from the current gain h21 of the
                    emitter-grounded device at f_mid
 sg13_lv_nmos       gm, gmb, gds, Cgs, Cgd, the source junction, Vdsat, and Cox
@@ -54,12 +55,21 @@ cap_cmim           area and perimeter capacitance, from two squares
 rppd               resistance of the bias, gate and drain resistors
 =================  ===========================================================
 
-For a Q1 unit at tt (0.53 mA), the VBIC operating point reports a Cpi of
-11.9 fF, where the device shows 17.3 fF at 1.385 GHz, because its cbe leaves
-out the charge that the base-collector voltage moves. The model therefore
-takes Cpi from the current gain, and the report lists both. The fT from h21 is
-136 GHz, against 183 GHz from the operating-point capacitances. These figures
-are those of ``blocks/gnss_lna/facts.json``.
+The operating point does not report cbco, the card's fixed base-collector
+overlap of 2.36 fF x Nx / 4. The facts read it from the card and add it to
+Cbx, because it lies from the outer base to the collector, as cbep does. VBIC
+scales re and rbx with (T / tnom) to the power xre = -0.42 and xrb = 0.9, so
+the facts write both at the corner's temperature. The unit's own heating, 0.9
+to 1.2 K on the schematic (Step 2 against the schematic), is left out.
+
+For a Q1 unit at tt (0.52 mA), the VBIC operating point reports a cbe of
+11.9 fF, where the current gain at 1.385 GHz gives a Cpi of 15.5 fF. The model
+therefore takes Cpi from the current gain, and the report lists both. The fT
+from h21 is 135 GHz, against 163 GHz from the operating-point capacitances.
+These figures are those of the facts that ``make size`` measured at commit
+3d43088. Note that the h21 reading leaves out the current of Cmu and Cbx that
+re feeds back, so it puts about 0.9 fF a unit too much into Cpi at tt (see
+Step 2 against the schematic).
 
 Step 1
 ------
@@ -97,6 +107,111 @@ values). Among the boards that hold, the one with the least loss, the noise
 cost 10 log(1 + R/Rs) of the network's series resistance at the worse band
 centre, is chosen. If no board holds, ``scry size`` stops and names the best
 board and its worst S11.
+
+Step 2 against the schematic
+----------------------------
+
+The report holds the model's worst S11 against the sparam testbench on the
+schematic at every corner. When the two part, ``make impedances`` (``python -m
+scry.impedances``) finds the part of the model that differs. It drives one
+ampere into a node of the schematic at each band centre, with the testbench's
+surroundings (the pads and ESD pairs, Ls with its R, CL, and port 2's 2 Rs
+across the outputs), and compares the node's voltage with the model's
+impedance at the same node, each with the same parts left out. It also
+compares the Y parameters of one emitter-grounded Q1 unit at the facts' bias,
+and gives Q1's VCE and the heating of one of its units on the schematic at
+each corner. It reads the facts cache
+beside the design file and measures any point that is missing there.
+
+At commit 9d312b8 the model's worst S11 lay 0.47 to 1.42 dB above the
+testbench's. The study placed the difference in Q1. The nodes that do not see
+Q1 agreed within 0.6 ohm, except Mf's gate, and Q1 alone, with e1 shorted,
+showed about 16 % less input capacitance in the model than on the schematic.
+The Y parameters of one unit gave the cause. Its y12 was 1.76 to 1.78 fF short
+at every corner, which is cbco. The operating point does not report it, so the
+model had left it out of Cbx, and the h21 reading had put it into Cpi, where
+the Miller gain of about 4 onto X does not multiply it. For four units that
+is about 35 fF at b1. y21 was also 2.5 % high at slow_cold and 1.1 % low at
+slow_hot, because re was taken at 27 C. The facts now hold both (Device
+facts).
+
+The tables are rows of two runs of ``python -m scry.impedances
+signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist
+build/gnss_lna/gnss_lna.spice`` on the sizes and the netlist of commit
+9d312b8, with ``scry/impedances.py`` of commit 3d43088. The column before
+comes from the facts code of 9d312b8, the column after from that of 3d43088.
+Every node at tt, L2:
+
+=====================================  ==================  =================  ===============
+node                                   model before (ohm)  model after (ohm)  ngspice (ohm)
+=====================================  ==================  =================  ===============
+rfin                                   71.5 - j136.7       69.6 - j133.3      69.5 - j133.4
+rfin without its pad and ESD pair      86.0 - j145.7       83.3 - j141.8      83.1 - j142.0
+b1 without Cin                         86.0 - j141.3       83.3 - j137.4      83.1 - j137.6
+b1 with Q1 and the bias resistor only  633.5 - j823.0      518.0 - j714.2     516.9 - j712.6
+b1 with Q1 only, e1 shorted            192.5 - j904.0      149.5 - j764.8     151.6 - j760.5
+b1 without Cin and Q1                  4.2 - j167.1        4.2 - j167.1       4.0 - j166.8
+e1                                     1.0 + j9.2          1.1 + j9.2         1.1 + j9.2
+X                                      52.9 - j4.1         51.6 - j4.0        53.2 - j4.3
+Mf's gate without CF1                  423.4 - j2938.8     423.4 - j2938.8    358.0 - j2937.0
+=====================================  ==================  =================  ===============
+
+rfin at every corner:
+
+=========  ====  ==================  =================  =============
+corner     band  model before (ohm)  model after (ohm)  ngspice (ohm)
+=========  ====  ==================  =================  =============
+tt         L2    71.5 - j136.7       69.6 - j133.3      69.5 - j133.4
+tt         L1    70.5 - j106.9       68.7 - j104.2      68.5 - j104.3
+slow_cold  L2    77.2 - j125.9       73.6 - j122.7      73.4 - j122.8
+slow_cold  L1    76.5 - j99.0        72.9 - j96.4       72.7 - j96.4
+slow_hot   L2    56.6 - j123.1       55.9 - j120.4      55.1 - j120.1
+slow_hot   L1    55.5 - j94.9        54.8 - j92.9       54.1 - j92.6
+fast_cold  L2    97.8 - j153.7       93.3 - j148.7      92.6 - j149.0
+fast_cold  L1    96.5 - j123.1       92.1 - j118.9      91.2 - j119.0
+fast_hot   L2    69.0 - j150.0       67.5 - j146.2      67.6 - j146.5
+fast_hot   L1    67.8 - j117.1       66.4 - j114.1      66.5 - j114.4
+=========  ====  ==================  =================  =============
+
+One Q1 unit at L2:
+
+=========  =========  =================  =================  =================
+corner     parameter  model before (mS)  model after (mS)   ngspice (mS)
+=========  =========  =================  =================  =================
+tt         y11        0.0207 + j0.1464   0.0206 + j0.1485   0.0205 + j0.1414
+tt         y12        -0.0000 - j0.0333  -0.0000 - j0.0470  -0.0001 - j0.0470
+tt         y21        15.7045 - j0.1129  15.7046 - j0.1189  15.7049 - j0.1174
+slow_cold  y11        0.0230 + j0.1655   0.0223 + j0.1657   0.0221 + j0.1535
+slow_cold  y12        -0.0001 - j0.0363  -0.0000 - j0.0500  -0.0001 - j0.0499
+slow_cold  y21        18.6190 - j0.1593  18.1625 - j0.1562  18.1679 - j0.1484
+slow_hot   y11        0.0431 + j0.1655   0.0435 + j0.1690   0.0434 + j0.1608
+slow_hot   y12        -0.0001 - j0.0402  -0.0001 - j0.0539  -0.0002 - j0.0538
+slow_hot   y21        12.9146 - j0.1246  13.0598 - j0.1344  13.0594 - j0.1399
+fast_cold  y11        0.0079 + j0.1301   0.0076 + j0.1306   0.0076 + j0.1241
+fast_cold  y12        -0.0000 - j0.0277  -0.0000 - j0.0414  -0.0001 - j0.0414
+fast_cold  y21        20.6045 - j0.1069  20.2801 - j0.1081  20.2824 - j0.0959
+fast_hot   y11        0.0140 + j0.1278   0.0140 + j0.1298   0.0140 + j0.1257
+fast_hot   y12        -0.0000 - j0.0303  -0.0000 - j0.0439  -0.0001 - j0.0439
+fast_hot   y21        13.8540 - j0.0821  13.9498 - j0.0915  13.9480 - j0.0912
+=========  =========  =================  =================  =================
+
+With the change, Zin at rfin agrees within 1 ohm in its real part and
+0.4 ohm in its reactance at every corner. With the board that ``make size``
+then chose at commit 3d43088 (L1 0.5 nH, C1 27 pF, L2 11 nH, Ls 1.4 nH), the
+model's worst S11 lies -0.04 to +0.40 dB from the testbench's at every corner
+and band. The terms that remain are smaller, and the first two work against
+each other:
+
+- The h21 reading leaves out the current of Cmu and Cbx that re feeds back,
+  so y11 of a unit is 3 to 8 % high.
+- The model holds the cascode's drain at AC ground, where the schematic has
+  RL and the testbench's port on it, so X reads 0.9 to 2.3 ohm low.
+- The real part of Mf's gate differs by up to 100 ohm, which moves b1 by
+  0.5 ohm or less (b1 without Cin and Q1 in the study's output).
+- The model takes Q1's bias of the design file at every corner (VCE 0.461 V,
+  the schematic's at tt), where Q1's VCE on the schematic runs from 0.394 V
+  at slow_cold to 0.528 V at fast_hot (the same run at commit 037d2d4, which
+  adds the heating).
 
 Purchasable parts and their tolerances
 --------------------------------------
@@ -171,6 +286,8 @@ also writes the predicted S11 with Ls halved, for the planted fault
 ``halved_ls``, and, with ``--netlist`` and ``--bench``, runs the sparam
 testbench and a port on rfin on the block's schematic at every corner. That
 comparison uses the model without the layout's net capacitances, because the
-schematic has none. The same run holds step 5's gain and NF against an ac run,
+schematic has none, and flags a corner and band where the worst S11 of the
+model and the testbench differ by more than 0.5 dB. The flag does not stop the
+run. The same run holds step 5's gain and NF against an ac run,
 a .noise run and the sparam testbench, at the nominal corner and at slow_hot,
 with and without the feedforward, and runs the balance check.
