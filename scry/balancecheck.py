@@ -109,7 +109,7 @@ class Result:
         return abs(self.error) <= TOLERANCE
 
 
-def sweep(points, subcircuit, header, sizes, bands, pad_c, cload, cmim, runs):
+def sweep(points, subcircuit, header, sizes, bands, pad_c, cload, cmim, runs, workers=None):
     """{(point, band): the Cc at which the schematic's outputs balance}."""
     all_decks, where = {}, {}
     for point in points:
@@ -117,7 +117,7 @@ def sweep(points, subcircuit, header, sizes, bands, pad_c, cload, cmim, runs):
             key = f"{point.name}-{check.BAND_NAMES[band].lower()}-{index:02d}"
             all_decks[key] = deck
             where[key] = (point.name, band, cc)
-    traces = spice.run_many(all_decks, Path(runs) / "balance")
+    traces = spice.run_many(all_decks, Path(runs) / "balance", workers)
     collected = {}
     for key, (name, band, cc) in where.items():
         outp, outn = (check.sp_value(traces[key], node) for node in ("v(outp)", "v(outn)"))

@@ -430,8 +430,23 @@ def measured_facts(spec, design, sizes, facts_path, runs):
     return found, cache
 
 
-def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs):
-    """Step 3's Cc at the design's feedforward and at the design file's two check points, against the schematic."""
+@dataclass(frozen=True)
+class BalanceSetting:
+    spec: speclib.Spec
+    design: designlib.Design
+    bands: step2lib.Bands
+    sizes: dict
+    subcircuit: str
+    corner: object
+    kelvin: float
+    board: boardlib.Board
+    cmim: Cmim
+    points: tuple
+    values: dict
+
+
+def balance_setting(spec_path, design_path, sizes_path, netlist, facts_path, runs):
+    """The balance check's feedforward points and the block model's values at each, at the nominal corner."""
     spec, design, bands = prepare(spec_path, design_path)
     flat = load_sizes(sizes_path)
     sizes = nested(flat)
@@ -439,28 +454,39 @@ def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs)
     found, _ = measured_facts(spec, design, sizes, facts_path, runs)
     nominal = design.nominal
     corner = spec.corner(nominal)
-    kelvin = corner.temp + 273.15
     board = boardlib.Board(flat["board.l1"], flat["board.c1"], flat["board.l2"], flat["board.ls"])
     cmim = cmim_model(found[nominal])
     # the schematic has no layout parasitics, so neither has the model it is held against
     values = block_values(design, sizes, found[nominal], flat["cmim.cex.w"], spec.param("cload"), parasitics=False)
 
-    # step 3 at each feedforward point
+    # the design's feedforward and the design file's two check points
     rf = sizes["rppd"]["rf"]
     points = [balancechecklib.Point("design", flat["cmim.cf2.w"], rf[0], rf[1])]
     points += [balancechecklib.Point(name, *point) for name, point in zip(("weak", "strong"), design.steps3to5["balance_points"])]
-    predictions = {}
+    trials = {}
     for index, point in enumerate(points):
         resistor = "rf" if index == 0 else f"rf_point{index}"
-        trial = dict(values, cf2=cmim.capacitance(point.cf2, point.cf2), r_feed=1 / found[nominal][resistor]["g"])
+        trials[point.name] = dict(values, cf2=cmim.capacitance(point.cf2, point.cf2), r_feed=1 / found[nominal][resistor]["g"])
+    return BalanceSetting(spec, design, bands, flat, subcircuit, corner, corner.temp + 273.15, board, cmim, tuple(points), trials)
+
+
+def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs):
+    """Step 3's Cc at the design's feedforward and at the design file's two check points, against the schematic."""
+    setting = balance_setting(spec_path, design_path, sizes_path, netlist, facts_path, runs)
+    bands = setting.bands
+
+    # step 3 at each feedforward point
+    predictions = {}
+    for point in setting.points:
         for band, fc in enumerate(bands.centres):
-            predictions[(point.name, band)] = step3lib.balance(trial, board, fc, bands.q, bands.rs, kelvin)
+            predictions[(point.name, band)] = step3lib.balance(setting.values[point.name], setting.board, fc, bands.q, bands.rs,
+                                                               setting.kelvin)
     progress("step 3: " + ", ".join(f"{name} {check.BAND_NAMES[band]} P {item.p:.2f} Cc {item.cc * 1e15:.1f} fF"
                                     for (name, band), item in predictions.items()))
 
     # the sweep on the schematic
-    simulated = balancechecklib.sweep(points, subcircuit, spice.corner_header(corner), flat, bands,
-                                      design.step2["pad_c"], spec.param("cload"), cmim, runs)
+    simulated = balancechecklib.sweep(setting.points, setting.subcircuit, spice.corner_header(setting.corner), setting.sizes,
+                                      bands, setting.design.step2["pad_c"], setting.spec.param("cload"), setting.cmim, runs)
     return [balancechecklib.Result(name, check.BAND_NAMES[band], item.p, item.cc, simulated[(name, band)])
             for (name, band), item in predictions.items()]
 

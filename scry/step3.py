@@ -162,18 +162,22 @@ class Balance:
     iterations: int
 
 
-def balance(values, board, fc, q, rs, kelvin, steps=30, tolerance=1e-4):
-    """P and Cc of one band centre, iterated because Cc loads the node that the feedforward drives."""
-    node = reduced(values, board, fc, q, rs, kelvin)
-    cc = values["cc"] if values["cc"] > 0 else 100e-15
+def settle(node, cc=100e-15, steps=30, tolerance=1e-4):
+    """P, its part in phase, Cc and the steps taken at one node set, iterated because Cc loads the node that
+    the feedforward drives."""
     for step in range(1, steps + 1):
         p, in_phase, quadrature = shares(node, cc)
         new = cc_for_share(node, in_phase, quadrature)
         settled = abs(new - cc) <= tolerance * new
         cc = new
         if settled:
-            break
-    else:
-        raise Step3Error(f"P and Cc did not settle in {steps} steps at {fc / 1e6:.1f} MHz")
+            return p, in_phase, cc, step
+    raise Step3Error(f"P and Cc did not settle in {steps} steps at {node.freq / 1e6:.1f} MHz")
+
+
+def balance(values, board, fc, q, rs, kelvin, steps=30, tolerance=1e-4):
+    """P and Cc of one band centre."""
+    node = reduced(values, board, fc, q, rs, kelvin)
+    p, in_phase, cc, step = settle(node, values["cc"] if values["cc"] > 0 else 100e-15, steps, tolerance)
     published = published_eq5(p, values["q1_gm"], values["m3_cgs"], values["q2_cpi"], fc)
     return Balance(fc, p, in_phase, cc, published, step)

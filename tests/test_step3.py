@@ -82,3 +82,22 @@ def test_shares_of_a_node():
     assert p > 0
     assert in_phase ** 2 + quadrature ** 2 == pytest.approx(p ** 2)
     assert step3.shares(node(), 200e-15)[0] == 0
+
+
+def settling():
+    """Q2 four times as strong as M3, and a feedforward that brings about a third of outn."""
+    return step3.Node(F, 0.017 + 0.002j, 1j * W * CB, 1e-4 + 1e-3j, 4e-3 + 3e-4j, 0.08 + 0.05j, 4.0, 1.0)
+
+
+def test_settle_finds_the_fixed_point():
+    feedforward = settling()
+    p, in_phase, cc, steps = step3.settle(feedforward)
+    _, again, quadrature = step3.shares(feedforward, cc)
+    assert again == pytest.approx(in_phase, rel=1e-3)
+    assert step3.cc_for_share(feedforward, in_phase, quadrature) == pytest.approx(cc, rel=1e-4)
+    assert 0.1 < p < 0.9 and 1 <= steps < 30
+
+
+def test_settle_refuses_too_few_steps():
+    with pytest.raises(step3.Step3Error, match="did not settle in 1 steps"):
+        step3.settle(settling(), steps=1, tolerance=0.0)

@@ -29,14 +29,16 @@ error, drops a line or gives NaN raises; it is never read as a zero.
 
 ## Studies outside CI
 
-Three studies run on demand and are not part of CI. `make variants` builds the
+Four studies run on demand and are not part of CI. `make variants` builds the
 fixed size variants of `tests/cases/size_variants.toml` through DRC and LVS
 (`doc/layout.rst`). `python -m scry.contrib im3|noise` splits IM3 or output
 noise by device on an extracted netlist (`doc/contributions.rst`).
 `python -m scry.wiring` runs the sparam bench on Magic's netlist with and
-without the measured HBT wiring (`doc/wiring.rst`). When you change a size,
-rerun the variants, and when you change the input pair's layout, rerun
-`make wired`, which the sign-off depends on.
+without the measured HBT wiring (`doc/wiring.rst`). `python -m scry.step3study`
+holds each part of step 3's reduced model against ngspice on the schematic
+and runs the balance check's sweep beside it (`doc/sizing.rst`). When you
+change a size, rerun the variants, and when you change the input pair's
+layout, rerun `make wired`, which the sign-off depends on.
 
 ## Generated files
 
