@@ -2,6 +2,7 @@
 
 import argparse
 import cmath
+import dataclasses
 import math
 import re
 import sys
@@ -178,6 +179,7 @@ def measured_node(found, feedforward):
 
 QUANTITIES = (("yx", "Yx", "mS"), ("yb", "Yb", "mS"), ("yd", "Yd", "mS"), ("jf", "jf", ""), ("to_outp", "to_outp", ""),
               ("to_outn", "to_outn", ""))
+PARTS = ("yx", "yb", "yf", "yd", "jf", "to_outp", "to_outn")
 
 
 def difference(model, simulated):
@@ -227,8 +229,19 @@ def study(setting, runs, workers=2):
             measured = measured_node(found, pi)
             results.append({"point": point.name, "band": BAND_NAMES[band], "model": model, "ngspice": measured, "branch": pi,
                             "cc_model": step3.settle(model)[2], "cc_ngspice": step3.settle(measured)[2],
-                            "cc_schematic": simulated[(point.name, band)]})
+                            "cc_swapped": swapped(model, measured), "cc_schematic": simulated[(point.name, band)]})
     return results
+
+
+def swapped(model, measured):
+    """{part: Cc of step 3 with that one part taken from ngspice and the rest from the model}."""
+    found = {}
+    for name in PARTS:
+        try:
+            found[name] = step3.settle(dataclasses.replace(model, **{name: getattr(measured, name)}))[2]
+        except step3.Step3Error as error:
+            raise StudyError(f"step 3 with ngspice's {name}: {error}") from None
+    return found
 
 
 def tables(results):
@@ -254,7 +267,12 @@ def tables(results):
              f"{(item['cc_ngspice'] / item['cc_schematic'] - 1) * 100:+.1f} %"] for item in results]
     balance = table(["feedforward", "band", "Cc model (fF)", "Cc ngspice parts (fF)", "Cc schematic (fF)", "model",
                      "ngspice parts"], rows)
-    return "\n\n".join([nodes, feedforward, balance]) + "\n"
+
+    rows = [[item["point"], item["band"]] + [f"{(item['cc_swapped'][name] / item['cc_schematic'] - 1) * 100:+.1f} %"
+                                             for name in PARTS] for item in results]
+    labels = dict((name, label) for name, label, _ in QUANTITIES)
+    parts = table(["feedforward", "band"] + [labels.get(name, "Yf") for name in PARTS], rows)
+    return "\n\n".join([nodes, feedforward, balance, parts]) + "\n"
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 """Tests of the step 3 study"""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -196,3 +197,22 @@ def test_table_lines_up():
     lines = text.splitlines()
     assert lines[0] == lines[2] == lines[-1] == "===  ===="
     assert lines[3] == "ccc  d"
+
+
+def test_swapped_takes_one_part_at_a_time():
+    model = step3.Node(F, 0.017 + 0.002j, 1j * W * 300e-15, 1e-4 + 1e-3j, 4e-3 + 3e-4j, 0.08 + 0.05j, 4.0, 1.0)
+    alike = step3study.swapped(model, model)
+    assert set(alike) == set(step3study.PARTS)
+    assert all(cc == pytest.approx(step3.settle(model)[2]) for cc in alike.values())
+
+    # check that a larger Q2 base needs more Cc, and that only that part moves
+    measured = dataclasses.replace(model, yb=1.1 * model.yb)
+    found = step3study.swapped(model, measured)
+    assert found["yb"] > alike["yb"]
+    assert all(found[name] == pytest.approx(alike[name]) for name in step3study.PARTS if name != "yb")
+
+
+def test_swapped_names_the_part_that_fails():
+    model = step3.Node(F, 0.017 + 0.002j, 1j * W * 300e-15, 1e-4 + 1e-3j, 4e-3 + 3e-4j, 0.08 + 0.05j, 4.0, 1.0)
+    with pytest.raises(step3study.StudyError, match="ngspice's jf"):
+        step3study.swapped(model, dataclasses.replace(model, jf=3 + 1j))
