@@ -55,11 +55,13 @@ def hbt_deck(corner, nx, ic, vce):
     """One npn13G2 whose emitter is pulled down by ic plus the base current, so that the collector takes exactly ic."""
     saves = " ".join(f"@{HBT}[{name}]" for name in HBT_VALUES)
 
-    # write re and rbx as the card does, for this Nx and the corner's factors
-    resistances = []
-    for name in ("re", "rbx"):
+    # write re, rbx and cbco as the card does, for this Nx and the corner's factors
+    # The operating point leaves out cbco, the card's fixed overlap from B to C, which the Miller gain of each
+    # HBT multiplies, so it is read from the card and counted in Cbx.
+    from_card = []
+    for name in ("re", "rbx", "cbco"):
         expression = re.sub(r"\bNx\b", f"({nx})", _card_expression(name))
-        resistances.append(f"V{name} n{name} 0 {{{expression}}}")
+        from_card.append(f"V{name} n{name} 0 {{{expression}}}")
 
     # Ramp the emitter current up to ic and read the last point. Newton from zero volts can land on a
     # second solution far from the real one when the current is forced in one step.
@@ -73,8 +75,8 @@ def hbt_deck(corner, nx, ic, vce):
         "Fe e 0 Vb -1",
         "Ec cx 0 e 0 1",
         f"Vc c cx {_value(vce)}",
-        *resistances,
-        f".save {saves} i(vc) v(e) v(c) v(nre) v(nrbx)",
+        *from_card,
+        f".save {saves} i(vc) v(e) v(c) v(nre) v(nrbx) v(ncbco)",
         f".dc Ie {step} {_value(ic)} {step}",
         ".end",
     ]) + "\n"
@@ -93,7 +95,8 @@ def hbt_facts(traces, ic, vce):
         "gpi": value(f"@{HBT}[gpi]"),
         "cpi": value(f"@{HBT}[cbe]") + value(f"@{HBT}[cbex]"),
         "cmu": value(f"@{HBT}[cbc]") + value(f"@{HBT}[cbcx]"),
-        "cbx": value(f"@{HBT}[cbep]"),
+        "cbco": value("v(ncbco)"),
+        "cbx": value(f"@{HBT}[cbep]") + value("v(ncbco)"),
         "ccs": value(f"@{HBT}[cbcp]"),
         "rbi": 1 / value(f"@{HBT}[gx]"),
         "rbx": value("v(nrbx)"),
@@ -169,9 +172,11 @@ def nmos_facts(traces, ids, vds):
 
 def hbt_ac_deck(corner, nx, vbe, vce, freq, rb, gm, cmu, cbx):
     """One npn13G2 held at the vbe of its operating point, emitter grounded and collector shorted for AC."""
+    # name the values that Cpi is read with, so that the cache keys them with the deck
     return "\n".join([
         f"npn13G2 Nx={nx} vbe={vbe:.7g} V vce={vce:g} V, y parameters at {freq / 1e6:g} MHz, at {corner.name} "
         f"({corner.process}, hbt {corner.hbt}, {corner.temp:g} C)",
+        f"* Cpi read with gm {_value(gm)} S, Cmu {_value(cmu)} F and Cbx {_value(cbx)} F",
         spice.corner_header(corner).rstrip("\n"),
         f"XQ c b 0 0 npn13G2 Nx={nx}",
         f"Vc c 0 dc {_value(vce)} ac 0",

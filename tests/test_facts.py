@@ -176,6 +176,39 @@ def test_hbt_at_rf_shows_more_cpi_than_its_operating_point(typical, tmp_path):
     assert 0.5 * q1["ft"] < at_rf["ft"] < q1["ft"]
 
 
+def test_hbt_counts_the_base_collector_overlap(typical):
+    q1, _ = typical
+
+    # the card's cbco is 2.36 fF at Nx=4, and the operating point's cbep comes on top
+    assert q1["cbco"] == pytest.approx(2.36e-15)
+    assert q1["cbx"] > q1["cbco"]
+
+
+def test_card_without_the_overlap_is_refused(tmp_path, monkeypatch):
+    card = (spice.model_folder() / "sg13g2_hbt_mod.lib").read_text(errors="replace")
+    start = card.index(".subckt npn13G2 ")
+    body = card[start:card.index(".ends npn13G2", start)]
+    (tmp_path / "sg13g2_hbt_mod.lib").write_text(card.replace(body, body.replace("cbco", "cbcz")))
+    monkeypatch.setattr(spice, "model_folder", lambda: tmp_path)
+    with pytest.raises(facts.FactsError, match="gives npn13G2 no cbco"):
+        facts.hbt_deck(TT, 4, 1.5e-3, 0.45)
+
+
+def test_hbt_at_rf_keys_the_values_it_reads_with():
+    deck = facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 0.07, 5e-15, 10e-15)
+    for changed in (facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 0.071, 5e-15, 10e-15),
+                    facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 0.07, 6e-15, 10e-15),
+                    facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 0.07, 5e-15, 12e-15)):
+        assert facts.Cache.key(changed) != facts.Cache.key(deck)
+
+
+def test_hbt_at_rf_takes_the_overlap_out_of_cpi():
+    traces = {"i(vb)": [-(1e-5 + 2e-4j)], "i(vc)": [-(0.07 - 1e-4j)]}
+    plain = facts.hbt_ac_facts(traces, 1e9, 30.0, 0.07, 5e-15, 10e-15)
+    overlap = facts.hbt_ac_facts(traces, 1e9, 30.0, 0.07, 5e-15, 12e-15)
+    assert plain["cpi"] - overlap["cpi"] == pytest.approx(2e-15, rel=1e-5)
+
+
 def test_hbt_at_rf_needs_both_currents():
     with pytest.raises(facts.FactsError, match="no i"):
         facts.hbt_ac_facts({"i(vb)": [1e-3j]}, 1e9, 10.0, 0.07, 5e-15, 10e-15)
