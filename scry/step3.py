@@ -23,9 +23,9 @@ class Step3Error(Exception):
 def derivation():
     """The balance at Q2's base, derived from the node equations of X, Q2's base and Mf's drain.
 
-    Q1's collector draws i1 from X, whose own admittance is Yx. Q2's base has the admittance Yb, and the
-    feedforward reaches it from Mf's drain through Yf, while Mf's drain has the admittance Yd and takes the
-    current Jf = jf i1 that Mf makes from Q1's base. Cc joins X and Q2's base. Returns v(b2) / i1 through Cc,
+    Q1 draws i1 from X, whose own admittance is Yx. Q2's base has the admittance Yb, and the feedforward
+    reaches it from Mf's drain through Yf, while Mf's drain has the admittance Yd and Mf draws Jf = jf i1
+    from it. Cc joins X and Q2's base. Returns v(b2) / i1 through Cc,
     v(b2) / i1 through the feedforward, and v(X) / i1, each as a function of Cc.
     """
     s, cc, yx, yb, yf, yd, jf = sympy.symbols("s C_c Y_x Y_b Y_f Y_d j_f")
@@ -119,8 +119,8 @@ def reduced(values, board, fc, q, rs, kelvin):
     """The reduced model's admittances at fc, read from the block model.
 
     Each admittance is that of its node in the full block with Cc and CF2 left out, so that Q1's Miller
-    capacitance, Q2's input and the cascodes are all counted. The target is the current that Q2 must
-    carry so that outp swings as far as outn, given the two cascodes and loads.
+    capacitance, Q2's input and the cascodes are all counted. Q1's and Mf's currents are those that give
+    the block's open voltages at X and at Mf's drain through these admittances.
     """
     freq = np.array([fc])
     without = dict(values, cc=0.0, cf2=0.0, r_feed=OPEN)
@@ -132,6 +132,14 @@ def reduced(values, board, fc, q, rs, kelvin):
     # X, Q2's base and Mf's drain as loaded by the rest
     yx, yb, yd = 1 / driving("x"), 1 / driving("b2"), 1 / driving("df")
 
+    # Take Q1's and Mf's currents from the open voltages, not from gm times the control voltage. A current
+    # of gm alone leaves out what Cbc and Cgd carry and how X's own swing moves Q1's and Mf's inputs, and
+    # Cc then comes out lower the larger P is.
+    i1 = -yx * net.transfer(freq, "x")("0", "src")[0]
+    if not abs(i1) > 0:
+        raise Step3Error(f"the source gives no signal at X at {fc / 1e6:.1f} MHz, so Q1 carries nothing to balance")
+    jf = -yd * net.transfer(freq, "df")("0", "src")[0] / i1
+
     # fold the feedforward branch (RF, the node ff with its own capacitance, CF2) into a pi
     w = 2 * math.pi * fc
     to_drain, to_base, to_ground = 1 / values["r_feed"], 1j * w * values["cf2"], 1j * w * values["c_ff"]
@@ -139,12 +147,6 @@ def reduced(values, board, fc, q, rs, kelvin):
     yf = to_drain * to_base / total
     yd = yd + to_drain * to_ground / total
     yb = yb + to_base * to_ground / total
-
-    # Q1's signal current and Mf's drain current per unit of it
-    source_to_inner = net.transfer(freq, "q1bi", "q1ei")("0", "src")[0]
-    i1 = values["q1_gm"] * source_to_inner
-    gate = net.transfer(freq, "gf")("0", "src")[0]
-    jf = values["mf_gm"] * gate / i1
 
     # the outputs per volt at Q2's base and at X
     to_outp = net.transfer(freq, "outp")("0", "b2")[0] / driving("b2")

@@ -39,11 +39,11 @@ def test_crossing_in_either_sense(ratios):
     capacitances = (100e-15, 200e-15, 400e-15, 800e-15)
     found = balancecheck.crossing(capacitances, ratios)
     # 0.8 and 1.25 sit symmetric about 1 on a log scale, so the crossing is their geometric mean
-    assert found == pytest.approx((200e-15 * 400e-15) ** 0.5, rel=1e-9)
+    assert found == pytest.approx((200e-15 * 400e-15) ** 0.5, rel=1e-9, abs=0)
 
 
 def test_crossing_takes_unsorted_points():
-    assert balancecheck.crossing((400e-15, 100e-15, 200e-15), (2.0, 0.5, 1.0)) == pytest.approx(200e-15)
+    assert balancecheck.crossing((400e-15, 100e-15, 200e-15), (2.0, 0.5, 1.0)) == pytest.approx(200e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("capacitances, ratios, message", [

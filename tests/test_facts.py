@@ -82,7 +82,7 @@ def test_nmos_facts(typical):
     assert cascode["cox"] == pytest.approx(15.4e-3, rel=0.05)
     assert cascode["vgs"] == pytest.approx(0.7, abs=0.02)
     assert cascode["gm"] == pytest.approx(16.2e-3, rel=0.03)
-    assert cascode["cgs"] == pytest.approx(16.4e-15 + 18.4e-15, rel=0.03)
+    assert cascode["cgs"] == pytest.approx(16.4e-15 + 18.4e-15, rel=0.03, abs=0)
     assert 0 < cascode["vdss"] < 0.5
 
 
@@ -180,7 +180,7 @@ def test_hbt_counts_the_base_collector_overlap(typical):
     q1, _ = typical
 
     # the card's cbco is 2.36 fF at Nx=4, and the operating point's cbep comes on top
-    assert q1["cbco"] == pytest.approx(2.36e-15)
+    assert q1["cbco"] == pytest.approx(2.36e-15, rel=1e-6, abs=0)
     assert q1["cbx"] > q1["cbco"]
 
 
@@ -206,7 +206,7 @@ def test_hbt_at_rf_takes_the_overlap_out_of_cpi():
     traces = {"i(vb)": [-(1e-5 + 2e-4j)], "i(vc)": [-(0.07 - 1e-4j)]}
     plain = facts.hbt_ac_facts(traces, 1e9, 30.0, 0.07, 5e-15, 10e-15)
     overlap = facts.hbt_ac_facts(traces, 1e9, 30.0, 0.07, 5e-15, 12e-15)
-    assert plain["cpi"] - overlap["cpi"] == pytest.approx(2e-15, rel=1e-5)
+    assert plain["cpi"] - overlap["cpi"] == pytest.approx(2e-15, rel=1e-5, abs=0)
 
 
 def test_hbt_at_rf_needs_both_currents():
@@ -220,7 +220,7 @@ def test_passive_reads_a_capacitor_and_a_resistor(tmp_path):
     found = facts.facts_for([TT], {
         "cap": {"device": "passive", "instance": "XC a 0 cap_cmim w=20u l=20u", "va": 0.0, "freq": 1e9},
         "res": {"device": "passive", "instance": "XR a 0 0 rppd w=2u l=2u b=0", "va": 0.0, "freq": 1e6}}, tmp_path)["tt"]
-    assert found["cap"]["c"] == pytest.approx(1.5e-15 * 400 + 40e-18 * 80, rel=0.01)
+    assert found["cap"]["c"] == pytest.approx(1.5e-15 * 400 + 40e-18 * 80, rel=0.01, abs=0)
     assert 200 < 1 / found["res"]["g"] < 400
     with pytest.raises(facts.FactsError, match="node a"):
         facts.passive_deck(TT, "XC b 0 cap_cmim w=20u l=20u", 0.0, 1e9)

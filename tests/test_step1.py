@@ -39,7 +39,7 @@ def test_optimum_ct_is_two_ninths_over_w_rs():
     for cox, length in ((14.1e-3, 0.13e-6), (15.4e-3, 0.5e-6)):
         width = step1.optimum_width(omega, length, cox, 50)
         assert step1.gate_capacitance(cox, width, length) == pytest.approx(2 / (9 * omega * 50), rel=1e-12)
-    assert step1.gate_capacitance(15.4e-3, step1.optimum_width(omega, 0.13e-6, 15.4e-3, 50), 0.13e-6) == pytest.approx(510.7e-15, rel=1e-3)
+    assert step1.gate_capacitance(15.4e-3, step1.optimum_width(omega, 0.13e-6, 15.4e-3, 50), 0.13e-6) == pytest.approx(510.7e-15, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("name", ["omega", "length", "cox", "rs"])
@@ -51,7 +51,7 @@ def test_bad_inputs_fail(name):
 def test_size_gives_cex_and_a_drawable_square():
     result = step1.size(1.385e9, 15.4e-3, 0.13e-6, 50, 48e-15, 1.5, 1.5e-15, 40e-18)
     assert result.ct == pytest.approx(1.5 * result.ct_optimum)
-    assert result.cex == pytest.approx(result.ct - 48e-15)
+    assert result.cex == pytest.approx(result.ct - 48e-15, rel=1e-6, abs=0)
     assert result.cex_side == pytest.approx(round(result.cex_side / step1.CMIM_STEP) * step1.CMIM_STEP)
     assert abs(result.cex_drawn - result.cex) < 1.5e-15 * 2 * result.cex_side * step1.CMIM_STEP + 1e-18
 

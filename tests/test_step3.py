@@ -1,12 +1,15 @@
 """Tests of step 3"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 import sympy
+from scipy import optimize
 
-from scry import step3
+from scry import block, board, design, flow, spec, step3
+from scry.sizes import load
 
 F = 1.4e9
 W = 2 * math.pi * F
@@ -38,7 +41,7 @@ def test_cc_against_the_capacitive_divider(p):
     cc = step3.cc_for_share(node(yx=1e6), p)
     print(f"P {p}: Cc {cc * 1e15:.2f} fF")
     assert cc > 0
-    assert cc == pytest.approx((1 - p) * CB / p, rel=1e-3)
+    assert cc == pytest.approx((1 - p) * CB / p, rel=1e-3, abs=0)
 
 
 def test_larger_p_needs_less_cc():
@@ -73,7 +76,7 @@ def test_published_eq5_is_negative_for_an_hbt():
     for p in (0.1, 0.5, 0.9):
         value = step3.published_eq5(p, 0.075, 35e-15, 40e-15, F)
         assert value < 0
-        assert value == pytest.approx(-(1 - p) / (2 - p) * 40e-15, rel=1e-3)
+        assert value == pytest.approx(-(1 - p) / (2 - p) * 40e-15, rel=1e-3, abs=0)
 
 
 def test_shares_of_a_node():
@@ -94,10 +97,65 @@ def test_settle_finds_the_fixed_point():
     p, in_phase, cc, steps = step3.settle(feedforward)
     _, again, quadrature = step3.shares(feedforward, cc)
     assert again == pytest.approx(in_phase, rel=1e-3)
-    assert step3.cc_for_share(feedforward, in_phase, quadrature) == pytest.approx(cc, rel=1e-4)
+    assert step3.cc_for_share(feedforward, in_phase, quadrature) == pytest.approx(cc, rel=1e-4, abs=0)
     assert 0.1 < p < 0.9 and 1 <= steps < 30
 
 
 def test_settle_refuses_too_few_steps():
     with pytest.raises(step3.Step3Error, match="did not settle in 1 steps"):
         step3.settle(settling(), steps=1, tolerance=0.0)
+
+
+# the block model of the committed sizes at the nominal corner, without the layout's net capacitances
+ROOT = Path(__file__).parent.parent
+SPEC = spec.load(ROOT / "signoff" / "gnss_lna.limits.toml")
+DESIGN = design.load(ROOT / "blocks" / "gnss_lna" / "design.toml")
+FLAT = load(ROOT / "blocks" / "gnss_lna" / "sizes.toml")
+BOARD = board.Board(FLAT["board.l1"], FLAT["board.c1"], FLAT["board.l2"], FLAT["board.ls"])
+BANDS = flow.bands_of(SPEC, DESIGN)
+KELVIN = SPEC.corner("tt").temp + 273.15
+
+
+@pytest.fixture(scope="module")
+def points(tmp_path_factory):
+    """The block model's values at the design's feedforward and at the balance check's two points."""
+    sizes = flow.nested(FLAT)
+    found, _ = flow.measured_facts(SPEC, DESIGN, sizes, ROOT / "blocks" / "gnss_lna" / "facts.json", tmp_path_factory.mktemp("runs"))
+    nominal = found["tt"]
+    values = flow.block_values(DESIGN, sizes, nominal, FLAT["cmim.cex.w"], SPEC.param("cload"), parasitics=False)
+    cmim = flow.cmim_model(nominal)
+    found = {"design": values}
+    for index, (name, (side, _, _)) in enumerate(zip(("weak", "strong"), DESIGN.steps3to5["balance_points"]), 1):
+        found[name] = dict(values, cf2=cmim.capacitance(side, side), r_feed=1 / nominal[f"rf_point{index}"]["g"])
+    return found
+
+
+def network_balance(values, fc):
+    """The Cc at which the whole block model gives |outp| = |outn|."""
+    def ratio(log_cc):
+        net = block.network(dict(values, cc=math.exp(log_cc)), BOARD, fc, BANDS.q, BANDS.rs, KELVIN)
+        out = block.signal(net, np.array([fc]))
+        return math.log(abs(out.outp[0]) / abs(out.outn[0]))
+    return math.exp(optimize.brentq(ratio, math.log(20e-15), math.log(3e-12), xtol=1e-9))
+
+
+@pytest.mark.parametrize("name", ["design", "weak", "strong"])
+@pytest.mark.parametrize("band", [0, 1])
+def test_reduced_model_balances_as_the_whole_block(points, name, band):
+    # the reduced model must not part from the network it is read from, whatever P is
+    fc = BANDS.centres[band]
+    found = step3.balance(points[name], BOARD, fc, BANDS.q, BANDS.rs, KELVIN)
+    whole = network_balance(points[name], fc)
+    print(f"{name} {band}: P {found.p:.2f}, Cc {found.cc * 1e15:.1f} fF, whole block {whole * 1e15:.1f} fF")
+    assert found.cc == pytest.approx(whole, rel=0.01, abs=0)
+
+
+def test_check_points_lie_on_either_side_of_one_half(points):
+    shares = [step3.balance(points[name], BOARD, BANDS.centres[0], BANDS.q, BANDS.rs, KELVIN).p for name in ("design", "strong")]
+    assert shares[0] < 0.5 < shares[1]
+
+
+def test_reduced_model_refuses_a_dead_input_stage(points):
+    dead = dict(points["design"], cin=0.0)
+    with pytest.raises(step3.Step3Error, match="no signal at X"):
+        step3.reduced(dead, BOARD, BANDS.centres[0], BANDS.q, BANDS.rs, KELVIN)

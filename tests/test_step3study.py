@@ -189,7 +189,7 @@ def test_measured_node_balances_like_the_model():
     found = step3study.ports(F, runs())
     measured = step3study.measured_node(found, PI)
     given = step3.Node(F, YX, YB + PI.at_base, PI.series, YD + PI.at_drain, measured.jf, -7.7, -1.7)
-    assert step3.settle(measured)[2] == pytest.approx(step3.settle(given)[2], rel=1e-6)
+    assert step3.settle(measured)[2] == pytest.approx(step3.settle(given)[2], rel=1e-6, abs=0)
 
 
 def test_table_lines_up():
@@ -203,13 +203,13 @@ def test_swapped_takes_one_part_at_a_time():
     model = step3.Node(F, 0.017 + 0.002j, 1j * W * 300e-15, 1e-4 + 1e-3j, 4e-3 + 3e-4j, 0.08 + 0.05j, 4.0, 1.0)
     alike = step3study.swapped(model, model)
     assert set(alike) == set(step3study.PARTS)
-    assert all(cc == pytest.approx(step3.settle(model)[2]) for cc in alike.values())
+    assert all(cc == pytest.approx(step3.settle(model)[2], rel=1e-6, abs=0) for cc in alike.values())
 
     # check that a larger Q2 base needs more Cc, and that only that part moves
     measured = dataclasses.replace(model, yb=1.1 * model.yb)
     found = step3study.swapped(model, measured)
     assert found["yb"] > alike["yb"]
-    assert all(found[name] == pytest.approx(alike[name]) for name in step3study.PARTS if name != "yb")
+    assert all(found[name] == pytest.approx(alike[name], rel=1e-6, abs=0) for name in step3study.PARTS if name != "yb")
 
 
 def test_swapped_names_the_part_that_fails():
