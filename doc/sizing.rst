@@ -43,8 +43,9 @@ again and leaves the rest.
 =================  ===========================================================
 Element            Facts
 =================  ===========================================================
-npn13G2 unit       gm, Cpi, Cmu, Cbx (the parasitic base-collector part),
-                   Ccs, rb (rbx + rbi), re, fT, from the VBIC operating point
+npn13G2 unit       gm, Cpi, Cmu, Cbx (the parasitic base-collector part,
+                   with the card's fixed overlap cbco), Ccs, rb (rbx + rbi),
+                   re, fT, from the VBIC operating point and the model card
 npn13G2 at RF      Cpi and fT from the current gain h21 of the
                    emitter-grounded device at f_mid
 sg13_lv_nmos       gm, gmb, gds, Cgs, Cgd, the source junction, Vdsat, and Cox
@@ -55,11 +56,18 @@ rppd               resistance of the bias, gate and drain resistors
 =================  ===========================================================
 
 For a Q1 unit at tt (0.53 mA), the VBIC operating point reports a Cpi of
-11.9 fF, where the device shows 17.3 fF at 1.385 GHz, because its cbe leaves
+11.9 fF, where the device shows 15.5 fF at 1.385 GHz, because its cbe leaves
 out the charge that the base-collector voltage moves. The model therefore
 takes Cpi from the current gain, and the report lists both. The fT from h21 is
-136 GHz, against 183 GHz from the operating-point capacitances. These figures
-are those of ``blocks/gnss_lna/facts.json``.
+135 GHz, against 163 GHz from the operating-point capacitances.
+
+The operating point also leaves out cbco, the card's fixed overlap between
+base and collector, which is 1.77 fF for a unit of Nx=3. Scry reads it from
+the card with the corner's factors and counts it in Cbx, and the current gain
+then gives a Cpi that much smaller. Without it the overlap sat in Cpi, where
+no Miller gain multiplies it, and Q2's base read about 35 fF (6 %) low against
+the schematic. These figures are those of ``blocks/gnss_lna/facts.json`` as
+``make size`` writes it from commit df44280.
 
 Step 1
 ------
@@ -124,9 +132,12 @@ alone brings to outp. Step 3 sets Cc so that its path carries the remaining
 Q2's base and Mf's drain, solved with sympy, with each node's own admittance
 read from a small-signal model of the whole block (``scry/block.py``: every
 device of the schematic with its facts, the board, the pads and the layout's
-net capacitances, and the shot, channel and resistor noise of each). The part
-of the feedforward in quadrature with the Cc path cannot be balanced by Cc,
-and takes 1 - sqrt(1 - q^2) off what Cc must carry. The printed Eq. 5 gives a
+net capacitances, and the shot, channel and resistor noise of each). Q1's
+current into X and Mf's into its drain are those that give the block's open
+voltages at X and at Mf's drain through these admittances, so that what Cbc
+and Cgd carry, and the pull of X's own swing on Q1's and Mf's inputs, are
+counted. The part of the feedforward in quadrature with the Cc path cannot be
+balanced by Cc, and takes 1 - sqrt(1 - q^2) off what Cc must carry. The printed Eq. 5 gives a
 negative Cc for this HBT mapping, and the report lists it beside.
 
 Section 2.3.1 of the published LNA adds CL to cut the share of Q1's noise that
@@ -160,6 +171,103 @@ one half. Step 3, run on the block model without the layout's net
 capacitances (the schematic has none), must find each balancing Cc within
 20 %. The planted fault ``p_for_one_minus_p`` writes P in place of 1 - P in
 step 3 on a copy of the project, and the balance check must fail on it.
+
+With the sizes that ``make size`` writes from commit df44280, step 3 finds
+every balancing Cc within 1.9 % of the sweep (at tt, P from 0.08 to 0.76). The
+gate stays at 20 %.
+
+Step 3 against ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+The study ``scry.step3study`` holds each part of step 3's reduced model
+against ngspice on the schematic, at the nominal corner, at both band centres
+and at the three feedforward points of the check. Run it after ``make
+netlist``::
+
+    build/venv/bin/python -m scry.step3study signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist build/gnss_lna/gnss_lna.spice --jobs 2
+
+It takes a copy of the block with Cc, CF2 and RF left out, as the model does,
+and runs it with the testbench's source, board, pads and loads in four ways:
+driven by the source, and with 1 A of AC into X, into Q2's base and into Mf's
+drain. RF and CF2 are run alone as a two-port at each point.
+
+=========  ================================================================
+Part       ngspice measures
+=========  ================================================================
+Yx, Yb     the inverse of the driving-point impedance at X and Q2's base
+Yd         the same at Mf's drain, with the shunt that RF and CF2 add there
+Yf         the series admittance of RF and CF2 (Yb takes their other shunt)
+jf         Mf's current over Q1's, each the open voltage of the source run
+           at its node times that node's admittance
+to_outp    v(outp) / v(b2) with the drive at Q2's base
+to_outn    v(outn) / v(x) with the drive at X
+=========  ================================================================
+
+The study then finds step 3's Cc three ways: on the model's parts, on
+ngspice's parts, and on the model's parts with one part at a time taken from
+ngspice. It also runs the balance check's sweep. Every table below comes from
+the committed sizes of commit 9d312b8 (Cc 8.75 um, CL 23.65 um, CF2 4 um) at
+tt. The columns "before" are a run of the study at commit b8d4707, before the
+two mends, and the columns "after" a run at commit df44280.
+
+========  ====  ===================  ===================  ======  ===================  ======
+Part      Band  ngspice              Model, before        Apart   Model, after         Apart
+========  ====  ===================  ===================  ======  ===================  ======
+Yx        L2    16.34 + j2.242 mS    16.21 + j1.822 mS    2.7 %   16.32 + j2.279 mS    0.2 %
+Yx        L1    16.58 + j2.261 mS    16.40 + j1.905 mS    2.4 %   16.59 + j2.315 mS    0.3 %
+Yb        L2    0.2615 + j4.467 mS   0.2390 + j4.193 mS   6.2 %   0.2614 + j4.492 mS   0.5 %
+Yb        L1    0.3073 + j5.727 mS   0.2704 + j5.377 mS   6.1 %   0.3069 + j5.759 mS   0.6 %
+Yd        L2    3.826 + j0.199 mS    3.835 + j0.126 mS    1.9 %   3.836 + j0.126 mS    1.9 %
+Yd        L1    3.834 + j0.222 mS    3.839 + j0.146 mS    2.0 %   3.840 + j0.146 mS    2.0 %
+jf        L2    0.0991 at 32.2 deg   0.1033 at 32.0 deg   4.3 %   0.1006 at 27.5 deg   8.5 %
+jf        L1    0.1048 at 39.4 deg   0.1101 at 39.7 deg   5.1 %   0.1059 at 35.8 deg   6.3 %
+to_outp   L2    7.706 at 166.4 deg   7.722 at 167.1 deg   1.2 %   7.720 at 166.8 deg   0.8 %
+to_outp   L1    7.614 at 162.6 deg   7.636 at 163.5 deg   1.6 %   7.633 at 163.2 deg   1.0 %
+to_outn   L2    1.695 at -9.9 deg    1.696 at -9.3 deg    0.9 %   1.696 at -9.3 deg    0.9 %
+to_outn   L1    1.677 at -12.6 deg   1.682 at -11.9 deg   1.2 %   1.682 at -11.9 deg   1.2 %
+========  ====  ===================  ===================  ======  ===================  ======
+
+"Apart" is the magnitude of the complex difference over that of ngspice. Yf
+agrees within 0.1 % at every point, and the shunts of RF and CF2 stay under
+0.01 mS.
+
+Step 3 on ngspice's parts finds the sweep's Cc within 0.5 % at every point,
+so the reduction itself holds, and the error lay in the parts. Before the
+mends, Yb alone from ngspice takes the error at the strong point from -18.6 %
+to -4.7 % (L2), and jf alone to -11.5 %:
+
+===========  ====  =========  ========  ==================  ==================  ========
+Feedforward  Band  Schematic  ngspice   Before              Before, Yb from     After
+                   (fF)       parts     (model parts)       ngspice             (model parts)
+===========  ====  =========  ========  ==================  ==================  ========
+design       L2    159.3      -0.1 %    -6.9 %              -0.5 %              -0.1 %
+weak         L2    112.5      +0.2 %    -11.3 %             -2.5 %              -0.3 %
+strong       L2    76.0       +0.5 %    -18.6 %             -4.7 %              +2.1 %
+design       L1    159.5      -0.1 %    -6.7 %              -0.4 %              +0.2 %
+weak         L1    110.4      +0.3 %    -11.7 %             -2.7 %              +0.1 %
+strong       L1    83.5       +0.5 %    -16.7 %             -4.4 %              +1.6 %
+===========  ====  =========  ========  ==================  ==================  ========
+
+Two causes were mended. Yb was short by the base-collector overlap cbco under
+Q2's Miller gain, which the device facts now count (see Device facts); this
+removes the -7 % that the check showed with almost no feedforward. The rest
+grew with P and came from jf, which step 3 took as Mf's gm times its gate
+voltage over Q1's gm times its base-emitter voltage. Those currents leave out
+what Cbc and Cgd carry and how X's swing moves Q1's and Mf's inputs. Step 3
+now takes both currents from the open voltages, as the study does, and agrees
+with a sweep of Cc on its own block model within 0.1 % at every point
+(``tests/test_step3.py``).
+
+The jf of the block model still lags ngspice's by 4.7 degrees (L2) and 3.6
+degrees (L1), because the block model puts Mf's source at ground, where the
+schematic has the four CSF capacitors (9.6 pF) and the sink QT. It accounts
+for the +2.1 % that remains at the strong point. In a trial copy of the block
+model with Mf's source on CSF, run through the study at commit df44280, jf
+came within 1.1 % of ngspice and step 3 within 1.0 % of the sweep at every
+point. That change was not taken in, because step 5's feedforward gain takes
+Mf's current as gm times the gate voltage, which a source off ground no longer
+gives. Yd is also about 8 to 10 fF short of capacitance, and taking Yd alone
+from ngspice moves Cc by up to 1.3 %.
 
 Checks
 ------
