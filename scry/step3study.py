@@ -27,15 +27,24 @@ class StudyError(Exception):
     pass
 
 
+def _name(line):
+    words = line.split()
+    return words[0].upper() if words else ""
+
+
+def instance_line(subcircuit, name):
+    found = [line for line in subcircuit.splitlines() if _name(line) == name.upper()]
+    if len(found) != 1:
+        raise StudyError(f"the block netlist holds {len(found)} instances named {name}, not one")
+    return found[0]
+
+
 def without(subcircuit, names=LEFT_OUT):
     """The block's .subckt with exactly one instance of each name left out."""
-    lines = subcircuit.splitlines()
     for name in names:
-        found = [line for line in lines if line.split()[:1] and line.split()[0].upper() == name.upper()]
-        if len(found) != 1:
-            raise StudyError(f"the block netlist holds {len(found)} instances named {name}, not one")
-    kept = [line for line in lines if not (line.split()[:1] and line.split()[0].upper() in {name.upper() for name in names})]
-    return "\n".join(kept) + "\n"
+        instance_line(subcircuit, name)
+    left_out = {name.upper() for name in names}
+    return "\n".join(line for line in subcircuit.splitlines() if _name(line) not in left_out) + "\n"
 
 
 def with_drive(subcircuit, node):
@@ -47,13 +56,6 @@ def with_drive(subcircuit, node):
     if not found:
         raise StudyError("the block netlist has no .ends")
     return f"{head}IDRIVE 0 {node} dc 0 ac 1\n{found}{tail}"
-
-
-def instance_line(subcircuit, name):
-    found = [line for line in subcircuit.splitlines() if line.split()[:1] and line.split()[0].upper() == name.upper()]
-    if len(found) != 1:
-        raise StudyError(f"the block netlist holds {len(found)} instances named {name}, not one")
-    return found[0]
 
 
 def saved():

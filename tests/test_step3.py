@@ -1,6 +1,7 @@
 """Tests of step 3"""
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -119,8 +120,11 @@ KELVIN = SPEC.corner("tt").temp + 273.15
 @pytest.fixture(scope="module")
 def points(tmp_path_factory):
     """The block model's values at the design's feedforward and at the balance check's two points."""
+    # measure into a copy of the facts, so that a point missing from them leaves the committed file alone
+    folder = tmp_path_factory.mktemp("facts")
+    shutil.copy(ROOT / "blocks" / "gnss_lna" / "facts.json", folder / "facts.json")
     sizes = flow.nested(FLAT)
-    found, _ = flow.measured_facts(SPEC, DESIGN, sizes, ROOT / "blocks" / "gnss_lna" / "facts.json", tmp_path_factory.mktemp("runs"))
+    found, _ = flow.measured_facts(SPEC, DESIGN, sizes, folder / "facts.json", folder / "runs")
     nominal = found["tt"]
     values = flow.block_values(DESIGN, sizes, nominal, FLAT["cmim.cex.w"], SPEC.param("cload"), parasitics=False)
     cmim = flow.cmim_model(nominal)

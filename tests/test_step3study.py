@@ -216,3 +216,18 @@ def test_swapped_names_the_part_that_fails():
     model = step3.Node(F, 0.017 + 0.002j, 1j * W * 300e-15, 1e-4 + 1e-3j, 4e-3 + 3e-4j, 0.08 + 0.05j, 4.0, 1.0)
     with pytest.raises(step3study.StudyError, match="ngspice's jf"):
         step3study.swapped(model, dataclasses.replace(model, jf=3 + 1j))
+
+
+def test_tables_give_every_point_and_band():
+    model = step3.Node(F, 0.017 + 0.002j, 1j * W * 300e-15, 1e-4 + 1e-3j, 4e-3 + 3e-4j, 0.08 + 0.05j, 4.0, 1.0)
+    measured = dataclasses.replace(model, yb=1.06 * model.yb)
+    cc = step3.settle(model)[2]
+    results = [{"point": point, "band": band, "model": model, "ngspice": measured, "branch": PI, "cc_model": cc,
+                "cc_ngspice": 1.05 * cc, "cc_swapped": step3study.swapped(model, measured), "cc_schematic": 1.1 * cc}
+               for band in ("L2", "L1") for point in ("design", "strong")]
+    text = step3study.tables(results)
+    print(text)
+    # Yb 6 % over the model's is 5.7 % of ngspice's
+    assert "Yb       L2    0 + j2.639 mS        0 + j2.797 mS        5.7 %" in text
+    assert text.count("strong") == 6
+    assert "-9.1 %" in text and "-4.5 %" in text
