@@ -35,10 +35,11 @@ fixed size variants of `tests/cases/size_variants.toml` through DRC and LVS
 noise by device on an extracted netlist (`doc/contributions.rst`).
 `python -m scry.wiring` runs the sparam bench on Magic's netlist with and
 without the measured HBT wiring (`doc/wiring.rst`). `make impedances` holds
-step 2's input-stage model against the schematic node by node
-(`doc/sizing.rst`). When you change a size,
-rerun the variants, and when you change the input pair's layout, rerun
-`make wired`, which the sign-off depends on.
+step 2's input-stage model against the schematic node by node, and
+`python -m scry.step3study` holds each part of step 3's reduced model against
+ngspice on the schematic beside the balance check's sweep (`doc/sizing.rst`).
+When you change a size, rerun the variants, and when you change the input
+pair's layout, rerun `make wired`, which the sign-off depends on.
 
 ## Generated files
 
