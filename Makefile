@@ -105,7 +105,7 @@ signoff: setup netlist layout report wired
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: setup netlist
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 # build every size variant in its own copy under build/variants/ and run DRC and LVS on it, at most JOBS
 # at once when JOBS is given (kept out of CI because it takes minutes)

@@ -84,6 +84,11 @@ def test_residual_follows_the_ratio_of_af_to_the_cancelling_af(values):
         assert found.residual == pytest.approx(abs(1 - found.af / found.af_cancel), abs=0.1)
 
 
+# The approximation below held at the sizes of its time (Cc 8.75 um, Ls 1.2 nH) and fails at the sizes that the
+# mended facts give (Ls 1.4 nH, CL 17.1 um), where the terms it drops are no longer small. The case stays in
+# as a listed miss.
+@pytest.mark.xfail(strict=True, reason="listed miss: Eq. 21's approximation is 55 % off the full form at "
+                   "the committed sizes (123.9 against 79.9)")
 def test_published_eq21_by_hand(values):
     tt = values["tt"]
     w = 2 * math.pi * 1.4e9
@@ -91,3 +96,13 @@ def test_published_eq21_by_hand(values):
     hand = 2 * tt["r_load"] * tt["q1_gm"] * tt["mf_gm"] / (50 * ct * (tt["cc"] + tt["cl"]) * w ** 2)
     # Eq. 21's approximation holds when Ls gmf gm2 and Cc are small against gmf / w
     assert step5.published_eq21(tt, BOARD, 1.4e9, 50) == pytest.approx(hand, rel=0.5)
+
+
+def test_published_eq21_at_one_point_by_hand():
+    # gm1 50 mS, gm2 60 mS, gmf 10 mS, RL 200 ohm, CT 0.5 pF, Cc 100 fF, CL 200 fF, Ls 1 nH, Rs 50 ohm, 1.5 GHz
+    trial = {"cex": 0.4e-12, "q1_cpi": 0.1e-12, "cc": 100e-15, "cl": 200e-15,
+             "q1_gm": 0.05, "q2_gm": 0.06, "mf_gm": 0.01, "r_load": 200.0}
+    network = board.Board(1e-9, 10e-12, 5e-9, 1e-9)
+    # w = 9.42478e9 and 2 RL gm1 / (Rs CT (Cc + CL) w) = 2.8294e14 per farad
+    # Cc + Ls gmf gm2 = 0.7 pF, gmf / w (1 - Ls CT w^2) = 1.06103 pF x 0.95559 = 1.01391 pF, root 1.23208 pF
+    assert step5.published_eq21(trial, network, 1.5e9, 50) == pytest.approx(348.61, rel=1e-3)

@@ -10,11 +10,11 @@ The operating point's cbe reads low at RF, so the model takes Cpi from the curre
 
 | corner | gm (mS) | cbe op (fF) | Cpi from h21 (fF) | Cmu (fF) | rb (ohm) | re (ohm) | fT op (GHz) | fT from h21 (GHz) | M3 gm (mS) | M3 Cgs (fF) | M3 Cgd (fF) | M3 gds (mS) | ESD pair (fF) | cmim (fF/um2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 18.5 | 11.9 | 17.3 | 4.32 | 32.3 | 9.51 | 181 | 135 | 15.1 | 34.8 | 18.1 | 0.992 | 54.7 | 1.5 |
-| slow_cold | 24.1 | 14.2 | 21.7 | 4.71 | 35.9 | 12.1 | 203 | 144 | 15.9 | 35.4 | 17.8 | 0.859 | 51.6 | 1.65 |
-| slow_hot | 15.3 | 13.4 | 19.3 | 5.22 | 36.4 | 12.1 | 131 | 97 | 13.7 | 33.8 | 17.4 | 0.973 | 57.1 | 1.65 |
-| fast_cold | 24.1 | 10.4 | 15.5 | 3.6 | 28.3 | 6.94 | 273 | 200 | 16.2 | 36.8 | 18.9 | 0.938 | 51.6 | 1.35 |
-| fast_hot | 15.3 | 9.82 | 14 | 3.93 | 28.7 | 6.94 | 178 | 136 | 14.3 | 34.8 | 18.3 | 1.07 | 57.1 | 1.35 |
+| tt | 18.5 | 11.9 | 15.5 | 6.09 | 32.3 | 9.51 | 163 | 135 | 15.1 | 34.8 | 18.1 | 0.992 | 54.7 | 1.5 |
+| slow_cold | 24.1 | 14.2 | 19.9 | 6.48 | 33.8 | 13.4 | 185 | 144 | 15.9 | 35.4 | 17.8 | 0.859 | 51.6 | 1.65 |
+| slow_hot | 15.3 | 13.4 | 17.6 | 6.99 | 38.2 | 11.2 | 120 | 97 | 13.7 | 33.8 | 17.4 | 0.973 | 57.1 | 1.65 |
+| fast_cold | 24.1 | 10.4 | 13.7 | 5.37 | 26.6 | 7.72 | 242 | 200 | 16.2 | 36.8 | 18.9 | 0.938 | 51.6 | 1.35 |
+| fast_hot | 15.3 | 9.82 | 12.2 | 5.7 | 30.1 | 6.44 | 157 | 136 | 14.3 | 34.8 | 18.3 | 1.07 | 57.1 | 1.35 |
 
 ## Step 1: noise-optimal input capacitance
 
@@ -27,8 +27,8 @@ The published Eq. 1 gives the noise-optimal width of a MOSFET at constrained pow
 | W | 1 / (3 w L Cox Rs) | 382.3 um |  |
 | CT optimum | 2/3 Cox W L | 510.7 fF | PSP Cgs of the same device: 241.1 fF |
 | CT | 1.5 x CT optimum (design choice) | 766.1 fF | 1.5 times the noise optimum |
-| Cpi of Q1 | from h21 at bias, all units | 69.08 fF | operating point cbe: 47.59 fF |
-| Cex | CT - Cpi | 697 fF | drawn 21.5 x 21.5 um: 696.8 fF (cap_cmim at tt) |
+| Cpi of Q1 | from h21 at bias, all units | 62 fF | operating point cbe: 47.59 fF |
+| Cex | CT - Cpi | 704.1 fF | drawn 21.6 x 21.6 um: 703.3 fF (cap_cmim at tt) |
 
 ## Step 2: dual-band input network
 
@@ -38,31 +38,31 @@ Members of the family (every few poles):
 
 | pole (GHz) | L1 (nH) | C1 (pF) | L2 (nH) | Ls (nH) | loss (dB) |
 |---|---|---|---|---|---|
-| 1.241 | 0.601 | 27.4 | 9.14 | 0.167 | 4.20 |
-| 1.265 | 0.441 | 35.9 | 9.34 | 0.978 | 2.08 |
-| 1.289 | 0.501 | 30.4 | 9.78 | 1.17 | 1.38 |
-| 1.314 | 0.572 | 25.7 | 10.2 | 1.25 | 1.02 |
-| 1.338 | 0.628 | 22.5 | 10.5 | 1.29 | 0.81 |
-| 1.362 | 0.664 | 20.6 | 10.9 | 1.31 | 0.67 |
-| 1.387 | 0.678 | 19.4 | 11.2 | 1.31 | 0.58 |
-| 1.411 | 0.67 | 19 | 11.5 | 1.3 | 0.70 |
-| 1.435 | 0.642 | 19.2 | 11.9 | 1.28 | 0.84 |
-| 1.46 | 0.595 | 20 | 12.1 | 1.24 | 1.05 |
-| 1.484 | 0.535 | 21.5 | 12.4 | 1.18 | 1.33 |
-| 1.508 | 0.47 | 23.7 | 12.5 | 1.06 | 1.78 |
-| 1.533 | 0.424 | 25.4 | 12.5 | 0.82 | 2.56 |
-| 1.557 | 0.519 | 20.1 | 12.1 | 0.0857 | 4.36 |
+| 1.241 | 0.586 | 28.1 | 8.92 | 0.201 | 4.13 |
+| 1.265 | 0.431 | 36.8 | 9.14 | 1.01 | 2.04 |
+| 1.289 | 0.489 | 31.2 | 9.57 | 1.2 | 1.35 |
+| 1.314 | 0.558 | 26.3 | 9.95 | 1.28 | 1.00 |
+| 1.338 | 0.613 | 23.1 | 10.3 | 1.32 | 0.79 |
+| 1.362 | 0.648 | 21.1 | 10.7 | 1.34 | 0.65 |
+| 1.387 | 0.661 | 19.9 | 11 | 1.34 | 0.57 |
+| 1.411 | 0.653 | 19.5 | 11.3 | 1.33 | 0.68 |
+| 1.435 | 0.626 | 19.6 | 11.6 | 1.31 | 0.83 |
+| 1.46 | 0.581 | 20.5 | 11.9 | 1.27 | 1.02 |
+| 1.484 | 0.522 | 22 | 12.1 | 1.21 | 1.30 |
+| 1.508 | 0.459 | 24.3 | 12.3 | 1.09 | 1.74 |
+| 1.533 | 0.414 | 26.1 | 12.2 | 0.851 | 2.51 |
+| 1.557 | 0.507 | 20.6 | 11.8 | 0.12 | 4.29 |
 
-Chosen board: 1 of 150 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
+Chosen board: 2 of 122 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
 
 | part | family member | purchasable | tolerance | published Eq. 13 |
 |---|---|---|---|---|
-| L1 | 0.6055 nH | 0.6 nH | +/-0.05 nH | 0.9196 nH |
-| C1 | 23.75 pF | 22 pF | +/-0.44 pF | 15.64 pF |
-| L2 | 10.37 nH | 11 nH | +/-0.22 nH | 15.57 nH |
-| Ls | 1.278 nH | 1.2 nH | +/-0.1 nH | not in Eq. 13 |
+| L1 | 0.5847 nH | 0.5 nH | +/-0.05 nH | 0.9063 nH |
+| C1 | 24.7 pF | 27 pF | +/-0.54 pF | 15.93 pF |
+| L2 | 10.11 nH | 11 nH | +/-0.22 nH | 15.51 nH |
+| Ls | 1.303 nH | 1.4 nH | +/-0.1 nH | not in Eq. 13 |
 
-Loss of the network: 0.53 dB at the worse band centre. Worst S11 with the tolerances: -11.55 dB in L2 (fast_cold, 1217.37 MHz) and -10.77 dB in L1 (slow_hot, 1585.65 MHz).
+Loss of the network: 0.52 dB at the worse band centre. Worst S11 with the tolerances: -10.87 dB in L2 (fast_cold, 1217.37 MHz) and -10.88 dB in L1 (slow_hot, 1585.65 MHz).
 
 ![S11 of the step 2 model](gnss_lna_s11.png)
 
@@ -72,37 +72,37 @@ The network of the model, written as R, L, C and a VCCS, simulated by ngspice (s
 
 | band | MHz | Zin model (ohm) | Zin ngspice (ohm) | difference | S11 model (dB) | S11 ngspice (dB) | check |
 |---|---|---|---|---|---|---|---|
-| L2 | 1227.6 | 40.1 - j108.5 | 40.1 - j108.5 | 0.000 % | -26.454 | -26.454 | holds |
-| L1 | 1575.42 | 39.2 - j87.3 | 39.2 - j87.3 | 0.000 % | -26.142 | -26.142 | holds |
+| L2 | 1227.6 | 45.2 - j108.0 | 45.2 - j108.0 | 0.000 % | -26.552 | -26.552 | holds |
+| L1 | 1575.42 | 44.2 - j87.9 | 44.2 - j87.9 | 0.000 % | -24.165 | -24.165 | holds |
 
 ### Prediction for the planted fault halved_ls
 
-Worst S11 of the model with exact part values, with Ls = 1.2 nH and with half of it.
+Worst S11 of the model with exact part values, with Ls = 1.4 nH and with half of it.
 
 | corner | L2, Ls (dB) | L2, Ls / 2 (dB) | L1, Ls (dB) | L1, Ls / 2 (dB) |
 |---|---|---|---|---|
-| tt | -22.75 | -10.80 | -23.76 | -9.91 |
-| slow_cold | -25.73 | -11.59 | -22.94 | -10.23 |
-| slow_hot | -16.68 | -8.99 | -14.43 | -7.80 |
-| fast_cold | -14.66 | -12.90 | -17.39 | -13.86 |
-| fast_hot | -16.25 | -9.51 | -20.83 | -9.68 |
+| tt | -22.85 | -12.20 | -21.94 | -9.76 |
+| slow_cold | -23.36 | -12.85 | -19.29 | -9.67 |
+| slow_hot | -19.99 | -10.02 | -13.91 | -7.52 |
+| fast_cold | -13.51 | -14.54 | -18.32 | -14.22 |
+| fast_hot | -17.10 | -10.71 | -25.22 | -9.91 |
 
 ## Step 2 against the schematic
 
-The sparam testbench and a port on rfin, run on the block's schematic at every corner. The model column leaves out the layout's net capacitances, which the schematic does not have, so it predicts the schematic; the board was sized with them.
+The sparam testbench and a port on rfin, run on the block's schematic at every corner. The model column leaves out the layout's net capacitances, which the schematic does not have, so it predicts the schematic; the board was sized with them. A row is flagged where the worst S11 of the model and the schematic differ by more than 0.5 dB; the flag does not stop the run.
 
-| corner | band | worst S11 model (dB) | worst S11 schematic (dB) | difference (dB) | Zin model (ohm) | Zin schematic (ohm) | NF schematic (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | L2 | -9.56 | -10.17 | +0.61 | 71.5 - j136.7 | 69.4 - j132.5 | 1.62 |
-| tt | L1 | -11.60 | -12.29 | +0.69 | 70.5 - j106.9 | 68.5 - j103.6 | 1.81 |
-| slow_cold | L2 | -10.46 | -11.29 | +0.83 | 77.2 - j125.9 | 73.4 - j121.9 | 1.34 |
-| slow_cold | L1 | -11.54 | -12.43 | +0.89 | 76.5 - j99.0 | 72.7 - j95.7 | 1.56 |
-| slow_hot | L2 | -13.52 | -14.66 | +1.14 | 56.6 - j123.1 | 55.2 - j119.4 | 2.07 |
-| slow_hot | L1 | -17.67 | -19.09 | +1.42 | 55.5 - j94.9 | 54.1 - j92.0 | 2.37 |
-| fast_cold | L2 | -6.77 | -7.28 | +0.51 | 97.8 - j153.7 | 92.4 - j147.9 | 1.21 |
-| fast_cold | L1 | -7.76 | -8.37 | +0.61 | 96.5 - j123.1 | 91.2 - j118.1 | 1.32 |
-| fast_hot | L2 | -7.90 | -8.37 | +0.47 | 69.0 - j150.0 | 67.6 - j145.6 | 1.86 |
-| fast_hot | L1 | -10.35 | -10.90 | +0.55 | 67.8 - j117.1 | 66.5 - j113.6 | 2.03 |
+| corner | band | worst S11 model (dB) | worst S11 schematic (dB) | difference (dB) | Zin model (ohm) | Zin schematic (ohm) | NF schematic (dB) | check |
+|---|---|---|---|---|---|---|---|---|
+| tt | L2 | -9.19 | -9.19 | -0.00 | 79.8 - j133.2 | 79.5 - j132.5 | 1.69 | holds |
+| tt | L1 | -11.26 | -11.31 | +0.04 | 79.0 - j104.8 | 78.7 - j104.1 | 1.78 | holds |
+| slow_cold | L2 | -9.77 | -9.78 | +0.01 | 84.5 - j123.0 | 84.1 - j122.3 | 1.41 | holds |
+| slow_cold | L1 | -10.87 | -10.93 | +0.06 | 84.0 - j97.4 | 83.5 - j96.6 | 1.53 | holds |
+| slow_hot | L2 | -12.89 | -13.09 | +0.20 | 63.9 - j119.6 | 62.9 - j118.6 | 2.15 | holds |
+| slow_hot | L1 | -16.05 | -16.45 | +0.40 | 63.0 - j92.5 | 62.1 - j91.6 | 2.33 | holds |
+| fast_cold | L2 | -6.55 | -6.56 | +0.01 | 106.9 - j150.1 | 105.8 - j149.4 | 1.29 | holds |
+| fast_cold | L1 | -7.63 | -7.71 | +0.08 | 105.7 - j121.5 | 104.4 - j120.6 | 1.30 | holds |
+| fast_hot | L2 | -7.95 | -7.91 | -0.04 | 77.3 - j145.9 | 77.3 - j145.3 | 1.95 | holds |
+| fast_hot | L1 | -10.68 | -10.65 | -0.03 | 76.4 - j114.5 | 76.3 - j114.0 | 1.99 | holds |
 
 ## Steps 3 to 5: balance, load capacitor and feedforward
 
@@ -112,10 +112,10 @@ Cc, CL and CF2 are drawn 12, 10 and 4 um wide, and the steps set their lengths. 
 
 | band | P | P in phase | Cc, step 3 | Cc, published Eq. 5 |
 |---|---|---|---|---|
-| L2 | 0.064 | 0.055 | 158.5 fF | -40.3 fF |
-| L1 | 0.068 | 0.054 | 159 fF | -40.2 fF |
+| L2 | 0.072 | 0.060 | 141.7 fF | -35.9 fF |
+| L1 | 0.078 | 0.059 | 142.2 fF | -35.8 fF |
 
-Cc is drawn for the mean of the two bands, 8.75 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
+Cc is drawn for the mean of the two bands, 7.8 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
 
 ### Step 4: CL
 
@@ -123,18 +123,18 @@ Section 2.3.1 adds CL to cut the share Cc / (Cgs2 + Cc) of Q1's noise that reach
 
 | CL length (um) | Cc length (um) | worst NF (dB) | least gain (dB) |  |
 |---|---|---|---|---|
-| 4 | 4.1 | 2.755 | 25.03 |  |
-| 7.25 | 4.85 | 2.680 | 25.01 |  |
-| 10.55 | 5.65 | 2.635 | 25.00 |  |
-| 13.8 | 6.4 | 2.613 | 24.98 |  |
-| 17.1 | 7.2 | 2.599 | 24.97 |  |
-| 20.35 | 7.95 | 2.595 | 24.95 |  |
-| 23.65 | 8.75 | 2.593 | 24.94 | chosen |
-| 26.9 | 9.5 | 2.595 | 24.91 |  |
-| 30.2 | 10.3 | 2.597 | 24.90 |  |
-| 33.45 | 11.05 | 2.602 | 24.88 |  |
-| 36.75 | 11.8 | 2.608 | 24.85 |  |
-| 40 | 12.6 | 2.613 | 24.84 |  |
+| 4 | 4.7 | 2.717 | 24.54 |  |
+| 7.25 | 5.45 | 2.666 | 24.51 |  |
+| 10.55 | 6.25 | 2.635 | 24.50 |  |
+| 13.8 | 7 | 2.623 | 24.48 |  |
+| 17.1 | 7.8 | 2.617 | 24.47 | chosen |
+| 20.35 | 8.55 | 2.618 | 24.44 |  |
+| 23.65 | 9.35 | 2.621 | 24.43 |  |
+| 26.9 | 10.1 | 2.627 | 24.40 |  |
+| 30.2 | 10.9 | 2.633 | 24.39 |  |
+| 33.45 | 11.65 | 2.641 | 24.37 |  |
+| 36.75 | 12.45 | 2.648 | 24.35 |  |
+| 40 | 13.2 | 2.657 | 24.33 |  |
 
 ### Step 5: feedforward gain
 
@@ -142,25 +142,25 @@ Q1's collector noise reaches Q2's base through Cc from X, and reaches Q1's base 
 
 | band | Af that cancels | Af of the design | phase apart | Q1 noise at Q2's base removed |
 |---|---|---|---|---|
-| L2 | 1.094 at -160 deg | 0.041 at 162 deg | 38 deg | +2.9 % |
-| L1 | 0.935 at -148 deg | 0.040 at 162 deg | 50 deg | +2.6 % |
+| L2 | 0.939 at -161 deg | 0.047 at 165 deg | 33 deg | +4.1 % |
+| L1 | 0.769 at -144 deg | 0.046 at 164 deg | 52 deg | +3.5 % |
 
 The feedforward reaches Q2's base through CF2 at a phase apart from the cancelling one, so even at the cancelling magnitude the sine of that angle of Q1's noise stays at Q2's base.
 
 | CF2 length (um) | Cc length (um) | Af | worst NF (dB) | least gain (dB) |  |
 |---|---|---|---|---|---|
-| 4 | 8.75 | 0.041 | 2.593 | 24.94 | chosen |
-| 7.25 | 8.45 | 0.076 | 2.598 | 24.95 |  |
-| 10.55 | 8.1 | 0.109 | 2.633 | 24.95 |  |
-| 13.8 | 7.8 | 0.137 | 2.684 | 24.96 |  |
-| 17.1 | 7.45 | 0.163 | 2.749 | 24.95 |  |
-| 20.35 | 7.15 | 0.186 | 2.816 | 24.94 |  |
-| 23.65 | 6.9 | 0.206 | 2.881 | 24.93 |  |
-| 26.9 | 6.65 | 0.224 | 2.946 | 24.91 |  |
-| 30.2 | 6.45 | 0.240 | 3.005 | 24.90 |  |
-| 33.45 | 6.25 | 0.254 | 3.063 | 24.88 |  |
-| 36.75 | 6.1 | 0.267 | 3.113 | 24.87 |  |
-| 40 | 5.95 | 0.278 | 3.161 | 24.85 |  |
+| 4 | 7.8 | 0.047 | 2.617 | 24.47 | chosen |
+| 7.25 | 7.5 | 0.086 | 2.636 | 24.48 |  |
+| 10.55 | 7.15 | 0.121 | 2.695 | 24.49 |  |
+| 13.8 | 6.85 | 0.152 | 2.771 | 24.50 |  |
+| 17.1 | 6.5 | 0.181 | 2.865 | 24.48 |  |
+| 20.35 | 6.2 | 0.205 | 2.959 | 24.47 |  |
+| 23.65 | 5.9 | 0.227 | 3.055 | 24.46 |  |
+| 26.9 | 5.7 | 0.246 | 3.136 | 24.48 |  |
+| 30.2 | 5.45 | 0.264 | 3.223 | 24.45 |  |
+| 33.45 | 5.25 | 0.279 | 3.299 | 24.44 |  |
+| 36.75 | 5.1 | 0.293 | 3.366 | 24.43 |  |
+| 40 | 4.95 | 0.305 | 3.429 | 24.41 |  |
 
 Steps 3 to 5 settled after 2 passes.
 
@@ -170,16 +170,16 @@ The published Eq. 20 sums channel and induced gate noise of MOSFETs, which the H
 
 | corner | band | gain (dB) | NF (dB) | NF without feedforward (dB) | outp over outn (dB) |
 |---|---|---|---|---|---|
-| tt | L2 | 28.64 | 1.545 | 1.578 | +0.02 |
-| tt | L1 | 26.33 | 1.894 | 1.937 | -0.00 |
-| slow_cold | L2 | 30.26 | 1.258 | 1.290 | +1.09 |
-| slow_cold | L1 | 27.91 | 1.572 | 1.616 | +1.07 |
-| slow_hot | L2 | 27.29 | 2.092 | 2.141 | -0.79 |
-| slow_hot | L1 | 24.94 | 2.593 | 2.656 | -0.82 |
-| fast_cold | L2 | 30.43 | 1.084 | 1.102 | +1.48 |
-| fast_cold | L1 | 28.17 | 1.289 | 1.314 | +1.47 |
-| fast_hot | L2 | 27.36 | 1.755 | 1.785 | -0.67 |
-| fast_hot | L1 | 25.12 | 2.110 | 2.149 | -0.70 |
+| tt | L2 | 27.92 | 1.599 | 1.636 | +0.01 |
+| tt | L1 | 25.69 | 1.890 | 1.937 | -0.01 |
+| slow_cold | L2 | 29.33 | 1.299 | 1.334 | +0.91 |
+| slow_cold | L1 | 27.04 | 1.575 | 1.622 | +0.90 |
+| slow_hot | L2 | 26.80 | 2.154 | 2.208 | -0.66 |
+| slow_hot | L1 | 24.47 | 2.617 | 2.686 | -0.69 |
+| fast_cold | L2 | 29.38 | 1.130 | 1.150 | +1.20 |
+| fast_cold | L1 | 27.25 | 1.273 | 1.299 | +1.19 |
+| fast_hot | L2 | 26.72 | 1.823 | 1.857 | -0.65 |
+| fast_hot | L1 | 24.56 | 2.100 | 2.143 | -0.67 |
 
 ## Step 5's estimates against ngspice
 
@@ -187,16 +187,16 @@ The block model without the layout's net capacitances, against the schematic: ga
 
 | corner | feedforward | band | gain model (dB) | gain ac (dB) | NF model (dB) | NF .noise (dB) | NF sp, worst in band (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | with | L2 | 28.81 | 28.53 | 1.499 | 1.574 | 1.616 |
-| tt | with | L1 | 26.75 | 26.44 | 1.692 | 1.783 | 1.813 |
-| tt | without | L2 | 28.72 | 28.45 | 1.525 | 1.598 | 1.641 |
-| tt | without | L1 | 26.67 | 26.36 | 1.723 | 1.814 | 1.845 |
-| slow_hot | with | L2 | 27.86 | 27.43 | 1.921 | 2.016 | 2.071 |
-| slow_hot | with | L1 | 25.74 | 25.27 | 2.211 | 2.342 | 2.370 |
-| slow_hot | without | L2 | 27.76 | 27.33 | 1.959 | 2.054 | 2.109 |
-| slow_hot | without | L1 | 25.64 | 25.18 | 2.257 | 2.390 | 2.418 |
+| tt | with | L2 | 28.03 | 28.05 | 1.566 | 1.648 | 1.694 |
+| tt | with | L1 | 26.03 | 26.05 | 1.678 | 1.764 | 1.780 |
+| tt | without | L2 | 27.93 | 27.96 | 1.595 | 1.673 | 1.720 |
+| tt | without | L1 | 25.94 | 25.97 | 1.707 | 1.795 | 1.810 |
+| slow_hot | with | L2 | 27.26 | 27.03 | 2.001 | 2.088 | 2.147 |
+| slow_hot | with | L1 | 25.18 | 24.94 | 2.211 | 2.321 | 2.331 |
+| slow_hot | without | L2 | 27.14 | 26.92 | 2.043 | 2.130 | 2.189 |
+| slow_hot | without | L1 | 25.08 | 24.85 | 2.257 | 2.372 | 2.381 |
 
-The published Eq. 21 gives L2 40.8 dB, L1 37.7 dB at tt with the same values.
+The published Eq. 21 gives L2 43.5 dB, L1 40.4 dB at tt with the same values.
 
 ## Balance check
 
@@ -204,9 +204,9 @@ Cc swept on the schematic at the nominal corner, at the design's feedforward and
 
 | feedforward | band | P | Cc, step 3 (fF) | Cc, schematic (fF) | difference | check |
 |---|---|---|---|---|---|---|
-| design | L2 | 0.07 | 148.3 | 159.3 | -6.9 % | holds |
-| design | L1 | 0.07 | 148.8 | 159.5 | -6.7 % | holds |
-| weak | L2 | 0.41 | 99.81 | 112.5 | -11.3 % | holds |
-| weak | L1 | 0.40 | 97.45 | 110.4 | -11.7 % | holds |
-| strong | L2 | 0.66 | 61.83 | 75.99 | -18.6 % | holds |
-| strong | L1 | 0.58 | 69.59 | 83.55 | -16.7 % | holds |
+| design | L2 | 0.08 | 131.4 | 131.3 | +0.1 % | holds |
+| design | L1 | 0.09 | 131.8 | 131.3 | +0.3 % | holds |
+| weak | L2 | 0.47 | 81.14 | 81.45 | -0.4 % | holds |
+| weak | L1 | 0.47 | 78.14 | 78.03 | +0.1 % | holds |
+| strong | L2 | 0.76 | 40.25 | 39.91 | +0.9 % | holds |
+| strong | L1 | 0.67 | 48.02 | 47.13 | +1.9 % | holds |
