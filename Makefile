@@ -40,13 +40,18 @@ $(VENV)/interpreter: FORCE
 	[ "$$(cat $@ 2>/dev/null)" = "$$found" ] || echo "$$found" > $@
 
 # size the block from its specification and design file, then report on the schematic of the new sizes
+# The first sizing and its netlists go to CANDIDATE, and the second one writes the block's sizes, facts
+# and report only when the network and balance checks hold, so that a refused sizing leaves them alone.
 SIZE = $(VENV)/bin/scry size signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --command-line "make size"
 SCHEMATIC = --netlist $(BLOCK)/gnss_lna.spice --bench $(BLOCK)/tb_sparam.spice
+CANDIDATE = build/scry/gnss_lna/candidate
 
 size: setup
-	$(SIZE) --report build/scry/gnss_lna/first.md
-	$(MAKE) netlist
-	$(SIZE) $(SCHEMATIC) --report doc/scry/gnss_lna.md
+	rm -rf $(CANDIDATE) && mkdir -p $(CANDIDATE)
+	[ ! -f blocks/gnss_lna/facts.json ] || cp blocks/gnss_lna/facts.json $(CANDIDATE)/facts.json
+	$(SIZE) --sizes $(CANDIDATE)/sizes.toml --facts $(CANDIDATE)/facts.json --report $(CANDIDATE)/first.md
+	$(MAKE) netlist BLOCK=$(CANDIDATE) SIZES_FILE=$(CANDIDATE)/sizes.toml
+	$(SIZE) --netlist $(CANDIDATE)/gnss_lna.spice --bench $(CANDIDATE)/tb_sparam.spice --report doc/scry/gnss_lna.md
 
 # size again into build/, for the sign-off to compare with the committed sizes and report
 report: setup netlist
@@ -56,11 +61,13 @@ report: setup netlist
 balance: setup netlist
 	$(PYTHON) -m scry balance signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist $(BLOCK)/gnss_lna.spice
 
-# netlist schematic and testbenches
+# netlist schematic and testbenches, into BLOCK from SIZES_FILE
+SIZES_FILE = blocks/gnss_lna/sizes.toml
+
 netlist: $(BLOCK)/gnss_lna.spice $(addprefix $(BLOCK)/tb_,$(addsuffix .spice,$(BENCHES)))
 
-$(BLOCK)/sizes.tcl: blocks/gnss_lna/sizes.toml blocks/gnss_lna/gnss_lna.sch scry/sizes.py | setup
-	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --schematic blocks/gnss_lna/gnss_lna.sch --tcl $@
+$(BLOCK)/sizes.tcl: $(SIZES_FILE) blocks/gnss_lna/gnss_lna.sch scry/sizes.py | setup
+	$(PYTHON) -m scry.sizes $(SIZES_FILE) --schematic blocks/gnss_lna/gnss_lna.sch --tcl $@
 
 # The input pair's vector instances take their widths from the sizes (units.tcl) before the netlist is written.
 $(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/units.tcl $(BLOCK)/sizes.tcl | setup
@@ -69,7 +76,7 @@ $(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.s
 		--command "source blocks/gnss_lna/units.tcl" -o $(BLOCK) $<
 	grep -q '^\.subckt gnss_lna ' $@
 	! grep -q 'IS MISSING' $@
-	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --netlist $@
+	$(PYTHON) -m scry.sizes $(SIZES_FILE) --netlist $@
 
 $(BLOCK)/tb_%.spice: blocks/gnss_lna/tb_%.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/gnss_lna.sch $(BLOCK)/sizes.tcl
 	mkdir -p $(XSCHEM_HOME)/.xschem

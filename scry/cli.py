@@ -6,7 +6,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import balancecheck, check, flow, report
+from . import balancecheck, check, flow, outputs, report
+from . import facts as factslib
 from .balancecheck import BalanceError
 from .block import BlockError
 from .board import BoardError
@@ -14,6 +15,7 @@ from .check import CheckError
 from .design import DesignError
 from .facts import FactsError
 from .network import NetworkError
+from .outputs import OutputsError, Refused
 from .sizes import SizesError, read_text
 from .spec import SpecError
 from .spice import SpiceError
@@ -22,8 +24,8 @@ from .step2 import Step2Error
 from .step3 import Step3Error
 from .step5 import Step5Error
 
-ERRORS = (BalanceError, BlockError, BoardError, CheckError, DesignError, FactsError, NetworkError, SizesError, SpecError,
-          SpiceError, Step1Error, Step2Error, Step3Error, Step5Error, OSError)
+ERRORS = (BalanceError, BlockError, BoardError, CheckError, DesignError, FactsError, NetworkError, OutputsError, Refused,
+          SizesError, SpecError, SpiceError, Step1Error, Step2Error, Step3Error, Step5Error, OSError)
 
 # board values as the testbench deck gives them, against the sizes file
 BENCH_PARAMETERS = {"ls_h": "board.ls", "l1_h": "board.l1", "c1_f": "board.c1", "l2_h": "board.l2", "iref_a": "board.iref"}
@@ -68,6 +70,8 @@ def size(args):
     facts_path = Path(args.facts or design_folder / "facts.json")
     runs = Path(args.runs or f"build/scry/{block}/runs")
     report_path = Path(args.report or f"build/scry/{block}/report.md")
+    refused_folder = Path(args.refused or f"build/scry/{block}/refused")
+    targets = outputs.Files(sizes_path, facts_path, report_path)
 
     # check every input before the first run or write
     spec, design, bands = flow.prepare(args.spec, args.design)
@@ -79,11 +83,14 @@ def size(args):
         check.block_subcircuit(args.netlist, design.block)
         check.bench_deck("", args.bench, "")
     flow.may_write_sizes(sizes_path, spec)
+    factslib.Cache(facts_path, spec.corners)
+
+    # Write into a staging folder, so that a sizing that a check refuses leaves the block's files alone.
+    staged = outputs.stage(targets, runs / "staged")
 
     # steps 1 and 2
-    outcome = flow.size(spec, design, bands, facts_path, runs)
-    flow.write_sizes(outcome, sizes_path)
-    flow.progress(f"wrote {sizes_path}")
+    outcome = flow.size(spec, design, bands, staged.facts, runs)
+    flow.write_sizes(outcome, staged.sizes)
 
     # second simulation of the same network
     nominal = outcome.design.nominal
@@ -102,7 +109,7 @@ def size(args):
     # the schematic
     simulated = estimates = balances = None
     if args.netlist:
-        flat = flow.load_sizes(sizes_path)
+        flat = flow.load_sizes(staged.sizes)
         bench_matches(args.bench, flat)
         netlist_matches(args.netlist, flat)
         outcome.schematic_model = flow.schematic_model(outcome)
@@ -114,14 +121,30 @@ def size(args):
             estimates[corner] = (flow.estimates_without_parasitics(outcome, corner),
                                  check.estimated_against_simulated(outcome.spec, outcome.spec.corner(corner), flat, args.netlist,
                                                                    args.bench, outcome.bands, outcome.design.step2["pad_c"], runs))
-        balances = flow.balance_check(args.spec, args.design, sizes_path, args.netlist, facts_path, runs)
+        balances = flow.balance_check(args.spec, args.design, staged.sizes, args.netlist, staged.facts, runs)
 
     command = "scry " + " ".join(shlex.quote(word) for word in sys.argv[1:]) if args.command_line is None else args.command_line
-    report.write(outcome, points, halved, simulated, estimates, balances, command, report_path)
-    flow.progress(f"wrote {report_path}")
-    check.judge(points)
-    if balances is not None:
-        balancecheck.judge(balances)
+    report.write(outcome, points, halved, simulated, estimates, balances, command, staged.report)
+
+    # put the files in place, or aside where a check refuses them
+    reason = None
+    try:
+        check.judge(points)
+        if balances is not None:
+            balancecheck.judge(balances)
+    except (CheckError, BalanceError) as error:
+        reason = str(error)
+    if reason is None:
+        written = outputs.install(staged, targets, design.block)
+        for path in written.all:
+            flow.progress(f"wrote {path}")
+    else:
+        written = outputs.refuse(staged, refused_folder, design.block)
+    if args.summary:
+        table = outputs.summary(outcome, points, balances, "accepted" if reason is None else "refused", written)
+        flow.progress(f"wrote {outputs.write_summary(args.summary, table)}")
+    if reason is not None:
+        raise Refused(outputs.refusal_message(reason, targets, written))
     return 0
 
 
@@ -150,6 +173,8 @@ def main(argv=None):
     sizer.add_argument("--report", help="the Markdown report (default: build/scry/BLOCK/report.md)")
     sizer.add_argument("--netlist", help="the block's netlist, to simulate the schematic against the model")
     sizer.add_argument("--bench", help="the sparam testbench deck that goes with the netlist")
+    sizer.add_argument("--refused", help="where sizes that a check refuses are kept (default: build/scry/BLOCK/refused)")
+    sizer.add_argument("--summary", help="write the result and the model's predictions for the schematic here, as JSON")
     sizer.add_argument("--command-line", help=argparse.SUPPRESS)
     checker = commands.add_parser("balance", help="step 3's Cc against a sweep of Cc on the schematic")
     checker.add_argument("spec", help="the locked limits file")
