@@ -12,7 +12,7 @@ XSCHEM = $(XSCHEM_RUN) -n
 
 export PDK_ROOT
 
-.PHONY: all setup size report balance netlist layout wired signoff test variants clean FORCE
+.PHONY: all setup size report balance netlist layout wired signoff test variants spec-variants clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -113,6 +113,12 @@ test: setup netlist
 # at once when JOBS is given (kept out of CI because it takes minutes)
 variants: setup
 	$(PYTHON) -m scry.variants tests/cases/size_variants.toml $(if $(JOBS),--jobs $(JOBS))
+
+# size every specification variant in its own copy under build/spec_variants/, run the sparam, gain and
+# noise testbenches on its schematic and hold Scry's predictions against them, at most JOBS at once
+# (kept out of CI because it takes minutes)
+spec-variants: setup
+	$(PYTHON) -m scry.specvariants run tests/cases/spec_variants/family.toml $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build
