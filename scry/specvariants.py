@@ -442,7 +442,7 @@ class Outcome:
         if self.error:
             found.append(f"{self.stage}: {self.error}")
         if self.balance_holds is False:
-            found.append(f"balance check refused the sizes: {self.balance}")
+            found.append(f"balance check: {self.balance}")
         found += [f"prediction off by more than {LIMIT_DB:g} dB: {item.describe()}" for item in misses(self.comparisons)]
         found += [f"bench: {problem}" for problem in self.bench_problems]
         return found
@@ -476,12 +476,15 @@ def _run(command, folder, log, cpu=None):
 
 
 def _first_error(log):
+    """What went wrong, from a log: the last line of Scry's, which holds its message, or else the first error."""
     try:
-        lines = variantslib.first_errors(Path(log).read_text(errors="replace"))
+        text = Path(log).read_text(errors="replace")
     except OSError:
         return f"{log} was not written"
-    scry = [line for line in lines if line.startswith("scry: ")]
-    return (scry or lines or ["no message"])[0][:400]
+    scry = [line.strip() for line in text.splitlines() if line.startswith("scry: ")]
+    if scry:
+        return scry[-1][:600]
+    return (variantslib.first_errors(text) or ["no message"])[0][:600]
 
 
 def count_runs(folder):

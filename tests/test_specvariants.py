@@ -286,7 +286,7 @@ def test_outcome_lists_every_miss_with_its_figure():
                       bench_problems=["sparam at tt: the deck never reads q_offchip"])
     found = outcome.missed
     print("\n".join(found))
-    assert found[0] == "balance check refused the sizes: refused, worst strong L2 -23.1 %"
+    assert found[0] == "balance check: refused, worst strong L2 -23.1 %"
     assert found[1].startswith("prediction off by more than 1.5 dB: nf L1 at fast_cold: Scry 1.00 dB, testbench 4.00 dB (-3.00 dB)")
     assert found[2].startswith("prediction off by more than 1.5 dB: s11 L2 at tt")
     assert found[3] == "bench: sparam at tt: the deck never reads q_offchip"
@@ -359,3 +359,13 @@ def test_ngspice_runs_are_counted_in_both_run_folders_and_the_sign_off(tmp_path)
     (tmp_path / "build/scry/gnss_lna/runs/balance/design-l2-00/run.net").write_text("")
     (tmp_path / "build/signoff/gnss_lna.sim.sparam+gain+noise/spec/gain/tt/run.sp").write_text("")
     assert specvariants.count_runs(tmp_path) == 3
+
+
+def test_the_error_of_a_failed_step_is_scrys_last_line(tmp_path):
+    log = tmp_path / "size.log"
+    log.write_text("scry: step 1: W 382.3 um\nspice: 1 of 1 runs done\nscry: no member of the family has purchasable "
+                   "neighbours for every part\n")
+    assert specvariants._first_error(log) == "scry: no member of the family has purchasable neighbours for every part"
+    log.write_text("make: *** [Makefile:72: build/gnss_lna/gnss_lna.spice] Error 1\nsizes: cmim.cc.l = 0.5 um is outside\n")
+    assert specvariants._first_error(log) == "sizes: cmim.cc.l = 0.5 um is outside"
+    assert specvariants._first_error(tmp_path / "none.log") == f"{tmp_path / 'none.log'} was not written"
