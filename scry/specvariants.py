@@ -547,7 +547,8 @@ def run_variant(variant, root, folder, files, cpu=None):
     if status and summary["verdict"] != "refused":
         return done("scry size on the schematic", _first_error(folder / "size.log"))
 
-    # the benches at every corner, where signoff sim exits with 1 when a row is missed
+    # run the benches at every corner
+    # signoff sim exits with 1 when a row is missed, so the figures it wrote decide whether it ran.
     status = _run(["signoff", "sim", CONFIG, *BENCHES, "--schematic", "--samples", "0"], folder, folder / "sim.log", cpu)
     try:
         values = read_values(folder / VALUES)
@@ -563,7 +564,7 @@ def run_variant(variant, root, folder, files, cpu=None):
     return done()
 
 
-# the family
+# running the family
 
 def cpu_pool(jobs):
     """One CPU for each worker, from those that this process may use."""
@@ -692,6 +693,13 @@ def main(argv=None):
             return 0
         if args.jobs is not None and args.jobs < 1:
             parser.error("--jobs must be 1 or more")
+
+        # Each copy reads the limits files by the family's path, so it must be one inside the project.
+        if Path(args.family).is_absolute():
+            try:
+                args.family = str(Path(args.family).relative_to(Path.cwd()))
+            except ValueError:
+                raise SpecVariantsError(f"{args.family} is not inside {Path.cwd()}, where the copies are made from") from None
         if old := stale(args.family):
             raise SpecVariantsError(f"the limits files of {', '.join(old)} differ from what {args.family} gives; "
                                     f"run `python -m scry.specvariants write {args.family}`")

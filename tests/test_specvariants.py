@@ -146,9 +146,12 @@ def test_stale_names_a_limits_file_edited_by_hand(tmp_path):
     assert specvariants.stale(path) == ["a"]
 
 
-def test_run_refuses_stale_limits_files(tmp_path, capsys):
+def test_run_refuses_stale_limits_files(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "gnss_lna.limits.toml").write_text(LOCKED.read_text())
     path = write_family(tmp_path, '[[variant]]\nname = "a"\nabout = "x"\nq_offchip = 30\n')
-    assert specvariants.main(["run", str(path)]) == 2
+    assert specvariants.main(["run", "family.toml"]) == 2
     printed = capsys.readouterr().err
     print(printed)
     assert "the limits files of a differ from what" in printed and "scry.specvariants write" in printed
@@ -369,3 +372,14 @@ def test_the_error_of_a_failed_step_is_scrys_last_line(tmp_path):
     log.write_text("make: *** [Makefile:72: build/gnss_lna/gnss_lna.spice] Error 1\nsizes: cmim.cc.l = 0.5 um is outside\n")
     assert specvariants._first_error(log) == "sizes: cmim.cc.l = 0.5 um is outside"
     assert specvariants._first_error(tmp_path / "none.log") == f"{tmp_path / 'none.log'} was not written"
+
+
+def test_run_refuses_a_family_outside_the_project(tmp_path, capsys):
+    path = write_family(tmp_path, '[[variant]]\nname = "a"\nabout = "x"\nq_offchip = 30\n')
+    assert specvariants.main(["run", str(path)]) == 2
+    assert "is not inside" in capsys.readouterr().err
+
+
+def test_run_refuses_an_unknown_variant(capsys):
+    assert specvariants.main(["run", str(FAMILY), "--only", "q_99"]) == 2
+    assert "has no variant q_99" in capsys.readouterr().err
