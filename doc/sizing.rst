@@ -174,3 +174,13 @@ comparison uses the model without the layout's net capacitances, because the
 schematic has none. The same run holds step 5's gain and NF against an ac run,
 a .noise run and the sparam testbench, at the nominal corner and at slow_hot,
 with and without the feedforward, and runs the balance check.
+
+The sizes, the facts and the report are written to a staging folder under
+the runs folder and are put in their places only when the network check and
+the balance check hold. When a check refuses the sizes, the command leaves
+the files as they were, moves the refused ones to
+``build/scry/gnss_lna/refused/`` (``--refused``), names both sets of paths
+in its message and exits with 1. ``--summary FILE`` writes the result, the
+boards that hold, the balance check and the model's predictions for the
+schematic as JSON, which ``make spec-variants`` reads
+(``doc/spec_variants.rst``).

@@ -29,14 +29,17 @@ error, drops a line or gives NaN raises; it is never read as a zero.
 
 ## Studies outside CI
 
-Three studies run on demand and are not part of CI. `make variants` builds the
+Four studies run on demand and are not part of CI. `make variants` builds the
 fixed size variants of `tests/cases/size_variants.toml` through DRC and LVS
-(`doc/layout.rst`). `python -m scry.contrib im3|noise` splits IM3 or output
-noise by device on an extracted netlist (`doc/contributions.rst`).
-`python -m scry.wiring` runs the sparam bench on Magic's netlist with and
-without the measured HBT wiring (`doc/wiring.rst`). When you change a size,
-rerun the variants, and when you change the input pair's layout, rerun
-`make wired`, which the sign-off depends on.
+(`doc/layout.rst`). `make spec-variants` sizes the specification variants of
+`tests/cases/spec_variants/` and holds Scry's predictions against the sparam,
+gain and noise testbenches (`doc/spec_variants.rst`). `python -m scry.contrib
+im3|noise` splits IM3 or output noise by device on an extracted netlist
+(`doc/contributions.rst`). `python -m scry.wiring` runs the sparam bench on
+Magic's netlist with and without the measured HBT wiring (`doc/wiring.rst`).
+When you change a size, rerun the variants, and when you change Scry's models,
+rerun the specification variants. When you change the input pair's layout,
+rerun `make wired`, which the sign-off depends on.
 
 ## Generated files
 
@@ -45,6 +48,18 @@ rerun the variants, and when you change the input pair's layout, rerun
 lines. Never edit them. The sign-off sizes the block again into `build/` and
 fails where a committed file differs, so commit them together with the change
 that moved them.
+
+`scry size` writes into a staging folder under its runs folder and puts the
+sizes, the facts and the report in place only when its checks hold. A
+refused sizing goes to `build/scry/BLOCK/refused/` (`--refused` names
+another folder), and `make size` sizes first into
+`build/scry/gnss_lna/candidate/`, so that a refusal leaves every committed
+file as it was.
+
+The limits files of `tests/cases/spec_variants/` are written by `python -m
+scry.specvariants write tests/cases/spec_variants/family.toml` and say so.
+Run it again when the family file or the locked limits change, because a test
+compares them.
 
 The sizes and the facts record the corners they were made at. `scry size`
 refuses to overwrite them from a limits file whose corners differ, and names

@@ -56,10 +56,14 @@ equation, the published form and the simulated values side by side, holds the
 step-2 model against an ngspice sp of the same network (the command fails
 where they part), predicts S11 with Ls halved, compares the model with the
 testbenches on the schematic, and runs the balance check, which `make balance`
-also runs alone. Commit the sizes, the facts and the report together: the
-sign-off sizes the block again into `build/` (`make report`) and fails where
-the committed files differ. The design file, the model and the parts'
-tolerances are described in `doc/sizing.rst`.
+also runs alone. The sizes, the facts and the report are put in place only
+when the network and balance checks hold. A sizing that a check refuses
+leaves them as they were, keeps the refused ones under
+`build/scry/gnss_lna/refused/`, names both sets of paths and fails. Commit
+the sizes, the facts and the report together: the sign-off sizes the block
+again into `build/` (`make report`) and fails where the committed files
+differ. The design file, the model and the parts' tolerances are described
+in `doc/sizing.rst`.
 
 ## How the block is built
 
@@ -81,7 +85,10 @@ sizes and their hand calculation are in `doc/first_cut.rst`.
 The layout places every group from the sizes (`doc/layout.rst`). `make
 variants` builds 68 single-size changes of the committed sizes, each in its own
 copy under `build/variants/`, and runs the kit's DRC and LVS on each; it took
-8 minutes with 2 jobs and is not part of CI.
+8 minutes with 2 jobs and is not part of CI. `make spec-variants` sizes ten
+band and board variants of the specification and holds Scry's predictions
+against the testbenches (`doc/spec_variants.rst`). Its run with `JOBS=2` at
+commit 7b9c15a took 4 min 38 s, and it is not part of CI either.
 
 While you work on a bench, `signoff sim signoff/gnss_lna.toml sparam --corner
 tt --schematic` runs one bench at one corner on the schematic and prints its
@@ -108,4 +115,4 @@ If you change Scry, a block or a testbench, read `DEVELOPERS.md` first.
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `specs/` | the copied specification of l1_lna |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for the planted patches |
-| `doc/` | sizing guide, Scry's report, first-cut calculation, testbenches, layout and the design review table |
+| `doc/` | sizing guide, Scry's report, first-cut calculation, testbenches, layout, specification variants and the design review table |
