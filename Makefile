@@ -52,6 +52,7 @@ size: setup
 	$(SIZE) --sizes $(CANDIDATE)/sizes.toml --facts $(CANDIDATE)/facts.json --report $(CANDIDATE)/first.md
 	$(MAKE) netlist BLOCK=$(CANDIDATE) SIZES_FILE=$(CANDIDATE)/sizes.toml
 	$(SIZE) --netlist $(CANDIDATE)/gnss_lna.spice --bench $(CANDIDATE)/tb_sparam.spice --report doc/scry/gnss_lna.md
+	$(MAKE) netlist
 
 # size again into build/, for the sign-off to compare with the committed sizes and report
 report: setup netlist
