@@ -12,7 +12,7 @@ XSCHEM = $(XSCHEM_RUN) -n
 
 export PDK_ROOT
 
-.PHONY: all setup size report balance impedances netlist layout wired signoff test variants clean FORCE
+.PHONY: all setup size report balance impedances netlist layout wired signoff test variants spec-variants clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -40,13 +40,19 @@ $(VENV)/interpreter: FORCE
 	[ "$$(cat $@ 2>/dev/null)" = "$$found" ] || echo "$$found" > $@
 
 # size the block from its specification and design file, then report on the schematic of the new sizes
+# The first sizing and its netlists go to CANDIDATE, and the second one writes the block's sizes, facts
+# and report only when the network and balance checks hold, so that a refused sizing leaves them alone.
 SIZE = $(VENV)/bin/scry size signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --command-line "make size"
 SCHEMATIC = --netlist $(BLOCK)/gnss_lna.spice --bench $(BLOCK)/tb_sparam.spice
+CANDIDATE = build/scry/gnss_lna/candidate
 
 size: setup
-	$(SIZE) --report build/scry/gnss_lna/first.md
+	rm -rf $(CANDIDATE) && mkdir -p $(CANDIDATE)
+	[ ! -f blocks/gnss_lna/facts.json ] || cp blocks/gnss_lna/facts.json $(CANDIDATE)/facts.json
+	$(SIZE) --sizes $(CANDIDATE)/sizes.toml --facts $(CANDIDATE)/facts.json --report $(CANDIDATE)/first.md
+	$(MAKE) netlist BLOCK=$(CANDIDATE) SIZES_FILE=$(CANDIDATE)/sizes.toml
+	$(SIZE) --netlist $(CANDIDATE)/gnss_lna.spice --bench $(CANDIDATE)/tb_sparam.spice --report doc/scry/gnss_lna.md
 	$(MAKE) netlist
-	$(SIZE) $(SCHEMATIC) --report doc/scry/gnss_lna.md
 
 # size again into build/, for the sign-off to compare with the committed sizes and report
 report: setup netlist
@@ -61,11 +67,13 @@ impedances: setup netlist
 	$(PYTHON) -m scry.impedances signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --netlist $(BLOCK)/gnss_lna.spice \
 		$(if $(JOBS),--jobs $(JOBS))
 
-# netlist schematic and testbenches
+# netlist schematic and testbenches, into BLOCK from SIZES_FILE
+SIZES_FILE = blocks/gnss_lna/sizes.toml
+
 netlist: $(BLOCK)/gnss_lna.spice $(addprefix $(BLOCK)/tb_,$(addsuffix .spice,$(BENCHES)))
 
-$(BLOCK)/sizes.tcl: blocks/gnss_lna/sizes.toml blocks/gnss_lna/gnss_lna.sch scry/sizes.py | setup
-	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --schematic blocks/gnss_lna/gnss_lna.sch --tcl $@
+$(BLOCK)/sizes.tcl: $(SIZES_FILE) blocks/gnss_lna/gnss_lna.sch scry/sizes.py | setup
+	$(PYTHON) -m scry.sizes $(SIZES_FILE) --schematic blocks/gnss_lna/gnss_lna.sch --tcl $@
 
 # The input pair's vector instances take their widths from the sizes (units.tcl) before the netlist is written.
 $(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/units.tcl $(BLOCK)/sizes.tcl | setup
@@ -74,7 +82,7 @@ $(BLOCK)/gnss_lna.spice: blocks/gnss_lna/gnss_lna.sch blocks/gnss_lna/gnss_lna.s
 		--command "source blocks/gnss_lna/units.tcl" -o $(BLOCK) $<
 	grep -q '^\.subckt gnss_lna ' $@
 	! grep -q 'IS MISSING' $@
-	$(PYTHON) -m scry.sizes blocks/gnss_lna/sizes.toml --netlist $@
+	$(PYTHON) -m scry.sizes $(SIZES_FILE) --netlist $@
 
 $(BLOCK)/tb_%.spice: blocks/gnss_lna/tb_%.sch blocks/gnss_lna/gnss_lna.sym blocks/gnss_lna/gnss_lna.sch $(BLOCK)/sizes.tcl
 	mkdir -p $(XSCHEM_HOME)/.xschem
@@ -111,6 +119,12 @@ test: setup netlist
 # at once when JOBS is given (kept out of CI because it takes minutes)
 variants: setup
 	$(PYTHON) -m scry.variants tests/cases/size_variants.toml $(if $(JOBS),--jobs $(JOBS))
+
+# size every specification variant in its own copy under build/spec_variants/, run the sparam, gain and
+# noise testbenches on its schematic and hold Scry's predictions against them, at most JOBS at once
+# (kept out of CI because it takes minutes)
+spec-variants: setup
+	$(PYTHON) -m scry.specvariants run tests/cases/spec_variants/family.toml $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build
