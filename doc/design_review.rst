@@ -286,9 +286,10 @@ Findings of the IIP3 closure
      - The strong point is CF2 30 um with RF 2 x 2 um, where P is 0.66 (L2)
        and 0.58 (L1) with five units.
      - Holds at six points. With the device facts counting cbco and step 3
-       taking its currents from the open voltages, the strong point of the
-       sizes of commit 9d312b8 reads +2.1 % (L2) and +1.6 % (L1) against
-       the 20 % tolerance (``doc/sizing.rst``, the balance check).
+       taking its currents from the open voltages, ``make size`` at commit
+       44352d6 reads the strong point (P 0.76 and 0.67) at +0.9 % (L2) and
+       +1.9 % (L1) against the 20 % tolerance, and every point within 1.9 %
+       (``doc/scry/gnss_lna.md``, the balance check).
    * - 4
      - A Cc shorter than the first cut's 12.8 um raised the b2 post and the
        ff lift beside Cf2 into the TopMetal1 lane that takes sf down to Csf,

@@ -191,8 +191,9 @@ um with RF 2 x 2 um, where P is 0.66 (L2) and 0.58 (L1) and step 3 finds the
 balancing Cc 17.6 % and 15.9 % low (18.6 % and 16.7 % with the kept loads), so
 the check keeps one point on either side of P = 0.5 and is no longer dominated
 by the small rest that Cc carries. That margin to the 20 % tolerance is thin,
-and step 3's error grows with P at every point of the check (7 %, 11 % and 17
-to 19 %). Through ``make signoff`` the copy read -11.62 dBm (L2) and -9.64 dBm
+and step 3's error grew with P at every point of the check (7 %, 11 % and 17
+to 19 %), until step 3 was mended at its causes (``doc/sizing.rst``, Step 3
+against ngspice), after which every point reads within 1.9 %. Through ``make signoff`` the copy read -11.62 dBm (L2) and -9.64 dBm
 (L1) at slow_cold and met both IIP3 rows at every corner, but nf_l2 read 2.557
 dB at slow_hot and failed. Step 5 takes CF2 at the least length of its search
 (4 um), but the NF is flat there: with the search opened down to 2 um (attempt

@@ -132,17 +132,17 @@ each bench's corner folder) and checks these points:
 
 No deck of the run below failed these checks.
 
-The run on the old step-2 and step-3 models
--------------------------------------------
+The run on the mended models
+----------------------------
 
-The family was run once with ``make spec-variants JOBS=2`` at commit
-7b9c15a, before the mends of the step-2 S11 model and of step 3. It took
-4 min 38 s and 1961 ngspice runs. A variant that is sized takes 251 runs (91
-for the device facts and step 1's reference MOSFET, 8 for the network
-checks, 35 on the schematic, 102 for the balance sweep and 15 in the
-testbenches), and one that Scry cannot size takes 91. The lead will rerun the family after those mends. The differences
-are Scry's prediction less the testbench's figure, at the corner and band
-where they are largest.
+The family was run with ``make spec-variants JOBS=4`` at commit 44352d6,
+after the mends of the step-2 S11 model and of step 3 (``doc/sizing.rst``).
+It took 2 min 57 s and 1961 ngspice runs. A variant that is sized takes 251
+runs (91 for the device facts and step 1's reference MOSFET, 8 for the
+network checks, 35 on the schematic, 102 for the balance sweep and 15 in the
+testbenches), and one that Scry cannot size takes 91. The differences are
+Scry's prediction less the testbench's figure, at the corner and band where
+they are largest.
 
 .. list-table::
    :header-rows: 1
@@ -156,18 +156,18 @@ where they are largest.
      - NF (dB)
      - Result
    * - locked
-     - 1 of 150
-     - holds, strong L2 -18.6 %
-     - +1.42 (slow_hot L1)
-     - +0.56 (slow_cold L1)
-     - -0.16 (slow_cold L1)
+     - 2 of 122
+     - holds, strong L1 +1.9 %
+     - +0.40 (slow_hot L1)
+     - +0.24 (slow_hot L1)
+     - -0.15 (slow_cold L1)
      - holds
    * - l2_down_5
-     - 2 of 334
-     - holds, strong L2 -19.2 %
-     - +1.49 (slow_hot L1)
-     - +0.56 (slow_cold L1)
-     - -0.16 (slow_cold L1)
+     - 7 of 324
+     - holds, strong L1 +1.5 %
+     - +0.47 (slow_hot L1)
+     - +0.24 (slow_hot L1)
+     - -0.15 (slow_cold L1)
      - holds
    * - l2_up_5
      - none
@@ -184,11 +184,11 @@ where they are largest.
      -
      - miss, not sized
    * - l1_up_3
-     - 3 of 222
-     - holds, strong L2 -20.0 %
-     - +1.04 (slow_hot L2)
-     - +0.56 (slow_cold L1)
-     - -0.17 (slow_cold L1)
+     - 5 of 216
+     - holds, strong L2 +2.2 %
+     - +0.59 (slow_hot L1)
+     - +0.25 (slow_hot L1)
+     - -0.15 (slow_cold L1)
      - holds
    * - bands_closer
      - none
@@ -205,12 +205,12 @@ where they are largest.
      -
      - miss, not sized
    * - q_25
-     - 3 of 221
-     - refused, strong L2 -23.1 %
-     - +1.10 (slow_hot L1)
-     - +0.59 (slow_cold L1)
-     - -0.16 (slow_cold L1)
-     - miss, balance check
+     - 4 of 198
+     - holds, strong L2 +3.3 %
+     - +0.46 (slow_hot L1)
+     - +0.25 (slow_hot L1)
+     - -0.15 (slow_cold L1)
+     - holds
    * - q_60
      - none
      - not run
@@ -219,41 +219,53 @@ where they are largest.
      -
      - miss, not sized
    * - load_100f
-     - 1 of 150
-     - holds, strong L2 -18.5 %
-     - +1.43 (slow_hot L1)
-     - +0.56 (slow_cold L1)
+     - 2 of 122
+     - holds, strong L1 +1.8 %
+     - +0.40 (slow_hot L1)
+     - +0.24 (slow_hot L1)
      - -0.16 (slow_cold L1)
      - holds
    * - load_400f
-     - 1 of 150
-     - holds, strong L2 -18.8 %
-     - +1.39 (slow_hot L1)
-     - +0.57 (slow_cold L1)
-     - -0.16 (slow_cold L1)
+     - 2 of 122
+     - holds, strong L1 +1.8 %
+     - +0.38 (slow_hot L1)
+     - +0.25 (slow_hot L1)
+     - -0.15 (slow_cold L1)
      - holds
 
-Five variants hold, and six are listed misses:
+Six variants hold, and five are listed misses, each on the pending list:
 
 - l2_up_5 and bands_closer are not sized. Scry reports that no member of the
-  family has purchasable neighbours for every part. The step-2 family,
-  computed again from the facts of the run, shows why. With L2 at
-  1288.98 MHz, the L1 of every member lies between 0.31 and 0.46 nH (0.26 to 0.38 nH in
+  family has purchasable neighbours for every part. In the run on the old
+  models, the step-2 family computed again from that run's facts put the L1
+  of every member between 0.31 and 0.46 nH (0.26 to 0.38 nH in
   bands_closer), under the 0.5 nH at which the design file's inductors
-  begin.
-- l1_down_3 is not sized. The best board reaches -9.87 dB in L2 and -9.47 dB
-  in L1 against the target of -10.50 dB.
-- bands_apart is not sized. The best board reaches -10.43 dB in both bands.
-- q_60 is not sized. The best board reaches -10.53 dB in L2 and -10.11 dB in
-  L1. Parts of Q 40 give a board that holds, so parts of less loss make the
-  match worse here.
-- q_25 is sized (3 of 221 boards hold), but the balance check refuses the
-  sizes. At the strong feedforward point, step 3 gives 46.5 fF in L2 where
-  the schematic balances at 60.5 fF (-23.1 %), and 54.8 fF in L1 against
-  68.7 fF (-20.3 %).
+  begin. That figure was not computed again for this run.
+- l1_down_3 is not sized. The best board (L1 0.5 nH, C1 27 pF, L2 12 nH, Ls
+  1.4 nH) reaches -9.58 dB in L2 and -9.51 dB in L1 against step 2's target
+  of -10.50 dB.
+- bands_apart is not sized. The best board (0.9 nH, 16 pF, 10 nH, 1.2 nH)
+  reaches -10.16 dB in L2 and -11.74 dB in L1.
+- q_60 is not sized. The best board (0.6 nH, 22 pF, 11 nH, 1.4 nH) reaches
+  -10.37 dB in L2 and -10.26 dB in L1. Parts of Q 40 give boards that hold,
+  so parts of less loss make the match worse here, because the parts' loss
+  supplies part of the input resistance.
 
-No prediction is off by more than 1.5 dB. The S11 of l2_down_5 comes closest,
-at +1.49 dB at slow_hot in L1, and Scry predicts S11 higher than the
-testbench at every corner and band of every sized variant. The balance
-check of l1_up_3 holds at -19.98 %, inside its 20 % limit. Gain is predicted
-within 0.6 dB and NF within 0.2 dB throughout.
+Step 2's target is the specification's -10 dB less the 0.5 dB margin that
+the design file keeps for the model's error. No prediction of a sized variant
+is off by more than 1.5 dB. S11 is predicted within 0.59 dB, gain within
+0.25 dB and NF within 0.16 dB at every corner and band of every sized
+variant. The balance check holds within 3.3 % at every point, where the
+same family on the old models read -18.5 to -23.1 % at the strong point and
+refused q_25.
+
+The run on the old step-2 and step-3 models
+-------------------------------------------
+
+Before the mends, ``make spec-variants JOBS=2`` at commit 7b9c15a (4 min
+38 s, 1961 ngspice runs) sized the same five variants and q_25. The balance
+check read -18.5 to -19.98 % at the strong point of each and refused q_25 at
+-23.1 % (L2) and -20.3 % (L1). Scry predicted S11 0.43 to 1.49 dB higher
+than the testbench at every corner and band of every sized variant, gain
+within 0.6 dB and NF within 0.2 dB. l1_down_3 reached -9.87 and -9.47 dB,
+bands_apart -10.43 dB and q_60 -10.53 and -10.11 dB with their best boards.
