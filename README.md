@@ -87,8 +87,8 @@ variants` builds 68 single-size changes of the committed sizes, each in its own
 copy under `build/variants/`, and runs the kit's DRC and LVS on each; it took
 8 minutes with 2 jobs and is not part of CI. `make spec-variants` sizes ten
 band and board variants of the specification and holds Scry's predictions
-against the testbenches (`doc/spec_variants.rst`). Its run with `JOBS=2` at
-commit 7b9c15a took 4 min 38 s, and it is not part of CI either.
+against the testbenches (`doc/spec_variants.rst`). Its run with `JOBS=4` at
+commit 44352d6 took 3 minutes, and it is not part of CI either.
 
 While you work on a bench, `signoff sim signoff/gnss_lna.toml sparam --corner
 tt --schematic` runs one bench at one corner on the schematic and prints its
