@@ -38,6 +38,26 @@ NOISE_CORNER = "slow_hot"
 NETLIST_CAPACITORS = {"XCEX": "cmim.cex", "XCC": "cmim.cc", "XCL": "cmim.cl", "XCF2": "cmim.cf2"}
 
 
+
+def study_parser(prog, description):
+    """The arguments that every study of a block's schematic takes."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("spec", help="the locked limits file")
+    parser.add_argument("design", help="the design file")
+    parser.add_argument("--netlist", required=True, help="the block's netlist")
+    parser.add_argument("--sizes", help="the sizes of that netlist (default: beside the design file)")
+    parser.add_argument("--facts", help="the device facts cache (default: facts.json beside the design file)")
+    parser.add_argument("--runs", help="folder of the ngspice runs (default: build/scry/BLOCK/runs)")
+    return parser
+
+
+def study_paths(args):
+    """The sizes, facts and runs folder of a study, with their defaults beside the design file."""
+    folder = Path(args.design).parent
+    return (args.sizes or folder / "sizes.toml", args.facts or folder / "facts.json",
+            args.runs or f"build/scry/{folder.name}/runs")
+
+
 def netlist_matches(netlist, sizes):
     """Raise CheckError where the block netlist was written from other sizes of the sized capacitors."""
     text = read_text(netlist, CheckError)

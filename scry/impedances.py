@@ -1,6 +1,5 @@
 """Step 2's impedances against the schematic"""
 
-import argparse
 import dataclasses
 import re
 import sys
@@ -282,22 +281,14 @@ def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m scry.impedances",
-                                     description="Hold step 2's input-stage model against ngspice on the schematic, node by node.")
-    parser.add_argument("spec", help="the locked limits file")
-    parser.add_argument("design", help="the design file")
-    parser.add_argument("--netlist", required=True, help="the block's netlist")
-    parser.add_argument("--sizes", help="the sizes of that netlist (default: beside the design file)")
-    parser.add_argument("--facts", help="the device facts cache (default: facts.json beside the design file)")
-    parser.add_argument("--runs", help="folder of the ngspice runs (default: build/scry/BLOCK/runs)")
+    parser = cli.study_parser("python -m scry.impedances",
+                              "Hold step 2's input-stage model against ngspice on the schematic, node by node.")
     parser.add_argument("--corners", nargs="+", help="corners to run (default: every corner of the limits file)")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the free cores)")
     args = parser.parse_args(argv)
-    folder = Path(args.design).parent
+    sizes, facts, runs = cli.study_paths(args)
     try:
-        rows, units, bias, design_vce = study(args.spec, args.design, args.sizes or folder / "sizes.toml", args.netlist,
-                                              args.facts or folder / "facts.json",
-                                              args.runs or f"build/scry/{folder.name}/runs", args.corners, args.jobs)
+        rows, units, bias, design_vce = study(args.spec, args.design, sizes, args.netlist, facts, runs, args.corners, args.jobs)
     except (ImpedanceError, check.CheckError, flow.speclib.SpecError, flow.designlib.DesignError, flow.SizesError,
             flow.factslib.FactsError, spice.SpiceError, NetworkError, OSError) as error:
         print(f"scry.impedances: {error}", file=sys.stderr)

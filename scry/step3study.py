@@ -1,6 +1,5 @@
 """Step 3's reduced model against ngspice"""
 
-import argparse
 import cmath
 import dataclasses
 import math
@@ -13,6 +12,7 @@ import numpy as np
 
 from . import balancecheck, check, flow, spice, step3
 from .check import BAND_NAMES
+from . import cli
 from .cli import ERRORS
 
 # the reduced model's nodes: X, Q2's base and Mf's drain
@@ -278,25 +278,18 @@ def tables(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m scry.step3study",
-                                     description="Hold each part of step 3's reduced model against ngspice on the schematic.")
-    parser.add_argument("spec", help="the locked limits file")
-    parser.add_argument("design", help="the design file")
-    parser.add_argument("--netlist", required=True, help="the block's netlist")
-    parser.add_argument("--sizes", help="the sizes of that netlist (default: beside the design file)")
-    parser.add_argument("--facts", help="the device facts cache (default: facts.json beside the design file)")
-    parser.add_argument("--runs", help="folder of the ngspice runs (default: build/scry/BLOCK/runs)")
+    parser = cli.study_parser("python -m scry.step3study",
+                              "Hold each part of step 3's reduced model against ngspice on the schematic.")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
-    folder = Path(args.design).parent
+    sizes, facts, runs = cli.study_paths(args)
     try:
-        setting = flow.balance_setting(args.spec, args.design, args.sizes or folder / "sizes.toml", args.netlist,
-                                       args.facts or folder / "facts.json", args.runs or f"build/scry/{folder.name}/runs")
+        setting = flow.balance_setting(args.spec, args.design, sizes, args.netlist, facts, runs)
         flow.progress(f"step 3 study at {setting.corner.name}: {len(setting.points)} feedforward points, "
                       f"{len(setting.bands.centres)} bands")
-        results = study(setting, args.runs or f"build/scry/{folder.name}/runs", args.jobs)
+        results = study(setting, runs, args.jobs)
         print(tables(results), end="")
     except (StudyError, *ERRORS) as error:
         print(f"scry.step3study: {error}", file=sys.stderr)
