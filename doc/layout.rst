@@ -31,6 +31,10 @@ moves each group by what the sizes add or take:
    * - Widths of Cex, Cvb, Cc, Cl and Cf2
      - Cvb, the feedforward group, the Csf and Cdec column and the lanes
        beside them, to the right
+   * - Emitters of the replica QR (over two) and of QT (over four)
+     - RR, Cvb and everything right of them with a wider replica, and Mf,
+       RGF, the Csf and Cdec column and the lanes beside them with a wider
+       QT, by 1.85 um an emitter; fewer emitters leave their gap
    * - Heights of Cin, Cf1, Csf with Cdec, and RGF's length
      - the top of the block, the vdd rail and the lanes under it, upwards
    * - Cc, Cl and Cf2 lengths

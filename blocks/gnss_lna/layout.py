@@ -68,6 +68,9 @@ BASE_CEX = 21.5  # width of Cex, left of Cvb under the row
 BASE_RGF = 20.0  # length of RGF, which hangs from the top
 BASE_BALANCE = {"cc": 12.0, "cl": 10.0, "cf2": 4.0}  # widths of the balance caps' column
 BASE_CC_LENGTH = 12.8  # the first cut's Cc, whose post sets the lowest place of the ff lift
+BASE_REPLICA_NX = 2  # emitters of the replica QR, with RR just right of its ring
+BASE_SINK_NX = 4  # emitters of QT, with Mf just right of it in the same ring
+EMITTER_PITCH = 1.85  # width that each further emitter adds to an npn13G2
 
 
 @dataclass
@@ -118,7 +121,11 @@ def floorplan(sizes):
                         cmim["cf2"][0] - BASE_BALANCE["cf2"])
     below = max(0.0, cmim["cex"][0] - BASE_CEX)
     row_growth = (units - BASE_UNITS) * PITCH
-    right = left + max(0.0, row_growth) + max(0.0, cvb[0] - BASE_CVB) + below + column_growth
+    replica = max(0.0, (hbt["replica_nx"] - BASE_REPLICA_NX) * EMITTER_PITCH)
+    right = left + max(0.0, row_growth) + max(0.0, cvb[0] - BASE_CVB) + below + replica + column_growth
+
+    # move RR and Cvb out with a wider replica, and Mf and all right of it with a wider QT
+    sink = max(0.0, (hbt["sink_nx"] - BASE_SINK_NX) * EMITTER_PITCH)
 
     # raise the row and all above it with Cvb's height, Csf and Cdec with it, and the top with the tallest
     # of Cin, Cf1, RGF and the right-hand column of Csf and Cdec
@@ -130,7 +137,7 @@ def floorplan(sizes):
     _, length, bends = sizes["rppd"]["rgf"]
     drop = (length - BASE_RGF) / (int(bends) + 1)
     up = max(cin[1] - BASE_CIN[1], lane, rise + column, rise + drop, 0.0)
-    width = WIDTH + right + max(0.0, cdec[0] - BASE_CDEC[0], csf[0] - BASE_CDEC[0])
+    width = WIDTH + right + sink + max(0.0, cdec[0] - BASE_CDEC[0], csf[0] - BASE_CDEC[0])
 
     def moved(place, dx, dy=0.0):
         return (place[0] + dx, place[1] + dy)
@@ -141,13 +148,13 @@ def floorplan(sizes):
     return Plan(
         width=width, height=HEIGHT + up,
         vss_rail=VSS_RAIL, vdd_rail=both(VDD_RAIL, up),
-        row_at=moved(ROW_AT, left, rise), replica_at=moved(REPLICA_AT, left), rr_at=moved(RR_AT, left),
-        cvb_at=moved(CVB_AT, left + below), lane_shift=right - left - row_growth,
+        row_at=moved(ROW_AT, left, rise), replica_at=moved(REPLICA_AT, left), rr_at=moved(RR_AT, left + replica),
+        cvb_at=moved(CVB_AT, left + below + replica), lane_shift=right + sink - left - row_growth,
         cin_at=(CIN_AT[0], CIN_AT[1] + max(0.0, BASE_CIN[1] - cin[1])),
-        sink_at=moved(SINK_AT, right, rise), mf_at=moved(MF_AT, right, rise), rgf_at=moved(RGF_AT, right, up),
-        csf_at=moved(CSF_AT, right, rise + max(0.0, BASE_CSF[1] - csf[1])),
-        cdec_at=moved(CDEC_AT, right, rise + max(0.0, csf[1] - BASE_CSF[1])),
-        vb_bus=VB_BUS, vb_spine=both(VB_SPINE, right), sf_lane=both(SF_LANE, right),
+        sink_at=moved(SINK_AT, right, rise), mf_at=moved(MF_AT, right + sink, rise), rgf_at=moved(RGF_AT, right + sink, up),
+        csf_at=moved(CSF_AT, right + sink, rise + max(0.0, BASE_CSF[1] - csf[1])),
+        cdec_at=moved(CDEC_AT, right + sink, rise + max(0.0, csf[1] - BASE_CSF[1])),
+        vb_bus=VB_BUS, vb_spine=both(VB_SPINE, right + sink), sf_lane=both(SF_LANE, right + sink),
         gf_lane=both(GF_LANE, lane),
     )
 
