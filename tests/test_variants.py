@@ -39,7 +39,7 @@ def by_name():
 # the fixed list
 
 def test_list_parses_against_the_block_sizes():
-    assert len(variants.load(LIST, SIZES)) == 68
+    assert len(variants.load(LIST, SIZES)) == 74
 
 
 @pytest.mark.parametrize("name", sizes.CAPACITORS)
@@ -69,10 +69,12 @@ def test_unit_and_finger_variants():
     values = {}
     for variant in by_name().values():
         values.setdefault(variant.key, []).append(variant.value)
-    assert sorted(values["hbt.q1_units"]) == [3, 5]
-    # four Q2 units is the case that the IIP3 attempts found broken, and six is one more than the kept five
-    assert sorted(values["hbt.q2_units"]) == [1, 3, 4, 6]
     base = sizes.load(SIZES)
+    assert sorted(values["hbt.q1_units"]) == [base["hbt.q1_units"] - 1, base["hbt.q1_units"] + 1]
+    # four Q2 units is the case that the IIP3 attempts found broken, and six was one more than the five of their time
+    assert sorted(values["hbt.q2_units"]) == [1, 3, 4, 6, base["hbt.q2_units"] - 1, base["hbt.q2_units"] + 1]
+    for key in ("hbt.replica_nx", "hbt.sink_nx"):
+        assert sorted(values[key]) == [base[key] - 1, base[key] + 1]
     for key in ("cascode.ng", "feedforward.ng"):
         assert sorted(values[key]) == [base[key] + step for step in (-2, -1, 1, 2)]
 

@@ -6,7 +6,10 @@
 # more, resistor lengths at half and twice. A value that the kit's PCell cannot draw is clamped to its
 # limit, and the entry says so. Later additions: q2_units_4 for the IIP3 attempts, q2_units_6 as one more
 # than the five units that the design took then, Cin's square side at 0.9 and 0.8 of 70 um after a
-# 65 um Cin broke MIM.e, and the odd finger counts after seven cascode fingers broke M3.b.
+# 65 um Cin broke MIM.e, and the odd finger counts after seven cascode fingers broke M3.b. When Q1 went
+# from four to eight units, with the replica at four emitters, Q2 at ten units and QT at eight emitters,
+# the Q1 variants moved to seven and nine units, Q2 at nine and eleven units joined the older Q2 cases,
+# and the replica and QT got one emitter fewer and more.
 # `make variants` builds every variant and runs DRC and LVS on it.
 
 # MIM sides
@@ -208,14 +211,14 @@ value = 56.0
 # HBT units
 
 [[variant]]
-name = "q1_units_3"
+name = "q1_units_7"
 key = "hbt.q1_units"
-value = 3
+value = 7
 
 [[variant]]
-name = "q1_units_5"
+name = "q1_units_9"
 key = "hbt.q1_units"
-value = 5
+value = 9
 
 [[variant]]
 name = "q2_units_1"
@@ -236,6 +239,36 @@ value = 4
 name = "q2_units_6"
 key = "hbt.q2_units"
 value = 6
+
+[[variant]]
+name = "q2_units_9"
+key = "hbt.q2_units"
+value = 9
+
+[[variant]]
+name = "q2_units_11"
+key = "hbt.q2_units"
+value = 11
+
+[[variant]]
+name = "replica_nx_3"
+key = "hbt.replica_nx"
+value = 3
+
+[[variant]]
+name = "replica_nx_5"
+key = "hbt.replica_nx"
+value = 5
+
+[[variant]]
+name = "sink_nx_7"
+key = "hbt.sink_nx"
+value = 7
+
+[[variant]]
+name = "sink_nx_9"
+key = "hbt.sink_nx"
+value = 9
 
 # NMOS fingers
 
