@@ -38,31 +38,31 @@ Members of the family (every few poles):
 
 | pole (GHz) | L1 (nH) | C1 (pF) | L2 (nH) | Ls (nH) | loss (dB) |
 |---|---|---|---|---|---|
-| 1.241 | 0.535 | 30.8 | 8.16 | 0.286 | 3.89 |
-| 1.265 | 0.393 | 40.2 | 8.46 | 0.999 | 1.90 |
-| 1.289 | 0.446 | 34.1 | 8.87 | 1.17 | 1.25 |
-| 1.314 | 0.51 | 28.8 | 9.23 | 1.24 | 0.93 |
-| 1.338 | 0.56 | 25.3 | 9.56 | 1.28 | 0.73 |
-| 1.362 | 0.592 | 23.1 | 9.87 | 1.29 | 0.60 |
-| 1.387 | 0.604 | 21.8 | 10.2 | 1.3 | 0.52 |
-| 1.411 | 0.597 | 21.3 | 10.5 | 1.29 | 0.63 |
-| 1.435 | 0.572 | 21.5 | 10.7 | 1.27 | 0.76 |
-| 1.46 | 0.531 | 22.4 | 11 | 1.23 | 0.95 |
-| 1.484 | 0.477 | 24.1 | 11.2 | 1.18 | 1.21 |
-| 1.508 | 0.419 | 26.6 | 11.3 | 1.07 | 1.62 |
-| 1.533 | 0.378 | 28.5 | 11.3 | 0.86 | 2.34 |
-| 1.557 | 0.463 | 22.6 | 10.8 | 0.216 | 4.05 |
+| 1.241 | 0.516 | 31.9 | 7.89 | 0.356 | 3.80 |
+| 1.265 | 0.379 | 41.8 | 8.34 | 1.1 | 1.84 |
+| 1.289 | 0.43 | 35.5 | 8.8 | 1.29 | 1.21 |
+| 1.314 | 0.491 | 29.9 | 9.17 | 1.37 | 0.90 |
+| 1.338 | 0.54 | 26.2 | 9.5 | 1.41 | 0.71 |
+| 1.362 | 0.57 | 23.9 | 9.81 | 1.43 | 0.59 |
+| 1.387 | 0.582 | 22.6 | 10.1 | 1.43 | 0.51 |
+| 1.411 | 0.575 | 22.1 | 10.4 | 1.42 | 0.61 |
+| 1.435 | 0.551 | 22.3 | 10.6 | 1.4 | 0.74 |
+| 1.46 | 0.511 | 23.3 | 10.9 | 1.36 | 0.92 |
+| 1.484 | 0.46 | 25 | 11 | 1.29 | 1.17 |
+| 1.508 | 0.404 | 27.6 | 11.1 | 1.18 | 1.57 |
+| 1.533 | 0.364 | 29.6 | 11 | 0.956 | 2.28 |
+| 1.557 | 0.446 | 23.4 | 10.4 | 0.283 | 3.95 |
 
-Chosen board: 3 of 68 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
+Chosen board: 5 of 52 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
 
 | part | family member | purchasable | tolerance | published Eq. 13 |
 |---|---|---|---|---|
-| L1 | 0.5032 nH | 0.5 nH | +/-0.05 nH | 0.8304 nH |
-| C1 | 29.29 pF | 27 pF | +/-0.54 pF | 17.75 pF |
-| L2 | 9.192 nH | 10 nH | +/-0.2 nH | 15.19 nH |
-| Ls | 1.238 nH | 1.3 nH | +/-0.1 nH | not in Eq. 13 |
+| L1 | 0.5032 nH | 0.5 nH | +/-0.05 nH | 0.8777 nH |
+| C1 | 28.94 pF | 27 pF | +/-0.54 pF | 16.59 pF |
+| L2 | 9.247 nH | 9.1 nH | +/-0.182 nH | 15.38 nH |
+| Ls | 1.38 nH | 1.3 nH | +/-0.1 nH | not in Eq. 13 |
 
-Loss of the network: 0.51 dB at the worse band centre. Worst S11 with the tolerances: -11.25 dB in L2 (slow_cold, 1237.83 MHz) and -11.72 dB in L1 (fast_cold, 1565.19 MHz).
+Loss of the network: 0.49 dB at the worse band centre. Worst S11 with the tolerances: -10.88 dB in L2 (fast_cold, 1217.37 MHz) and -10.68 dB in L1 (fast_cold, 1565.19 MHz).
 
 ![S11 of the step 2 model](gnss_lna_s11.png)
 
@@ -72,8 +72,8 @@ The network of the model, written as R, L, C and a VCCS, simulated by ngspice (s
 
 | band | MHz | Zin model (ohm) | Zin ngspice (ohm) | difference | S11 model (dB) | S11 ngspice (dB) | check |
 |---|---|---|---|---|---|---|---|
-| L2 | 1227.6 | 44.2 - j99.2 | 44.2 - j99.2 | 0.000 % | -29.289 | -29.289 | holds |
-| L1 | 1575.42 | 43.3 - j80.9 | 43.3 - j80.9 | 0.000 % | -28.821 | -28.821 | holds |
+| L2 | 1227.6 | 41.0 - j96.2 | 41.0 - j96.2 | 0.000 % | -21.781 | -21.781 | holds |
+| L1 | 1575.42 | 40.1 - j78.8 | 40.1 - j78.8 | 0.000 % | -23.873 | -23.873 | holds |
 
 ### Prediction for the planted fault halved_ls
 
@@ -81,11 +81,11 @@ Worst S11 of the model with exact part values, with Ls = 1.3 nH and with half of
 
 | corner | L2, Ls (dB) | L2, Ls / 2 (dB) | L1, Ls (dB) | L1, Ls / 2 (dB) |
 |---|---|---|---|---|
-| tt | -24.44 | -11.98 | -25.53 | -10.17 |
-| slow_cold | -22.47 | -12.70 | -21.92 | -10.44 |
-| slow_hot | -19.30 | -9.87 | -15.23 | -7.98 |
-| fast_cold | -14.61 | -14.94 | -18.02 | -14.40 |
-| fast_hot | -17.28 | -10.41 | -24.10 | -9.95 |
+| tt | -19.37 | -10.92 | -22.70 | -10.19 |
+| slow_cold | -24.99 | -12.65 | -30.41 | -11.08 |
+| slow_hot | -19.65 | -9.53 | -17.07 | -8.31 |
+| fast_cold | -13.80 | -12.86 | -15.59 | -13.49 |
+| fast_hot | -14.66 | -9.29 | -17.44 | -9.43 |
 
 ## Step 2 against the schematic
 
@@ -93,16 +93,16 @@ The sparam testbench and a port on rfin, run on the block's schematic at every c
 
 | corner | band | worst S11 model (dB) | worst S11 schematic (dB) | difference (dB) | Zin model (ohm) | Zin schematic (ohm) | NF schematic (dB) | check |
 |---|---|---|---|---|---|---|---|---|
-| tt | L2 | -10.51 | -10.55 | +0.05 | 73.7 - j119.2 | 73.3 - j117.4 | 1.43 | holds |
-| tt | L1 | -12.43 | -12.52 | +0.09 | 73.1 - j94.0 | 72.7 - j92.5 | 1.44 | holds |
-| slow_cold | L2 | -10.85 | -10.94 | +0.08 | 80.4 - j108.5 | 79.8 - j106.6 | 1.13 | holds |
-| slow_cold | L1 | -11.59 | -11.71 | +0.12 | 80.0 - j86.5 | 79.3 - j84.8 | 1.16 | holds |
-| slow_hot | L2 | -14.97 | -15.37 | +0.41 | 59.3 - j107.2 | 58.3 - j105.4 | 1.82 | holds |
-| slow_hot | L1 | -18.19 | -18.81 | +0.62 | 58.6 - j83.2 | 57.7 - j81.6 | 1.90 | over 0.5 dB |
-| fast_cold | L2 | -7.52 | -7.55 | +0.03 | 97.9 - j132.7 | 96.9 - j130.9 | 1.08 | holds |
-| fast_cold | L1 | -8.48 | -8.56 | +0.08 | 96.9 - j107.7 | 95.7 - j105.9 | 1.05 | holds |
-| fast_hot | L2 | -9.01 | -8.97 | -0.03 | 70.1 - j131.7 | 70.2 - j130.3 | 1.69 | holds |
-| fast_hot | L1 | -11.76 | -11.73 | -0.03 | 69.4 - j103.4 | 69.4 - j102.2 | 1.68 | holds |
+| tt | L2 | -9.60 | -9.63 | +0.03 | 73.7 - j119.2 | 73.3 - j117.4 | 1.42 | holds |
+| tt | L1 | -11.39 | -11.46 | +0.07 | 73.1 - j94.0 | 72.7 - j92.5 | 1.43 | holds |
+| slow_cold | L2 | -10.26 | -10.32 | +0.07 | 80.4 - j108.5 | 79.8 - j106.6 | 1.12 | holds |
+| slow_cold | L1 | -11.17 | -11.28 | +0.11 | 80.0 - j86.5 | 79.3 - j84.8 | 1.14 | holds |
+| slow_hot | L2 | -13.11 | -13.36 | +0.26 | 59.3 - j107.3 | 58.3 - j105.4 | 1.81 | holds |
+| slow_hot | L1 | -16.59 | -17.12 | +0.52 | 58.6 - j83.2 | 57.6 - j81.6 | 1.86 | over 0.5 dB |
+| fast_cold | L2 | -7.08 | -7.10 | +0.01 | 97.9 - j132.7 | 96.8 - j130.9 | 1.07 | holds |
+| fast_cold | L1 | -7.95 | -8.02 | +0.06 | 96.9 - j107.7 | 95.7 - j105.9 | 1.04 | holds |
+| fast_hot | L2 | -8.12 | -8.09 | -0.04 | 70.1 - j131.7 | 70.2 - j130.3 | 1.69 | holds |
+| fast_hot | L1 | -10.36 | -10.32 | -0.03 | 69.4 - j103.4 | 69.4 - j102.2 | 1.68 | holds |
 
 ## Steps 3 to 5: balance, load capacitor and feedforward
 
@@ -112,10 +112,10 @@ Cc, CL and CF2 are drawn 12, 10 and 4 um wide, and the steps set their lengths. 
 
 | band | P | P in phase | Cc, step 3 | Cc, published Eq. 5 |
 |---|---|---|---|---|
-| L2 | 0.065 | 0.053 | 146.1 fF | -56.7 fF |
-| L1 | 0.070 | 0.052 | 146.5 fF | -56.6 fF |
+| L2 | 0.064 | 0.051 | 148 fF | -56.8 fF |
+| L1 | 0.070 | 0.050 | 148.6 fF | -56.6 fF |
 
-Cc is drawn for the mean of the two bands, 8.05 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
+Cc is drawn for the mean of the two bands, 8.15 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
 
 ### Step 4: CL
 
@@ -123,18 +123,18 @@ Section 2.3.1 adds CL to cut the share Cc / (Cgs2 + Cc) of Q1's noise that reach
 
 | CL length (um) | Cc length (um) | worst NF (dB) | least gain (dB) |  |
 |---|---|---|---|---|
-| 4 | 7.35 | 2.079 | 24.66 |  |
-| 7.25 | 8.05 | 2.074 | 24.65 | chosen |
-| 10.55 | 8.75 | 2.075 | 24.63 |  |
-| 13.8 | 9.4 | 2.080 | 24.60 |  |
-| 17.1 | 10.1 | 2.086 | 24.58 |  |
-| 20.35 | 10.8 | 2.093 | 24.57 |  |
-| 23.65 | 11.5 | 2.101 | 24.55 |  |
-| 26.9 | 12.15 | 2.111 | 24.53 |  |
-| 30.2 | 12.85 | 2.120 | 24.51 |  |
-| 33.45 | 13.55 | 2.129 | 24.50 |  |
-| 36.75 | 14.25 | 2.138 | 24.48 |  |
-| 40 | 14.95 | 2.147 | 24.47 |  |
+| 4 | 8.15 | 2.074 | 24.45 | chosen |
+| 7.25 | 8.85 | 2.075 | 24.43 |  |
+| 10.55 | 9.55 | 2.079 | 24.41 |  |
+| 13.8 | 10.2 | 2.087 | 24.39 |  |
+| 17.1 | 10.9 | 2.095 | 24.37 |  |
+| 20.35 | 11.6 | 2.103 | 24.36 |  |
+| 23.65 | 12.3 | 2.113 | 24.34 |  |
+| 26.9 | 13 | 2.122 | 24.33 |  |
+| 30.2 | 13.7 | 2.131 | 24.31 |  |
+| 33.45 | 14.35 | 2.142 | 24.29 |  |
+| 36.75 | 15.05 | 2.152 | 24.27 |  |
+| 40 | 15.75 | 2.161 | 24.26 |  |
 
 ### Step 5: feedforward gain
 
@@ -142,25 +142,25 @@ Q1's collector noise reaches Q2's base through Cc from X, and reaches Q1's base 
 
 | band | Af that cancels | Af of the design | phase apart | Q1 noise at Q2's base removed |
 |---|---|---|---|---|
-| L2 | 0.941 at -175 deg | 0.042 at 167 deg | 18 deg | +4.1 % |
-| L1 | 0.776 at -157 deg | 0.041 at 166 deg | 37 deg | +4.1 % |
+| L2 | 1.034 at -176 deg | 0.041 at 168 deg | 16 deg | +3.8 % |
+| L1 | 0.856 at -160 deg | 0.041 at 168 deg | 32 deg | +3.9 % |
 
 The feedforward reaches Q2's base through CF2 at a phase apart from the cancelling one, so even at the cancelling magnitude the sine of that angle of Q1's noise stays at Q2's base.
 
 | CF2 length (um) | Cc length (um) | Af | worst NF (dB) | least gain (dB) |  |
 |---|---|---|---|---|---|
-| 4 | 8.05 | 0.042 | 2.074 | 24.65 | chosen |
-| 7.25 | 7.8 | 0.077 | 2.110 | 24.63 |  |
-| 10.55 | 7.5 | 0.109 | 2.181 | 24.61 |  |
-| 13.8 | 7.2 | 0.137 | 2.271 | 24.60 |  |
-| 17.1 | 6.9 | 0.163 | 2.370 | 24.59 |  |
-| 20.35 | 6.6 | 0.185 | 2.470 | 24.57 |  |
-| 23.65 | 6.35 | 0.205 | 2.565 | 24.57 |  |
-| 26.9 | 6.15 | 0.223 | 2.650 | 24.58 |  |
-| 30.2 | 5.95 | 0.239 | 2.732 | 24.59 |  |
-| 33.45 | 5.75 | 0.252 | 2.809 | 24.58 |  |
-| 36.75 | 5.6 | 0.265 | 2.875 | 24.59 |  |
-| 40 | 5.45 | 0.276 | 2.938 | 24.59 |  |
+| 4 | 8.15 | 0.041 | 2.074 | 24.45 | chosen |
+| 7.25 | 7.9 | 0.076 | 2.109 | 24.43 |  |
+| 10.55 | 7.6 | 0.107 | 2.180 | 24.41 |  |
+| 13.8 | 7.3 | 0.135 | 2.269 | 24.40 |  |
+| 17.1 | 7 | 0.160 | 2.367 | 24.39 |  |
+| 20.35 | 6.75 | 0.183 | 2.461 | 24.39 |  |
+| 23.65 | 6.5 | 0.202 | 2.554 | 24.39 |  |
+| 26.9 | 6.25 | 0.220 | 2.643 | 24.39 |  |
+| 30.2 | 6.05 | 0.235 | 2.724 | 24.39 |  |
+| 33.45 | 5.85 | 0.249 | 2.799 | 24.39 |  |
+| 36.75 | 5.7 | 0.261 | 2.865 | 24.40 |  |
+| 40 | 5.55 | 0.272 | 2.927 | 24.40 |  |
 
 Steps 3 to 5 settled after 2 passes.
 
@@ -170,16 +170,16 @@ The published Eq. 20 sums channel and induced gate noise of MOSFETs, which the H
 
 | corner | band | gain (dB) | NF (dB) | NF without feedforward (dB) | outp over outn (dB) |
 |---|---|---|---|---|---|
-| tt | L2 | 28.11 | 1.350 | 1.370 | +0.01 |
-| tt | L1 | 25.89 | 1.502 | 1.526 | -0.01 |
-| slow_cold | L2 | 29.68 | 1.054 | 1.070 | +0.96 |
-| slow_cold | L1 | 27.42 | 1.183 | 1.203 | +0.95 |
-| slow_hot | L2 | 26.98 | 1.808 | 1.841 | -0.60 |
-| slow_hot | L1 | 24.72 | 2.074 | 2.113 | -0.63 |
-| fast_cold | L2 | 29.46 | 0.962 | 0.972 | +1.00 |
-| fast_cold | L1 | 27.30 | 1.022 | 1.034 | +0.99 |
-| fast_hot | L2 | 26.80 | 1.588 | 1.610 | -0.67 |
-| fast_hot | L1 | 24.65 | 1.745 | 1.770 | -0.69 |
+| tt | L2 | 27.99 | 1.354 | 1.375 | +0.01 |
+| tt | L1 | 25.77 | 1.511 | 1.535 | -0.02 |
+| slow_cold | L2 | 29.63 | 1.051 | 1.068 | +1.01 |
+| slow_cold | L1 | 27.37 | 1.179 | 1.198 | +1.00 |
+| slow_hot | L2 | 26.90 | 1.813 | 1.846 | -0.55 |
+| slow_hot | L1 | 24.66 | 2.074 | 2.112 | -0.59 |
+| fast_cold | L2 | 29.32 | 0.961 | 0.971 | +0.94 |
+| fast_cold | L1 | 27.12 | 1.031 | 1.042 | +0.93 |
+| fast_hot | L2 | 26.61 | 1.602 | 1.624 | -0.75 |
+| fast_hot | L1 | 24.45 | 1.774 | 1.799 | -0.78 |
 
 ## Step 5's estimates against ngspice
 
@@ -187,16 +187,16 @@ The block model without the layout's net capacitances, against the schematic: ga
 
 | corner | feedforward | band | gain model (dB) | gain ac (dB) | NF model (dB) | NF .noise (dB) | NF sp, worst in band (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | with | L2 | 28.32 | 28.34 | 1.337 | 1.380 | 1.428 |
-| tt | with | L1 | 26.26 | 26.27 | 1.382 | 1.424 | 1.442 |
-| tt | without | L2 | 28.24 | 28.27 | 1.351 | 1.392 | 1.440 |
-| tt | without | L1 | 26.18 | 26.21 | 1.393 | 1.435 | 1.454 |
-| slow_hot | with | L2 | 27.51 | 27.25 | 1.716 | 1.763 | 1.822 |
-| slow_hot | with | L1 | 25.39 | 25.12 | 1.825 | 1.881 | 1.897 |
-| slow_hot | without | L2 | 27.41 | 27.16 | 1.739 | 1.785 | 1.845 |
-| slow_hot | without | L1 | 25.30 | 25.04 | 1.847 | 1.905 | 1.921 |
+| tt | with | L2 | 28.60 | 28.62 | 1.330 | 1.375 | 1.421 |
+| tt | with | L1 | 26.57 | 26.58 | 1.362 | 1.406 | 1.428 |
+| tt | without | L2 | 28.53 | 28.56 | 1.345 | 1.387 | 1.433 |
+| tt | without | L1 | 26.51 | 26.53 | 1.372 | 1.417 | 1.439 |
+| slow_hot | with | L2 | 27.80 | 27.54 | 1.700 | 1.751 | 1.806 |
+| slow_hot | with | L1 | 25.74 | 25.46 | 1.784 | 1.843 | 1.865 |
+| slow_hot | without | L2 | 27.72 | 27.46 | 1.724 | 1.774 | 1.829 |
+| slow_hot | without | L1 | 25.66 | 25.40 | 1.805 | 1.865 | 1.888 |
 
-The published Eq. 21 gives L2 47.5 dB, L1 44.4 dB at tt with the same values.
+The published Eq. 21 gives L2 49.3 dB, L1 46.2 dB at tt with the same values.
 
 ## Balance check
 
@@ -204,9 +204,9 @@ Cc swept on the schematic at the nominal corner, at the design's feedforward and
 
 | feedforward | band | P | Cc, step 3 (fF) | Cc, schematic (fF) | difference | check |
 |---|---|---|---|---|---|---|
-| design | L2 | 0.07 | 136.9 | 136.9 | +0.0 % | holds |
-| design | L1 | 0.08 | 137.3 | 137 | +0.3 % | holds |
-| weak | L2 | 0.42 | 91.82 | 92.6 | -0.8 % | holds |
-| weak | L1 | 0.42 | 88.92 | 89.05 | -0.1 % | holds |
-| strong | L2 | 0.66 | 56.41 | 55.82 | +1.1 % | holds |
-| strong | L1 | 0.59 | 62.18 | 61.32 | +1.4 % | holds |
+| design | L2 | 0.08 | 124.7 | 124.5 | +0.1 % | holds |
+| design | L1 | 0.08 | 125 | 124.5 | +0.4 % | holds |
+| weak | L2 | 0.45 | 79.97 | 80.51 | -0.7 % | holds |
+| weak | L1 | 0.45 | 77.06 | 77.12 | -0.1 % | holds |
+| strong | L2 | 0.72 | 44.17 | 43.73 | +1.0 % | holds |
+| strong | L1 | 0.64 | 50.27 | 49.62 | +1.3 % | holds |
