@@ -65,12 +65,13 @@ checks the netlist's unit counts against the sizes.
 Size variants
 -------------
 
-``tests/cases/size_variants.toml`` holds a fixed list of 68 changes from the
+``tests/cases/size_variants.toml`` holds a fixed list of 74 changes from the
 committed sizes, each of one value or of both sides of one cap: each side of
 every cap_cmim at one half and at twice its value, Cin's square side at 0.9
 and 0.8 of its value (63 and 56 um), the units of Q1 and Q2 one fewer and one
-more, the fingers of the cascodes and Mf one and two fewer and more, and each
-rppd length at one half and at twice. An entry whose ``key`` is a list, such
+more, the emitters of the replica and QT one fewer and one more, the fingers
+of the cascodes and Mf one and two fewer and more, and each rppd length at one
+half and at twice. An entry whose ``key`` is a list, such
 as ``["cmim.cin.w", "cmim.cin.l"]``, sets every key in it to the value. Where
 the kit cannot draw a value, it is clamped and the entry says why (Cin and
 Cdec at 76.05 and 88.73 um, the cmim PCell's 8 pF, and RL at 0.5 um, the
@@ -79,8 +80,9 @@ rppd's least length). ``make variants`` builds each in a copy under
 drc,lvs`` there, with at most the free cores at once (``JOBS=N`` sets fewer),
 and writes ``build/variants/summary.md``. It is not part of CI.
 
-The run of the committed layout script over the whole list (``make variants
-JOBS=2``, 7 min 57 s) left 66 variants clean and 2 not:
+The last run over the whole list was made with Q1 at four units and Q2 at
+five, on the 68 changes of that time (``make variants JOBS=2``, 7 min 57 s).
+It left 66 variants clean and 2 not:
 
 .. list-table::
    :header-rows: 1
@@ -97,10 +99,19 @@ JOBS=2``, 7 min 57 s) left 66 variants clean and 2 not:
      - Q1 from four to five units
      - Not built, for the same reason with five and five.
 
-These two stand in ``signoff/pending`` as rows ``scry:layout_sizes:*``. The
+These two stand in ``signoff/pending`` as rows ``scry:layout_sizes:*``,
+which name variants that the list no longer holds. The
 66 GDS files that the run built have no violation of ``layout/lu_b.py`` or
-``layout/wide_space.py`` either, each run on them once after the list. Three
-variants failed on the layout of the first cut and are clean now:
+``layout/wide_space.py`` either, each run on them once after the list.
+
+Q1 now has eight units and Q2 ten, so the Q1 variants are seven and nine
+units, which the row generator draws. The twelve HBT variants of today's list
+(Q1 at 7 and 9 units, Q2 at 1, 3, 4, 6, 9 and 11, the replica at 3 and 5
+emitters and QT at 7 and 9) were run alone through ``python -m scry.variants``
+with ``--jobs 1`` on the sizes of commit bff448f (3 min 8 s), and all twelve
+passed DRC and LVS. The whole list of 74 has not been run on these sizes.
+
+Three variants failed on the layout of the first cut and are clean now:
 
 - cc_l_half (Cc 6.4 um) and cvb_l_twice (Cvb 80 um) joined ff, x and sf,
   because the b2 post and the ff lift beside Cf2 rose into the TopMetal1 lane

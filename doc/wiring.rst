@@ -1,12 +1,14 @@
 Wiring to the input pair
 ========================
 
-The input pair is a common-centroid row of npn13G2 units (Nx = 3). Four Q1
-units sit on x, b1 and e1, and five Q2 units sit on y and b2. The figures on
-this page were measured on the first cut, which had two Q2 units. On the kept
-design of ``doc/iip3_closure.rst`` the ``make signoff`` run measured the
-wiring of b1, e1, x, b2 and y, from each label to all its terminals joined, at
-1.14, 0.97, 0.69, 1.03 and 0.37 ohm. Magic extracts no resistance in the wires
+The input pair is a common-centroid row of npn13G2 units (Nx = 3). Eight Q1
+units sit on x, b1 and e1, and ten Q2 units sit on y and b2. The figures on
+this page were measured on the first cut, which had four Q1 and two Q2 units.
+On the kept design of ``doc/iip3_closure.rst`` (four Q1 and five Q2 units) the
+``make signoff`` run measured the wiring of b1, e1, x, b2 and y, from each
+label to all its terminals joined, at 1.14, 0.97, 0.69, 1.03 and 0.37 ohm.
+With eight Q1 and ten Q2 units (``make wired`` at commit bff448f) they are
+0.74, 0.96, 0.86, 0.74 and 0.34 ohm. Magic extracts no resistance in the wires
 to an npn13G2 and hangs every HBT terminal on the node where its net's
 extraction starts, which is the net's label. The feeds, via stacks and buses
 between each label and the units are therefore missing from the netlist that

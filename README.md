@@ -83,9 +83,10 @@ choice in `design.toml`, run `make size` and then `make signoff`. The first-cut
 sizes and their hand calculation are in `doc/first_cut.rst`.
 
 The layout places every group from the sizes (`doc/layout.rst`). `make
-variants` builds 68 single-size changes of the committed sizes, each in its own
-copy under `build/variants/`, and runs the kit's DRC and LVS on each; it took
-8 minutes with 2 jobs and is not part of CI. `make spec-variants` sizes ten
+variants` builds 74 single-size changes of the committed sizes, each in its own
+copy under `build/variants/`, and runs the kit's DRC and LVS on each. Its last
+whole run, on the 68 changes of an earlier list, took 8 minutes with 2 jobs,
+and it is not part of CI. `make spec-variants` sizes ten
 band and board variants of the specification and holds Scry's predictions
 against the testbenches (`doc/spec_variants.rst`). Its run with `JOBS=4` at
 commit 44352d6 took 3 minutes, and it is not part of CI either.
@@ -115,4 +116,4 @@ If you change Scry, a block or a testbench, read `DEVELOPERS.md` first.
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `specs/` | the copied specification of l1_lna |
 | `tests/` | pytest, with `cases/` for inputs written here and `faults/` for the planted patches |
-| `doc/` | sizing guide, Scry's report, first-cut calculation, testbenches, layout, specification variants and the design review table |
+| `doc/` | sizing guide, Scry's report, first-cut calculation, testbenches, layout, specification variants, the closure pages of IIP3 and nf_l1 and the design review table |
