@@ -12,7 +12,7 @@ XSCHEM = $(XSCHEM_RUN) -n
 
 export PDK_ROOT
 
-.PHONY: all setup size report balance impedances netlist layout wired signoff test variants spec-variants clean FORCE
+.PHONY: all setup size report balance impedances netlist layout wired parasitics signoff test variants spec-variants clean FORCE
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -107,8 +107,19 @@ $(BLOCK)/gnss_lna_wired.spice: $(BLOCK)/gnss_lna.gds $(BLOCK)/gnss_lna.spice lay
 	$(PYTHON) layout/wire_r.py $(BLOCK)/gnss_lna.gds --cell gnss_lna --json $(BLOCK)/wire_r.json
 	$(PYTHON) -m scry.wiring --extracted build/magic/gnss_lna.spice --wiring $(BLOCK)/wire_r.json --write $@
 
+# net capacitances that Scry counts, from Magic's extraction of the current layout
+# `make parasitics` writes the block's own file, which `make size` reads; the copy in BLOCK is the
+# sign-off's, which it holds equal to the committed file.
+PARASITICS = $(PYTHON) -m scry.parasitics build/magic/gnss_lna.spice --write
+
+parasitics: $(BLOCK)/gnss_lna_wired.spice
+	$(PARASITICS) blocks/gnss_lna/parasitics.toml
+
+$(BLOCK)/parasitics.toml: $(BLOCK)/gnss_lna_wired.spice scry/parasitics.py
+	$(PARASITICS) $@
+
 # sign off the block
-signoff: setup netlist layout report wired
+signoff: setup netlist layout report wired $(BLOCK)/parasitics.toml
 	signoff run signoff/gnss_lna.toml; status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -7,8 +7,9 @@ import numpy as np
 
 from . import board as boardlib
 from .network import BOLTZMANN, CHARGE, Network
+from .parasitics import MODEL_NETS
 
-# element values that a block model needs, in SI units
+# element values that a block model needs, in SI units, and the layout's couplings between its nets
 VALUES = (
     "q1_gm", "q1_cpi", "q1_gpi", "q1_cmu", "q1_cbx", "q1_ccs", "q1_rb", "q1_re", "q1_ic",
     "q2_gm", "q2_cpi", "q2_gpi", "q2_cmu", "q2_cbx", "q2_ccs", "q2_rb", "q2_re", "q2_ic",
@@ -18,7 +19,7 @@ VALUES = (
     "cex", "cin", "cc", "cl", "cf1", "cf2",
     "r_load", "r_bias", "r_bias2", "r_gate", "r_drain", "r_feed",
     "c_rfin", "c_b1", "c_e1", "c_x", "c_b2", "c_y", "c_outp", "c_outn", "c_gf", "c_df", "c_ff",
-    "cload",
+    "cload", "couplings",
 )
 
 
@@ -128,6 +129,12 @@ def network(values, board, fc, q, rs, kelvin, feedforward=True):
     net.add("C", "ff", "ff", "0", values["c_ff"])
     if feedforward:
         net.add("C", "f2", "ff", "b2", values["cf2"])
+
+    # layout couplings between two nets
+    for first, second, value in values["couplings"]:
+        if first not in MODEL_NETS or second not in MODEL_NETS or first == second:
+            raise BlockError(f"a coupling joins {first} and {second}, which are not two nets of the block model")
+        net.add("C", f"{first}_{second}", first, second, value)
     return net
 
 

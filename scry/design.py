@@ -1,18 +1,21 @@
 """Design file reader"""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import board as boardlib
+from . import parasitics as parasiticslib
 from .sizes import CAPACITORS, RESISTORS, SECTIONS, corner_line, drawable, read_table, sections
 
 STEP1 = ("f_mid", "length", "ct_scale")
 BIAS = ("q1_ic", "q1_vce", "cascode_vds", "q2_ic", "q2_vce", "mf_ids", "mf_vds", "mf_vsb")
 STEP2 = ("points", "poles", "s11_margin_db", "pad_c")
 PARTS = ("inductor_steps", "inductor_e24_to", "inductor_tolerance", "capacitor_e24", "capacitor_tolerance")
-STEPS35 = ("widths", "start", "cl_lengths", "cf2_lengths", "grid", "gain_margin_db", "iterations", "balance_points")
-PARASITICS = ("rfin", "b1", "e1", "x", "b2", "y", "outp", "outn", "gf", "df", "ff")
+STEPS35 = ("widths", "start", "cl_lengths", "cf2_lengths", "grid", "gain_margin_db", "iterations", "balance_points",
+           "p_max")
+PARASITICS = parasiticslib.MODEL_NETS
 
 # sizes that steps 1 and 2 write
 SIZED = ("cmim.cex", "cmim.cc", "cmim.cl", "cmim.cf2", "board.ls", "board.l1", "board.c1", "board.l2", "board.q")
@@ -35,6 +38,13 @@ class Design:
     capacitors: boardlib.Series
     parasitics: dict
     sizes: dict
+    couplings: dict = dataclasses.field(default_factory=dict)
+    parasitics_path: Path = None
+
+
+def bare(design):
+    """The design without the layout's net capacitances, as the schematic has none."""
+    return dataclasses.replace(design, parasitics={name: 0.0 for name in design.parasitics}, couplings={})
 
 
 def _numbers(table, keys, where, path, positive=True):
@@ -138,6 +148,9 @@ def _steps3to5(table, path):
     if not (isinstance(points, list) and len(points) == 2):
         raise DesignError(f"{path}: steps3to5.balance_points must hold two points, one on either side of P = 0.5")
     found["balance_points"] = [_sides(point, 3, "balance_points", path) for point in points]
+    if not (_is_number(table["p_max"]) and 0 < table["p_max"] < 1):
+        raise DesignError(f"{path}: steps3to5.p_max must lie between 0 and 1, not {table['p_max']!r}")
+    found["p_max"] = float(table["p_max"])
     return found
 
 
@@ -145,12 +158,14 @@ def load(path):
     path = Path(path)
     table = read_table(path, DesignError)
 
-    known = {"block", "nominal", "step1", "bias", "step2", "steps3to5", "parts", "parasitics", "sizes"}
+    known = {"block", "nominal", "parasitics", "step1", "bias", "step2", "steps3to5", "parts", "sizes"}
     if unknown := sorted(set(table) - known):
         raise DesignError(f"{path}: unknown key {', '.join(unknown)}")
     for key in ("block", "nominal"):
         if not isinstance(table.get(key), str) or not table[key]:
             raise DesignError(f"{path}: {key} must be a name")
+    if not isinstance(table.get("parasitics"), str) or not table["parasitics"]:
+        raise DesignError(f"{path}: parasitics must name the file of the layout's net capacitances")
 
     step1 = _numbers(table.get("step1"), STEP1, "step1", path)
     bias = _numbers(table.get("bias"), BIAS, "bias", path)
@@ -162,9 +177,11 @@ def load(path):
         raise DesignError(f"{path}: step2.s11_margin_db and step2.pad_c must not be negative")
     steps3to5 = _steps3to5(table.get("steps3to5"), path)
     inductors, capacitors = _parts(table.get("parts"), path)
-    parasitics = _numbers(table.get("parasitics"), PARASITICS, "parasitics", path, positive=False)
-    if any(value < 0 for value in parasitics.values()):
-        raise DesignError(f"{path}: a parasitic capacitance must not be negative")
+    parasitics_path = path.parent / table["parasitics"]
+    try:
+        parasitics = parasiticslib.load(parasitics_path)
+    except parasiticslib.ParasiticsError as error:
+        raise DesignError(f"{path}: {error}") from None
 
     # the sizes of the block's other devices
     sizes = table.get("sizes")
@@ -174,7 +191,8 @@ def load(path):
     if unknown := sorted(set(sizes) - expected):
         raise DesignError(f"{path}: [sizes] has unknown section {', '.join(unknown)}")
     drawable(sections(sizes, path, DesignError, "sizes.", SIZED), path, DesignError)
-    return Design(path, table["block"], table["nominal"], step1, bias, step2, steps3to5, inductors, capacitors, parasitics, sizes)
+    return Design(path, table["block"], table["nominal"], step1, bias, step2, steps3to5, inductors, capacitors,
+                  parasitics.ground, sizes, parasitics.couplings, parasitics_path)
 
 
 def sizes_text(design, sized, source, corners):

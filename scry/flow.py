@@ -1,7 +1,6 @@
 """Sizing flow of gnss_lna"""
 
 import copy
-import dataclasses
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -88,6 +87,26 @@ def cmim_model(found):
     return Cmim(area, perimeter)
 
 
+# nodes of the input-stage model, each with the capacitance that carries its net's share to ground
+STAGE_NODES = {"rfin": "c_rfin", "b1": "c_b1", "e1": "c_e1", "x": "c_x", "b2": "c_b2", "gf": "c_gate"}
+
+
+def stage_parasitics(design):
+    """The layout's net capacitances as the input-stage model holds them: each node's capacitance to ground, and
+    the couplings between two of its nodes. A coupling to a net that the input stage does not hold goes to
+    ground at the node that it does."""
+    ground = {node: design.parasitics[node] for node in STAGE_NODES}
+    couplings = []
+    for (first, second), value in design.couplings.items():
+        if first in STAGE_NODES and second in STAGE_NODES:
+            couplings.append((first, second, value))
+        elif first in STAGE_NODES:
+            ground[first] += value
+        elif second in STAGE_NODES:
+            ground[second] += value
+    return ground, tuple(couplings)
+
+
 def stage(design, sizes, found, cex_side):
     """The input-stage model of one corner from its facts."""
     hbt = sizes["hbt"]
@@ -96,7 +115,7 @@ def stage(design, sizes, found, cex_side):
     caps = sizes["cmim"]
     units1, units2 = hbt["q1_units"], hbt["q2_units"]
     pad = design.step2["pad_c"]
-    parasitic = design.parasitics
+    parasitic, couplings = stage_parasitics(design)
 
     # Q2's base as the far end of Cc, with Q2's Miller gain onto M4's source
     g_m4 = m4["gm"] + m4["gmb"] + m4["gds"]
@@ -112,19 +131,21 @@ def stage(design, sizes, found, cex_side):
         g_cascode=m3["gm"] + m3["gmb"] + m3["gds"], c_cascode=m3["cgs"] + m3["cjs"],
         cex=cmim.capacitance(cex_side, cex_side), cin=cmim.capacitance(*caps["cin"][:2], caps["cin"][2]),
         r_bias=1 / found["rb"]["g"], cf1=cmim.capacitance(*caps["cf1"][:2], caps["cf1"][2]),
-        g_gate=found["rgf"]["g"], c_gate=mf["cgs"] + mf["cgd"] * (1 + gain_f),
+        g_gate=found["rgf"]["g"], c_gate=mf["cgs"] + mf["cgd"] * (1 + gain_f) + parasitic["gf"],
         cc=cmim.capacitance(*caps["cc"][:2], caps["cc"][2]), c_b2=c_b2,
         c_rfin=pad + found["esd"]["c"] + parasitic["rfin"], c_b1=parasitic["b1"],
-        c_e1=pad + found["esd"]["c"] + parasitic["e1"], c_x=parasitic["x"])
+        c_e1=pad + found["esd"]["c"] + parasitic["e1"], c_x=parasitic["x"], couplings=couplings)
 
 
 def block_values(design, sizes, found, cex_side, cload, parasitics=True):
     """Element values of the block model at one corner."""
     hbt, caps = sizes["hbt"], sizes["cmim"]
     cmim = cmim_model(found)
-    parasitic = design.parasitics if parasitics else {name: 0.0 for name in design.parasitics}
+    if not parasitics:
+        design = designlib.bare(design)
+    parasitic = design.parasitics
     pad = design.step2["pad_c"]
-    values = {"cload": cload}
+    values = {"cload": cload, "couplings": tuple((first, second, value) for (first, second), value in design.couplings.items())}
     for prefix, units in (("q1", hbt["q1_units"]), ("q2", hbt["q2_units"])):
         device = found[prefix]
         for name in ("gm", "cpi", "gpi", "cmu", "cbx", "ccs", "ic"):
@@ -353,18 +374,25 @@ def steps3to5(spec, design, found, first, board, bands, sizes, progress=progress
         cancellations = [step5lib.cancellation(values(nominal, sides), board, fc, bands.q, bands.rs, kelvin[nominal])
                          for fc in bands.centres]
         limit = max(abs(item.af_cancel) for item in cancellations)
-        cf2_scan = []
+        cf2_scan, stop = [], None
         for length in np.linspace(*choice["cf2_lengths"], choice["grid"]):
             trial = dict(sides, cf2=round(round(float(length) / step1lib.CMIM_STEP) * step1lib.CMIM_STEP, 3))
             af = max(abs(step5lib.feedforward_gain(values(nominal, trial), board, fc, bands.q, bands.rs, kelvin[nominal]))
                      for fc in bands.centres)
             if af > limit:
+                stop = f"CF2 {trial['cf2']:g} um gives more feedforward gain ({af:.3f}) than cancels Q1's noise ({limit:.3f})"
                 break
-            trial["cc"], _ = balanced(trial)
+
+            # P grows with CF2, so the search ends at the first CF2 past the bound
+            trial["cc"], trial_balances = balanced(trial)
+            if not step5lib.share_holds(trial_balances, choice["p_max"]):
+                stop = (f"CF2 {trial['cf2']:g} um gives P {step5lib.worst_share(trial_balances):.3f}, "
+                        f"over the design's {choice['p_max']:g}")
+                break
             nf, gain, _ = judged(trial)
-            cf2_scan.append((trial["cf2"], trial["cc"], nf, gain, af))
+            cf2_scan.append((trial["cf2"], trial["cc"], nf, gain, af, step5lib.worst_share(trial_balances)))
         if not cf2_scan:
-            raise step5lib.Step5Error("even the smallest CF2 gives more feedforward gain than cancels Q1's noise")
+            raise step5lib.Step5Error(f"even the smallest CF2 is refused: {stop}")
         allowed = [item for item in cf2_scan if item[3] >= gain_floor] or cf2_scan
         best = min(allowed, key=lambda item: item[2])
         sides["cf2"], sides["cc"] = best[0], best[1]
@@ -377,6 +405,9 @@ def steps3to5(spec, design, found, first, board, bands, sizes, progress=progress
 
     # figures of the final sides, with and without the feedforward
     sides["cc"], balances = balanced(sides)
+    if not step5lib.share_holds(balances, choice["p_max"]):
+        raise step5lib.Step5Error(f"the settled sizes give P {step5lib.worst_share(balances):.3f}, over the design's "
+                                  f"{choice['p_max']:g}")
     cancellations = [step5lib.cancellation(values(nominal, sides), board, fc, bands.q, bands.rs, kelvin[nominal])
                      for fc in bands.centres]
     estimates = {corner: step5lib.estimate(values(corner, sides), board, bands, kelvin[corner]) for corner in found}
@@ -493,7 +524,7 @@ def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs)
 
 def schematic_model(outcome):
     """The model of the schematic alone: the stages without the layout's net capacitances."""
-    bare = dataclasses.replace(outcome.design, parasitics={name: 0.0 for name in outcome.design.parasitics})
+    bare = designlib.bare(outcome.design)
     stages = {corner: stage(bare, outcome.sizes, values, outcome.step1.cex_side) for corner, values in outcome.facts.items()}
     chip = step2lib.Chip(stages, outcome.bands)
     board = outcome.step2.chosen.board

@@ -1,7 +1,6 @@
 """Step 2's impedances against the schematic"""
 
 import argparse
-import dataclasses
 import re
 import sys
 from dataclasses import dataclass
@@ -245,7 +244,7 @@ def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners
     found, _ = flow.measured_facts(spec, design, sizes, facts_path, runs)
 
     # the schematic has no layout parasitics, so neither has the model it is held against
-    bare = dataclasses.replace(design, parasitics={name: 0.0 for name in design.parasitics})
+    bare = flow.designlib.bare(design)
     pad_c, cload, ls = design.step2["pad_c"], spec.param("cload"), flat["board.ls"]
     decks, expected = {}, {}
     for corner in chosen:

@@ -12,7 +12,8 @@ class Stage:
     Q1 is split as VBIC splits it: rb from b1 to the inner base, Cpi and gpi from the inner base to the inner
     emitter, re from there to e1, Cmu from the inner base and Cbx from b1 to the collector X, and Ccs from X to
     ground. X is held by the cascode's source, whose admittance is g_cascode and c_cascode, and by Cc in series
-    with the capacitance at Q2's base. Mf's gate hangs on b1 through CF1.
+    with the capacitance at Q2's base. Mf's gate hangs on b1 through CF1. couplings holds the layout's
+    capacitances between two nodes of the model as (node, node, farads).
     """
     gm: float
     cpi: float
@@ -36,6 +37,7 @@ class Stage:
     c_b1: float
     c_e1: float
     c_x: float
+    couplings: tuple = ()
 
     def as_dict(self):
         return {field.name: getattr(self, field.name) for field in fields(self)}
@@ -77,4 +79,8 @@ def network(stage, ls, fc, q):
     net.add("R", "cascode", "x", "0", 1 / stage.g_cascode)
     net.add("C", "c", "x", "b2", stage.cc)
     net.add("C", "b2", "b2", "0", stage.c_b2)
+
+    # layout couplings between the model's nodes
+    for first, second, value in stage.couplings:
+        net.add("C", f"{first}_{second}", first, second, value)
     return net

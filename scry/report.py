@@ -105,9 +105,13 @@ def _steps3to5(outcome):
     lines += [table(["band", "Af that cancels", "Af of the design", "phase apart", "Q1 noise at Q2's base removed"], rows), "",
               "The feedforward reaches Q2's base through CF2 at a phase apart from the cancelling one, so even at the "
               "cancelling magnitude the sine of that angle of Q1's noise stays at Q2's base.", ""]
-    rows = [[f"{length:g}", f"{cc:g}", f"{af:.3f}", f"{nf:.3f}", f"{gain:.2f}", "chosen" if length == feedforward.cf2_length else ""]
-            for length, cc, nf, gain, af in feedforward.cf2_scan]
-    lines += [table(["CF2 length (um)", "Cc length (um)", "Af", "worst NF (dB)", "least gain (dB)", ""], rows), "",
+    rows = [[f"{length:g}", f"{cc:g}", f"{af:.3f}", f"{p:.3f}", f"{nf:.3f}", f"{gain:.2f}",
+             "chosen" if length == feedforward.cf2_length else ""]
+            for length, cc, nf, gain, af, p in feedforward.cf2_scan]
+    lines += [f"The search ends at the first CF2 whose P, the larger of the two band centres', passes "
+              f"{design.steps3to5['p_max']:g}, because a larger P leaves Cc too little of the balance to carry "
+              "(design review finding 15).", "",
+              table(["CF2 length (um)", "Cc length (um)", "Af", "P", "worst NF (dB)", "least gain (dB)", ""], rows), "",
               f"Steps 3 to 5 settled after {feedforward.iterations} passes.", ""]
 
     # estimates
@@ -238,6 +242,15 @@ def write(outcome, points, halved, simulated, estimates, balances, command, path
               "is rounded to its purchasable neighbours, and a board holds only where S11 stays at or under "
               f"{bands.s11_max[0]:.1f} dB (the row's limit less the design margin) at every band point, every corner "
               "and every tolerance extreme. The least-loss board that holds is chosen.", ""]
+    from .flow import stage_parasitics
+    ground, couplings = stage_parasitics(design)
+    rows = [[node, _f(value, 1e15, 4)] for node, value in ground.items()]
+    rows += [[f"{first} to {second}", _f(value, 1e15, 4)] for first, second, value in couplings]
+    lines += [f"The layout's net capacitances come from {design.parasitics_path}, which `make parasitics` writes from "
+              "the extraction of the current layout. The input stage puts a coupling between two of its nodes in place, "
+              "and takes one to a net that it leaves out (the outputs, Q2's collector, Mf's drain, the feedforward "
+              "node) to ground at its own node:", "",
+              table(["node or pair", "capacitance (fF)"], rows), ""]
     rows = []
     for item in second.members[::max(1, len(second.members) // 12)]:
         b = item.board

@@ -55,6 +55,19 @@ def cancellation(values, board, fc, q, rs, kelvin):
     return Cancellation(fc, af_cancel, af, residual)
 
 
+def worst_share(balances):
+    """The largest P, the feedforward's part of the outputs' balance, over step 3's balances at the band centres."""
+    if not balances:
+        raise Step5Error("step 3 gave no balance to read P from")
+    return max(item.p for item in balances)
+
+
+def share_holds(balances, p_max):
+    """Whether P stays at p_max or under at every band centre. Past about 0.6 the balance leaves Cc too little to
+    carry, so a feedforward that cancels more of Q1's noise is no lever (design review finding 15)."""
+    return worst_share(balances) <= p_max
+
+
 @dataclass(frozen=True)
 class Estimate:
     """Gain and NF of the block model at each band centre."""

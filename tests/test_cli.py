@@ -14,9 +14,10 @@ BLOCK = ROOT / "blocks" / "gnss_lna"
 
 
 def copy_block(tmp_path, names=("design.toml", "facts.json")):
+    """A copy of the block's files, always with the parasitics file that the design file reads."""
     folder = tmp_path / "gnss_lna"
     folder.mkdir()
-    for name in names:
+    for name in (*names, "parasitics.toml"):
         shutil.copy(BLOCK / name, folder / name)
     return folder
 

@@ -1,5 +1,6 @@
 """Tests of the design file reader and the sizes it writes"""
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ import pytest
 from scry import design, sizes
 
 DESIGN = Path(__file__).parent / "cases" / "design" / "gnss_lna.toml"
+PARASITICS = DESIGN.parent / "parasitics.toml"
 BLOCK_DESIGN = Path(__file__).parent.parent / "blocks" / "gnss_lna" / "design.toml"
 
 
@@ -15,6 +17,7 @@ def changed(tmp_path, old, new):
     assert old in text, old
     path = tmp_path / "design.toml"
     path.write_text(text.replace(old, new, 1))
+    shutil.copy(PARASITICS, tmp_path / "parasitics.toml")
     return path
 
 
@@ -57,7 +60,10 @@ def test_sizes_text_reads_back(tmp_path):
     ("inductor_tolerance = [[1e-9, 0.05e-9, 0.0], [1e-6, 0.1e-9, 0.02]]",
      "inductor_tolerance = [[1e-9, 0.05e-9], [1e-6, 0.1e-9, 0.02]]", "tiers"),
     ("capacitor_e24 = [0.5e-12, 100e-12]", "capacitor_e24 = [100e-12, 0.5e-12]", "must rise"),
-    ("rfin = 204e-15", "rfin = -1e-15", "must not be negative"),
+    ("p_max = 0.6", "p_max = 1.0", "p_max must lie between 0 and 1"),
+    ("p_max = 0.6", "p_max = 0", "p_max must lie between 0 and 1"),
+    ("p_max = 0.6", "p_max = true", "p_max must lie between 0 and 1"),
+    ("p_max = 0.6\n", "", r"\[steps3to5\] lacks p_max"),
     ("[sizes.hbt]", "[sizes.bjt]", "unknown section bjt"),
 ])
 def test_bad_design_fails(tmp_path, old, new, message):
@@ -80,11 +86,12 @@ def without_section(tmp_path, name):
     end = text.find("\n[", start + 1)
     path = tmp_path / "design.toml"
     path.write_text(text[:start] + (text[end + 1:] if end >= 0 else ""))
+    shutil.copy(PARASITICS, tmp_path / "parasitics.toml")
     return path
 
 
 @pytest.mark.parametrize("name", ["sizes.hbt", "sizes.cascode", "sizes.feedforward", "sizes.rppd", "sizes.cmim",
-                                  "sizes.board", "step1", "bias", "step2", "steps3to5", "parts", "parasitics"])
+                                  "sizes.board", "step1", "bias", "step2", "steps3to5", "parts"])
 def test_design_without_a_section_fails(tmp_path, name):
     with pytest.raises(design.DesignError, match=rf"section \[{name}\] is missing"):
         design.load(without_section(tmp_path, name))
@@ -104,8 +111,6 @@ def test_design_without_a_section_fails(tmp_path, name):
     ("cin = [70.0, 70.0, 4]", "cin = [150.1, 30.0, 4]", "outside 1.14 to 150.0 um"),
     ("[sizes.board]", "[sizes.boards]", "unknown section boards"),
     # values that are not finite
-    ("rfin = 204e-15", "rfin = nan", "parasitics.rfin must be a finite number"),
-    ("rfin = 204e-15", "rfin = inf", "parasitics.rfin must be a finite number"),
     ("q1_ic = 2.11e-3", "q1_ic = inf", "bias.q1_ic must be a finite number"),
     ("s11_margin_db = 0.5", "s11_margin_db = nan", "step2.s11_margin_db must be a finite number"),
     ("f_mid = 1.385e9", "f_mid = -inf", "step1.f_mid must be a finite number"),
@@ -122,7 +127,7 @@ def test_bad_sizes_and_values_fail(tmp_path, old, new, message):
 @pytest.mark.parametrize("old, new", [
     ("rl = [4.0, 0.6, 0]", "rl = [0.5, 0.6, 0]"),
     ("cin = [70.0, 70.0, 4]", "cin = [150.0, 30.0, 4]"),
-    ("rfin = 204e-15", "rfin = 0.0"),
+    ("p_max = 0.6", "p_max = 0.999"),
 ])
 def test_sizes_and_values_at_their_limits_pass(tmp_path, old, new):
     design.load(changed(tmp_path, old, new))
@@ -137,4 +142,32 @@ def test_missing_and_garbled_files_fail(tmp_path):
         design.load(path)
     path.write_bytes(bytes(range(128, 256)) * 8)
     with pytest.raises(design.DesignError, match="not UTF-8 text"):
+        design.load(path)
+
+
+def test_design_reads_its_parasitics_file():
+    found = design.load(DESIGN)
+    assert found.parasitics["rfin"] == 204e-15 and found.parasitics["ff"] == 11e-15
+    assert found.couplings == {}
+    found = design.load(BLOCK_DESIGN)
+    assert found.parasitics_path == BLOCK_DESIGN.parent / "parasitics.toml"
+    assert set(found.parasitics) == set(design.PARASITICS)
+    bare = design.bare(found)
+    assert set(bare.parasitics.values()) == {0.0} and bare.couplings == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('parasitics = "parasitics.toml"', 'parasitics = "elsewhere.toml"', "elsewhere.toml does not exist"),
+    ('parasitics = "parasitics.toml"', 'parasitics = 3', "parasitics must name the file"),
+    ('parasitics = "parasitics.toml"\n', "", "parasitics must name the file"),
+])
+def test_design_without_its_parasitics_file_fails(tmp_path, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(changed(tmp_path, old, new))
+
+
+def test_design_with_a_garbled_parasitics_file_fails(tmp_path):
+    path = changed(tmp_path, "nominal", "nominal")
+    (tmp_path / "parasitics.toml").write_text(PARASITICS.read_text().replace("b1 = 110e-15\n", ""))
+    with pytest.raises(design.DesignError, match=r"design.toml: .*parasitics.toml: \[ground\] lacks net b1"):
         design.load(path)

@@ -98,7 +98,7 @@ def test_refusal_message_names_what_is_kept_and_where_the_rest_is(tmp_path):
 def copy_block(tmp_path):
     folder = tmp_path / "gnss_lna"
     folder.mkdir()
-    for name in ("design.toml", "facts.json", "sizes.toml"):
+    for name in ("design.toml", "parasitics.toml", "facts.json", "sizes.toml"):
         shutil.copy(BLOCK / name, folder / name)
     report = tmp_path / "doc" / "gnss_lna.md"
     report.parent.mkdir()

@@ -1,12 +1,14 @@
 """Tests of steps 4 and 5 and of the block model"""
 
+import dataclasses
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from scry import block, board, design, flow, spec, step5
+from scry import block, board, design, flow, spec, step3, step5
 from scry.network import Network
 from scry.sizes import load
 
@@ -84,11 +86,9 @@ def test_residual_follows_the_ratio_of_af_to_the_cancelling_af(values):
         assert found.residual == pytest.approx(abs(1 - found.af / found.af_cancel), abs=0.1)
 
 
-# The approximation below held at the sizes of its time (Cc 8.75 um, Ls 1.2 nH) and fails at the sizes that the
-# mended facts give (Ls 1.4 nH, CL 17.1 um), where the terms it drops are no longer small. The case stays in
-# as a listed miss.
-@pytest.mark.xfail(strict=True, reason="listed miss: Eq. 21's approximation is 55 % off the full form at "
-                   "the committed sizes (123.9 against 79.9)")
+# The approximation below held at Cc 8.75 um and Ls 1.2 nH, failed at Ls 1.4 nH and CL 17.1 um (55 % off the
+# full form), and holds again at the sizes from the layout's own net capacitances (Ls 1.2 nH, Cc 8.1 um,
+# CL 17.1 um), 45 % off. A board with a larger Ls will fail it again.
 def test_published_eq21_by_hand(values):
     tt = values["tt"]
     w = 2 * math.pi * 1.4e9
@@ -106,3 +106,57 @@ def test_published_eq21_at_one_point_by_hand():
     # w = 9.42478e9 and 2 RL gm1 / (Rs CT (Cc + CL) w) = 2.8294e14 per farad
     # Cc + Ls gmf gm2 = 0.7 pF, gmf / w (1 - Ls CT w^2) = 1.06103 pF x 0.95559 = 1.01391 pF, root 1.23208 pF
     assert step5.published_eq21(trial, network, 1.5e9, 50) == pytest.approx(348.61, rel=1e-3)
+
+
+# the share P of the balance that step 5 allows
+
+def balances(*shares):
+    return [step3.Balance(1.4e9, share, share, 100e-15, 0.0, 1) for share in shares]
+
+
+@pytest.mark.parametrize("shares, holds", [
+    ((0.5999, 0.2), True), ((0.2, 0.5999), True), ((0.6, 0.6), True),
+    ((0.6001, 0.2), False), ((0.2, 0.6001), False),
+])
+def test_share_holds_up_to_its_bound(shares, holds):
+    assert step5.share_holds(balances(*shares), 0.6) is holds
+
+
+def test_worst_share_is_the_larger_in_either_order():
+    assert step5.worst_share(balances(0.3, 0.61)) == 0.61
+    assert step5.worst_share(balances(0.61, 0.3)) == 0.61
+
+
+def test_share_without_balances_fails():
+    with pytest.raises(step5.Step5Error, match="no balance to read P from"):
+        step5.worst_share([])
+
+
+@pytest.fixture(scope="module")
+def sizing(tmp_path_factory):
+    """Steps 3 to 5 on the committed sizes and facts with a given bound on P; the facts answer every point."""
+    sizes = flow.nested(FLAT)
+    found, _ = flow.measured_facts(SPEC, DESIGN, sizes, ROOT / "blocks" / "gnss_lna" / "facts.json",
+                                   tmp_path_factory.mktemp("runs"))
+    first = SimpleNamespace(cex_side=FLAT["cmim.cex.w"])
+
+    def run(p_max):
+        bounded = dataclasses.replace(DESIGN, steps3to5=dict(DESIGN.steps3to5, p_max=p_max))
+        return flow.steps3to5(SPEC, bounded, found, first, BOARD, BANDS, sizes, progress=print)
+    return run
+
+
+def test_step5_searches_within_the_design_bound(sizing):
+    settled = sizing(DESIGN.steps3to5["p_max"])
+    shares = [row[5] for row in settled.cf2_scan]
+    print("P over the CF2 search:", [round(float(share), 3) for share in shares])
+    assert DESIGN.steps3to5["p_max"] == 0.6
+    assert all(share <= 0.6 for share in shares) and step5.worst_share(settled.balances) <= 0.6
+
+
+def test_step5_stops_at_the_first_cf2_past_the_bound(sizing):
+    share = step5.worst_share(sizing(DESIGN.steps3to5["p_max"]).balances)
+    inside = sizing(share + 1e-3)
+    assert inside.cf2_length == DESIGN.steps3to5["cf2_lengths"][0] and len(inside.cf2_scan) == 1
+    with pytest.raises(step5.Step5Error, match=r"even the smallest CF2 is refused: CF2 4 um gives P 0\.0\d+, over"):
+        sizing(share - 1e-3)

@@ -8,6 +8,9 @@
 block = "gnss_lna"
 nominal = "tt"
 
+# the layout's net capacitances, written by `make parasitics` from the extraction of the current layout
+parasitics = "parasitics.toml"
+
 [step1]
 f_mid = 1.385e9      # the published midpoint of the two bands, Hz
 length = 0.13        # um, the channel length of the reference MOSFET of Eq. 1
@@ -43,6 +46,7 @@ cf2_lengths = [4.0, 40.0]
 grid = 12
 gain_margin_db = 3.0
 iterations = 6
+p_max = 0.6
 balance_points = [[12.0, 2.0, 2.0], [40.0, 4.0, 0.5]]
 
 # Purchasable off-chip parts. A tolerance tier [below, absolute, relative] holds for values under its
@@ -55,21 +59,6 @@ inductor_e24_to = 100e-9
 inductor_tolerance = [[1e-9, 0.05e-9, 0.0], [1e-6, 0.1e-9, 0.02]]
 capacitor_e24 = [0.5e-12, 100e-12]
 capacitor_tolerance = [[1e-6, 0.1e-12, 0.02]]
-
-# capacitance of each net in the extracted first-cut layout (signoff extract, summed over each net's
-# pieces), counted beside the devices in the models
-[parasitics]
-rfin = 204e-15
-b1 = 110e-15
-e1 = 79e-15
-x = 48e-15
-b2 = 36e-15
-y = 31e-15
-outp = 27e-15
-outn = 27e-15
-gf = 29e-15
-df = 12e-15
-ff = 11e-15
 
 # sizes that steps 1 and 2 do not set, copied into sizes.toml
 [sizes.hbt]

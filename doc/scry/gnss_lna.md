@@ -34,35 +34,55 @@ The published Eq. 1 gives the noise-optimal width of a MOSFET at constrained pow
 
 The board is a parallel L1, C1 resonator in series with L2 (published Eq. 13). For each resonator pole between the bands, L1 and L2 cancel the chip's reactance at both band centres, and Ls is set so that the real input resistance, rb, re and every Q = 40 loss counted, averages 50 ohm over the two centres at tt. The chip is modelled with its pads, ESD pair, Cin, the bias resistor, Cmu into the cascode's source, Mf's gate and the layout's net capacitances. Each member is rounded to its purchasable neighbours, and a board holds only where S11 stays at or under -10.5 dB (the row's limit less the design margin) at every band point, every corner and every tolerance extreme. The least-loss board that holds is chosen.
 
+The layout's net capacitances come from blocks/gnss_lna/parasitics.toml, which `make parasitics` writes from the extraction of the current layout. The input stage puts a coupling between two of its nodes in place, and takes one to a net that it leaves out (the outputs, Q2's collector, Mf's drain, the feedforward node) to ground at its own node:
+
+| node or pair | capacitance (fF) |
+|---|---|
+| rfin | 164.9 |
+| b1 | 58.97 |
+| e1 | 58.1 |
+| x | 52.29 |
+| b2 | 43.22 |
+| gf | 28.98 |
+| rfin to b1 | 38.88 |
+| b1 to e1 | 20.07 |
+| e1 to b2 | 10.18 |
+| e1 to x | 2.24 |
+| b1 to gf | 2.08 |
+| b1 to x | 1.55 |
+| b1 to b2 | 1.32 |
+| x to b2 | 1.04 |
+| rfin to gf | 0.48 |
+
 Members of the family (every few poles):
 
 | pole (GHz) | L1 (nH) | C1 (pF) | L2 (nH) | Ls (nH) | loss (dB) |
 |---|---|---|---|---|---|
-| 1.241 | 0.586 | 28.1 | 8.92 | 0.201 | 4.13 |
-| 1.265 | 0.431 | 36.8 | 9.14 | 1.01 | 2.04 |
-| 1.289 | 0.489 | 31.2 | 9.57 | 1.2 | 1.35 |
-| 1.314 | 0.558 | 26.3 | 9.95 | 1.28 | 1.00 |
-| 1.338 | 0.613 | 23.1 | 10.3 | 1.32 | 0.79 |
-| 1.362 | 0.648 | 21.1 | 10.7 | 1.34 | 0.65 |
-| 1.387 | 0.661 | 19.9 | 11 | 1.34 | 0.57 |
-| 1.411 | 0.653 | 19.5 | 11.3 | 1.33 | 0.68 |
-| 1.435 | 0.626 | 19.6 | 11.6 | 1.31 | 0.83 |
-| 1.46 | 0.581 | 20.5 | 11.9 | 1.27 | 1.02 |
-| 1.484 | 0.522 | 22 | 12.1 | 1.21 | 1.30 |
-| 1.508 | 0.459 | 24.3 | 12.3 | 1.09 | 1.74 |
-| 1.533 | 0.414 | 26.1 | 12.2 | 0.851 | 2.51 |
-| 1.557 | 0.507 | 20.6 | 11.8 | 0.12 | 4.29 |
+| 1.241 | 0.602 | 27.3 | 9.17 | 0.144 | 4.21 |
+| 1.265 | 0.443 | 35.8 | 9.22 | 0.901 | 2.08 |
+| 1.289 | 0.502 | 30.3 | 9.6 | 1.08 | 1.38 |
+| 1.314 | 0.573 | 25.6 | 9.97 | 1.15 | 1.02 |
+| 1.338 | 0.63 | 22.5 | 10.3 | 1.19 | 0.81 |
+| 1.362 | 0.666 | 20.5 | 10.7 | 1.2 | 0.67 |
+| 1.387 | 0.679 | 19.4 | 11 | 1.21 | 0.58 |
+| 1.411 | 0.672 | 18.9 | 11.3 | 1.2 | 0.69 |
+| 1.435 | 0.643 | 19.1 | 11.6 | 1.18 | 0.84 |
+| 1.46 | 0.597 | 19.9 | 11.9 | 1.14 | 1.04 |
+| 1.484 | 0.537 | 21.4 | 12.2 | 1.08 | 1.33 |
+| 1.508 | 0.472 | 23.6 | 12.4 | 0.975 | 1.78 |
+| 1.533 | 0.425 | 25.4 | 12.4 | 0.756 | 2.56 |
+| 1.557 | 0.521 | 20.1 | 12.2 | 0.0674 | 4.37 |
 
-Chosen board: 2 of 122 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
+Chosen board: 1 of 140 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
 
 | part | family member | purchasable | tolerance | published Eq. 13 |
 |---|---|---|---|---|
-| L1 | 0.5847 nH | 0.5 nH | +/-0.05 nH | 0.9063 nH |
-| C1 | 24.7 pF | 27 pF | +/-0.54 pF | 15.93 pF |
-| L2 | 10.11 nH | 11 nH | +/-0.22 nH | 15.51 nH |
-| Ls | 1.303 nH | 1.4 nH | +/-0.1 nH | not in Eq. 13 |
+| L1 | 0.6072 nH | 0.6 nH | +/-0.05 nH | 0.9196 nH |
+| C1 | 23.69 pF | 22 pF | +/-0.44 pF | 15.64 pF |
+| L2 | 10.16 nH | 11 nH | +/-0.22 nH | 15.57 nH |
+| Ls | 1.174 nH | 1.2 nH | +/-0.1 nH | not in Eq. 13 |
 
-Loss of the network: 0.52 dB at the worse band centre. Worst S11 with the tolerances: -10.87 dB in L2 (fast_cold, 1217.37 MHz) and -10.88 dB in L1 (slow_hot, 1585.65 MHz).
+Loss of the network: 0.53 dB at the worse band centre. Worst S11 with the tolerances: -11.72 dB in L2 (slow_hot, 1237.83 MHz) and -10.96 dB in L1 (fast_cold, 1565.19 MHz).
 
 ![S11 of the step 2 model](gnss_lna_s11.png)
 
@@ -72,20 +92,20 @@ The network of the model, written as R, L, C and a VCCS, simulated by ngspice (s
 
 | band | MHz | Zin model (ohm) | Zin ngspice (ohm) | difference | S11 model (dB) | S11 ngspice (dB) | check |
 |---|---|---|---|---|---|---|---|
-| L2 | 1227.6 | 45.2 - j108.0 | 45.2 - j108.0 | 0.000 % | -26.552 | -26.552 | holds |
-| L1 | 1575.42 | 44.2 - j87.9 | 44.2 - j87.9 | 0.000 % | -24.165 | -24.165 | holds |
+| L2 | 1227.6 | 43.2 - j108.0 | 43.2 - j108.0 | 0.000 % | -31.826 | -31.826 | holds |
+| L1 | 1575.42 | 42.5 - j86.5 | 42.5 - j86.5 | 0.000 % | -30.308 | -30.308 | holds |
 
 ### Prediction for the planted fault halved_ls
 
-Worst S11 of the model with exact part values, with Ls = 1.4 nH and with half of it.
+Worst S11 of the model with exact part values, with Ls = 1.2 nH and with half of it.
 
 | corner | L2, Ls (dB) | L2, Ls / 2 (dB) | L1, Ls (dB) | L1, Ls / 2 (dB) |
 |---|---|---|---|---|
-| tt | -22.85 | -12.20 | -21.94 | -9.76 |
-| slow_cold | -23.36 | -12.85 | -19.29 | -9.67 |
-| slow_hot | -19.99 | -10.02 | -13.91 | -7.52 |
-| fast_cold | -13.51 | -14.54 | -18.32 | -14.22 |
-| fast_hot | -17.10 | -10.71 | -25.22 | -9.91 |
+| tt | -25.31 | -11.60 | -25.73 | -10.60 |
+| slow_cold | -22.99 | -12.01 | -21.05 | -10.56 |
+| slow_hot | -17.89 | -9.57 | -15.26 | -8.30 |
+| fast_cold | -14.75 | -13.93 | -17.13 | -15.03 |
+| fast_hot | -17.38 | -10.24 | -24.49 | -10.53 |
 
 ## Step 2 against the schematic
 
@@ -93,16 +113,16 @@ The sparam testbench and a port on rfin, run on the block's schematic at every c
 
 | corner | band | worst S11 model (dB) | worst S11 schematic (dB) | difference (dB) | Zin model (ohm) | Zin schematic (ohm) | NF schematic (dB) | check |
 |---|---|---|---|---|---|---|---|---|
-| tt | L2 | -9.19 | -9.19 | -0.00 | 79.8 - j133.2 | 79.5 - j132.5 | 1.69 | holds |
-| tt | L1 | -11.26 | -11.31 | +0.04 | 79.0 - j104.8 | 78.7 - j104.1 | 1.78 | holds |
-| slow_cold | L2 | -9.77 | -9.78 | +0.01 | 84.5 - j123.0 | 84.1 - j122.3 | 1.41 | holds |
-| slow_cold | L1 | -10.87 | -10.93 | +0.06 | 84.0 - j97.4 | 83.5 - j96.6 | 1.53 | holds |
-| slow_hot | L2 | -12.89 | -13.09 | +0.20 | 63.9 - j119.6 | 62.9 - j118.6 | 2.15 | holds |
-| slow_hot | L1 | -16.05 | -16.45 | +0.40 | 63.0 - j92.5 | 62.1 - j91.6 | 2.33 | holds |
-| fast_cold | L2 | -6.55 | -6.56 | +0.01 | 106.9 - j150.1 | 105.8 - j149.4 | 1.29 | holds |
-| fast_cold | L1 | -7.63 | -7.71 | +0.08 | 105.7 - j121.5 | 104.4 - j120.6 | 1.30 | holds |
-| fast_hot | L2 | -7.95 | -7.91 | -0.04 | 77.3 - j145.9 | 77.3 - j145.3 | 1.95 | holds |
-| fast_hot | L1 | -10.68 | -10.65 | -0.03 | 76.4 - j114.5 | 76.3 - j114.0 | 1.99 | holds |
+| tt | L2 | -10.35 | -10.34 | -0.02 | 69.1 - j132.4 | 69.0 - j131.7 | 1.60 | holds |
+| tt | L1 | -12.45 | -12.47 | +0.02 | 68.3 - j103.5 | 68.1 - j102.9 | 1.78 | holds |
+| slow_cold | L2 | -11.46 | -11.46 | -0.00 | 73.1 - j121.9 | 72.9 - j121.1 | 1.32 | holds |
+| slow_cold | L1 | -12.54 | -12.58 | +0.04 | 72.5 - j95.7 | 72.2 - j95.0 | 1.52 | holds |
+| slow_hot | L2 | -14.80 | -15.00 | +0.20 | 55.5 - j119.5 | 54.8 - j118.6 | 2.05 | holds |
+| slow_hot | L1 | -18.99 | -19.51 | +0.52 | 54.5 - j92.2 | 53.7 - j91.4 | 2.33 | over 0.5 dB |
+| fast_cold | L2 | -7.38 | -7.37 | -0.00 | 92.7 - j147.7 | 91.9 - j147.0 | 1.21 | holds |
+| fast_cold | L1 | -8.41 | -8.46 | +0.05 | 91.6 - j118.1 | 90.6 - j117.3 | 1.30 | holds |
+| fast_hot | L2 | -8.56 | -8.50 | -0.05 | 67.1 - j145.2 | 67.2 - j144.6 | 1.85 | holds |
+| fast_hot | L1 | -11.12 | -11.06 | -0.05 | 66.0 - j113.3 | 66.1 - j112.8 | 2.00 | holds |
 
 ## Steps 3 to 5: balance, load capacitor and feedforward
 
@@ -112,10 +132,10 @@ Cc, CL and CF2 are drawn 12, 10 and 4 um wide, and the steps set their lengths. 
 
 | band | P | P in phase | Cc, step 3 | Cc, published Eq. 5 |
 |---|---|---|---|---|
-| L2 | 0.072 | 0.060 | 141.7 fF | -35.9 fF |
-| L1 | 0.078 | 0.059 | 142.2 fF | -35.8 fF |
+| L2 | 0.066 | 0.058 | 147.2 fF | -36 fF |
+| L1 | 0.071 | 0.057 | 147.4 fF | -35.9 fF |
 
-Cc is drawn for the mean of the two bands, 7.8 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
+Cc is drawn for the mean of the two bands, 8.1 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
 
 ### Step 4: CL
 
@@ -123,18 +143,18 @@ Section 2.3.1 adds CL to cut the share Cc / (Cgs2 + Cc) of Q1's noise that reach
 
 | CL length (um) | Cc length (um) | worst NF (dB) | least gain (dB) |  |
 |---|---|---|---|---|
-| 4 | 4.7 | 2.717 | 24.54 |  |
-| 7.25 | 5.45 | 2.666 | 24.51 |  |
-| 10.55 | 6.25 | 2.635 | 24.50 |  |
-| 13.8 | 7 | 2.623 | 24.48 |  |
-| 17.1 | 7.8 | 2.617 | 24.47 | chosen |
-| 20.35 | 8.55 | 2.618 | 24.44 |  |
-| 23.65 | 9.35 | 2.621 | 24.43 |  |
-| 26.9 | 10.1 | 2.627 | 24.40 |  |
-| 30.2 | 10.9 | 2.633 | 24.39 |  |
-| 33.45 | 11.65 | 2.641 | 24.37 |  |
-| 36.75 | 12.45 | 2.648 | 24.35 |  |
-| 40 | 13.2 | 2.657 | 24.33 |  |
+| 4 | 5 | 2.574 | 25.11 |  |
+| 7.25 | 5.8 | 2.534 | 25.11 |  |
+| 10.55 | 6.55 | 2.517 | 25.08 |  |
+| 13.8 | 7.3 | 2.510 | 25.06 |  |
+| 17.1 | 8.1 | 2.507 | 25.05 | chosen |
+| 20.35 | 8.85 | 2.510 | 25.02 |  |
+| 23.65 | 9.65 | 2.513 | 25.01 |  |
+| 26.9 | 10.4 | 2.520 | 24.98 |  |
+| 30.2 | 11.15 | 2.527 | 24.95 |  |
+| 33.45 | 11.95 | 2.533 | 24.94 |  |
+| 36.75 | 12.7 | 2.542 | 24.91 |  |
+| 40 | 13.5 | 2.549 | 24.90 |  |
 
 ### Step 5: feedforward gain
 
@@ -142,25 +162,27 @@ Q1's collector noise reaches Q2's base through Cc from X, and reaches Q1's base 
 
 | band | Af that cancels | Af of the design | phase apart | Q1 noise at Q2's base removed |
 |---|---|---|---|---|
-| L2 | 0.939 at -161 deg | 0.047 at 165 deg | 33 deg | +4.1 % |
-| L1 | 0.769 at -144 deg | 0.046 at 164 deg | 52 deg | +3.5 % |
+| L2 | 1.015 at -168 deg | 0.048 at 164 deg | 28 deg | +4.1 % |
+| L1 | 0.865 at -154 deg | 0.047 at 163 deg | 43 deg | +3.8 % |
 
 The feedforward reaches Q2's base through CF2 at a phase apart from the cancelling one, so even at the cancelling magnitude the sine of that angle of Q1's noise stays at Q2's base.
 
-| CF2 length (um) | Cc length (um) | Af | worst NF (dB) | least gain (dB) |  |
-|---|---|---|---|---|---|
-| 4 | 7.8 | 0.047 | 2.617 | 24.47 | chosen |
-| 7.25 | 7.5 | 0.086 | 2.636 | 24.48 |  |
-| 10.55 | 7.15 | 0.121 | 2.695 | 24.49 |  |
-| 13.8 | 6.85 | 0.152 | 2.771 | 24.50 |  |
-| 17.1 | 6.5 | 0.181 | 2.865 | 24.48 |  |
-| 20.35 | 6.2 | 0.205 | 2.959 | 24.47 |  |
-| 23.65 | 5.9 | 0.227 | 3.055 | 24.46 |  |
-| 26.9 | 5.7 | 0.246 | 3.136 | 24.48 |  |
-| 30.2 | 5.45 | 0.264 | 3.223 | 24.45 |  |
-| 33.45 | 5.25 | 0.279 | 3.299 | 24.44 |  |
-| 36.75 | 5.1 | 0.293 | 3.366 | 24.43 |  |
-| 40 | 4.95 | 0.305 | 3.429 | 24.41 |  |
+The search ends at the first CF2 whose P, the larger of the two band centres', passes 0.6, because a larger P leaves Cc too little of the balance to carry (design review finding 15).
+
+| CF2 length (um) | Cc length (um) | Af | P | worst NF (dB) | least gain (dB) |  |
+|---|---|---|---|---|---|---|
+| 4 | 8.1 | 0.048 | 0.071 | 2.507 | 25.05 | chosen |
+| 7.25 | 7.8 | 0.086 | 0.122 | 2.524 | 25.03 |  |
+| 10.55 | 7.5 | 0.120 | 0.168 | 2.573 | 25.01 |  |
+| 13.8 | 7.2 | 0.150 | 0.208 | 2.640 | 25.00 |  |
+| 17.1 | 6.9 | 0.178 | 0.244 | 2.718 | 24.99 |  |
+| 20.35 | 6.65 | 0.202 | 0.275 | 2.796 | 24.99 |  |
+| 23.65 | 6.4 | 0.223 | 0.302 | 2.875 | 24.99 |  |
+| 26.9 | 6.15 | 0.242 | 0.329 | 2.952 | 24.98 |  |
+| 30.2 | 5.95 | 0.259 | 0.353 | 3.023 | 24.98 |  |
+| 33.45 | 5.8 | 0.273 | 0.374 | 3.084 | 24.99 |  |
+| 36.75 | 5.65 | 0.287 | 0.393 | 3.143 | 24.99 |  |
+| 40 | 5.5 | 0.299 | 0.410 | 3.198 | 24.99 |  |
 
 Steps 3 to 5 settled after 2 passes.
 
@@ -170,16 +192,16 @@ The published Eq. 20 sums channel and induced gate noise of MOSFETs, which the H
 
 | corner | band | gain (dB) | NF (dB) | NF without feedforward (dB) | outp over outn (dB) |
 |---|---|---|---|---|---|
-| tt | L2 | 27.92 | 1.599 | 1.636 | +0.01 |
-| tt | L1 | 25.69 | 1.890 | 1.937 | -0.01 |
-| slow_cold | L2 | 29.33 | 1.299 | 1.334 | +0.91 |
-| slow_cold | L1 | 27.04 | 1.575 | 1.622 | +0.90 |
-| slow_hot | L2 | 26.80 | 2.154 | 2.208 | -0.66 |
-| slow_hot | L1 | 24.47 | 2.617 | 2.686 | -0.69 |
-| fast_cold | L2 | 29.38 | 1.130 | 1.150 | +1.20 |
-| fast_cold | L1 | 27.25 | 1.273 | 1.299 | +1.19 |
-| fast_hot | L2 | 26.72 | 1.823 | 1.857 | -0.65 |
-| fast_hot | L1 | 24.56 | 2.100 | 2.143 | -0.67 |
+| tt | L2 | 28.50 | 1.525 | 1.555 | +0.09 |
+| tt | L1 | 26.24 | 1.838 | 1.876 | +0.09 |
+| slow_cold | L2 | 29.94 | 1.235 | 1.264 | +1.01 |
+| slow_cold | L1 | 27.64 | 1.519 | 1.557 | +1.02 |
+| slow_hot | L2 | 27.36 | 2.051 | 2.097 | -0.56 |
+| slow_hot | L1 | 25.05 | 2.507 | 2.564 | -0.56 |
+| fast_cold | L2 | 29.98 | 1.081 | 1.097 | +1.27 |
+| fast_cold | L1 | 27.76 | 1.263 | 1.283 | +1.28 |
+| fast_hot | L2 | 27.26 | 1.746 | 1.774 | -0.59 |
+| fast_hot | L1 | 25.06 | 2.064 | 2.098 | -0.59 |
 
 ## Step 5's estimates against ngspice
 
@@ -187,16 +209,16 @@ The block model without the layout's net capacitances, against the schematic: ga
 
 | corner | feedforward | band | gain model (dB) | gain ac (dB) | NF model (dB) | NF .noise (dB) | NF sp, worst in band (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | with | L2 | 28.03 | 28.05 | 1.566 | 1.648 | 1.694 |
-| tt | with | L1 | 26.03 | 26.05 | 1.678 | 1.764 | 1.780 |
-| tt | without | L2 | 27.93 | 27.96 | 1.595 | 1.673 | 1.720 |
-| tt | without | L1 | 25.94 | 25.97 | 1.707 | 1.795 | 1.810 |
-| slow_hot | with | L2 | 27.26 | 27.03 | 2.001 | 2.088 | 2.147 |
-| slow_hot | with | L1 | 25.18 | 24.94 | 2.211 | 2.321 | 2.331 |
-| slow_hot | without | L2 | 27.14 | 26.92 | 2.043 | 2.130 | 2.189 |
-| slow_hot | without | L1 | 25.08 | 24.85 | 2.257 | 2.372 | 2.381 |
+| tt | with | L2 | 28.87 | 28.89 | 1.483 | 1.559 | 1.602 |
+| tt | with | L1 | 26.78 | 26.80 | 1.663 | 1.749 | 1.780 |
+| tt | without | L2 | 28.78 | 28.81 | 1.509 | 1.585 | 1.627 |
+| tt | without | L1 | 26.69 | 26.72 | 1.693 | 1.781 | 1.812 |
+| slow_hot | with | L2 | 28.01 | 27.77 | 1.909 | 1.994 | 2.049 |
+| slow_hot | with | L1 | 25.86 | 25.61 | 2.184 | 2.298 | 2.326 |
+| slow_hot | without | L2 | 27.90 | 27.67 | 1.948 | 2.034 | 2.089 |
+| slow_hot | without | L1 | 25.75 | 25.51 | 2.230 | 2.348 | 2.376 |
 
-The published Eq. 21 gives L2 43.5 dB, L1 40.4 dB at tt with the same values.
+The published Eq. 21 gives L2 42.9 dB, L1 39.7 dB at tt with the same values.
 
 ## Balance check
 
@@ -204,9 +226,9 @@ Cc swept on the schematic at the nominal corner, at the design's feedforward and
 
 | feedforward | band | P | Cc, step 3 (fF) | Cc, schematic (fF) | difference | check |
 |---|---|---|---|---|---|---|
-| design | L2 | 0.08 | 131.4 | 131.3 | +0.1 % | holds |
-| design | L1 | 0.09 | 131.8 | 131.3 | +0.3 % | holds |
-| weak | L2 | 0.47 | 81.14 | 81.45 | -0.4 % | holds |
-| weak | L1 | 0.47 | 78.14 | 78.03 | +0.1 % | holds |
-| strong | L2 | 0.76 | 40.25 | 39.91 | +0.9 % | holds |
-| strong | L1 | 0.67 | 48.02 | 47.13 | +1.9 % | holds |
+| design | L2 | 0.08 | 131.3 | 131.3 | +0.0 % | holds |
+| design | L1 | 0.08 | 131.8 | 131.4 | +0.3 % | holds |
+| weak | L2 | 0.45 | 85.25 | 85.45 | -0.2 % | holds |
+| weak | L1 | 0.44 | 83.48 | 83.28 | +0.2 % | holds |
+| strong | L2 | 0.72 | 48.9 | 47.84 | +2.2 % | holds |
+| strong | L1 | 0.63 | 57.21 | 56.26 | +1.7 % | holds |
