@@ -396,3 +396,71 @@ a message and a non-zero exit, or reads the right figure, and has its test.
      - No bench yet.
      - Rows ``scry:size_draw:rbt_w1`` and ``scry:size_draw:cf2_l2`` of
        ``signoff/pending``.
+
+
+Findings of the review of the plan's change for nf_l1
+-----------------------------------------------------
+
+Findings 15 to 19 come from the Design review of the plan, section "Review of
+the plan's change for nf_l1 and the second topology". The sign-off named
+below is ``make signoff`` at commit 3d4f543, whose figures are given in
+``doc/sizing.rst`` (The refitted board after extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40 26
+
+   * - #
+     - Finding
+     - Covered by
+     - State
+   * - 15
+     - A feedforward that cancels Q1's noise leaves no balance, because P
+       grows with Af to about 1.6 at the cancelling Af.
+     - Step 5 ends its CF2 search at the first CF2 whose P passes the design
+       file's ``p_max`` (0.6) and refuses settled sizes past it. The tests of
+       ``tests/test_step5.py`` hold P just inside and just past 0.6 in both
+       orders, and the search against a bound just above and just under the
+       design's own P. The report gives P at every CF2 it tried
+       (``doc/scry/gnss_lna.md``).
+     - Covered for P. The chosen CF2 (4 um) gives P 0.071 and the longest
+       tried (40 um) 0.41, so the bound does not bind. Q2's current is the
+       design file's bias, which step 5 does not move. The ip3 bench at
+       slow_cold reads -12.05 dBm in L2 in the sign-off, a miss that comes
+       from the board (finding 18), not from the feedforward. The phase of
+       the feedforward path is not mended.
+   * - 16
+     - More Q1 units at the same current break the shared bias.
+     - The supply and ip3 benches at every corner after extraction
+       (``make signoff``).
+     - To be covered by the attempts of ``doc/nf_closure.rst`` (more Q1
+       units). Q1 keeps four units here, and the sign-off gives idd
+       5.52 mA at fast_hot.
+   * - 17
+     - The DC block cannot simply shrink, turn or leave.
+     - The ip3 bench at slow_cold, the supply bench, and step 2's tolerance
+       extremes.
+     - To be covered by the attempts of ``doc/nf_closure.rst`` (off-chip DC
+       block). Cin stays on chip (four 70 x 70 um units), and step 2 has no
+       DC block among its parts yet.
+   * - 18
+     - A board fitted to one extraction is detuned by the next.
+     - ``make parasitics`` (``python -m scry.parasitics``) writes
+       ``blocks/gnss_lna/parasitics.toml`` from Magic's extraction of the
+       current layout, and ``make size`` reads it (``doc/sizing.rst``, Net
+       capacitances of the layout). The sign-off's ``[[rebuilt]]`` items hold
+       the committed file equal to one written from its own extraction, and
+       the sizes equal to a sizing from it. ``tests/test_parasitics.py``
+       tests the command and the models' couplings.
+     - Covered for the net capacitances. The file settled in two passes, and
+       the sign-off's rebuilt items pass. The refitted board (Ls 1.2 nH) holds
+       S11 at -15.93 dB (L2, fast_cold) and -14.16 dB (L1, slow_hot), and
+       misses iip3_l2 by 0.05 dB, because step 2 does not judge IIP3. The S11
+       model is not mended corner by corner: the report flags slow_hot in L1
+       at +0.52 dB against the schematic.
+   * - 19
+     - Schematic screening cannot see layout levers.
+     - Every candidate for nf_l1 runs ``make signoff`` after extraction with
+       its wiring.
+     - To be covered by the attempts of ``doc/nf_closure.rst``. The refit of
+       this change ran the whole sign-off after extraction.

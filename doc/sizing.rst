@@ -20,16 +20,149 @@ Section         Holds
 ``bias``        the operating point of Q1, Q2, the cascodes and Mf, taken from
                 the op of the supply testbench at tt
 ``steps3to5``   the sides Cc, CL and CF2 start from, the ranges steps 4 and
-                5 search, the gain margin, and the balance check's two
-                feedforward points
+                5 search, the gain margin, the largest share P of the
+                balance that the feedforward may carry, and the balance
+                check's two feedforward points
 ``step2``       band points, the number of resonator poles tried, the S11
                 margin that the model must keep inside the row, the pad
                 capacitance of the testbenches
 ``parts``       the purchasable inductor and capacitor values and their
                 tolerance tiers
-``parasitics``  the extracted capacitance of rfin, b1, e1, X and Q2's base
+``parasitics``  the file of the layout's net capacitances, which
+                ``make parasitics`` writes (Net capacitances of the layout)
 ``sizes.*``     every size that steps 1 and 2 do not set
 ==============  ==============================================================
+
+Net capacitances of the layout
+------------------------------
+
+Steps 2 to 5 count the capacitance of each net of the drawn layout beside the
+devices. They read it from ``blocks/gnss_lna/parasitics.toml``, which the
+design file names and which is written from Magic's extraction of the
+current layout::
+
+    make wired
+    make parasitics
+
+``make parasitics`` runs ``build/venv/bin/python -m scry.parasitics
+build/magic/gnss_lna.spice --write blocks/gnss_lna/parasitics.toml``. The
+file is generated, and its first lines say so. Never edit it. After every
+change of the layout, run both commands, then ``make size``, then the layout
+again from the new sizes, until the file no longer changes. The sign-off
+writes the same file from its own extraction into ``build/gnss_lna/`` and
+fails where it differs from the committed one, so a layout change without a
+refit of the board does not pass.
+
+The command adds every capacitor of the block's subcircuit to the nets of its
+two ends. The net of a node is its name before ``__``, because Magic names
+the pieces of a net NET__PIECE. A capacitor with both ends on one net is
+skipped. The rest are sorted by their ends:
+
+====================================================  ==========================================
+Ends of the capacitor                                 Counted as
+====================================================  ==========================================
+two nets of the model (rfin, b1, e1, x, b2, y, outp,  a coupling between the two, once for the
+outn, gf, df, ff)                                     pair (section ``[coupling]``)
+a net of the model and a net at AC ground (vdd, vss,  the model net's capacitance to ground
+iref, sf, bt, vbr) or floating metal                  (section ``[ground]``)
+no net of the model                                   left out
+====================================================  ==========================================
+
+Floating metal is a net that reaches no device terminal and no port. A net
+that reaches a device and is neither a net of the model nor one at AC ground
+stops the command, because its capacitance would have no place in the
+models. So do a net of the model with no capacitance, a garbled capacitor
+line and an empty netlist. A net's capacitance to ground and its couplings add
+up to the first cut's sum over the net's pieces. The values are written to
+0.01 fF, and a coupling that rounds to zero is left out.
+
+The block model of steps 3 to 5 places every coupling between its two nets.
+The input-stage model of step 2 holds rfin, b1, e1, X, Q2's base and Mf's
+gate. It places a coupling between two of these nodes, and takes a coupling
+to any other net to ground at the node that it holds (X to outn, for
+example, counts to ground at X). Step 2's model of Mf's gate now counts the
+gate's net capacitance, which it used to leave out. The b1 to e1 coupling
+lies beside Cex, and step 1 sizes Cex without it, so CT is about 20 fF over
+the step 1 target.
+
+The table gives the file of the committed layout against the values that the
+design file held before, typed from the extraction of the first cut (fF):
+
+======  =====  =========  =========  =========================================
+Net     Typed  Extracted  To ground  Couplings of 0.1 fF or more
+======  =====  =========  =========  =========================================
+rfin    204    204.3      164.9      b1 38.9, gf 0.5
+b1      110    122.9      58.5       rfin 38.9, e1 20.1, gf 2.1, x 1.6,
+                                     b2 1.3, y 0.5
+e1      79     90.6       58.1       b1 20.1, b2 10.2, x 2.2
+x       48     57.1       26.3       outn 15.7, y 10.0, e1 2.2, b1 1.6,
+                                     b2 1.0, ff 0.2
+b2      36     55.8       41.4       e1 10.2, ff 1.6, b1 1.3, x 1.0, y 0.2
+y       31     47.6       21.1       outp 15.7, x 10.0, b1 0.5, b2 0.2
+outp    27     26.8       10.5       y 15.7, gf 0.6
+outn    27     26.8       10.5       x 15.7, gf 0.6
+gf      29     31.5       27.1       b1 2.1, df 0.6, outn 0.6, outp 0.6,
+                                     rfin 0.5
+df      12     11.8       11.0       gf 0.6
+ff      11     10.4       8.4        b2 1.6, x 0.2
+======  =====  =========  =========  =========================================
+
+The file settled in two passes. The first was written from the layout of the
+sizes at commit 0ff8eb9, and ``make size`` on it moved Cc from 7.8 to 8.1 um
+and chose another board (L1 0.6 nH, C1 22 pF, L2 11 nH, Ls 1.2 nH, where it
+was 0.5 nH, 27 pF, 11 nH and 1.4 nH). The second, from the layout of those
+sizes, differed in four values by 0.04 fF or less, and ``make size`` on it
+gave the same sizes, so the layout and the file stay as they are.
+
+The refitted board after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make signoff`` at commit 3d4f543 (this clone's sizes, five corners, after
+extraction with the wiring) gives the figures below. The column before is the
+sign-off of the sizes at commit 0ff8eb9 as recorded for the closure of nf_l1;
+it was not run again here. The last column is a study outside the repository:
+``scry size`` on a copy of the design file whose parasitics file folds every
+coupling to ground at both ends (the first cut's rule on the current layout),
+which chose L1 0.5 nH, C1 27 pF, L2 11 nH and Ls 1.5 nH with the same Cex, Cc,
+CL and CF2, so the layout is the same. Its figures are ``signoff sim`` runs of
+the ip3 bench at slow_cold and the sparam bench at the five corners, with
+testbenches netlisted from that board, on this commit's extracted netlist.
+
+==================  ======================  ======================  ======================
+Row                 Before (0ff8eb9)        Refitted, Ls 1.2 nH     Couplings to ground,
+                                                                    Ls 1.5 nH
+==================  ======================  ======================  ======================
+nf_l1 (max 2.5)     2.95 dB, slow_hot       2.886 dB, slow_hot      2.982 dB, slow_hot
+nf_l2 (max 2.5)     2.473 dB, slow_hot      2.395 dB, slow_hot      2.495 dB, slow_hot
+iip3_l2 (min -12)   -11.24 dBm, slow_cold   -12.052 dBm, slow_cold  -11.155 dBm, slow_cold
+iip3_l1 (min -12)   -9.27 dBm, slow_cold    -10.079 dBm, slow_cold  -9.162 dBm, slow_cold
+s11_l2 (max -10)    -13.42 dB, fast_cold    -15.925 dB, fast_cold   -12.619 dB, fast_cold
+s11_l1 (max -10)    -14.10 dB, slow_hot     -14.156 dB, slow_hot    -14.971 dB, slow_hot
+gain (min 14)       24.2 dB                 24.709 dB (L1),         not run
+                                            slow_hot
+idd (max 6)         5.52 mA, fast_hot       5.520 mA, fast_hot      not run
+vce_q1, vce_q2      0.385, 0.367 V          0.385, 0.367 V,         not run
+(min 0.3)                                   slow_cold
+nmos_headroom       0.161 V                 0.161 V, fast_hot       not run
+(min 0.05)
+k, mu (over 1)      over 1                  51.6 (fast_hot), 1.238  not run
+                                            (slow_cold)
+==================  ======================  ======================  ======================
+
+The refit gains 0.06 dB of NF in L1 and 2.5 dB of S11 margin in L2, and loses
+0.8 dB of IIP3 in both bands, so iip3_l2 misses its row by 0.05 dB and the
+sign-off fails. The smaller Ls degenerates Q1 less. Step 2 chooses the
+least-loss board among those that hold S11 and does not judge IIP3, so which
+Ls it takes decides the IIP3 rows unseen. Placing the couplings between their
+nets rather than to ground is what moves the choice from 1.5 to 1.2 nH (at
+the input the largest is b1 to e1, beside Cex); leaving Mf's gate net out of
+step 2 again still gives 1.2 nH.
+The stretch row of the amplitude imbalance also grows, from 1.59 to 2.16 dB
+at fast_cold. At tt the outputs part by 0.46 dB after extraction, where the
+block model with the couplings predicts 0.09 dB. Step 3 gives Cc 8.1 um
+whether the couplings are placed or grounded, against 7.8 um from the typed
+values, so the change of Cc comes from the extracted values (b2, y and x lie
+9 to 20 fF over the typed ones).
 
 Device facts
 ------------
@@ -262,7 +395,13 @@ the least gain a margin over the row.
 Step 5 finds Af, the voltage gain from Q1's base to Q2's base through the
 feedforward, that cancels Q1's collector noise at Q2's base (the published
 Eq. 14 at Q2's base), and searches CF2 up to that Af for the least worst-case
-NF, because Mf's own noise grows with Af (Eq. 19). In this mapping the
+NF, because Mf's own noise grows with Af (Eq. 19). The search also ends at the
+first CF2 whose P, the larger of the two band centres', passes the design
+file's ``p_max`` (0.6). P grows with Af, and the design review puts it at
+about 1.6 at the cancelling Af, where Cc would have to be negative, so a
+larger feedforward is no lever for NF until its phase is mended. With the committed sizes P runs from
+0.071 at the chosen CF2 (4 um) to 0.41 at the longest (40 um), so the bound
+does not bind today. In this mapping the
 feedforward arrives at Q2's base some 40 to 60 degrees from the cancelling
 phase, and Q1's collector noise is a few percent of the output noise, so the
 search settles on a small Af. The three steps are repeated until Cc, CL and

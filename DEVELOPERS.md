@@ -52,6 +52,13 @@ lines. Never edit them. The sign-off sizes the block again into `build/` and
 fails where a committed file differs, so commit them together with the change
 that moved them.
 
+`blocks/gnss_lna/parasitics.toml` is written by `make parasitics` from
+Magic's extraction of the current layout, and `make size` reads it. After a
+change of the layout, write it again, size again and rebuild the layout until
+the file stays as it is, and commit it with the sizes, the facts and the
+report. The sign-off writes it from its own extraction and fails where the
+committed file differs.
+
 `scry size` writes into a staging folder under its runs folder and puts the
 sizes, the facts and the report in place only when its checks hold. A
 refused sizing goes to `build/scry/BLOCK/refused/` (`--refused` names

@@ -75,12 +75,19 @@ in `doc/sizing.rst`.
 | `blocks/gnss_lna/tb_*.sch` (sparam, supply, gain, noise, ip3, stability) | `build/gnss_lna/tb_*.spice` | xschem |
 | `blocks/gnss_lna/layout.py`, `layout/` | `build/gnss_lna/gnss_lna.gds` | KLayout's Python module |
 | `build/gnss_lna/gnss_lna.gds` | `build/gnss_lna/gnss_lna_wired.spice`, the netlist that the sign-off simulates | `make wired`: Magic's extraction (`signoff extract`), with the wiring to each npn13G2 terminal from `layout/wire_r.py` |
+| `build/magic/gnss_lna.spice` (Magic's extraction) | `blocks/gnss_lna/parasitics.toml` (committed), the net capacitances that Scry counts | `make parasitics` |
 
 Every size lives in `sizes.toml`, which `make size` writes from the design
-file. The schematic reads it through `tcleval()` attributes, the testbenches
+file and the layout's net capacitances. The schematic reads it through `tcleval()` attributes, the testbenches
 take the board parts from it, and the layout script draws from it. Change a
 choice in `design.toml`, run `make size` and then `make signoff`. The first-cut
 sizes and their hand calculation are in `doc/first_cut.rst`.
+
+When you change the layout, run `make wired parasitics` and then `make
+size`, and repeat with the layout of the new sizes until
+`blocks/gnss_lna/parasitics.toml` no longer changes (`doc/sizing.rst`, Net
+capacitances of the layout). The sign-off fails where the committed file
+differs from the one written from its own extraction.
 
 The layout places every group from the sizes (`doc/layout.rst`). `make
 variants` builds 68 single-size changes of the committed sizes, each in its own
@@ -110,7 +117,7 @@ If you change Scry, a block or a testbench, read `DEVELOPERS.md` first.
 | Folder | Holds |
 |---|---|
 | `scry/` | the sizing tool and the benches' scripts |
-| `blocks/gnss_lna/` | design file, device facts, sizes, schematic, symbol, testbenches and layout script |
+| `blocks/gnss_lna/` | design file, net capacitances of the layout, device facts, sizes, schematic, symbol, testbenches and layout script |
 | `layout/` | the project's own layout primitives and rule scripts (LU.b, spacing beside wide lines) |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `specs/` | the copied specification of l1_lna |
