@@ -34,35 +34,55 @@ The published Eq. 1 gives the noise-optimal width of a MOSFET at constrained pow
 
 The board is a parallel L1, C1 resonator in series with L2 (published Eq. 13). For each resonator pole between the bands, L1 and L2 cancel the chip's reactance at both band centres, and Ls is set so that the real input resistance, rb, re and every Q = 40 loss counted, averages 50 ohm over the two centres at tt. The chip is modelled with its pads, ESD pair, Cin, the bias resistor, Cmu into the cascode's source, Mf's gate and the layout's net capacitances. Each member is rounded to its purchasable neighbours, and a board holds only where S11 stays at or under -10.5 dB (the row's limit less the design margin) at every band point, every corner and every tolerance extreme. The least-loss board that holds is chosen.
 
+The layout's net capacitances come from blocks/gnss_lna/parasitics.toml, which `make parasitics` writes from the extraction of the current layout. The input stage puts a coupling between two of its nodes in place, and takes one to a net that it leaves out (the outputs, Q2's collector, Mf's drain, the feedforward node) to ground at its own node:
+
+| node or pair | capacitance (fF) |
+|---|---|
+| rfin | 164.9 |
+| b1 | 80.96 |
+| e1 | 75.83 |
+| x | 78.85 |
+| b2 | 66.52 |
+| gf | 36.42 |
+| b1 to e1 | 39.18 |
+| rfin to b1 | 38.88 |
+| e1 to b2 | 20.99 |
+| e1 to x | 4.51 |
+| b1 to x | 3.34 |
+| b1 to b2 | 2.67 |
+| b1 to gf | 2.08 |
+| x to b2 | 1.04 |
+| rfin to gf | 0.48 |
+
 Members of the family (every few poles):
 
 | pole (GHz) | L1 (nH) | C1 (pF) | L2 (nH) | Ls (nH) | loss (dB) |
 |---|---|---|---|---|---|
-| 1.241 | 0.516 | 31.9 | 7.89 | 0.356 | 3.80 |
-| 1.265 | 0.379 | 41.8 | 8.34 | 1.1 | 1.84 |
-| 1.289 | 0.43 | 35.5 | 8.8 | 1.29 | 1.21 |
-| 1.314 | 0.491 | 29.9 | 9.17 | 1.37 | 0.90 |
-| 1.338 | 0.54 | 26.2 | 9.5 | 1.41 | 0.71 |
-| 1.362 | 0.57 | 23.9 | 9.81 | 1.43 | 0.59 |
-| 1.387 | 0.582 | 22.6 | 10.1 | 1.43 | 0.51 |
-| 1.411 | 0.575 | 22.1 | 10.4 | 1.42 | 0.61 |
-| 1.435 | 0.551 | 22.3 | 10.6 | 1.4 | 0.74 |
-| 1.46 | 0.511 | 23.3 | 10.9 | 1.36 | 0.92 |
-| 1.484 | 0.46 | 25 | 11 | 1.29 | 1.17 |
-| 1.508 | 0.404 | 27.6 | 11.1 | 1.18 | 1.57 |
-| 1.533 | 0.364 | 29.6 | 11 | 0.956 | 2.28 |
-| 1.557 | 0.446 | 23.4 | 10.4 | 0.283 | 3.95 |
+| 1.241 | 0.527 | 31.2 | 8.04 | 0.29 | 3.86 |
+| 1.265 | 0.388 | 40.9 | 8.26 | 0.971 | 1.87 |
+| 1.289 | 0.44 | 34.7 | 8.63 | 1.13 | 1.23 |
+| 1.314 | 0.502 | 29.2 | 8.97 | 1.2 | 0.91 |
+| 1.338 | 0.551 | 25.7 | 9.29 | 1.23 | 0.72 |
+| 1.362 | 0.583 | 23.4 | 9.59 | 1.25 | 0.59 |
+| 1.387 | 0.595 | 22.1 | 9.89 | 1.25 | 0.51 |
+| 1.411 | 0.588 | 21.6 | 10.2 | 1.24 | 0.62 |
+| 1.435 | 0.563 | 21.8 | 10.4 | 1.22 | 0.75 |
+| 1.46 | 0.523 | 22.7 | 10.7 | 1.19 | 0.93 |
+| 1.484 | 0.47 | 24.5 | 10.9 | 1.14 | 1.19 |
+| 1.508 | 0.413 | 27 | 11.1 | 1.04 | 1.59 |
+| 1.533 | 0.372 | 29 | 11 | 0.839 | 2.32 |
+| 1.557 | 0.456 | 22.9 | 10.6 | 0.223 | 4.01 |
 
-Chosen board: 5 of 52 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
+Chosen board: 5 of 76 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
 
 | part | family member | purchasable | tolerance | published Eq. 13 |
 |---|---|---|---|---|
-| L1 | 0.5032 nH | 0.5 nH | +/-0.05 nH | 0.8777 nH |
-| C1 | 28.94 pF | 27 pF | +/-0.54 pF | 16.59 pF |
-| L2 | 9.247 nH | 9.1 nH | +/-0.182 nH | 15.38 nH |
-| Ls | 1.38 nH | 1.3 nH | +/-0.1 nH | not in Eq. 13 |
+| L1 | 0.5019 nH | 0.5 nH | +/-0.05 nH | 0.8468 nH |
+| C1 | 29.25 pF | 27 pF | +/-0.54 pF | 17.34 pF |
+| L2 | 8.969 nH | 9.1 nH | +/-0.182 nH | 15.25 nH |
+| Ls | 1.2 nH | 1.2 nH | +/-0.1 nH | not in Eq. 13 |
 
-Loss of the network: 0.49 dB at the worse band centre. Worst S11 with the tolerances: -10.88 dB in L2 (fast_cold, 1217.37 MHz) and -10.68 dB in L1 (fast_cold, 1565.19 MHz).
+Loss of the network: 0.49 dB at the worse band centre. Worst S11 with the tolerances: -11.10 dB in L2 (fast_hot, 1217.37 MHz) and -10.95 dB in L1 (fast_cold, 1565.19 MHz).
 
 ![S11 of the step 2 model](gnss_lna_s11.png)
 
@@ -72,20 +92,20 @@ The network of the model, written as R, L, C and a VCCS, simulated by ngspice (s
 
 | band | MHz | Zin model (ohm) | Zin ngspice (ohm) | difference | S11 model (dB) | S11 ngspice (dB) | check |
 |---|---|---|---|---|---|---|---|
-| L2 | 1227.6 | 41.0 - j96.2 | 41.0 - j96.2 | 0.000 % | -21.781 | -21.781 | holds |
-| L1 | 1575.42 | 40.1 - j78.8 | 40.1 - j78.8 | 0.000 % | -23.873 | -23.873 | holds |
+| L2 | 1227.6 | 42.6 - j96.1 | 42.6 - j96.1 | 0.000 % | -22.507 | -22.507 | holds |
+| L1 | 1575.42 | 42.0 - j77.7 | 42.0 - j77.7 | 0.000 % | -27.825 | -27.825 | holds |
 
 ### Prediction for the planted fault halved_ls
 
-Worst S11 of the model with exact part values, with Ls = 1.3 nH and with half of it.
+Worst S11 of the model with exact part values, with Ls = 1.2 nH and with half of it.
 
 | corner | L2, Ls (dB) | L2, Ls / 2 (dB) | L1, Ls (dB) | L1, Ls / 2 (dB) |
 |---|---|---|---|---|
-| tt | -19.37 | -10.92 | -22.70 | -10.19 |
-| slow_cold | -24.99 | -12.65 | -30.41 | -11.08 |
-| slow_hot | -19.65 | -9.53 | -17.07 | -8.31 |
-| fast_cold | -13.80 | -12.86 | -15.59 | -13.49 |
-| fast_hot | -14.66 | -9.29 | -17.44 | -9.43 |
+| tt | -19.89 | -11.13 | -25.77 | -10.55 |
+| slow_cold | -25.43 | -12.96 | -30.41 | -11.34 |
+| slow_hot | -20.42 | -9.76 | -17.40 | -8.55 |
+| fast_cold | -13.98 | -13.07 | -16.22 | -14.19 |
+| fast_hot | -14.79 | -9.36 | -18.70 | -9.81 |
 
 ## Step 2 against the schematic
 
@@ -93,16 +113,16 @@ The sparam testbench and a port on rfin, run on the block's schematic at every c
 
 | corner | band | worst S11 model (dB) | worst S11 schematic (dB) | difference (dB) | Zin model (ohm) | Zin schematic (ohm) | NF schematic (dB) | check |
 |---|---|---|---|---|---|---|---|---|
-| tt | L2 | -9.60 | -9.63 | +0.03 | 73.7 - j119.2 | 73.3 - j117.4 | 1.42 | holds |
-| tt | L1 | -11.39 | -11.46 | +0.07 | 73.1 - j94.0 | 72.7 - j92.5 | 1.43 | holds |
-| slow_cold | L2 | -10.26 | -10.32 | +0.07 | 80.4 - j108.5 | 79.8 - j106.6 | 1.12 | holds |
-| slow_cold | L1 | -11.17 | -11.28 | +0.11 | 80.0 - j86.5 | 79.3 - j84.8 | 1.14 | holds |
-| slow_hot | L2 | -13.11 | -13.36 | +0.26 | 59.3 - j107.3 | 58.3 - j105.4 | 1.81 | holds |
-| slow_hot | L1 | -16.59 | -17.12 | +0.52 | 58.6 - j83.2 | 57.6 - j81.6 | 1.86 | over 0.5 dB |
-| fast_cold | L2 | -7.08 | -7.10 | +0.01 | 97.9 - j132.7 | 96.8 - j130.9 | 1.07 | holds |
-| fast_cold | L1 | -7.95 | -8.02 | +0.06 | 96.9 - j107.7 | 95.7 - j105.9 | 1.04 | holds |
-| fast_hot | L2 | -8.12 | -8.09 | -0.04 | 70.1 - j131.7 | 70.2 - j130.3 | 1.69 | holds |
-| fast_hot | L1 | -10.36 | -10.32 | -0.03 | 69.4 - j103.4 | 69.4 - j102.2 | 1.68 | holds |
+| tt | L2 | -10.02 | -10.04 | +0.03 | 68.4 - j118.6 | 68.1 - j116.9 | 1.39 | holds |
+| tt | L1 | -12.25 | -12.32 | +0.06 | 67.8 - j93.2 | 67.5 - j91.8 | 1.39 | holds |
+| slow_cold | L2 | -11.03 | -11.10 | +0.07 | 74.7 - j107.7 | 74.1 - j105.9 | 1.10 | holds |
+| slow_cold | L1 | -12.24 | -12.36 | +0.11 | 74.2 - j85.4 | 73.7 - j83.8 | 1.10 | holds |
+| slow_hot | L2 | -13.58 | -13.82 | +0.24 | 55.1 - j107.1 | 54.3 - j105.3 | 1.78 | holds |
+| slow_hot | L1 | -18.21 | -18.78 | +0.58 | 54.4 - j82.9 | 53.6 - j81.4 | 1.82 | over 0.5 dB |
+| fast_cold | L2 | -7.46 | -7.47 | +0.00 | 90.9 - j131.4 | 90.1 - j129.6 | 1.05 | holds |
+| fast_cold | L1 | -8.54 | -8.59 | +0.05 | 90.0 - j105.9 | 89.1 - j104.1 | 1.01 | holds |
+| fast_hot | L2 | -8.25 | -8.21 | -0.04 | 65.2 - j131.3 | 65.3 - j129.9 | 1.66 | holds |
+| fast_hot | L1 | -10.82 | -10.78 | -0.04 | 64.4 - j102.8 | 64.5 - j101.6 | 1.64 | holds |
 
 ## Steps 3 to 5: balance, load capacitor and feedforward
 
@@ -112,8 +132,8 @@ Cc, CL and CF2 are drawn 12, 10 and 4 um wide, and the steps set their lengths. 
 
 | band | P | P in phase | Cc, step 3 | Cc, published Eq. 5 |
 |---|---|---|---|---|
-| L2 | 0.064 | 0.051 | 148 fF | -56.8 fF |
-| L1 | 0.070 | 0.050 | 148.6 fF | -56.6 fF |
+| L2 | 0.062 | 0.052 | 148.2 fF | -56.8 fF |
+| L1 | 0.067 | 0.050 | 148.6 fF | -56.7 fF |
 
 Cc is drawn for the mean of the two bands, 8.15 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
 
@@ -123,18 +143,18 @@ Section 2.3.1 adds CL to cut the share Cc / (Cgs2 + Cc) of Q1's noise that reach
 
 | CL length (um) | Cc length (um) | worst NF (dB) | least gain (dB) |  |
 |---|---|---|---|---|
-| 4 | 8.15 | 2.074 | 24.45 | chosen |
-| 7.25 | 8.85 | 2.075 | 24.43 |  |
-| 10.55 | 9.55 | 2.079 | 24.41 |  |
-| 13.8 | 10.2 | 2.087 | 24.39 |  |
-| 17.1 | 10.9 | 2.095 | 24.37 |  |
-| 20.35 | 11.6 | 2.103 | 24.36 |  |
-| 23.65 | 12.3 | 2.113 | 24.34 |  |
-| 26.9 | 13 | 2.122 | 24.33 |  |
-| 30.2 | 13.7 | 2.131 | 24.31 |  |
-| 33.45 | 14.35 | 2.142 | 24.29 |  |
-| 36.75 | 15.05 | 2.152 | 24.27 |  |
-| 40 | 15.75 | 2.161 | 24.26 |  |
+| 4 | 8.15 | 1.984 | 24.73 | chosen |
+| 7.25 | 8.85 | 1.985 | 24.71 |  |
+| 10.55 | 9.55 | 1.990 | 24.69 |  |
+| 13.8 | 10.2 | 1.997 | 24.66 |  |
+| 17.1 | 10.9 | 2.005 | 24.64 |  |
+| 20.35 | 11.6 | 2.014 | 24.63 |  |
+| 23.65 | 12.3 | 2.023 | 24.61 |  |
+| 26.9 | 12.95 | 2.033 | 24.58 |  |
+| 30.2 | 13.65 | 2.042 | 24.57 |  |
+| 33.45 | 14.35 | 2.052 | 24.55 |  |
+| 36.75 | 15.05 | 2.061 | 24.53 |  |
+| 40 | 15.7 | 2.071 | 24.51 |  |
 
 ### Step 5: feedforward gain
 
@@ -142,25 +162,27 @@ Q1's collector noise reaches Q2's base through Cc from X, and reaches Q1's base 
 
 | band | Af that cancels | Af of the design | phase apart | Q1 noise at Q2's base removed |
 |---|---|---|---|---|
-| L2 | 1.034 at -176 deg | 0.041 at 168 deg | 16 deg | +3.8 % |
-| L1 | 0.856 at -160 deg | 0.041 at 168 deg | 32 deg | +3.9 % |
+| L2 | 1.032 at 176 deg | 0.043 at 166 deg | 9 deg | +4.0 % |
+| L1 | 0.849 at -167 deg | 0.042 at 166 deg | 27 deg | +4.3 % |
 
 The feedforward reaches Q2's base through CF2 at a phase apart from the cancelling one, so even at the cancelling magnitude the sine of that angle of Q1's noise stays at Q2's base.
 
-| CF2 length (um) | Cc length (um) | Af | worst NF (dB) | least gain (dB) |  |
-|---|---|---|---|---|---|
-| 4 | 8.15 | 0.041 | 2.074 | 24.45 | chosen |
-| 7.25 | 7.9 | 0.076 | 2.109 | 24.43 |  |
-| 10.55 | 7.6 | 0.107 | 2.180 | 24.41 |  |
-| 13.8 | 7.3 | 0.135 | 2.269 | 24.40 |  |
-| 17.1 | 7 | 0.160 | 2.367 | 24.39 |  |
-| 20.35 | 6.75 | 0.183 | 2.461 | 24.39 |  |
-| 23.65 | 6.5 | 0.202 | 2.554 | 24.39 |  |
-| 26.9 | 6.25 | 0.220 | 2.643 | 24.39 |  |
-| 30.2 | 6.05 | 0.235 | 2.724 | 24.39 |  |
-| 33.45 | 5.85 | 0.249 | 2.799 | 24.39 |  |
-| 36.75 | 5.7 | 0.261 | 2.865 | 24.40 |  |
-| 40 | 5.55 | 0.272 | 2.927 | 24.40 |  |
+The search ends at the first CF2 whose P, the larger of the two band centres', passes 0.6, because a larger P leaves Cc too little of the balance to carry (design review finding 15).
+
+| CF2 length (um) | Cc length (um) | Af | P | worst NF (dB) | least gain (dB) |  |
+|---|---|---|---|---|---|---|
+| 4 | 8.15 | 0.043 | 0.067 | 1.984 | 24.73 | chosen |
+| 7.25 | 7.9 | 0.077 | 0.115 | 2.019 | 24.71 |  |
+| 10.55 | 7.65 | 0.108 | 0.159 | 2.087 | 24.70 |  |
+| 13.8 | 7.35 | 0.136 | 0.197 | 2.173 | 24.68 |  |
+| 17.1 | 7.05 | 0.161 | 0.230 | 2.268 | 24.67 |  |
+| 20.35 | 6.8 | 0.183 | 0.259 | 2.360 | 24.67 |  |
+| 23.65 | 6.6 | 0.203 | 0.284 | 2.446 | 24.68 |  |
+| 26.9 | 6.35 | 0.221 | 0.306 | 2.533 | 24.67 |  |
+| 30.2 | 6.2 | 0.236 | 0.328 | 2.605 | 24.69 |  |
+| 33.45 | 6 | 0.250 | 0.347 | 2.679 | 24.68 |  |
+| 36.75 | 5.85 | 0.262 | 0.365 | 2.742 | 24.69 |  |
+| 40 | 5.75 | 0.273 | 0.381 | 2.795 | 24.70 |  |
 
 Steps 3 to 5 settled after 2 passes.
 
@@ -170,16 +192,16 @@ The published Eq. 20 sums channel and induced gate noise of MOSFETs, which the H
 
 | corner | band | gain (dB) | NF (dB) | NF without feedforward (dB) | outp over outn (dB) |
 |---|---|---|---|---|---|
-| tt | L2 | 27.99 | 1.354 | 1.375 | +0.01 |
-| tt | L1 | 25.77 | 1.511 | 1.535 | -0.02 |
-| slow_cold | L2 | 29.63 | 1.051 | 1.068 | +1.01 |
-| slow_cold | L1 | 27.37 | 1.179 | 1.198 | +1.00 |
-| slow_hot | L2 | 26.90 | 1.813 | 1.846 | -0.55 |
-| slow_hot | L1 | 24.66 | 2.074 | 2.112 | -0.59 |
-| fast_cold | L2 | 29.32 | 0.961 | 0.971 | +0.94 |
-| fast_cold | L1 | 27.12 | 1.031 | 1.042 | +0.93 |
-| fast_hot | L2 | 26.61 | 1.602 | 1.624 | -0.75 |
-| fast_hot | L1 | 24.45 | 1.774 | 1.799 | -0.78 |
+| tt | L2 | 28.23 | 1.325 | 1.343 | +0.08 |
+| tt | L1 | 26.07 | 1.452 | 1.471 | +0.09 |
+| slow_cold | L2 | 29.88 | 1.025 | 1.039 | +1.08 |
+| slow_cold | L1 | 27.67 | 1.130 | 1.145 | +1.10 |
+| slow_hot | L2 | 27.17 | 1.762 | 1.791 | -0.48 |
+| slow_hot | L1 | 24.98 | 1.984 | 2.017 | -0.48 |
+| fast_cold | L2 | 29.51 | 0.948 | 0.956 | +1.00 |
+| fast_cold | L1 | 27.38 | 0.998 | 1.006 | +1.02 |
+| fast_hot | L2 | 26.81 | 1.574 | 1.593 | -0.68 |
+| fast_hot | L1 | 24.73 | 1.710 | 1.731 | -0.67 |
 
 ## Step 5's estimates against ngspice
 
@@ -187,16 +209,16 @@ The block model without the layout's net capacitances, against the schematic: ga
 
 | corner | feedforward | band | gain model (dB) | gain ac (dB) | NF model (dB) | NF .noise (dB) | NF sp, worst in band (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | with | L2 | 28.60 | 28.62 | 1.330 | 1.375 | 1.421 |
-| tt | with | L1 | 26.57 | 26.58 | 1.362 | 1.406 | 1.428 |
-| tt | without | L2 | 28.53 | 28.56 | 1.345 | 1.387 | 1.433 |
-| tt | without | L1 | 26.51 | 26.53 | 1.372 | 1.417 | 1.439 |
-| slow_hot | with | L2 | 27.80 | 27.54 | 1.700 | 1.751 | 1.806 |
-| slow_hot | with | L1 | 25.74 | 25.46 | 1.784 | 1.843 | 1.865 |
-| slow_hot | without | L2 | 27.72 | 27.46 | 1.724 | 1.774 | 1.829 |
-| slow_hot | without | L1 | 25.66 | 25.40 | 1.805 | 1.865 | 1.888 |
+| tt | with | L2 | 28.95 | 28.97 | 1.303 | 1.347 | 1.393 |
+| tt | with | L1 | 26.94 | 26.95 | 1.324 | 1.369 | 1.391 |
+| tt | without | L2 | 28.88 | 28.91 | 1.318 | 1.360 | 1.406 |
+| tt | without | L1 | 26.87 | 26.90 | 1.336 | 1.381 | 1.403 |
+| slow_hot | with | L2 | 28.11 | 27.84 | 1.669 | 1.721 | 1.776 |
+| slow_hot | with | L1 | 26.06 | 25.78 | 1.741 | 1.801 | 1.824 |
+| slow_hot | without | L2 | 28.02 | 27.77 | 1.693 | 1.744 | 1.799 |
+| slow_hot | without | L1 | 25.98 | 25.71 | 1.763 | 1.825 | 1.848 |
 
-The published Eq. 21 gives L2 49.3 dB, L1 46.2 dB at tt with the same values.
+The published Eq. 21 gives L2 49.0 dB, L1 45.9 dB at tt with the same values.
 
 ## Balance check
 
@@ -204,9 +226,9 @@ Cc swept on the schematic at the nominal corner, at the design's feedforward and
 
 | feedforward | band | P | Cc, step 3 (fF) | Cc, schematic (fF) | difference | check |
 |---|---|---|---|---|---|---|
-| design | L2 | 0.08 | 124.7 | 124.5 | +0.1 % | holds |
-| design | L1 | 0.08 | 125 | 124.5 | +0.4 % | holds |
-| weak | L2 | 0.45 | 79.97 | 80.51 | -0.7 % | holds |
-| weak | L1 | 0.45 | 77.06 | 77.12 | -0.1 % | holds |
-| strong | L2 | 0.72 | 44.17 | 43.73 | +1.0 % | holds |
-| strong | L1 | 0.64 | 50.27 | 49.62 | +1.3 % | holds |
+| design | L2 | 0.07 | 124.7 | 124.5 | +0.1 % | holds |
+| design | L1 | 0.08 | 125 | 124.6 | +0.3 % | holds |
+| weak | L2 | 0.44 | 82.01 | 82.48 | -0.6 % | holds |
+| weak | L1 | 0.43 | 79.69 | 79.69 | -0.0 % | holds |
+| strong | L2 | 0.70 | 48.4 | 47.76 | +1.3 % | holds |
+| strong | L1 | 0.62 | 54.76 | 54.19 | +1.0 % | holds |
