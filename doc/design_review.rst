@@ -423,19 +423,22 @@ below is ``make signoff`` at commit 3d4f543, whose figures are given in
        orders, and the search against a bound just above and just under the
        design's own P. The report gives P at every CF2 it tried
        (``doc/scry/gnss_lna.md``).
-     - Covered for P. The chosen CF2 (4 um) gives P 0.071 and the longest
-       tried (40 um) 0.41, so the bound does not bind. Q2's current is the
-       design file's bias, which step 5 does not move. The ip3 bench at
-       slow_cold reads -12.05 dBm in L2 in the sign-off, a miss that comes
-       from the board (finding 18), not from the feedforward. The phase of
-       the feedforward path is not mended.
+     - Covered for P. With Q1 at eight units (``make size`` at commit
+       cc9b3ef) the chosen CF2 (4 um) gives P 0.067 and the longest tried
+       (40 um) 0.38, so the bound does not bind. Q2's current is the design
+       file's bias, which step 5 does not move, and the ip3 bench at
+       slow_cold reads -11.56 dBm in L2 in the sign-off of that commit. The
+       phase of the feedforward path is not mended.
    * - 16
      - More Q1 units at the same current break the shared bias.
      - The supply and ip3 benches at every corner after extraction
        (``make signoff``).
-     - To be covered by the attempts of ``doc/nf_closure.rst`` (more Q1
-       units). Q1 keeps four units here, and the sign-off gives idd
-       5.52 mA at fast_hot.
+     - Covered by attempt 1 of ``doc/nf_closure.rst``, which scales the
+       replica, Q2 and QT with Q1's eight units so that every mirror ratio
+       stays exact. ``make signoff`` at commit cc9b3ef gives idd 5.514 mA at
+       fast_hot and iip3_l2 -11.56 dBm at slow_cold. The screened variants
+       of six Q1 units, whose Q2 ratio cannot stay exact, are recorded
+       there too.
    * - 17
      - The DC block cannot simply shrink, turn or leave.
      - The ip3 bench at slow_cold, the supply bench, and step 2's tolerance
@@ -452,15 +455,18 @@ below is ``make signoff`` at commit 3d4f543, whose figures are given in
        the committed file equal to one written from its own extraction, and
        the sizes equal to a sizing from it. ``tests/test_parasitics.py``
        tests the command and the models' couplings.
-     - Covered for the net capacitances. The file settled in two passes, and
-       the sign-off's rebuilt items pass. The refitted board (Ls 1.2 nH) holds
-       S11 at -15.93 dB (L2, fast_cold) and -14.16 dB (L1, slow_hot), and
-       misses iip3_l2 by 0.05 dB, because step 2 does not judge IIP3. The S11
-       model is not mended corner by corner: the report flags slow_hot in L1
-       at +0.52 dB against the schematic.
+     - Covered for the net capacitances. With Q1 at eight units the file
+       settled in three passes, and the sign-off's rebuilt items pass at
+       commit cc9b3ef. The refitted board (Ls 1.2 nH, L2 9.1 nH) holds S11 at
+       -14.04 dB (L2, fast_hot) and -15.59 dB (L1, slow_hot) and iip3_l2 at
+       -11.56 dBm. Step 2 does not judge IIP3, so a board of smaller Ls can
+       still cost IIP3, as the refit of four Q1 units did (-12.05 dBm). The
+       report flags slow_hot in L1 at +0.58 dB of the S11 model against the
+       schematic.
    * - 19
      - Schematic screening cannot see layout levers.
      - Every candidate for nf_l1 runs ``make signoff`` after extraction with
        its wiring.
-     - To be covered by the attempts of ``doc/nf_closure.rst``. The refit of
-       this change ran the whole sign-off after extraction.
+     - Covered by the attempts of ``doc/nf_closure.rst``: attempt 1 and its
+       refit ran ``make signoff`` after extraction with the wiring, and each
+       screened variant that was dropped says whether it was extracted.

@@ -80,36 +80,14 @@ rppd's least length). ``make variants`` builds each in a copy under
 drc,lvs`` there, with at most the free cores at once (``JOBS=N`` sets fewer),
 and writes ``build/variants/summary.md``. It is not part of CI.
 
-The last run over the whole list was made with Q1 at four units and Q2 at
-five, on the 68 changes of that time (``make variants JOBS=2``, 7 min 57 s).
-It left 66 variants clean and 2 not:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 22 58
-
-   * - Variant
-     - Change
-     - First error
-   * - q1_units_3
-     - Q1 from four to three units
-     - Not built. Three Q1 and five Q2 units have no common centroid in one
-       row, because both counts are odd, and the row generator refuses them.
-   * - q1_units_5
-     - Q1 from four to five units
-     - Not built, for the same reason with five and five.
-
-These two stand in ``signoff/pending`` as rows ``scry:layout_sizes:*``,
-which name variants that the list no longer holds. The
-66 GDS files that the run built have no violation of ``layout/lu_b.py`` or
-``layout/wide_space.py`` either, each run on them once after the list.
-
-Q1 now has eight units and Q2 ten, so the Q1 variants are seven and nine
-units, which the row generator draws. The twelve HBT variants of today's list
-(Q1 at 7 and 9 units, Q2 at 1, 3, 4, 6, 9 and 11, the replica at 3 and 5
-emitters and QT at 7 and 9) were run alone through ``python -m scry.variants``
-with ``--jobs 1`` on the sizes of commit bff448f (3 min 8 s), and all twelve
-passed DRC and LVS. The whole list of 74 has not been run on these sizes.
+The last run over the whole list was made on the sizes of commit cc9b3ef,
+with Q1 at eight units and Q2 at ten (``make variants JOBS=4``, 8 min 34 s).
+All 74 variants were clean in DRC and LVS. The Q1 variants are seven and nine
+units, which the row generator draws beside ten Q2 units. Q1 at three and
+five units beside five Q2 units, on the list of the four-unit design, had no
+common centroid in one row, because both counts were odd, and the row
+generator refused them. The rule scripts ``layout/lu_b.py`` and
+``layout/wide_space.py`` were not run on the variants' GDS files of this run.
 
 Three variants failed on the layout of the first cut and are clean now:
 

@@ -248,6 +248,139 @@ with four units), so the mismatch rows read about twice their former worst.
 The phase imbalance grows to 4.39 deg in L1 at slow_hot, close to its 5 deg.
 The cause of the phase error has not been studied.
 
+The kept design, refitted by the command
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 1 was then refitted by ``make parasitics`` in place of the hand
+refit. The command places each coupling between the two nets it joins
+(``doc/sizing.rst``, Net capacitances of the layout), where the hand refit
+had counted each one to ground at both ends. ``make size`` and ``make
+parasitics`` settled in three passes: the second pass moved Cc from 8.3 to
+8.15 um, CL from 7.25 to 4 um and L2 from 10 to 9.1 nH, and the third changed
+nothing. The board is L1 0.5 nH, C1 27 pF, L2 9.1 nH and Ls 1.2 nH, Cex
+21.05 x 21.05 um, Cc 12 x 8.15, CL 10 x 4 and CF2 4 x 4 um.
+
+``make signoff`` at commit cc9b3ef ends in ``SIGNOFF PASS``, with every
+row after extraction with the wiring:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Limit
+     - Worst figure
+   * - nf_l1, nf_l2
+     - 2.5 dB
+     - 2.235, 2.011 dB, slow_hot
+   * - iip3_l2, iip3_l1
+     - -12 dBm
+     - -11.56, -9.77 dBm, slow_cold
+   * - s11_l2, s11_l1
+     - -10 dB
+     - -14.04 dB (fast_hot), -15.59 dB (slow_hot)
+   * - gain_l2, gain_l1
+     - 14 dB
+     - 26.66, 24.53 dB, slow_hot
+   * - idd
+     - 6 mA
+     - 5.514 mA, fast_hot
+   * - vce_q1, vce_q2
+     - 0.3 V
+     - 0.383, 0.365 V, slow_cold
+   * - nmos_headroom
+     - 0.05 V
+     - 0.1615 V, fast_hot
+   * - k, mu (least)
+     - 1
+     - 26.8 (fast_hot), 1.248 (slow_cold)
+
+The stretch rows read 1.92 and 1.96 dB of amplitude imbalance at fast_cold,
+2.48 and 4.48 deg of phase imbalance at slow_hot, 1.03 and 1.06 dB in the
+worst of 30 mismatch samples, and a notch of 3.88 dB. They stand in the
+pending list.
+
+The contribution bench on the wired netlist of cc9b3ef splits the noise at
+slow_hot in L1 (NF 2.226 dB at the band centre, referred to 290 K) and the
+IM3 at slow_cold in L2 (the ip3 bench's high level, -35 dBm a tone, IM3 at
+1220 MHz)::
+
+    build/venv/bin/python -m scry.contrib noise --netlist build/gnss_lna/gnss_lna_wired.spice --corner slow_hot --band l1
+    build/venv/bin/python -m scry.contrib im3 --netlist build/gnss_lna/gnss_lna_wired.spice --corner slow_cold --band l2 --level high
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Noise source
+     - Share of the output noise (%)
+     - Power over the source's
+   * - Source (50 ohm)
+     - 64.85
+     - 1
+   * - Q1 (eight units)
+     - 11.31
+     - 0.174
+   * - Q2 (ten units)
+     - 5.83
+     - 0.090
+   * - Board losses (L1, C1, L2, Ls)
+     - 6.57
+     - 0.101
+   * - Extracted wiring
+     - 2.90
+     - 0.045
+   * - Loads RL1, RL2
+     - 3.85
+     - 0.059
+   * - RB1 and RB2
+     - 2.10
+     - 0.032
+   * - Cascodes M3, M4
+     - 1.45
+     - 0.022
+   * - Feedforward (Mf, RD, RF, RGF, QT)
+     - 1.07
+     - 0.016
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Device
+     - IM3 at the output (uV)
+     - Phase (deg)
+     - Share (%)
+   * - Q1
+     - 130.5
+     - 67.8
+     - 6.5
+   * - Q2
+     - 438.4
+     - -5.5
+     - 57.3
+   * - M3
+     - 124.8
+     - -22.1
+     - 15.2
+   * - M4
+     - 163.9
+     - -10.0
+     - 21.2
+   * - Mf
+     - 2.0
+     - -128.3
+     - -0.2
+   * - Total
+     - 761.0
+     -
+     - 100
+
+Q2 still makes most of the IM3, as it did with four Q1 units (65.7 % on the
+wired netlist of commit 7662327), and the cascodes take a larger share now
+that CL has fallen to 4 um and X swings further (42.4 mV at f1 against
+40.4 mV).
+
 Screened variants
 ~~~~~~~~~~~~~~~~~
 

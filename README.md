@@ -92,8 +92,8 @@ differs from the one written from its own extraction.
 The layout places every group from the sizes (`doc/layout.rst`). `make
 variants` builds 74 single-size changes of the committed sizes, each in its own
 copy under `build/variants/`, and runs the kit's DRC and LVS on each. Its last
-whole run, on the 68 changes of an earlier list, took 8 minutes with 2 jobs,
-and it is not part of CI. `make spec-variants` sizes ten
+whole run, at commit cc9b3ef, took 9 minutes with 4 jobs, and it is not part
+of CI. `make spec-variants` sizes ten
 band and board variants of the specification and holds Scry's predictions
 against the testbenches (`doc/spec_variants.rst`). Its run with `JOBS=4` at
 commit 44352d6 took 3 minutes, and it is not part of CI either.
