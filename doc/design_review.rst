@@ -443,9 +443,13 @@ below is ``make signoff`` at commit 3d4f543, whose figures are given in
      - The DC block cannot simply shrink, turn or leave.
      - The ip3 bench at slow_cold, the supply bench, and step 2's tolerance
        extremes.
-     - To be covered by the attempts of ``doc/nf_closure.rst`` (off-chip DC
-       block). Cin stays on chip (four 70 x 70 um units), and step 2 has no
-       DC block among its parts yet.
+     - Covered by attempt 2 of ``doc/nf_closure.rst``, which put a 30 pF
+       DC block (+/-0.6 pF) on the board ahead of the resonator, entered it
+       in step 2 at its tolerance extremes and timed the ip3 bench's settling
+       again (600 ns in place of 200 ns) in its own copy. After extraction
+       nf_l1 fell to 2.675 dB, but iip3_l2 read -13.05 dBm at slow_cold, so
+       the attempt was dropped and not merged. Cin stays on chip (four
+       70 x 70 um units), and step 2 has no DC block among its parts.
    * - 18
      - A board fitted to one extraction is detuned by the next.
      - ``make parasitics`` (``python -m scry.parasitics``) writes

@@ -447,3 +447,239 @@ with Ls 1.2 nH and L2 10 nH in place of Scry's 1.4 and 11 nH read nf_l1 2.211
 dB and iip3_l2 -11.77 dBm, against 2.331 dB and -11.20 dBm on Scry's board,
 so a board move explains about 0.12 dB of the 0.36 dB that six Q1 units
 gained on the schematic.
+
+2: DC block on the board, with Q1 at four units (dropped)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 2 ran beside attempt 1, on the design of four Q1 units that attempt
+1 started from, so its figures compare with four units and not with the kept
+design. It was judged before attempt 1 was kept and refitted.
+
+The on-chip DC block Cin (four cap_cmim units of 70 x 70 um, about 29.5 pF)
+leaves the chip, so that its bottom plate no longer loads rfin. The pin rfin
+becomes Q1's base, and the board gains the DC block Cdc in series from the
+source, ahead of the L1, C1 resonator, where L1 and L2 cannot carry the
+source's DC to the base. Scry's step 2 takes Cdc as the least purchasable
+capacitor of 30 pF or more (finding 17), which is 30 pF +/-0.6 pF, and
+judges S11 at its tolerance extremes with the other parts.
+The block's ports and symbol did not change. The layout lost Cin's array and
+is 147 um narrower. A Metal5 and TopMetal1 lead as tall as the base post runs
+from the block's edge to the post.
+
+The net capacitances were refitted by hand from Magic's netlist of this
+layout. rfin, which is now the whole of the former rfin and
+b1, holds 66.7 fF where the two held 204 and 123 fF. The other nets stayed
+within 0.2 fF of their values with Cin (e1 90.6, x 57.2, b2 55.8, y 47.6,
+gf 31.7 fF). The layout of the refitted sizes extracts to within 0.6 fF of
+these. With CT at 1.5 times the optimum, step 2 found no board that holds S11
+on these values for any DC block from 30 to 100 pF. The best reached
+-10.44 dB in L1 at 30 pF against step 2's -10.50 dB, at slow_hot with every
+inductor and capacitor at its upper tolerance and Ls at its lower one. The
+design file therefore takes CT at 1.6 times the optimum, where 1 of 180
+boards holds. The measured wiring from the pin to all four bases joined is
+1.19 ohm, against 1.14 ohm from the old b1 label.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Size
+     - Cin on the chip (0ff8eb9)
+     - DC block on the board
+   * - Board
+     - L1 0.5 nH, C1 27 pF, L2 11 nH, Ls 1.4 nH
+     - Cdc 30 pF, L1 0.6 nH, C1 22 pF, L2 12 nH, Ls 0.9 nH
+   * - Cex
+     - 21.6 x 21.6 um
+     - 22.4 x 22.4 um
+   * - Cc, CL, CF2
+     - 12 x 7.8, 10 x 17.1, 4 x 4 um
+     - 12 x 8.1, 10 x 17.1, 4 x 4 um
+
+The ip3 bench was timed again (``doc/benches.rst``), and it now settles for
+600 ns in place of 200 ns.
+
+The attempt's sources were not merged, and its commits stay in the copy it
+was made in (the h-dcblock clone). The figures come from ``make signoff`` in
+that clone, and for Cin on the chip from ``make signoff`` on commit
+0ff8eb9 in a copy of that clone. Both are after extraction with the wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 29 29
+
+   * - Row
+     - Limit
+     - Cin on the chip
+     - DC block on the board
+   * - nf_l1
+     - 2.5 dB
+     - 2.951 dB, slow_hot
+     - 2.675 dB, slow_hot
+   * - nf_l2
+     - 2.5 dB
+     - 2.474 dB, slow_hot
+     - 2.242 dB, slow_hot
+   * - iip3_l2
+     - -12 dBm
+     - -11.24 dBm, slow_cold
+     - -13.05 dBm, slow_cold
+   * - iip3_l1
+     - -12 dBm
+     - -9.27 dBm, slow_cold
+     - -11.15 dBm, slow_cold
+   * - s11_l2
+     - -10 dB
+     - -13.42 dB, fast_cold
+     - -14.80 dB, fast_cold
+   * - s11_l1
+     - -10 dB
+     - -14.10 dB, slow_hot
+     - -12.56 dB, slow_hot
+   * - gain_l2, gain_l1
+     - 14 dB
+     - 26.40, 24.17 dB, slow_hot
+     - 27.82, 25.50 dB, slow_hot
+   * - idd
+     - 6 mA
+     - 5.518 mA, fast_hot
+     - 5.527 mA, fast_hot
+   * - vce_q1, vce_q2
+     - 0.3 V
+     - 0.385, 0.367 V, slow_cold
+     - 0.390, 0.372 V, slow_cold
+   * - nmos_headroom
+     - 0.05 V
+     - 0.1615 V, fast_hot
+     - 0.1619 V, fast_hot
+   * - k, mu (least)
+     - 1
+     - 56.0 (fast_hot), 1.238 (slow_cold)
+     - 6.07 (fast_cold), 1.238 (slow_cold)
+   * - amp_imbalance (stretch)
+     - 0.5 dB
+     - 1.93, 1.97 dB, fast_cold
+     - 2.14, 2.16 dB, fast_cold
+   * - phase_imbalance (stretch)
+     - 5 deg
+     - 0.86 (slow_cold), 1.51 deg (slow_hot)
+     - 0.74 (slow_hot), 2.34 deg (slow_hot)
+   * - amp_imbalance_mc (stretch)
+     - 0.5 dB
+     - 0.51, 0.53 dB, 3 of 30 over
+     - 0.90, 0.91 dB, 11 of 30 over
+   * - notch (stretch)
+     - 30 dB
+     - 3.58 dB, fast_cold
+     - 4.47 dB, fast_cold
+   * - Area
+     -
+     - 74718 um2
+     - 49855 um2
+
+Where two figures share a cell, the first is L2 and the second L1. The
+sign-off with the DC block on the board ends in ``SIGNOFF FAIL``, because
+iip3_l2 fails and is on no pending row. The four planted faults still fail
+their checks (halved_ls reads -7.88 dB in L1 at slow_hot).
+
+The contribution bench splits the noise at slow_hot in L1 (``build/venv/bin/python
+-m scry.contrib noise --netlist build/gnss_lna/gnss_lna_wired.spice --corner
+slow_hot --band l1``, on the wired netlist of each commit). Each part is its
+noise power over the source's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Cin on the chip
+     - DC block on the board
+   * - NF from the bench
+     - 2.931 dB
+     - 2.671 dB
+   * - All parts
+     - 0.781
+     - 0.688
+   * - Q1
+     - 0.254
+     - 0.222
+   * - Q2
+     - 0.188
+     - 0.141
+   * - Board losses (Cdc, L1, C1, L2, Ls)
+     - 0.111
+     - 0.140
+   * - Extracted wiring
+     - 0.077
+     - 0.062
+   * - Loads RL1, RL2
+     - 0.066
+     - 0.049
+   * - RB1 and RB2
+     - 0.040
+     - 0.036
+
+The DC block's own loss is 0.002 of the source's power. The board's losses
+grow because the new board has a smaller C1 and a larger L2. Every part on
+the chip falls against the source, because the source's noise reaches the
+output with more gain once the pin's capacitance to vss no longer takes a
+share of its current.
+
+The attempt is dropped. nf_l1 falls by 0.28 dB to 2.675 dB, still 0.175 dB
+over its limit, and nf_l2 by 0.23 dB, but iip3_l2 fails by 1.05 dB at
+slow_cold, where it held by 0.76 dB before. The gain at slow_cold rose by
+1.59 dB in L2 and 1.48 dB in L1 (29.03 to 30.62 dB and 26.84 to 28.32 dB in
+the gain bench), and IIP3 fell by 1.81 and 1.88 dB, so the output intercept
+moved by only 0.2 to 0.4 dB. The capacitance that Cin's plate put on the pin
+took a share of the source's current that now reaches Q1, which is what
+lowers the NF, and the same larger swing drives Q1 and Q2 harder. In the
+stretch rows, 11 of the 30 mismatch samples lie over 0.5 dB in place of 3.
+K falls to 6.07 at fast_cold, still far over 1, and the area falls by a
+third.
+
+Screened follow-ups of attempt 2
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A larger CT takes signal swing off Q1's base, so two copies of the attempt
+with CT at 1.8 and 2.0 times the optimum were sized by ``make size`` in their
+own folders on the attempt's refitted net capacitances, built with ``make
+layout wired`` and screened with ``signoff sim signoff/gnss_lna.toml BENCH
+--corner C`` (sparam and noise at slow_hot, supply at fast_hot, ip3 at
+slow_cold). Neither was refitted to its own extraction (e1 rose by 4 and
+6 fF, the other nets moved by 1 fF or less) or signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 12 12 13 13
+
+   * - CT over the optimum
+     - Board
+     - nf_l1 (dB)
+     - nf_l2 (dB)
+     - iip3_l2 (dBm)
+     - iip3_l1 (dBm)
+   * - 1.6 (the attempt)
+     - L1 0.6 nH, C1 22 pF, L2 12 nH, Ls 0.9 nH
+     - 2.675
+     - 2.242
+     - -13.05
+     - -11.15
+   * - 1.8
+     - L1 0.6 nH, C1 22 pF, L2 11 nH, Ls 0.9 nH
+     - 2.830
+     - 2.351
+     - -12.65
+     - -10.78
+   * - 2.0
+     - L1 0.5 nH, C1 27 pF, L2 10 nH, Ls 1.0 nH
+     - 2.995
+     - 2.510
+     - -11.90
+     - -10.11
+
+Both keep Cdc at 30 pF, idd at 5.53 mA and the nMOS headroom at 0.162 V at
+fast_hot. At 2.0 times the optimum iip3_l2 holds again by 0.10 dB, but nf_l1
+reads more than with Cin on the chip and nf_l2 fails by 0.01 dB. Re-running
+steps 2 to 5 on the attempt's own extraction, which the refit already did,
+does not recover iip3_l2 either, so no sizing of Scry's steps was found that
+keeps both the NF and the IIP3.
