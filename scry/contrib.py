@@ -14,6 +14,7 @@ from spicelib import RawRead
 from . import ip3
 from . import spec as speclib
 from . import spice
+from .spice import joined
 from .wiring import read_text as read_named
 
 CELL = "gnss_lna"
@@ -82,17 +83,6 @@ def read_text(path, what):
     return read_named(path, what, ContribError)
 
 
-def joined(text):
-    """Lines with continuation lines joined, each with the number of its first line."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def element(index, number, line, where):
     words = line.split()
     letter = words[0][0].upper()
@@ -111,13 +101,7 @@ def element(index, number, line, where):
 def cell(text, where, name=CELL):
     """The cell's subcircuit in a netlist, with its lines joined."""
     lines = joined(text)
-    start = next((index for index, (_, line) in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)), None)
-    if start is None:
-        raise ContribError(f"{where} is garbled: it defines no subcircuit {name}")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index][1], re.I)), None)
-    if end is None:
-        raise ContribError(f"{where} is garbled: the subcircuit {name} has no .ends")
+    start, end = spice.subcircuit_span(lines, name, where, ContribError)
     ports = [word for word in lines[start][1].split()[2:] if "=" not in word]
     elements = []
     for index in range(start + 1, end):

@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
+
 CELL = "gnss_lna"
 
 # nets that the input-stage and block models hold as nodes
@@ -64,19 +66,8 @@ def cell_lines(text, where, cell=CELL):
     """The numbered lines of the cell's subcircuit with continuation lines joined, and its ports."""
     if not text.strip():
         raise ParasiticsError(f"{where} is empty")
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    start = next((index for index, (_, line) in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
-    if start is None:
-        raise ParasiticsError(f"{where} is garbled: it defines no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index][1], re.I)), None)
-    if end is None:
-        raise ParasiticsError(f"{where} is garbled: the subcircuit {cell} has no .ends")
+    lines = spice.joined(text)
+    start, end = spice.subcircuit_span(lines, cell, where, ParasiticsError)
     ports = [net_of(word) for word in lines[start][1].split()[2:] if "=" not in word]
     return lines[start + 1:end], ports
 

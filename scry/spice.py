@@ -215,3 +215,26 @@ def run_many(decks, root, workers=None):
         first = next(iter(sorted(failures)))
         raise SpiceError(f"{len(failures)} of {len(decks)} runs failed ({', '.join(sorted(failures))}); {first}: {failures[first]}")
     return {key: results[key] for key in decks}
+
+
+def joined(text):
+    """Lines with continuation lines joined, each with the number of its first line."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def subcircuit_span(lines, name, where, error):
+    """The indices of the .subckt line of name and of its .ends among joined lines, or error with a message."""
+    start = next((index for index, (_, line) in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise error(f"{where} is garbled: it defines no subcircuit {name}")
+    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index][1], re.I)), None)
+    if end is None:
+        raise error(f"{where} is garbled: the subcircuit {name} has no .ends")
+    return start, end
