@@ -42,14 +42,17 @@ $(VENV)/interpreter: FORCE
 # size the block from its specification and design file, then report on the schematic of the new sizes
 # The first sizing and its netlists go to CANDIDATE, and the second one writes the block's sizes, facts
 # and report only when the network and balance checks hold, so that a refused sizing leaves them alone.
+# The first sizing takes Q1's bias from the netlists of the committed sizes, because the sized capacitors
+# and board parts move the operating point by no more than Ls's loss resistor does.
 SIZE = $(VENV)/bin/scry size signoff/gnss_lna.limits.toml blocks/gnss_lna/design.toml --command-line "make size"
 SCHEMATIC = --netlist $(BLOCK)/gnss_lna.spice --bench $(BLOCK)/tb_sparam.spice
 CANDIDATE = build/scry/gnss_lna/candidate
 
-size: setup
+size: setup netlist
 	rm -rf $(CANDIDATE) && mkdir -p $(CANDIDATE)
 	[ ! -f blocks/gnss_lna/facts.json ] || cp blocks/gnss_lna/facts.json $(CANDIDATE)/facts.json
-	$(SIZE) --sizes $(CANDIDATE)/sizes.toml --facts $(CANDIDATE)/facts.json --report $(CANDIDATE)/first.md
+	$(SIZE) --sizes $(CANDIDATE)/sizes.toml --facts $(CANDIDATE)/facts.json --report $(CANDIDATE)/first.md \
+		--bias $(BLOCK)/gnss_lna.spice
 	$(MAKE) netlist BLOCK=$(CANDIDATE) SIZES_FILE=$(CANDIDATE)/sizes.toml
 	$(SIZE) --netlist $(CANDIDATE)/gnss_lna.spice --bench $(CANDIDATE)/tb_sparam.spice --report doc/scry/gnss_lna.md
 	$(MAKE) netlist

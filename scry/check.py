@@ -148,6 +148,50 @@ def surroundings(sizes, fc, bands, pad_c, cload):
     ]
 
 
+# the operating point that Q1 and M3 are measured at, by node and instance of the sparam testbench
+BIAS_SAVES = {"x": "v(x1.x)", "e1": "v(e1)", "outn": "v(outn)", "ids": "@n.x1.xm3.nsg13_lv_nmos[ids]"}
+
+# rounding of that operating point, so that the facts cache keys on it and not on its last digits
+BIAS_DIGITS = {"q1_ic": 4, "q1_vce": 3, "cascode_vds": 3}
+
+
+def bias_deck(header, bench, subcircuit):
+    """The sparam testbench with the given block and an operating point in place of its control section."""
+    deck = bench_deck(header, bench, subcircuit)
+    control = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?")
+    if len(control.findall(deck)) != 1:
+        raise CheckError(f"{bench} holds {len(control.findall(deck))} control sections, not one")
+    return control.sub(lambda match: f".save {' '.join(BIAS_SAVES.values())}\n.op\n", deck)
+
+
+def bias_of(traces, corner):
+    """Q1's collector current and VCE, and M3's VDS, from the operating point of one corner."""
+    values = {}
+    for name, key in BIAS_SAVES.items():
+        if key not in traces or not len(traces[key]):
+            raise CheckError(f"the operating point at {corner} gives no {key}")
+        values[name] = float(np.real(traces[key][0]))
+        if not math.isfinite(values[name]):
+            raise CheckError(f"the operating point at {corner} gives {key} = {values[name]}")
+    found = {"q1_ic": values["ids"], "q1_vce": values["x"] - values["e1"], "cascode_vds": values["outn"] - values["x"]}
+    for name, value in found.items():
+        if not value > 0:
+            raise CheckError(f"the operating point at {corner} gives {name} {value:.4g}, so Q1 and M3 are not biased")
+    found["q1_ic"] = float(f"{found['q1_ic']:.{BIAS_DIGITS['q1_ic']}g}")
+    for name in ("q1_vce", "cascode_vds"):
+        found[name] = round(found[name], BIAS_DIGITS[name])
+    return found
+
+
+def schematic_bias(corners, netlist, bench, runs):
+    """{corner name: Q1's collector current and VCE and M3's VDS} at the operating point of the sparam testbench
+    on the schematic."""
+    subcircuit = block_subcircuit(netlist, "gnss_lna")
+    decks = {corner.name: bias_deck(spice.corner_header(corner), bench, subcircuit) for corner in corners}
+    traces = spice.run_many(decks, Path(runs) / "bias")
+    return {corner.name: bias_of(traces[corner.name], corner.name) for corner in corners}
+
+
 def source_and_board(sizes, fc, bands):
     """A 1 V source behind rs and the board network, each part with its R for Q at fc, ending on rfin."""
     w = 2 * math.pi * fc
@@ -160,11 +204,13 @@ def source_and_board(sizes, fc, bands):
 
 
 def zin_deck(corner, header, subcircuit, sizes, fc, bands, pad_c, cload):
-    """The schematic with its pads, Ls and loads, and a port on rfin at one frequency."""
+    """The schematic with its pads, Ls and loads, port 2's 2 Rs across the outputs as the sparam testbench's balun
+    puts it, and a port on rfin at one frequency."""
     return "\n".join([
         f"scry zin of the schematic at {corner}, {fc / 1e6:.2f} MHz",
         header.rstrip("\n"), subcircuit.rstrip("\n"),
         *surroundings(sizes, fc, bands, pad_c, cload),
+        f"RPORT2 outp outn {2 * bands.rs:.9g}",
         port_at_rfin(bands.rs),
         f".sp lin 1 {fc:.9g} {fc:.9g}", ".end"]) + "\n"
 

@@ -51,6 +51,12 @@ def study_parser(prog, description):
     return parser
 
 
+def bias_files(netlist, bench=None):
+    """The block netlist and the sparam testbench whose operating point Q1 and M3 are measured at, the testbench
+    by default the tb_sparam.spice that was netlisted beside the block."""
+    return Path(netlist), Path(bench) if bench else Path(netlist).with_name("tb_sparam.spice")
+
+
 def study_paths(args):
     """The sizes, facts and runs folder of a study, with their defaults beside the design file."""
     folder = Path(args.design).parent
@@ -102,6 +108,14 @@ def size(args):
             raise SpecError(f"{spec.path}: parameter t_ref is {spec.param('t_ref')!r}, not a positive temperature")
         check.block_subcircuit(args.netlist, design.block)
         check.bench_deck("", args.bench, "")
+    bias = None
+    if args.netlist:
+        bias = bias_files(args.bias or args.netlist, None if args.bias else args.bench)
+    elif args.bias:
+        bias = bias_files(args.bias)
+    if bias:
+        check.block_subcircuit(bias[0], design.block)
+        check.bench_deck("", bias[1], "")
     flow.may_write_sizes(sizes_path, spec)
     factslib.Cache(facts_path, spec.corners)
 
@@ -109,7 +123,7 @@ def size(args):
     staged = outputs.stage(targets, runs / "staged")
 
     # steps 1 and 2
-    outcome = flow.size(spec, design, bands, staged.facts, runs)
+    outcome = flow.size(spec, design, bands, staged.facts, runs, bias)
     flow.write_sizes(outcome, staged.sizes)
 
     # second simulation of the same network
@@ -145,7 +159,7 @@ def size(args):
             estimates[corner] = (flow.estimates_without_parasitics(outcome, corner),
                                  check.estimated_against_simulated(outcome.spec, outcome.spec.corner(corner), flat, args.netlist,
                                                                    args.bench, outcome.bands, outcome.design.step2["pad_c"], runs))
-        balances = flow.balance_check(args.spec, args.design, staged.sizes, args.netlist, staged.facts, runs)
+        balances = flow.balance_check(args.spec, args.design, staged.sizes, args.netlist, staged.facts, runs, args.bench)
 
     command = "scry " + " ".join(shlex.quote(word) for word in sys.argv[1:]) if args.command_line is None else args.command_line
     report.write(outcome, points, halved, simulated, estimates, balances, command, staged.report)
@@ -197,6 +211,8 @@ def main(argv=None):
     sizer.add_argument("--report", help="the Markdown report (default: build/scry/BLOCK/report.md)")
     sizer.add_argument("--netlist", help="the block's netlist, to simulate the schematic against the model")
     sizer.add_argument("--bench", help="the sparam testbench deck that goes with the netlist")
+    sizer.add_argument("--bias", help="a block netlist, with tb_sparam.spice beside it, whose operating point Q1 and M3 "
+                                      "are measured at (default: --netlist and --bench; without either, the design file's bias)")
     sizer.add_argument("--refused", help="where sizes that a check refuses are kept (default: build/scry/BLOCK/refused)")
     sizer.add_argument("--summary", help="write the result and the model's predictions for the schematic here, as JSON")
     sizer.add_argument("--command-line", help=argparse.SUPPRESS)

@@ -190,13 +190,13 @@ def nmos_facts(traces, ids, vds):
     return {name: _rounded(number) for name, number in sorted(facts.items())}
 
 
-def hbt_ac_deck(corner, nx, vbe, vce, freq, rb, gm, cmu, cbx):
+def hbt_ac_deck(corner, nx, vbe, vce, freq, rb, re, gm, cmu, cbx):
     """One npn13G2 held at the vbe of its operating point, emitter grounded and collector shorted for AC."""
     # name the reader's inputs in the deck, so that the cache measures again when they change
     return "\n".join([
         f"npn13G2 Nx={nx} vbe={vbe:.7g} V vce={vce:g} V, y parameters at {freq / 1e6:g} MHz, at {corner.name} "
         f"({corner.process}, hbt {corner.hbt}, {corner.temp:g} C)",
-        f"* Cpi read with rb={_value(rb)} gm={_value(gm)} cmu={_value(cmu)} cbx={_value(cbx)}",
+        f"* Cpi read with rb={_value(rb)} re={_value(re)} gm={_value(gm)} cmu={_value(cmu)} cbx={_value(cbx)}",
         spice.corner_header(corner).rstrip("\n"),
         f"XQ c b 0 0 npn13G2 Nx={nx}",
         f"Vc c 0 dc {_value(vce)} ac 0",
@@ -207,12 +207,30 @@ def hbt_ac_deck(corner, nx, vbe, vce, freq, rb, gm, cmu, cbx):
     ]) + "\n"
 
 
-def hbt_ac_facts(traces, freq, rb, gm, cmu, cbx):
+def intrinsic_cpi(y11, omega, rb, re, gm, cmu, cbx):
+    """Cpi that gives the emitter-grounded device its input admittance y11, with the collector at AC ground.
+
+    Cbx and rb are taken off at the outer base and Cmu at the inner one. What remains is the pi branch
+    behind re, whose emitter current gm lifts the inner emitter, so y_pi = y (1 + re gm) / (1 - re y).
+    """
+    outer = y11 - 1j * omega * cbx
+    if outer == 0:
+        raise FactsError("the device's input admittance is all Cbx, which leaves no Cpi to read")
+    inner = 1 / outer - rb
+    if inner == 0:
+        raise FactsError(f"the device's input impedance is rb ({rb:.4g} ohm) alone, which leaves no Cpi to read")
+    branch = 1 / inner - 1j * omega * cmu
+    return (branch * (1 + re * gm) / (1 - re * branch)).imag / omega
+
+
+def hbt_ac_facts(traces, freq, rb, re, gm, cmu, cbx):
     """Cpi that the device shows at freq, and fT from its current gain.
 
     The VBIC operating point gives cbe without the charge that the base-collector voltage moves, so its
-    Cpi reads low at RF. The current gain h21 = y21 / y11 of the emitter-grounded device is about
-    gm / (gpi + jw (Cpi + Cmu + Cbx)), which gives Cpi with gm, Cmu and Cbx from the operating point.
+    Cpi reads low at RF. The input admittance y11 of the emitter-grounded device gives Cpi with rb, re, gm,
+    Cmu and Cbx from the operating point. Cpi is not read from the current gain h21 = y21 / y11 as
+    gm / (gpi + jw (Cpi + Cmu + Cbx)), because that form leaves out the current of Cmu and Cbx that re feeds
+    back, which made y11 of the model 3 to 8 % high. The current gain gives fT only.
     """
     for name in ("i(vb)", "i(vc)"):
         if name not in traces or not len(traces[name]):
@@ -221,9 +239,9 @@ def hbt_ac_facts(traces, freq, rb, gm, cmu, cbx):
     if y21 == 0:
         raise FactsError("the device has no current gain")
     omega = 2 * math.pi * freq
-    facts = {"cpi": (gm * y11 / y21).imag / omega - cmu - cbx, "ft": abs(y21 / y11) * freq}
+    facts = {"cpi": intrinsic_cpi(y11, omega, rb, re, gm, cmu, cbx), "ft": abs(y21 / y11) * freq}
     if facts["cpi"] <= 0:
-        raise FactsError(f"the current gain gives a Cpi of {facts['cpi']:.3g} F")
+        raise FactsError(f"the input admittance gives a Cpi of {facts['cpi']:.3g} F")
     return {name: _rounded(number) for name, number in sorted(facts.items())}
 
 
@@ -263,8 +281,8 @@ DEVICES = {
     "hbt": Device(hbt_deck, hbt_facts, ("nx", "ic", "vce"), ("ic", "vce")),
     "nmos": Device(nmos_deck, nmos_facts, ("w", "l", "ng", "ids", "vds", "vsb"), ("ids", "vds")),
     "passive": Device(passive_deck, passive_facts, ("instance", "va", "freq"), ("freq",)),
-    "hbt_ac": Device(hbt_ac_deck, hbt_ac_facts, ("nx", "vbe", "vce", "freq", "rb", "gm", "cmu", "cbx"),
-                     ("freq", "rb", "gm", "cmu", "cbx")),
+    "hbt_ac": Device(hbt_ac_deck, hbt_ac_facts, ("nx", "vbe", "vce", "freq", "rb", "re", "gm", "cmu", "cbx"),
+                     ("freq", "rb", "re", "gm", "cmu", "cbx")),
 }
 
 

@@ -88,7 +88,7 @@ def cmim_model(found):
 
 
 # nodes of the input-stage model, each with the capacitance that carries its net's share to ground
-STAGE_NODES = {"rfin": "c_rfin", "b1": "c_b1", "e1": "c_e1", "x": "c_x", "b2": "c_b2", "gf": "c_gate"}
+STAGE_NODES = {"rfin": "c_rfin", "b1": "c_b1", "e1": "c_e1", "x": "c_x", "b2": "c_b2", "gf": "c_gate", "outn": "c_drain"}
 
 
 def stage_parasitics(design):
@@ -107,8 +107,8 @@ def stage_parasitics(design):
     return ground, tuple(couplings)
 
 
-def stage(design, sizes, found, cex_side):
-    """The input-stage model of one corner from its facts."""
+def stage(design, sizes, found, cex_side, cload, rs):
+    """The input-stage model of one corner from its facts, with port 2's 2 rs across balanced outputs."""
     hbt = sizes["hbt"]
     q1, q2, m3, m4, mf = (found[name] for name in ("q1", "q2", "m3", "m4", "mf"))
     cmim = cmim_model(found)
@@ -128,7 +128,8 @@ def stage(design, sizes, found, cex_side):
     return Stage(
         gm=units1 * q1["gm"], cpi=units1 * q1["cpi"], gpi=units1 * q1["gpi"], cmu=units1 * q1["cmu"],
         cbx=units1 * q1["cbx"], ccs=units1 * q1["ccs"], rb=q1["rb"] / units1, re=q1["re"] / units1,
-        g_cascode=m3["gm"] + m3["gmb"] + m3["gds"], c_cascode=m3["cgs"] + m3["cjs"],
+        gm_cascode=m3["gm"] + m3["gmb"], gds_cascode=m3["gds"], c_cascode=m3["cgs"] + m3["cjs"],
+        g_drain=found["rl"]["g"] + 1 / rs, c_drain=cload + m3["cgd"] + parasitic["outn"],
         cex=cmim.capacitance(cex_side, cex_side), cin=cmim.capacitance(*caps["cin"][:2], caps["cin"][2]),
         r_bias=1 / found["rb"]["g"], cf1=cmim.capacitance(*caps["cf1"][:2], caps["cf1"][2]),
         g_gate=found["rgf"]["g"], c_gate=mf["cgs"] + mf["cgd"] * (1 + gain_f) + parasitic["gf"],
@@ -251,15 +252,16 @@ class Outcome:
     schematic_model: dict = None
 
 
-def size(spec, design, bands, facts_path, runs):
-    """Steps 1 and 2 for a design: facts at every corner, Cex, the board network, and the text of sizes.toml."""
+def size(spec, design, bands, facts_path, runs, bias=None):
+    """Steps 1 and 2 for a design: facts at every corner, Cex, the board network, and the text of sizes.toml.
+    Where bias names a block netlist and its sparam testbench, Q1 and M3 are measured at their operating point."""
     start = design.steps3to5["start"]
     widths = dict(zip(("cc", "cl", "cf2"), design.steps3to5["widths"]))
     sizes = with_lengths(design.sizes, widths, cc=start[0], cl=start[1], cf2=start[2])
     progress(f"{spec.path}: {len(spec.corners)} corners, {len(spec.rows)} rows; design {design.path}")
 
     # device facts at every corner
-    found, cache = measured_facts(spec, design, sizes, facts_path, runs)
+    found, cache = measured_facts(spec, design, sizes, facts_path, runs, bias)
     nominal = found[design.nominal]
     cmims = {corner: cmim_model(values) for corner, values in found.items()}
 
@@ -282,11 +284,11 @@ def size(spec, design, bands, facts_path, runs):
 
     # step 2, then steps 3 to 5 on its board, then step 2 again with their Cc and CL
     parts = step2lib.Parts(design.parts, design.capacitors)
-    stages = {corner: stage(design, sizes, values, first.cex_side) for corner, values in found.items()}
+    stages = {corner: stage(design, sizes, values, first.cex_side, spec.param("cload"), bands.rs) for corner, values in found.items()}
     second = step2lib.choose(stages, bands, parts, design.nominal, design.step2["poles"], progress)
     feedforward = steps3to5(spec, design, found, first, second.chosen.board, bands, sizes)
     sizes = with_lengths(sizes, widths, cc=feedforward.cc_length, cl=feedforward.cl_length, cf2=feedforward.cf2_length)
-    stages = {corner: stage(design, sizes, values, first.cex_side) for corner, values in found.items()}
+    stages = {corner: stage(design, sizes, values, first.cex_side, spec.param("cload"), bands.rs) for corner, values in found.items()}
     second = step2lib.choose(stages, bands, parts, design.nominal, design.step2["poles"], progress)
     board = second.chosen.board
     progress(f"step 2: L1 {board.l1 * 1e9:.2f} nH, C1 {board.c1 * 1e12:.2f} pF, L2 {board.l2 * 1e9:.2f} nH, "
@@ -441,18 +443,41 @@ def nested(flat):
     return sizes
 
 
-def measured_facts(spec, design, sizes, facts_path, runs):
-    """Device facts at every corner, with the HBTs' Cpi from their current gain at f_mid."""
+def measured_facts(spec, design, sizes, facts_path, runs, bias=None):
+    """Device facts at every corner, with the HBTs' Cpi from their input admittance at f_mid.
+
+    Every device is measured at the design file's bias. Where bias gives a block netlist and its sparam
+    testbench, Q1 and M3 are measured again at the testbench's operating point at each corner, and those facts
+    are the ones returned.
+    """
     cache = factslib.Cache(facts_path, spec.corners)
     wanted = requests(design, sizes)
     progress(f"device facts: {len(wanted)} points at each corner (cache {facts_path})")
     found = factslib.facts_for(spec.corners, wanted, Path(runs) / "facts", cache)
     for corner in spec.corners:
+        for name in ("q1", "q2"):
+            found[corner.name][name]["vce"] = wanted[name]["vce"]
+
+    # Q1 and M3 at the schematic's own bias
+    if bias is not None:
+        biases = check.schematic_bias(spec.corners, *bias, runs)
+        progress("Q1's bias in the schematic: " + ", ".join(f"{name} {bias['q1_ic'] * 1e3:.4g} mA {bias['q1_vce']:.3f} V"
+                                                           for name, bias in biases.items()))
+        for corner in spec.corners:
+            bias = biases[corner.name]
+            moved = {"q1": dict(wanted["q1"], ic=bias["q1_ic"] / sizes["hbt"]["q1_units"], vce=bias["q1_vce"]),
+                     "m3": dict(wanted["m3"], ids=bias["q1_ic"], vds=bias["cascode_vds"], vsb=bias["q1_vce"])}
+            found[corner.name].update(factslib.facts_for([corner], moved, Path(runs) / "facts", cache)[corner.name])
+            found[corner.name]["q1"]["vce"] = bias["q1_vce"]
+
+    # Cpi of Q1 and Q2 at RF, each at its own operating point
+    for corner in spec.corners:
         at_rf = {}
         for name in ("q1", "q2"):
             op = found[corner.name][name]
-            at_rf[name + "_ac"] = {"device": "hbt_ac", "nx": wanted[name]["nx"], "vbe": op["vbe"], "vce": wanted[name]["vce"],
-                                   "freq": design.step1["f_mid"], "rb": op["rb"], "gm": op["gm"], "cmu": op["cmu"], "cbx": op["cbx"]}
+            at_rf[name + "_ac"] = {"device": "hbt_ac", "nx": wanted[name]["nx"], "vbe": op["vbe"], "vce": op["vce"],
+                                   "freq": design.step1["f_mid"], "rb": op["rb"], "re": op["re"], "gm": op["gm"],
+                                   "cmu": op["cmu"], "cbx": op["cbx"]}
         measured = factslib.facts_for([corner], at_rf, Path(runs) / "facts", cache)[corner.name]
         for name in ("q1", "q2"):
             op = found[corner.name][name]
@@ -476,13 +501,14 @@ class BalanceSetting:
     values: dict
 
 
-def balance_setting(spec_path, design_path, sizes_path, netlist, facts_path, runs):
+def balance_setting(spec_path, design_path, sizes_path, netlist, facts_path, runs, bench=None):
     """The balance check's feedforward points and the block model's values at each, at the nominal corner."""
     spec, design, bands = prepare(spec_path, design_path)
     flat = load_sizes(sizes_path)
     sizes = nested(flat)
     subcircuit = check.block_subcircuit(netlist, design.block)
-    found, _ = measured_facts(spec, design, sizes, facts_path, runs)
+    # Q1 and M3 at the operating point of the testbench beside the netlist, as the sizing has them
+    found, _ = measured_facts(spec, design, sizes, facts_path, runs, (netlist, bench or Path(netlist).with_name("tb_sparam.spice")))
     nominal = design.nominal
     corner = spec.corner(nominal)
     board = boardlib.Board(flat["board.l1"], flat["board.c1"], flat["board.l2"], flat["board.ls"])
@@ -501,9 +527,9 @@ def balance_setting(spec_path, design_path, sizes_path, netlist, facts_path, run
     return BalanceSetting(spec, design, bands, flat, subcircuit, corner, corner.temp + 273.15, board, cmim, tuple(points), trials)
 
 
-def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs):
+def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs, bench=None):
     """Step 3's Cc at the design's feedforward and at the design file's two check points, against the schematic."""
-    setting = balance_setting(spec_path, design_path, sizes_path, netlist, facts_path, runs)
+    setting = balance_setting(spec_path, design_path, sizes_path, netlist, facts_path, runs, bench)
     bands = setting.bands
 
     # step 3 at each feedforward point
@@ -525,7 +551,9 @@ def balance_check(spec_path, design_path, sizes_path, netlist, facts_path, runs)
 def schematic_model(outcome):
     """The model of the schematic alone: the stages without the layout's net capacitances."""
     bare = designlib.bare(outcome.design)
-    stages = {corner: stage(bare, outcome.sizes, values, outcome.step1.cex_side) for corner, values in outcome.facts.items()}
+    cload, rs = outcome.spec.param("cload"), outcome.bands.rs
+    stages = {corner: stage(bare, outcome.sizes, values, outcome.step1.cex_side, cload, rs)
+              for corner, values in outcome.facts.items()}
     chip = step2lib.Chip(stages, outcome.bands)
     board = outcome.step2.chosen.board
     worst = check.worst_s11_exact(chip, board, outcome.bands)

@@ -224,14 +224,23 @@ def unit_table(units):
     return rst_table(["corner", "band", "parameter", "model (mS)", "ngspice (mS)"], rows)
 
 
-def bias_table(bias, design_vce):
-    return rst_table(["corner", "Q1 VCE, schematic (V)", "Q1 VCE, design file (V)", "Q1 unit's own heating (K)"],
-                     [[corner, f"{vce:.3f}", f"{design_vce:.3f}", f"{heating:.2f}"] for corner, (vce, heating) in bias.items()])
+def bias_table(bias, measured):
+    """Q1's collector current and VCE on the schematic beside those its facts were measured at, and the heating
+    of one unit."""
+    rows = []
+    for corner, (ic, vce, heating) in bias.items():
+        if corner not in measured:
+            raise ImpedanceError(f"the facts have no Q1 at {corner}")
+        rows.append([corner, f"{ic * 1e3:.4f}", f"{measured[corner][0] * 1e3:.4f}", f"{vce:.3f}", f"{measured[corner][1]:.3f}",
+                     f"{heating:.2f}"])
+    return rst_table(["corner", "Q1 IC, schematic (mA)", "Q1 IC, facts (mA)", "Q1 VCE, schematic (V)", "Q1 VCE, facts (V)",
+                      "Q1 unit's own heating (K)"], rows)
 
 
 def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners=None, jobs=None):
     """Model and ngspice impedances of every probe at both band centres, the Y parameters of one Q1 unit, and
-    Q1's VCE and the heating of one of its units on the schematic, at each of the given corners."""
+    Q1's collector current, its VCE and the heating of one of its units on the schematic beside the bias of the
+    facts, at each of the given corners."""
     spec, design, bands = flow.prepare(spec_path, design_path)
     chosen = [corner for corner in spec.corners if corners is None or corner.name in corners]
     missing = sorted(set(corners or ()) - {corner.name for corner in spec.corners})
@@ -241,7 +250,7 @@ def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners
     cli.netlist_matches(netlist, flat)
     sizes = flow.nested(flat)
     subcircuit = exposed(check.block_subcircuit(netlist, design.block), design.block)
-    found, _ = flow.measured_facts(spec, design, sizes, facts_path, runs)
+    found, _ = flow.measured_facts(spec, design, sizes, facts_path, runs, cli.bias_files(netlist))
 
     # the schematic has no layout parasitics, so neither has the model it is held against
     bare = flow.designlib.bare(design)
@@ -249,7 +258,7 @@ def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners
     decks, expected = {}, {}
     for corner in chosen:
         header = spice.corner_header(corner)
-        stage = flow.stage(bare, sizes, found[corner.name], flat["cmim.cex.w"])
+        stage = flow.stage(bare, sizes, found[corner.name], flat["cmim.cex.w"], cload, bands.rs)
         unit = found[corner.name]["q1"]
         for band, fc in enumerate(bands.centres):
             label = check.BAND_NAMES[band]
@@ -257,12 +266,11 @@ def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners
                 key = f"{corner.name}-{label}-{number}"
                 decks[key] = probe_deck(probe, corner.name, header, subcircuit, flat, fc, bands, pad_c, cload)
                 expected[key] = (corner.name, label, probe, model_impedance(stage, probe, ls, fc, bands.q))
-            for port, deck in unit_decks(corner.name, header, sizes["hbt"]["unit_nx"], unit["vbe"],
-                                         design.bias["q1_vce"], fc).items():
+            for port, deck in unit_decks(corner.name, header, sizes["hbt"]["unit_nx"], unit["vbe"], unit["vce"], fc).items():
                 decks[f"{corner.name}-{label}-unit-{port}"] = deck
         decks[f"{corner.name}-op"] = "\n".join([
             f"scry operating point of the schematic at {corner.name}", header.rstrip("\n"), subcircuit.rstrip("\n"),
-            *bench_lines(flat, bands.centres[0], bands, pad_c, cload), ".save v(x) v(e1) v(x1.xq1[0].t)", ".op",
+            *bench_lines(flat, bands.centres[0], bands, pad_c, cload), f".save v(x) v(e1) v(x1.xq1[0].t) {check.BIAS_SAVES['ids']}", ".op",
             ".end"]) + "\n"
     flow.progress(f"impedances: {len(decks)} runs at {len(chosen)} corners")
     traces = spice.run_many(decks, Path(runs) / "impedances", jobs)
@@ -276,8 +284,11 @@ def study(spec_path, design_path, sizes_path, netlist, facts_path, runs, corners
             simulated = simulated_y(traces[f"{corner.name}-{label}-unit-b"], traces[f"{corner.name}-{label}-unit-c"])
             units[(corner.name, label)] = (model_y(found[corner.name]["q1"], fc), simulated)
         op = traces[f"{corner.name}-op"]
-        bias[corner.name] = (float(np.real(op["v(x)"][0] - op["v(e1)"][0])), float(np.real(op["v(x1.xq1[0].t)"][0])))
-    return rows, units, bias, design.bias["q1_vce"]
+        bias[corner.name] = (float(np.real(op[check.BIAS_SAVES["ids"]][0])), float(np.real(op["v(x)"][0] - op["v(e1)"][0])),
+                             float(np.real(op["v(x1.xq1[0].t)"][0])))
+    units1 = sizes["hbt"]["q1_units"]
+    measured = {corner.name: (found[corner.name]["q1"]["ic"] * units1, found[corner.name]["q1"]["vce"]) for corner in chosen}
+    return rows, units, bias, measured
 
 
 def main(argv=None):
@@ -288,14 +299,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     sizes, facts, runs = cli.study_paths(args)
     try:
-        rows, units, bias, design_vce = study(args.spec, args.design, sizes, args.netlist, facts, runs, args.corners, args.jobs)
+        rows, units, bias, measured = study(args.spec, args.design, sizes, args.netlist, facts, runs, args.corners, args.jobs)
     except (ImpedanceError, check.CheckError, flow.speclib.SpecError, flow.designlib.DesignError, flow.SizesError,
             flow.factslib.FactsError, spice.SpiceError, NetworkError, OSError) as error:
         print(f"scry.impedances: {error}", file=sys.stderr)
         return 1
     print(impedance_table(rows), end="\n\n")
     print(unit_table(units), end="\n\n")
-    print(bias_table(bias, design_vce))
+    print(bias_table(bias, measured))
     return 0
 
 

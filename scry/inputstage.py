@@ -11,9 +11,10 @@ class Stage:
 
     Q1 is split as VBIC splits it: rb from b1 to the inner base, Cpi and gpi from the inner base to the inner
     emitter, re from there to e1, Cmu from the inner base and Cbx from b1 to the collector X, and Ccs from X to
-    ground. X is held by the cascode's source, whose admittance is g_cascode and c_cascode, and by Cc in series
-    with the capacitance at Q2's base. Mf's gate hangs on b1 through CF1. couplings holds the layout's
-    capacitances between two nodes of the model as (node, node, farads).
+    ground. X is held by the cascode's source and by Cc in series with the capacitance at Q2's base. The cascode
+    is a common gate with its gate at AC ground: gm_cascode (gm + gmb) and gds_cascode between X and its drain
+    outn, c_cascode at its source, and the drain's load g_drain and c_drain. Mf's gate hangs on b1 through CF1.
+    couplings holds the layout's capacitances between two nodes of the model as (node, node, farads).
     """
     gm: float
     cpi: float
@@ -23,8 +24,11 @@ class Stage:
     ccs: float
     rb: float
     re: float
-    g_cascode: float
+    gm_cascode: float
+    gds_cascode: float
     c_cascode: float
+    g_drain: float
+    c_drain: float
     cex: float
     cin: float
     r_bias: float
@@ -76,9 +80,16 @@ def network(stage, ls, fc, q):
 
     # collector node X
     net.add("C", "cs", "x", "0", stage.ccs + stage.c_x + stage.c_cascode)
-    net.add("R", "cascode", "x", "0", 1 / stage.g_cascode)
     net.add("C", "c", "x", "b2", stage.cc)
     net.add("C", "b2", "b2", "0", stage.c_b2)
+
+    # cascode and its drain
+    # The drain's swing reaches X through gds, so X is not held at 1 / (gm + gmb + gds) once the drain
+    # carries RL and the output port (X read 0.9 to 2.3 ohm low with the drain at AC ground).
+    net.add("G", "cascode", "x", "outn", stage.gm_cascode, ("x", "0"))
+    net.add("R", "ds", "x", "outn", 1 / stage.gds_cascode)
+    net.add("R", "drain", "outn", "0", 1 / stage.g_drain)
+    net.add("C", "drain", "outn", "0", stage.c_drain)
 
     # layout couplings between the model's nodes
     for first, second, value in stage.couplings:

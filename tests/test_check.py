@@ -175,3 +175,54 @@ def test_schematic_rows_of_garbled_figures_fail(model_s11, simulated_s11, words)
 def test_schematic_rows_of_nothing_fail():
     with pytest.raises(check.CheckError, match="no corner of the schematic"):
         check.against_schematic({}, {})
+
+
+# the operating point of the sparam testbench that Q1 and M3 are measured at
+OPERATING_POINT = {"v(x1.x)": [0.43138], "v(e1)": [0.00048], "v(outn)": [0.95215], "@n.x1.xm3.nsg13_lv_nmos[ids]": [2.05444e-3]}
+
+
+def test_bias_is_read_and_rounded():
+    bias = check.bias_of(OPERATING_POINT, "slow_hot")
+    print(bias)
+    assert bias == {"q1_ic": 2.054e-3, "q1_vce": 0.431, "cascode_vds": 0.521}
+
+
+@pytest.mark.parametrize("change, holds", [
+    ({"v(x1.x)": [0.00149]}, True),
+    ({"v(x1.x)": [0.00048]}, False),
+    ({"v(outn)": [0.43139]}, True),
+    ({"v(outn)": [0.43138]}, False),
+    ({"@n.x1.xm3.nsg13_lv_nmos[ids]": [1e-9]}, True),
+    ({"@n.x1.xm3.nsg13_lv_nmos[ids]": [0.0]}, False),
+])
+def test_bias_needs_a_biased_q1_and_m3(change, holds):
+    traces = dict(OPERATING_POINT, **change)
+    if holds:
+        check.bias_of(traces, "tt")
+    else:
+        with pytest.raises(check.CheckError, match="not biased"):
+            check.bias_of(traces, "tt")
+
+
+def test_bias_refuses_a_missing_or_garbled_trace():
+    missing = {key: value for key, value in OPERATING_POINT.items() if key != "v(outn)"}
+    with pytest.raises(check.CheckError, match="at tt gives no v\\(outn\\)"):
+        check.bias_of(missing, "tt")
+    with pytest.raises(check.CheckError, match="gives v\\(x1.x\\) = nan"):
+        check.bias_of(dict(OPERATING_POINT, **{"v(x1.x)": [float("nan")]}), "tt")
+
+
+def test_bias_deck_runs_the_testbench_to_its_operating_point(tmp_path):
+    bench = tmp_path / "tb_sparam.spice"
+    bench.write_text("** sch_path: tb\nx1 rfin e1 outp outn iref vdd 0 gnss_lna\n.control\nop\nsp lin 11 1e9 2e9 1\n.endc\n"
+                     ".subckt gnss_lna rfin e1 outp outn iref vdd vss\nXOLD x b1 e1 vss npn13G2\n.ends\n.end\n")
+    deck = check.bias_deck("* corner\n", bench, ".subckt gnss_lna rfin e1 outp outn iref vdd vss\nXNEW x b1 e1 vss npn13G2\n.ends\n")
+    print(deck)
+    assert ".control" not in deck and "sp lin" not in deck and "XOLD" not in deck and "XNEW" in deck
+    assert deck.splitlines()[:2] == ["** sch_path: tb", "* corner"]
+    assert "\n.op\n" in deck and "@n.x1.xm3.nsg13_lv_nmos[ids]" in deck
+
+    # check a testbench without its control section
+    bench.write_text("** sch_path: tb\n.subckt gnss_lna rfin\n.ends\n.end\n")
+    with pytest.raises(check.CheckError, match="0 control sections"):
+        check.bias_deck("", bench, ".subckt gnss_lna rfin\n.ends\n")

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from corners import corner as Corner
-from scry import facts, spice
+from scry import facts, impedances, spice
 
 CASES = Path(__file__).parent / "cases" / "facts"
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
@@ -86,7 +86,7 @@ def test_card_values_that_are_missing_or_not_numbers_fail(monkeypatch):
 
 
 def test_hbt_at_rf_deck_names_the_values_it_is_read_with():
-    arguments = dict(nx=3, vbe=0.81, vce=0.461, freq=1.385e9, rb=32.3, gm=0.0185, cmu=1.3e-15, cbx=3.0e-15)
+    arguments = dict(nx=3, vbe=0.81, vce=0.461, freq=1.385e9, rb=32.3, re=9.5, gm=0.0185, cmu=1.3e-15, cbx=3.0e-15)
     deck = facts.hbt_ac_deck(TT, *arguments.values())
     other = facts.hbt_ac_deck(TT, *dict(arguments, cbx=4.8e-15).values())
 
@@ -199,7 +199,7 @@ def test_edited_cache_raises(tmp_path):
 def test_hbt_at_rf_shows_more_cpi_than_its_operating_point(typical, tmp_path):
     q1, _ = typical
     request = {"device": "hbt_ac", "nx": 4, "vbe": q1["vbe"], "vce": 0.45, "freq": 1.385e9,
-               "rb": q1["rb"], "gm": q1["gm"], "cmu": q1["cmu"], "cbx": q1["cbx"]}
+               "rb": q1["rb"], "re": q1["re"], "gm": q1["gm"], "cmu": q1["cmu"], "cbx": q1["cbx"]}
     at_rf = facts.facts_for([TT], {"q1": request}, tmp_path)["tt"]["q1"]
     print("operating point:", q1["cpi"], q1["ft"], "at RF:", at_rf["cpi"], at_rf["ft"])
     assert q1["cpi"] < at_rf["cpi"] < 2.5 * q1["cpi"]
@@ -225,25 +225,62 @@ def test_card_without_the_overlap_is_refused(tmp_path, monkeypatch):
 
 
 def test_hbt_at_rf_keys_the_values_it_reads_with():
-    deck = facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 0.07, 5e-15, 10e-15)
-    for changed in (facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 0.071, 5e-15, 10e-15),
-                    facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 0.07, 6e-15, 10e-15),
-                    facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 0.07, 5e-15, 12e-15)):
+    deck = facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 9.5, 0.07, 5e-15, 10e-15)
+    for changed in (facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 9.5, 0.071, 5e-15, 10e-15),
+                    facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 9.6, 0.07, 5e-15, 10e-15),
+                    facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 9.5, 0.07, 6e-15, 10e-15),
+                    facts.hbt_ac_deck(TT, 4, 0.8, 0.45, 1.385e9, 30.0, 9.5, 0.07, 5e-15, 12e-15)):
         assert facts.Cache.key(changed) != facts.Cache.key(deck)
 
 
 def test_hbt_at_rf_takes_the_overlap_out_of_cpi():
     traces = {"i(vb)": [-(1e-5 + 2e-4j)], "i(vc)": [-(0.07 - 1e-4j)]}
-    plain = facts.hbt_ac_facts(traces, 1e9, 30.0, 0.07, 5e-15, 10e-15)
-    overlap = facts.hbt_ac_facts(traces, 1e9, 30.0, 0.07, 5e-15, 12e-15)
-    assert plain["cpi"] - overlap["cpi"] == pytest.approx(2e-15, rel=1e-5, abs=0)
+    plain = facts.hbt_ac_facts(traces, 1e9, 30.0, 0.0, 0.07, 5e-15, 10e-15)
+    overlap = facts.hbt_ac_facts(traces, 1e9, 30.0, 0.0, 0.07, 5e-15, 12e-15)
+    assert plain["cpi"] - overlap["cpi"] == pytest.approx(2e-15, rel=1e-2, abs=0)
+
+
+# one unit near Q1's at slow_hot
+UNIT = {"rb": 39.2, "re": 11.2, "gm": 7.93e-3, "gpi": 2.3e-5, "cpi": 13.1e-15, "cmu": 1.52e-15, "cbx": 5.3e-15, "ccs": 3e-15}
+
+
+def test_hbt_at_rf_reads_back_the_cpi_of_its_own_model():
+    omega = 2 * math.pi * 1.385e9
+    y11 = impedances.model_y(UNIT, 1.385e9)[0, 0]
+    arguments = (UNIT["rb"], UNIT["re"], UNIT["gm"], UNIT["cmu"], UNIT["cbx"])
+    assert facts.intrinsic_cpi(y11, omega, *arguments) == pytest.approx(UNIT["cpi"], rel=1e-6)
+
+    # check a second Cpi, so that the reading follows the device and is no constant
+    other = dict(UNIT, cpi=9.0e-15)
+    assert facts.intrinsic_cpi(impedances.model_y(other, 1.385e9)[0, 0], omega, *arguments) == pytest.approx(9.0e-15, rel=1e-6)
+
+
+def test_current_gain_reading_puts_too_much_into_cpi():
+    freq = 1.385e9
+    y = impedances.model_y(UNIT, freq)
+    traces = {"i(vb)": [-y[0, 0]], "i(vc)": [-y[1, 0]]}
+    exact = facts.hbt_ac_facts(traces, freq, UNIT["rb"], UNIT["re"], UNIT["gm"], UNIT["cmu"], UNIT["cbx"])["cpi"]
+    h21 = (UNIT["gm"] * y[0, 0] / y[1, 0]).imag / (2 * math.pi * freq) - UNIT["cmu"] - UNIT["cbx"]
+    print("Cpi exact", exact, "from h21", h21)
+    assert exact == pytest.approx(UNIT["cpi"], rel=1e-5)
+    assert h21 > 1.03 * exact
+
+
+def test_hbt_at_rf_refuses_an_admittance_that_leaves_no_cpi():
+    omega = 2 * math.pi * 1e9
+    with pytest.raises(facts.FactsError, match="all Cbx"):
+        facts.intrinsic_cpi(1j * omega * 5e-15, omega, 30.0, 9.0, 0.07, 1e-15, 5e-15)
+    with pytest.raises(facts.FactsError, match="rb .* alone"):
+        facts.intrinsic_cpi(1 / 30.0 + 1j * omega * 5e-15, omega, 30.0, 9.0, 0.07, 1e-15, 5e-15)
+    with pytest.raises(facts.FactsError, match="Cpi of"):
+        facts.hbt_ac_facts({"i(vb)": [-1e-5 + 0j], "i(vc)": [-0.07 + 0j]}, 1e9, 30.0, 9.0, 0.07, 1e-15, 5e-15)
 
 
 def test_hbt_at_rf_needs_both_currents():
     with pytest.raises(facts.FactsError, match="no i"):
-        facts.hbt_ac_facts({"i(vb)": [1e-3j]}, 1e9, 10.0, 0.07, 5e-15, 10e-15)
+        facts.hbt_ac_facts({"i(vb)": [1e-3j]}, 1e9, 10.0, 2.0, 0.07, 5e-15, 10e-15)
     with pytest.raises(facts.FactsError, match="no current gain"):
-        facts.hbt_ac_facts({"i(vb)": [1e-3j], "i(vc)": [0j]}, 1e9, 10.0, 0.07, 5e-15, 10e-15)
+        facts.hbt_ac_facts({"i(vb)": [1e-3j], "i(vc)": [0j]}, 1e9, 10.0, 2.0, 0.07, 5e-15, 10e-15)
 
 
 def test_passive_reads_a_capacitor_and_a_resistor(tmp_path):

@@ -1,5 +1,6 @@
 """Tests of the impedance study of step 2"""
 
+import dataclasses
 import math
 import shutil
 import sys
@@ -140,9 +141,9 @@ def test_unknown_corner_fails(tmp_path):
 
 def test_model_meets_the_schematic_at_rfin(tmp_path):
     shutil.copy(BLOCK / "facts.json", tmp_path / "facts.json")
-    rows, units, bias, design_vce = impedances.study(ROOT / "signoff" / "gnss_lna.limits.toml", BLOCK / "design.toml",
-                                                     BLOCK / "sizes.toml", NETLIST, tmp_path / "facts.json", tmp_path,
-                                                     corners=["tt"], jobs=2)
+    rows, units, bias, measured = impedances.study(ROOT / "signoff" / "gnss_lna.limits.toml", BLOCK / "design.toml",
+                                                   BLOCK / "sizes.toml", NETLIST, tmp_path / "facts.json", tmp_path,
+                                                   corners=["tt"], jobs=2)
     print(impedances.impedance_table(rows))
     print(impedances.unit_table(units))
     for row in rows:
@@ -152,6 +153,30 @@ def test_model_meets_the_schematic_at_rfin(tmp_path):
     # check the base-collector capacitance of one unit, which held the cbco overlap out before
     for model, simulated in units.values():
         assert model[0, 1] == pytest.approx(simulated[0, 1], rel=0.01)
-    assert bias["tt"][0] == pytest.approx(design_vce, abs=0.005)
-    assert 0 < bias["tt"][1] < 5
-    assert "0.461" in impedances.bias_table(bias, design_vce)
+
+    # check that the facts take Q1 at the schematic's own bias
+    assert bias["tt"][0] == pytest.approx(measured["tt"][0], rel=1e-3)
+    assert bias["tt"][1] == pytest.approx(measured["tt"][1], abs=0.001)
+    assert 0 < bias["tt"][2] < 5
+    print(impedances.bias_table(bias, measured))
+
+
+def test_cascode_holds_x_through_its_drain():
+    # at 1 kHz every capacitor is open, and X sees the cascode alone
+    stage = dataclasses.replace(STAGE, gm_cascode=0.015, gds_cascode=1e-3, g_drain=1 / 35.0)
+    z = impedances.model_impedance(stage, impedances.Probe("X", "x"), 1.2e-9, 1e3, 40.0)
+    assert z.real == pytest.approx((1 + 1e-3 * 35.0) / (0.015 + 1e-3), rel=1e-3)
+
+    # check that a drain at AC ground gives the old 1 / (gm + gmb + gds)
+    grounded = dataclasses.replace(stage, g_drain=1e6)
+    z = impedances.model_impedance(grounded, impedances.Probe("X", "x"), 1.2e-9, 1e3, 40.0)
+    assert z.real == pytest.approx(1 / 0.016, rel=1e-3)
+
+
+def test_bias_table_needs_the_facts_of_each_corner():
+    bias = {"tt": (2.0914e-3, 0.460, 0.51), "slow_hot": (2.0544e-3, 0.431, 0.47)}
+    table = impedances.bias_table(bias, {"tt": (2.091e-3, 0.460), "slow_hot": (2.054e-3, 0.431)})
+    print(table)
+    assert "2.0544" in table and "2.0540" in table
+    with pytest.raises(impedances.ImpedanceError, match="no Q1 at slow_hot"):
+        impedances.bias_table(bias, {"tt": (2.091e-3, 0.460)})

@@ -10,7 +10,8 @@ from scry import board, inputstage, step2
 # element values near the tt corner of gnss_lna
 STAGE = inputstage.Stage(
     gm=0.0747, cpi=47.8e-15, gpi=9.6e-5, cmu=5.2e-15, cbx=12e-15, ccs=12.4e-15, rb=8.1, re=2.4,
-    g_cascode=0.0176, c_cascode=43.6e-15, cex=720e-15, cin=29.6e-12, r_bias=10.3e3, cf1=1.36e-12,
+    gm_cascode=0.0166, gds_cascode=1e-3, c_cascode=43.6e-15, g_drain=0.0285, c_drain=230e-15,
+     cex=720e-15, cin=29.6e-12, r_bias=10.3e3, cf1=1.36e-12,
     g_gate=4.8e-5, c_gate=50e-15, cc=0.22e-12, c_b2=0.4e-12, c_rfin=289e-15, c_b1=110e-15, c_e1=164e-15, c_x=48e-15)
 
 BANDS = step2.Bands(centres=(1227.6e6, 1575.42e6), edges=((1217.37e6, 1237.83e6), (1565.19e6, 1585.65e6)),
