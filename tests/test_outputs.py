@@ -127,6 +127,12 @@ def schematic(monkeypatch):
     monkeypatch.setattr(check, "schematic", simulated)
     monkeypatch.setattr(check, "estimated_against_simulated", estimated)
     monkeypatch.setattr(flow, "balance_check", lambda *args: found["balances"])
+
+    # take Q1's bias from the committed schematic, whose facts are in the committed cache
+    measure = check.schematic_bias
+    built = ROOT / "build" / "gnss_lna"
+    monkeypatch.setattr(check, "schematic_bias", lambda corners, netlist, bench, runs: measure(
+        corners, built / "gnss_lna.spice", built / "tb_sparam.spice", runs))
     return found
 
 

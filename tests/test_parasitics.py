@@ -177,8 +177,9 @@ def test_input_stage_keeps_couplings_between_its_nodes_and_grounds_the_rest():
     found = with_couplings({("b1", "e1"): 20e-15, ("x", "outn"): 15e-15, ("y", "outp"): 15e-15, ("e1", "b2"): 10e-15,
                             ("b2", "ff"): 2e-15})
     ground, couplings = flow.stage_parasitics(found)
-    assert couplings == (("b1", "e1", 20e-15), ("e1", "b2", 10e-15))
-    assert ground["x"] == pytest.approx(16e-15) and ground["b2"] == pytest.approx(3e-15)
+    assert couplings == (("b1", "e1", 20e-15), ("x", "outn", 15e-15), ("e1", "b2", 10e-15))
+    assert ground["x"] == pytest.approx(1e-15) and ground["outn"] == pytest.approx(1e-15)
+    assert ground["b2"] == pytest.approx(3e-15)
     assert ground["b1"] == pytest.approx(1e-15) and ground["e1"] == pytest.approx(1e-15)
     assert "y" not in ground and "outp" not in ground
 
