@@ -169,6 +169,8 @@ Device facts
 
 Each fact is an ngspice run of one kit device at the design file's bias, at
 every locked corner, one ngspice thread a run and one run folder a worker.
+Q1 and M3 are measured again at each corner's operating point of the sparam
+testbench on the schematic, when ``scry size`` is given a netlist (see below).
 The cache ``blocks/gnss_lna/facts.json`` keys each result by the exact deck
 that made it, so a change of bias, size, corner or model path runs that deck
 again and leaves the rest.
@@ -179,8 +181,8 @@ Element            Facts
 npn13G2 unit       gm, Cpi, Cmu, Cbx (the parasitic base-collector part and
                    the card's overlap cbco), Ccs, rb (rbx + rbi), re, fT,
                    from the VBIC operating point and the model card
-npn13G2 at RF      Cpi and fT from the current gain h21 of the
-                   emitter-grounded device at f_mid
+npn13G2 at RF      Cpi from the input admittance y11 and fT from the current
+                   gain h21 of the emitter-grounded device at f_mid
 sg13_lv_nmos       gm, gmb, gds, Cgs, Cgd, the source junction, Vdsat, and Cox
                    from the PSP oxide thickness
 ESD pair           capacitance of diodevdd_2kv and diodevss_2kv at 0 V
@@ -192,17 +194,43 @@ The operating point does not report cbco, the card's fixed base-collector
 overlap of 2.36 fF x Nx / 4. The facts read it from the card and add it to
 Cbx, because it lies from the outer base to the collector, as cbep does. VBIC
 scales re and rbx with (T / tnom) to the power xre = -0.42 and xrb = 0.9, so
-the facts write both at the corner's temperature. The unit's own heating, 0.9
-to 1.2 K on the schematic (Step 2 against the schematic), is left out.
+the facts write both at the corner's temperature. The unit's own heating, 0.4
+to 0.6 K on the schematic, is in the facts too, because the facts' run heats
+the same device at the same power. Only the scaling of re and rbx leaves it
+out, which moves re by less than 0.1 %.
 
-For a Q1 unit at tt (0.52 mA), the VBIC operating point reports a cbe of
-11.9 fF, where the current gain at 1.385 GHz gives a Cpi of 15.5 fF. The model
-therefore takes Cpi from the current gain, and the report lists both. The fT
-from h21 is 135 GHz, against 163 GHz from the operating-point capacitances.
-These figures are those of the facts that ``make size`` measured at commit
-3d43088. Note that the h21 reading leaves out the current of Cmu and Cbx that
-re feeds back, so it puts about 0.9 fF a unit too much into Cpi at tt (see
-Step 2 against the schematic).
+The VBIC operating point gives cbe without the charge that the base-collector
+voltage moves, so its Cpi reads low at RF. Cpi is therefore read from y11 of
+the emitter-grounded unit at f_mid. Cbx and rb are taken off at the outer
+base and Cmu at the inner one, and what remains is the pi branch behind re.
+For a Q1 unit at tt (0.261 mA, VCE 0.460 V), the operating point reports a
+cbe of 9.9 fF, where y11 at 1.385 GHz gives a Cpi of 11.5 fF. The fT from h21
+is 84 GHz, against 95 GHz from the operating-point capacitances. These are the
+facts that ``make size`` measured with the code of commit 52d385f. The earlier
+reading of Cpi from h21 as gm / (gpi + jw (Cpi + Cmu + Cbx)) left out the
+current of Cmu and Cbx that re feeds back, and gave 12.1 fF at the same point,
+which made y11 of a unit 3 to 8 % high.
+
+Q1's base is fed from the replica's node through RB1, so its collector current
+at a corner is that of the mirror, and its VCE is VDD less M3's VGS. Given a
+block netlist (``--netlist`` and ``--bench``, or ``--bias`` with the
+testbench beside the netlist), ``scry size`` runs the sparam testbench's
+operating point at each corner and measures Q1 and M3 again at Q1's collector
+current (to four digits), its VCE and M3's VDS (to 1 mV). The first sizing of
+``make size`` takes them from the netlists of the committed sizes, because
+the sized capacitors do not move the operating point and the board moves it
+only through Ls's loss resistor. Without a netlist, every device keeps the
+design file's bias, which is the schematic's at tt.
+
+======================  =====  =========  ========  =========  ========
+Q1 on the schematic     tt     slow_cold  slow_hot  fast_cold  fast_hot
+======================  =====  =========  ========  =========  ========
+collector current (mA)  2.091  2.089      2.054     2.083      2.102
+VCE (V)                 0.460  0.393      0.431     0.486      0.527
+======================  =====  =========  ========  =========  ========
+
+The design file gives 2.093 mA and 0.461 V. The figures are those of ``make
+impedances`` on the sizes of this commit.
 
 Without cbco the overlap sat in Cpi, where no Miller gain multiplies it, so
 Q2's base read about 35 fF (6 %) low against the schematic and step 3's Cc
@@ -227,7 +255,8 @@ The board network is a parallel L1, C1 resonator in series with L2 (published
 Eq. 13). Scry does not resonate CT alone, as the printed equation does. It
 models the whole chip as seen from rfin, with the pad and ESD capacitance,
 Cin, the bias resistor, rb, Cpi, re, Cmu and Cbx into the cascode's source
-(a Miller gain of about 4), Mf's gate behind CF1, Ls with its Q = 40 loss on
+(a Miller gain of about 4), the cascode as a common gate with RL and half of
+port 2's 2 Rs on its drain, Mf's gate behind CF1, Ls with its Q = 40 loss on
 e1 with that pad, and the layout's net capacitances. For a resonator pole
 between the bands, L1 and L2 then cancel the chip's reactance at both band
 centres, which is linear in L1 and L2, and a small Newton step corrects for
@@ -256,8 +285,8 @@ surroundings (the pads and ESD pairs, Ls with its R, CL, and port 2's 2 Rs
 across the outputs), and compares the node's voltage with the model's
 impedance at the same node, each with the same parts left out. It also
 compares the Y parameters of one emitter-grounded Q1 unit at the facts' bias,
-and gives Q1's VCE and the heating of one of its units on the schematic at
-each corner. It reads the facts cache
+and gives Q1's collector current and VCE on the schematic beside those of the
+facts, and the heating of one of its units, at each corner. It reads the facts cache
 beside the design file and measures any point that is missing there.
 
 At commit 9d312b8 the model's worst S11 lay 0.47 to 1.42 dB above the
@@ -336,19 +365,77 @@ With the change, Zin at rfin agrees within 1 ohm in its real part and
 0.4 ohm in its reactance at every corner. With the board that ``make size``
 then chose at commit 3d43088 (L1 0.5 nH, C1 27 pF, L2 11 nH, Ls 1.4 nH), the
 model's worst S11 lies -0.04 to +0.40 dB from the testbench's at every corner
-and band. The terms that remain are smaller, and the first two work against
-each other:
+and band.
 
-- The h21 reading leaves out the current of Cmu and Cbx that re feeds back,
-  so y11 of a unit is 3 to 8 % high.
-- The model holds the cascode's drain at AC ground, where the schematic has
-  RL and the testbench's port on it, so X reads 0.9 to 2.3 ohm low.
+With Q1 at eight units (commit cc9b3ef) every corner and band held within
+0.24 dB but slow_hot L1, which read +0.58 dB (model -18.21 dB, testbench
+-18.78 dB). S11 lies near -19 dB there, so 1 ohm at rfin moves it by about
+0.4 dB. ``make impedances`` at cc9b3ef put rfin 0.96 - j0.43 ohm over the
+schematic at slow_hot L1, which alone gives the testbench's -18.78 dB with the
+model's board, and traced it through b1 to Q1. Four terms of the model
+differed from the schematic:
+
+- Q1's collector current on the schematic was 2.054 mA at slow_hot, 1.8 %
+  under the design file's 2.093 mA, while it lay within 0.5 % of it at the
+  other corners. The real part at rfin grows with Q1's gm, so this was most
+  of the residual.
+- Q1's VCE on the schematic ran from 0.393 V at slow_cold to 0.527 V at
+  fast_hot, against the design file's 0.461 V.
+- The h21 reading of Cpi left out the current of Cmu and Cbx that re feeds
+  back, so y11 of a unit was 3 to 8 % high.
+- The model held the cascode's drain at AC ground, where the schematic has RL
+  and the testbench's port on it, so X read 1.2 to 1.8 ohm low.
+
+Each term was mended alone and in pairs in the model on the facts of cc9b3ef
+(an exploratory script that is not kept), and the difference at slow_hot L1
+was read each time. The Cpi reading alone made it +0.80 dB and the drain load
+alone +0.31 dB, and the two together left it at +0.54 dB, because they pull
+X's Miller capacitance in opposite directions. Q1's current and VCE took the
+pair to +0.25 dB and +0.31 dB each, and all four together to +0.01 dB, with
+every other corner and band within 0.03 dB. The unit's own heating is already
+in the facts (Device facts), and counting it again moved slow_hot L1 by a
+further 0.02 dB only. The facts now read Cpi from y11 and measure Q1 and M3 at
+the testbench's operating point, and the model holds M3 as a common gate with
+its drain load (Step 2).
+
+``make size`` with these changes, followed by ``make parasitics``, moved Cex
+from 21.05 to 21.15 um and Cc from 8.15 to 8.10 um and kept the board (L1
+0.5 nH, C1 27 pF, L2 9.1 nH, Ls 1.2 nH). A second ``make size`` on the new
+net capacitances and a second ``make parasitics`` on its layout left both
+files as they were. The report's table of that sizing (``make size`` with the
+code of commit 52d385f) reads:
+
+=========  ====  ====================  ========================  ===============  ===============  ===================
+corner     band  worst S11 model (dB)  worst S11 schematic (dB)  difference (dB)  Zin model (ohm)  Zin schematic (ohm)
+=========  ====  ====================  ========================  ===============  ===============  ===================
+tt         L2    -10.20                -10.18                    -0.02            68.1 - j117.6    67.9 - j117.9
+tt         L1    -12.45                -12.47                    +0.02            67.5 - j92.4     67.2 - j92.5
+slow_cold  L2    -11.25                -11.23                    -0.02            74.0 - j106.6    73.9 - j106.9
+slow_cold  L1    -12.45                -12.48                    +0.03            73.7 - j84.4     73.4 - j84.6
+slow_hot   L2    -14.09                -14.06                    -0.02            54.0 - j105.9    53.9 - j106.0
+slow_hot   L1    -19.15                -19.17                    +0.01            53.3 - j81.9     53.1 - j82.0
+fast_cold  L2    -7.57                 -7.54                     -0.03            90.3 - j130.3    90.0 - j130.9
+fast_cold  L1    -8.65                 -8.67                     +0.02            89.5 - j104.9    88.8 - j105.2
+fast_hot   L2    -8.33                 -8.32                     -0.01            65.4 - j130.7    65.0 - j130.8
+fast_hot   L1    -10.91                -10.92                    +0.01            64.6 - j102.3    64.1 - j102.4
+=========  ====  ====================  ========================  ===============  ===============  ===================
+
+``make signoff`` on these files ended SIGNOFF PASS. Its binding rows read
+iip3_l2 -11.50 dBm (slow_cold), nf_l1 2.25 dB and nf_l2 2.02 dB (slow_hot),
+and S11 -14.20 dB in L2 (fast_hot) and -15.42 dB in L1 (slow_hot), against
+-11.56 dBm, 2.23 dB, 2.01 dB, -14.04 dB and -15.59 dB before.
+
+The schematic's Zin is now taken with port 2's 2 Rs across the outputs, as
+the sparam testbench has it, so that it goes with the testbench's S11. With
+the new facts, ``make impedances`` puts rfin within 0.7 ohm of the schematic
+in its real part and 0.6 ohm in its reactance, and X within 0.3 ohm, at every
+corner and band. What remains is left out:
+
 - The real part of Mf's gate differs by up to 100 ohm, which moves b1 by
-  0.5 ohm or less (b1 without Cin and Q1 in the study's output).
-- The model takes Q1's bias of the design file at every corner (VCE 0.461 V,
-  the schematic's at tt), where Q1's VCE on the schematic runs from 0.394 V
-  at slow_cold to 0.528 V at fast_hot (the same run at commit 037d2d4, which
-  adds the heating).
+  0.6 ohm or less (b1 without Cin and Q1 in the study's output).
+- Q2, M4 and Mf keep the design file's bias at every corner.
+- The drain load takes the outputs as balanced, so that port 2 is Rs from
+  outn to ground.
 
 Purchasable parts and their tolerances
 --------------------------------------

@@ -10,11 +10,11 @@ The operating point's cbe reads low at RF, so the model takes Cpi from the curre
 
 | corner | gm (mS) | cbe op (fF) | Cpi from h21 (fF) | Cmu (fF) | rb (ohm) | re (ohm) | fT op (GHz) | fT from h21 (GHz) | M3 gm (mS) | M3 Cgs (fF) | M3 Cgd (fF) | M3 gds (mS) | ESD pair (fF) | cmim (fF/um2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.56 | 9.95 | 12.1 | 6.03 | 33.2 | 9.51 | 95.3 | 83.8 | 15.1 | 34.8 | 18.1 | 0.994 | 54.7 | 1.5 |
-| slow_cold | 12.4 | 11.8 | 15.1 | 6.43 | 34.7 | 13.4 | 108 | 91.9 | 15.9 | 35.4 | 17.8 | 0.862 | 51.6 | 1.65 |
-| slow_hot | 7.93 | 11.4 | 13.7 | 6.83 | 39.2 | 11.2 | 69.4 | 60.9 | 13.7 | 33.8 | 17.4 | 0.975 | 57.1 | 1.65 |
-| fast_cold | 12.4 | 8.58 | 10.6 | 5.34 | 27.3 | 7.72 | 142 | 125 | 16.3 | 36.8 | 18.9 | 0.941 | 51.6 | 1.35 |
-| fast_hot | 7.93 | 8.17 | 9.7 | 5.6 | 30.8 | 6.44 | 91.6 | 82.4 | 14.3 | 34.8 | 18.4 | 1.08 | 57.1 | 1.35 |
+| tt | 9.55 | 9.94 | 11.5 | 6.03 | 33.2 | 9.51 | 95.2 | 83.7 | 15.1 | 34.9 | 18.1 | 1.01 | 54.7 | 1.5 |
+| slow_cold | 12.4 | 11.8 | 14 | 6.58 | 34.7 | 13.4 | 107 | 90.9 | 16 | 35.3 | 17.7 | 0.814 | 51.6 | 1.65 |
+| slow_hot | 7.79 | 11.3 | 13.1 | 6.96 | 39.2 | 11.2 | 67.8 | 59.5 | 13.6 | 33.7 | 17.3 | 0.948 | 57.1 | 1.65 |
+| fast_cold | 12.4 | 8.57 | 10 | 5.3 | 27.3 | 7.72 | 142 | 124 | 16.2 | 36.8 | 19 | 0.969 | 51.6 | 1.35 |
+| fast_hot | 7.96 | 8.18 | 9.39 | 5.46 | 30.8 | 6.44 | 93 | 83.7 | 14.2 | 35.1 | 18.6 | 1.21 | 57.1 | 1.35 |
 
 ## Step 1: noise-optimal input capacitance
 
@@ -27,8 +27,8 @@ The published Eq. 1 gives the noise-optimal width of a MOSFET at constrained pow
 | W | 1 / (3 w L Cox Rs) | 382.3 um |  |
 | CT optimum | 2/3 Cox W L | 510.7 fF | PSP Cgs of the same device: 241.3 fF |
 | CT | 1.5 x CT optimum (design choice) | 766.1 fF | 1.5 times the noise optimum |
-| Cpi of Q1 | from h21 at bias, all units | 96.66 fF | operating point cbe: 79.57 fF |
-| Cex | CT - Cpi | 669.4 fF | drawn 21.05 x 21.05 um: 668 fF (cap_cmim at tt) |
+| Cpi of Q1 | from h21 at bias, all units | 92.16 fF | operating point cbe: 79.55 fF |
+| Cex | CT - Cpi | 673.9 fF | drawn 21.15 x 21.15 um: 674.4 fF (cap_cmim at tt) |
 
 ## Step 2: dual-band input network
 
@@ -39,50 +39,53 @@ The layout's net capacitances come from blocks/gnss_lna/parasitics.toml, which `
 | node or pair | capacitance (fF) |
 |---|---|
 | rfin | 164.9 |
-| b1 | 80.96 |
-| e1 | 75.83 |
-| x | 78.85 |
-| b2 | 66.52 |
-| gf | 36.42 |
-| b1 to e1 | 39.18 |
+| b1 | 80.97 |
+| e1 | 75.98 |
+| x | 63.14 |
+| b2 | 66.51 |
+| gf | 35.83 |
+| outn | 10.48 |
+| b1 to e1 | 39.13 |
 | rfin to b1 | 38.88 |
 | e1 to b2 | 20.99 |
+| x to outn | 15.71 |
 | e1 to x | 4.51 |
 | b1 to x | 3.34 |
 | b1 to b2 | 2.67 |
 | b1 to gf | 2.08 |
-| x to b2 | 1.04 |
+| x to b2 | 1.05 |
+| outn to gf | 0.59 |
 | rfin to gf | 0.48 |
 
 Members of the family (every few poles):
 
 | pole (GHz) | L1 (nH) | C1 (pF) | L2 (nH) | Ls (nH) | loss (dB) |
 |---|---|---|---|---|---|
-| 1.241 | 0.527 | 31.2 | 8.04 | 0.29 | 3.86 |
-| 1.265 | 0.388 | 40.9 | 8.26 | 0.971 | 1.87 |
-| 1.289 | 0.44 | 34.7 | 8.63 | 1.13 | 1.23 |
-| 1.314 | 0.502 | 29.2 | 8.97 | 1.2 | 0.91 |
-| 1.338 | 0.551 | 25.7 | 9.29 | 1.23 | 0.72 |
-| 1.362 | 0.583 | 23.4 | 9.59 | 1.25 | 0.59 |
-| 1.387 | 0.595 | 22.1 | 9.89 | 1.25 | 0.51 |
-| 1.411 | 0.588 | 21.6 | 10.2 | 1.24 | 0.62 |
-| 1.435 | 0.563 | 21.8 | 10.4 | 1.22 | 0.75 |
-| 1.46 | 0.523 | 22.7 | 10.7 | 1.19 | 0.93 |
-| 1.484 | 0.47 | 24.5 | 10.9 | 1.14 | 1.19 |
-| 1.508 | 0.413 | 27 | 11.1 | 1.04 | 1.59 |
-| 1.533 | 0.372 | 29 | 11 | 0.839 | 2.32 |
-| 1.557 | 0.456 | 22.9 | 10.6 | 0.223 | 4.01 |
+| 1.241 | 0.524 | 31.4 | 7.98 | 0.298 | 3.84 |
+| 1.265 | 0.385 | 41.1 | 8.2 | 0.977 | 1.86 |
+| 1.289 | 0.437 | 34.9 | 8.57 | 1.14 | 1.22 |
+| 1.314 | 0.498 | 29.5 | 8.9 | 1.2 | 0.91 |
+| 1.338 | 0.548 | 25.8 | 9.22 | 1.24 | 0.72 |
+| 1.362 | 0.579 | 23.6 | 9.52 | 1.25 | 0.59 |
+| 1.387 | 0.591 | 22.3 | 9.81 | 1.25 | 0.51 |
+| 1.411 | 0.584 | 21.8 | 10.1 | 1.25 | 0.61 |
+| 1.435 | 0.559 | 22 | 10.4 | 1.23 | 0.75 |
+| 1.46 | 0.519 | 22.9 | 10.6 | 1.2 | 0.93 |
+| 1.484 | 0.467 | 24.6 | 10.8 | 1.14 | 1.18 |
+| 1.508 | 0.41 | 27.2 | 11 | 1.04 | 1.59 |
+| 1.533 | 0.37 | 29.2 | 11 | 0.845 | 2.30 |
+| 1.557 | 0.453 | 23.1 | 10.6 | 0.23 | 3.99 |
 
-Chosen board: 5 of 76 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
+Chosen board: 4 of 64 purchasable boards hold. The published Eq. 13 column resonates CT = 766.1 fF alone at the same pole, with no pads, Cmu or Ls.
 
 | part | family member | purchasable | tolerance | published Eq. 13 |
 |---|---|---|---|---|
-| L1 | 0.5019 nH | 0.5 nH | +/-0.05 nH | 0.8468 nH |
-| C1 | 29.25 pF | 27 pF | +/-0.54 pF | 17.34 pF |
-| L2 | 8.969 nH | 9.1 nH | +/-0.182 nH | 15.25 nH |
-| Ls | 1.2 nH | 1.2 nH | +/-0.1 nH | not in Eq. 13 |
+| L1 | 0.5047 nH | 0.5 nH | +/-0.05 nH | 0.8626 nH |
+| C1 | 28.97 pF | 27 pF | +/-0.54 pF | 16.95 pF |
+| L2 | 8.94 nH | 9.1 nH | +/-0.182 nH | 15.32 nH |
+| Ls | 1.209 nH | 1.2 nH | +/-0.1 nH | not in Eq. 13 |
 
-Loss of the network: 0.49 dB at the worse band centre. Worst S11 with the tolerances: -11.10 dB in L2 (fast_hot, 1217.37 MHz) and -10.95 dB in L1 (fast_cold, 1565.19 MHz).
+Loss of the network: 0.49 dB at the worse band centre. Worst S11 with the tolerances: -11.26 dB in L2 (fast_hot, 1217.37 MHz) and -11.13 dB in L1 (fast_cold, 1565.19 MHz).
 
 ![S11 of the step 2 model](gnss_lna_s11.png)
 
@@ -92,8 +95,8 @@ The network of the model, written as R, L, C and a VCCS, simulated by ngspice (s
 
 | band | MHz | Zin model (ohm) | Zin ngspice (ohm) | difference | S11 model (dB) | S11 ngspice (dB) | check |
 |---|---|---|---|---|---|---|---|
-| L2 | 1227.6 | 42.6 - j96.1 | 42.6 - j96.1 | 0.000 % | -22.507 | -22.507 | holds |
-| L1 | 1575.42 | 42.0 - j77.7 | 42.0 - j77.7 | 0.000 % | -27.825 | -27.825 | holds |
+| L2 | 1227.6 | 42.5 - j95.4 | 42.5 - j95.4 | 0.000 % | -23.346 | -23.346 | holds |
+| L1 | 1575.42 | 41.9 - j77.0 | 41.9 - j77.0 | 0.000 % | -28.479 | -28.479 | holds |
 
 ### Prediction for the planted fault halved_ls
 
@@ -101,11 +104,11 @@ Worst S11 of the model with exact part values, with Ls = 1.2 nH and with half of
 
 | corner | L2, Ls (dB) | L2, Ls / 2 (dB) | L1, Ls (dB) | L1, Ls / 2 (dB) |
 |---|---|---|---|---|
-| tt | -19.89 | -11.13 | -25.77 | -10.55 |
-| slow_cold | -25.43 | -12.96 | -30.41 | -11.34 |
-| slow_hot | -20.42 | -9.76 | -17.40 | -8.55 |
-| fast_cold | -13.98 | -13.07 | -16.22 | -14.19 |
-| fast_hot | -14.79 | -9.36 | -18.70 | -9.81 |
+| tt | -20.50 | -11.17 | -26.59 | -10.50 |
+| slow_cold | -26.77 | -12.86 | -29.07 | -11.19 |
+| slow_hot | -19.86 | -9.61 | -16.70 | -8.38 |
+| fast_cold | -14.29 | -13.19 | -16.59 | -14.13 |
+| fast_hot | -15.03 | -9.46 | -19.02 | -9.86 |
 
 ## Step 2 against the schematic
 
@@ -113,16 +116,16 @@ The sparam testbench and a port on rfin, run on the block's schematic at every c
 
 | corner | band | worst S11 model (dB) | worst S11 schematic (dB) | difference (dB) | Zin model (ohm) | Zin schematic (ohm) | NF schematic (dB) | check |
 |---|---|---|---|---|---|---|---|---|
-| tt | L2 | -10.02 | -10.04 | +0.03 | 68.4 - j118.6 | 68.1 - j116.9 | 1.39 | holds |
-| tt | L1 | -12.25 | -12.32 | +0.06 | 67.8 - j93.2 | 67.5 - j91.8 | 1.39 | holds |
-| slow_cold | L2 | -11.03 | -11.10 | +0.07 | 74.7 - j107.7 | 74.1 - j105.9 | 1.10 | holds |
-| slow_cold | L1 | -12.24 | -12.36 | +0.11 | 74.2 - j85.4 | 73.7 - j83.8 | 1.10 | holds |
-| slow_hot | L2 | -13.58 | -13.82 | +0.24 | 55.1 - j107.1 | 54.3 - j105.3 | 1.78 | holds |
-| slow_hot | L1 | -18.21 | -18.78 | +0.58 | 54.4 - j82.9 | 53.6 - j81.4 | 1.82 | over 0.5 dB |
-| fast_cold | L2 | -7.46 | -7.47 | +0.00 | 90.9 - j131.4 | 90.1 - j129.6 | 1.05 | holds |
-| fast_cold | L1 | -8.54 | -8.59 | +0.05 | 90.0 - j105.9 | 89.1 - j104.1 | 1.01 | holds |
-| fast_hot | L2 | -8.25 | -8.21 | -0.04 | 65.2 - j131.3 | 65.3 - j129.9 | 1.66 | holds |
-| fast_hot | L1 | -10.82 | -10.78 | -0.04 | 64.4 - j102.8 | 64.5 - j101.6 | 1.64 | holds |
+| tt | L2 | -10.20 | -10.18 | -0.02 | 68.1 - j117.6 | 67.9 - j117.9 | 1.39 | holds |
+| tt | L1 | -12.45 | -12.47 | +0.02 | 67.5 - j92.4 | 67.2 - j92.5 | 1.39 | holds |
+| slow_cold | L2 | -11.25 | -11.23 | -0.02 | 74.0 - j106.6 | 73.9 - j106.9 | 1.10 | holds |
+| slow_cold | L1 | -12.45 | -12.48 | +0.03 | 73.7 - j84.4 | 73.4 - j84.6 | 1.11 | holds |
+| slow_hot | L2 | -14.09 | -14.06 | -0.02 | 54.0 - j105.9 | 53.9 - j106.0 | 1.78 | holds |
+| slow_hot | L1 | -19.15 | -19.17 | +0.01 | 53.3 - j81.9 | 53.1 - j82.0 | 1.83 | holds |
+| fast_cold | L2 | -7.57 | -7.54 | -0.03 | 90.3 - j130.3 | 90.0 - j130.9 | 1.05 | holds |
+| fast_cold | L1 | -8.65 | -8.67 | +0.02 | 89.5 - j104.9 | 88.8 - j105.2 | 1.01 | holds |
+| fast_hot | L2 | -8.33 | -8.32 | -0.01 | 65.4 - j130.7 | 65.0 - j130.8 | 1.66 | holds |
+| fast_hot | L1 | -10.91 | -10.92 | +0.01 | 64.6 - j102.3 | 64.1 - j102.4 | 1.64 | holds |
 
 ## Steps 3 to 5: balance, load capacitor and feedforward
 
@@ -132,10 +135,10 @@ Cc, CL and CF2 are drawn 12, 10 and 4 um wide, and the steps set their lengths. 
 
 | band | P | P in phase | Cc, step 3 | Cc, published Eq. 5 |
 |---|---|---|---|---|
-| L2 | 0.062 | 0.052 | 148.2 fF | -56.8 fF |
-| L1 | 0.067 | 0.050 | 148.6 fF | -56.7 fF |
+| L2 | 0.062 | 0.052 | 146.8 fF | -54.4 fF |
+| L1 | 0.067 | 0.051 | 147.2 fF | -54.2 fF |
 
-Cc is drawn for the mean of the two bands, 8.15 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
+Cc is drawn for the mean of the two bands, 8.1 um long. Eq. 5 as printed gives a negative Cc (design review finding 5).
 
 ### Step 4: CL
 
@@ -143,18 +146,18 @@ Section 2.3.1 adds CL to cut the share Cc / (Cgs2 + Cc) of Q1's noise that reach
 
 | CL length (um) | Cc length (um) | worst NF (dB) | least gain (dB) |  |
 |---|---|---|---|---|
-| 4 | 8.15 | 1.984 | 24.73 | chosen |
-| 7.25 | 8.85 | 1.985 | 24.71 |  |
-| 10.55 | 9.55 | 1.990 | 24.69 |  |
-| 13.8 | 10.2 | 1.997 | 24.66 |  |
-| 17.1 | 10.9 | 2.005 | 24.64 |  |
-| 20.35 | 11.6 | 2.014 | 24.63 |  |
-| 23.65 | 12.3 | 2.023 | 24.61 |  |
-| 26.9 | 12.95 | 2.033 | 24.58 |  |
-| 30.2 | 13.65 | 2.042 | 24.57 |  |
-| 33.45 | 14.35 | 2.052 | 24.55 |  |
-| 36.75 | 15.05 | 2.061 | 24.53 |  |
-| 40 | 15.7 | 2.071 | 24.51 |  |
+| 4 | 8.1 | 2.003 | 24.77 | chosen |
+| 7.25 | 8.75 | 2.006 | 24.74 |  |
+| 10.55 | 9.45 | 2.010 | 24.72 |  |
+| 13.8 | 10.15 | 2.016 | 24.70 |  |
+| 17.1 | 10.8 | 2.026 | 24.67 |  |
+| 20.35 | 11.5 | 2.034 | 24.66 |  |
+| 23.65 | 12.2 | 2.043 | 24.64 |  |
+| 26.9 | 12.85 | 2.054 | 24.61 |  |
+| 30.2 | 13.55 | 2.063 | 24.60 |  |
+| 33.45 | 14.25 | 2.073 | 24.58 |  |
+| 36.75 | 14.95 | 2.082 | 24.57 |  |
+| 40 | 15.6 | 2.093 | 24.54 |  |
 
 ### Step 5: feedforward gain
 
@@ -162,8 +165,8 @@ Q1's collector noise reaches Q2's base through Cc from X, and reaches Q1's base 
 
 | band | Af that cancels | Af of the design | phase apart | Q1 noise at Q2's base removed |
 |---|---|---|---|---|
-| L2 | 1.032 at 176 deg | 0.043 at 166 deg | 9 deg | +4.0 % |
-| L1 | 0.849 at -167 deg | 0.042 at 166 deg | 27 deg | +4.3 % |
+| L2 | 1.033 at 176 deg | 0.043 at 167 deg | 9 deg | +4.0 % |
+| L1 | 0.850 at -167 deg | 0.042 at 166 deg | 27 deg | +4.3 % |
 
 The feedforward reaches Q2's base through CF2 at a phase apart from the cancelling one, so even at the cancelling magnitude the sine of that angle of Q1's noise stays at Q2's base.
 
@@ -171,18 +174,18 @@ The search ends at the first CF2 whose P, the larger of the two band centres', p
 
 | CF2 length (um) | Cc length (um) | Af | P | worst NF (dB) | least gain (dB) |  |
 |---|---|---|---|---|---|---|
-| 4 | 8.15 | 0.043 | 0.067 | 1.984 | 24.73 | chosen |
-| 7.25 | 7.9 | 0.077 | 0.115 | 2.019 | 24.71 |  |
-| 10.55 | 7.65 | 0.108 | 0.159 | 2.087 | 24.70 |  |
-| 13.8 | 7.35 | 0.136 | 0.197 | 2.173 | 24.68 |  |
-| 17.1 | 7.05 | 0.161 | 0.230 | 2.268 | 24.67 |  |
-| 20.35 | 6.8 | 0.183 | 0.259 | 2.360 | 24.67 |  |
-| 23.65 | 6.6 | 0.203 | 0.284 | 2.446 | 24.68 |  |
-| 26.9 | 6.35 | 0.221 | 0.306 | 2.533 | 24.67 |  |
-| 30.2 | 6.2 | 0.236 | 0.328 | 2.605 | 24.69 |  |
-| 33.45 | 6 | 0.250 | 0.347 | 2.679 | 24.68 |  |
-| 36.75 | 5.85 | 0.262 | 0.365 | 2.742 | 24.69 |  |
-| 40 | 5.75 | 0.273 | 0.381 | 2.795 | 24.70 |  |
+| 4 | 8.1 | 0.043 | 0.067 | 2.003 | 24.77 | chosen |
+| 7.25 | 7.85 | 0.077 | 0.116 | 2.040 | 24.75 |  |
+| 10.55 | 7.55 | 0.109 | 0.160 | 2.112 | 24.72 |  |
+| 13.8 | 7.25 | 0.137 | 0.198 | 2.201 | 24.70 |  |
+| 17.1 | 7 | 0.162 | 0.232 | 2.296 | 24.70 |  |
+| 20.35 | 6.75 | 0.185 | 0.261 | 2.390 | 24.70 |  |
+| 23.65 | 6.5 | 0.205 | 0.286 | 2.483 | 24.70 |  |
+| 26.9 | 6.3 | 0.222 | 0.308 | 2.567 | 24.70 |  |
+| 30.2 | 6.1 | 0.238 | 0.330 | 2.647 | 24.70 |  |
+| 33.45 | 5.95 | 0.251 | 0.350 | 2.716 | 24.71 |  |
+| 36.75 | 5.8 | 0.264 | 0.368 | 2.782 | 24.72 |  |
+| 40 | 5.65 | 0.275 | 0.384 | 2.843 | 24.72 |  |
 
 Steps 3 to 5 settled after 2 passes.
 
@@ -192,16 +195,16 @@ The published Eq. 20 sums channel and induced gate noise of MOSFETs, which the H
 
 | corner | band | gain (dB) | NF (dB) | NF without feedforward (dB) | outp over outn (dB) |
 |---|---|---|---|---|---|
-| tt | L2 | 28.23 | 1.325 | 1.343 | +0.08 |
-| tt | L1 | 26.07 | 1.452 | 1.471 | +0.09 |
-| slow_cold | L2 | 29.88 | 1.025 | 1.039 | +1.08 |
-| slow_cold | L1 | 27.67 | 1.130 | 1.145 | +1.10 |
-| slow_hot | L2 | 27.17 | 1.762 | 1.791 | -0.48 |
-| slow_hot | L1 | 24.98 | 1.984 | 2.017 | -0.48 |
-| fast_cold | L2 | 29.51 | 0.948 | 0.956 | +1.00 |
-| fast_cold | L1 | 27.38 | 0.998 | 1.006 | +1.02 |
-| fast_hot | L2 | 26.81 | 1.574 | 1.593 | -0.68 |
-| fast_hot | L1 | 24.73 | 1.710 | 1.731 | -0.67 |
+| tt | L2 | 28.23 | 1.327 | 1.345 | +0.10 |
+| tt | L1 | 26.06 | 1.455 | 1.475 | +0.11 |
+| slow_cold | L2 | 29.85 | 1.029 | 1.043 | +1.06 |
+| slow_cold | L1 | 27.64 | 1.134 | 1.150 | +1.08 |
+| slow_hot | L2 | 27.10 | 1.775 | 1.805 | -0.41 |
+| slow_hot | L1 | 24.90 | 2.003 | 2.037 | -0.40 |
+| fast_cold | L2 | 29.52 | 0.949 | 0.958 | +1.07 |
+| fast_cold | L1 | 27.39 | 0.999 | 1.008 | +1.09 |
+| fast_hot | L2 | 26.86 | 1.571 | 1.590 | -0.61 |
+| fast_hot | L1 | 24.77 | 1.707 | 1.728 | -0.60 |
 
 ## Step 5's estimates against ngspice
 
@@ -209,14 +212,14 @@ The block model without the layout's net capacitances, against the schematic: ga
 
 | corner | feedforward | band | gain model (dB) | gain ac (dB) | NF model (dB) | NF .noise (dB) | NF sp, worst in band (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | with | L2 | 28.95 | 28.97 | 1.303 | 1.347 | 1.393 |
-| tt | with | L1 | 26.94 | 26.95 | 1.324 | 1.369 | 1.391 |
-| tt | without | L2 | 28.88 | 28.91 | 1.318 | 1.360 | 1.406 |
-| tt | without | L1 | 26.87 | 26.90 | 1.336 | 1.381 | 1.403 |
-| slow_hot | with | L2 | 28.11 | 27.84 | 1.669 | 1.721 | 1.776 |
-| slow_hot | with | L1 | 26.06 | 25.78 | 1.741 | 1.801 | 1.824 |
-| slow_hot | without | L2 | 28.02 | 27.77 | 1.693 | 1.744 | 1.799 |
-| slow_hot | without | L1 | 25.98 | 25.71 | 1.763 | 1.825 | 1.848 |
+| tt | with | L2 | 28.96 | 28.94 | 1.304 | 1.349 | 1.395 |
+| tt | with | L1 | 26.95 | 26.91 | 1.326 | 1.372 | 1.395 |
+| tt | without | L2 | 28.89 | 28.87 | 1.319 | 1.362 | 1.408 |
+| tt | without | L1 | 26.88 | 26.86 | 1.337 | 1.384 | 1.407 |
+| slow_hot | with | L2 | 28.06 | 27.81 | 1.677 | 1.723 | 1.779 |
+| slow_hot | with | L1 | 26.01 | 25.74 | 1.752 | 1.807 | 1.830 |
+| slow_hot | without | L2 | 27.97 | 27.73 | 1.702 | 1.747 | 1.802 |
+| slow_hot | without | L1 | 25.93 | 25.67 | 1.776 | 1.832 | 1.855 |
 
 The published Eq. 21 gives L2 49.0 dB, L1 45.9 dB at tt with the same values.
 
@@ -226,9 +229,9 @@ Cc swept on the schematic at the nominal corner, at the design's feedforward and
 
 | feedforward | band | P | Cc, step 3 (fF) | Cc, schematic (fF) | difference | check |
 |---|---|---|---|---|---|---|
-| design | L2 | 0.07 | 124.7 | 124.5 | +0.1 % | holds |
-| design | L1 | 0.08 | 125 | 124.6 | +0.3 % | holds |
-| weak | L2 | 0.44 | 82.01 | 82.48 | -0.6 % | holds |
-| weak | L1 | 0.43 | 79.69 | 79.69 | -0.0 % | holds |
-| strong | L2 | 0.70 | 48.4 | 47.76 | +1.3 % | holds |
-| strong | L1 | 0.62 | 54.76 | 54.19 | +1.0 % | holds |
+| design | L2 | 0.08 | 123.3 | 124.6 | -1.0 % | holds |
+| design | L1 | 0.08 | 123.6 | 124.6 | -0.8 % | holds |
+| weak | L2 | 0.44 | 80.71 | 82.5 | -2.2 % | holds |
+| weak | L1 | 0.44 | 78.41 | 79.73 | -1.7 % | holds |
+| strong | L2 | 0.70 | 47.08 | 47.79 | -1.5 % | holds |
+| strong | L1 | 0.62 | 53.49 | 54.22 | -1.3 % | holds |
