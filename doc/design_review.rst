@@ -464,9 +464,11 @@ below is ``make signoff`` at commit 3d4f543, whose figures are given in
        commit cc9b3ef. The refitted board (Ls 1.2 nH, L2 9.1 nH) holds S11 at
        -14.04 dB (L2, fast_hot) and -15.59 dB (L1, slow_hot) and iip3_l2 at
        -11.56 dBm. Step 2 does not judge IIP3, so a board of smaller Ls can
-       still cost IIP3, as the refit of four Q1 units did (-12.05 dBm). The
-       report flags slow_hot in L1 at +0.58 dB of the S11 model against the
-       schematic.
+       still cost IIP3, as the refit of four Q1 units did (-12.05 dBm). Once
+       step 2's model took Q1's and M3's bias from the sparam testbench's
+       operating point (``doc/sizing.rst``), the S11 model lies within
+       0.03 dB of the schematic at every corner and band, and the refit
+       read iip3_l2 -11.50 dBm and nf_l1 2.25 dB in ``make signoff``.
    * - 19
      - Schematic screening cannot see layout levers.
      - Every candidate for nf_l1 runs ``make signoff`` after extraction with

@@ -295,6 +295,13 @@ row after extraction with the wiring:
      - 1
      - 26.8 (fast_hot), 1.248 (slow_cold)
 
+Step 2's model then took Q1's and M3's bias from the sparam testbench's
+operating point (``doc/sizing.rst``, Step 2 against the schematic), which
+moved Cex to 21.15 um and Cc to 8.1 um and kept the board. Its ``make
+signoff`` in the clone where that mend was made read nf_l1 2.25 dB, nf_l2
+2.02 dB, iip3_l2 -11.50 dBm and S11 -14.20 dB (L2, fast_hot) and -15.42 dB
+(L1, slow_hot), and ended in ``SIGNOFF PASS``.
+
 The stretch rows read 1.92 and 1.96 dB of amplitude imbalance at fast_cold,
 2.48 and 4.48 deg of phase imbalance at slow_hot, 1.03 and 1.06 dB in the
 worst of 30 mismatch samples, and a notch of 3.88 dB. They stand in the
