@@ -288,7 +288,7 @@ for lu_b, wide_space and wire_r.
    * - wire_r
      - e1 joined 0.9737 ohm, b1 1.1387, x 0.6949, b2 1.0276, y 0.3716
      - refused (exit 2)
-   * - wire_r with the release check lifted by hand
+   * - wire_r with its version check taken out in a copy
      -
      - e1 joined 0.9087 ohm (6.7 % low, and each e1 unit 0.065 to 0.066 ohm low),
        b1 1.1309, x 0.6890, b2 1.0219, y 0.3706

@@ -55,7 +55,9 @@ deck of the same run): Q1 2.093 mA, Q2 2.359 mA and Mf 0.703 mA, against
 
 Scry's step 1 takes Q1's Cpi as 96.6 fF for eight units (62 fF for four), so
 Cex falls from 21.6 to 21.05 um square (669 fF). The board was then refitted
-by hand to the attempt's own extraction (commit bff448f). The net
+to the attempt's own extraction by writing the summed net capacitances into
+the design file's [parasitics] table, before ``make parasitics`` existed
+(commit bff448f). The net
 capacitances summed from Magic's netlist moved as follows, and the layout of
 the refitted sizes extracts to the same values to the femtofarad.
 
@@ -473,8 +475,8 @@ The block's ports and symbol did not change. The layout lost Cin's array and
 is 147 um narrower. A Metal5 and TopMetal1 lead as tall as the base post runs
 from the block's edge to the post.
 
-The net capacitances were refitted by hand from Magic's netlist of this
-layout. rfin, which is now the whole of the former rfin and
+The net capacitances were written into the design file's [parasitics]
+table from Magic's netlist of this layout, summed in the same way. rfin, which is now the whole of the former rfin and
 b1, holds 66.7 fF where the two held 204 and 123 fF. The other nets stayed
 within 0.2 fF of their values with Cin (e1 90.6, x 57.2, b2 55.8, y 47.6,
 gf 31.7 fF). The layout of the refitted sizes extracts to within 0.6 fF of

@@ -40,8 +40,11 @@ NETLIST_CAPACITORS = {"XCEX": "cmim.cex", "XCC": "cmim.cc", "XCL": "cmim.cl", "X
 
 
 def study_parser(prog, description):
-    """The arguments that every study of a block's schematic takes."""
-    parser = argparse.ArgumentParser(prog=prog, description=description)
+    """A parser with the arguments that every study of a block's schematic takes."""
+    return add_study_arguments(argparse.ArgumentParser(prog=prog, description=description))
+
+
+def add_study_arguments(parser):
     parser.add_argument("spec", help="the locked limits file")
     parser.add_argument("design", help="the design file")
     parser.add_argument("--netlist", required=True, help="the block's netlist")
@@ -216,13 +219,7 @@ def main(argv=None):
     sizer.add_argument("--refused", help="where sizes that a check refuses are kept (default: build/scry/BLOCK/refused)")
     sizer.add_argument("--summary", help="write the result and the model's predictions for the schematic here, as JSON")
     sizer.add_argument("--command-line", help=argparse.SUPPRESS)
-    checker = commands.add_parser("balance", help="step 3's Cc against a sweep of Cc on the schematic")
-    checker.add_argument("spec", help="the locked limits file")
-    checker.add_argument("design", help="the design file")
-    checker.add_argument("--netlist", required=True, help="the block's netlist")
-    checker.add_argument("--sizes", help="the sizes of that netlist (default: beside the design file)")
-    checker.add_argument("--facts", help="the device facts cache (default: facts.json beside the design file)")
-    checker.add_argument("--runs", help="folder of the ngspice runs (default: build/scry/BLOCK/runs)")
+    add_study_arguments(commands.add_parser("balance", help="step 3's Cc against a sweep of Cc on the schematic"))
     args = parser.parse_args(argv)
     if args.command == "size" and bool(args.netlist) != bool(args.bench):
         parser.error("--netlist and --bench go together")
