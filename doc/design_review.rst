@@ -43,7 +43,8 @@ Findings of the first review
        VDS - VDsat of every nMOS finger (``scry.headroom``) at every
        corner.
      - Covered at the five corners. The crossing runs (1.14 and 1.26 V,
-       iref moved by 10 %) are not built yet.
+       iref moved by 10 %) are not built yet, and the built block already
+       misses the idd row with iref 10 % high (row scry:crossings).
    * - 5
      - Eq. 5 as printed gives a negative Cc.
      - Scry's own balance condition and its sign test

@@ -269,9 +269,10 @@ value just below and just above for each of L1, C1, L2 and Ls). A board holds
 where S11 stays at or under the row's limit less the design margin at every
 band point, at every corner and at every tolerance extreme (all sixteen
 combinations of each part at plus or minus its tolerance, and the nominal
-values). Among the boards that hold, the one with the least loss, the noise
-cost 10 log(1 + R/Rs) of the network's series resistance at the worse band
-centre, is chosen. If no board holds, ``scry size`` stops and names the best
+values). S11 is the only row judged at the extremes (Purchasable parts and
+their tolerances). Among the boards that hold, the one with the least loss,
+the noise cost 10 log(1 + R/Rs) of the network's series resistance at the
+worse band centre, is chosen. If no board holds, ``scry size`` stops and names the best
 board and its worst S11.
 
 Step 2 against the schematic
@@ -451,6 +452,13 @@ resonator pole moves by about 8 % over such a tolerance. The design therefore
 takes inductors under 1 nH at 0.05 nH, which thin-film chip inductors are
 specified to. This is an assumption of the design file, and the datasheet
 must state it beside the board values.
+
+The tolerance extremes are held for S11 only. NF and IIP3 are met with the
+board at its nominal values, which is what every testbench uses. With the parts
+at their tolerance extremes, NF misses its row in L2 at tt, slow_hot and
+fast_hot and in L1 at slow_hot, and IIP3 in L2 misses its row at slow_cold. A
+board built from parts bought to these tolerances can therefore miss the NF
+row.
 
 Steps 3 to 5
 ------------
