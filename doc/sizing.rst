@@ -272,8 +272,8 @@ combinations of each part at plus or minus its tolerance, and the nominal
 values). S11 is the only row judged at the extremes (Purchasable parts and
 their tolerances). Among the boards that hold, the one with the least loss,
 the noise cost 10 log(1 + R/Rs) of the network's series resistance at the
-worse band centre, is chosen. If no board holds, ``scry size`` stops and names the best
-board and its worst S11.
+worse band centre, is chosen. If no board holds, ``scry size`` stops and
+names the best board and its worst S11.
 
 Step 2 against the schematic
 ----------------------------
@@ -456,9 +456,7 @@ must state it beside the board values.
 The tolerance extremes are held for S11 only. NF and IIP3 are met with the
 board at its nominal values, which is what every testbench uses. With the parts
 at their tolerance extremes, NF misses its row in L2 at tt, slow_hot and
-fast_hot and in L1 at slow_hot, and IIP3 in L2 misses its row at slow_cold. A
-board built from parts bought to these tolerances can therefore miss the NF
-row.
+fast_hot and in L1 at slow_hot, and IIP3 in L2 misses its row at slow_cold.
 
 Steps 3 to 5
 ------------
